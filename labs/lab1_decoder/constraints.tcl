@@ -1,0 +1,83 @@
+# constraints.tcl -- Lab 1 specification table, online constraints and
+# offline constraint procedures.  Limits come from the brief; where the
+# course's limit differs, hand-analysis.md gives the reason and the brief's
+# figure is printed beside it in every report.
+
+def {
+    title   "4-to-16 row decoder with predecoder and wordline drivers"
+    cell    decoder4to16
+    ports   {A0 A1 A2 A3 AB0 AB1 AB2 AB3
+             WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+             VDD VSS}
+    devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
+    tstep   10p
+    timeout 300
+    short   {{tt 27} {ss 85} {ff -40}}
+}
+
+# Online: if the first addressed wordline has not risen one period after
+# its address, the decoder is dead or hopelessly slow; stop that run there.
+online first_wordline {
+    at          {@{START} + @{PERIOD}}
+    meas        {.meas tran on_first_wl WHEN v(WL0)=@{VHALF} RISE=1}
+    abort_when  missing
+    message     "wordline 0 did not rise within one period of its address: the decoder does not decode"
+}
+
+row t_wl_rise {
+    quantity "address to wordline rise (50 %-50 %), worst of 16 transitions"
+    measure  worst_rise
+    unit     ps
+    bound    max
+    brief    600
+    brief_note "at tt"
+    limit    {tt 600 ss 790 ff 480}
+    reason   "hand-analysis.md, section 5: the brief's 600 ps holds at tt; ss and ff limits scale it by the corner's pfet drive"
+    points   full
+    marks    1
+}
+
+row t_wl_fall {
+    quantity "address to wordline fall (50 %-50 %), worst of 16 transitions"
+    measure  worst_fall
+    unit     ps
+    bound    max
+    brief    600
+    brief_note "at tt"
+    limit    {tt 600 ss 790 ff 480}
+    reason   "hand-analysis.md, section 5: as for the rise"
+    points   full
+    marks    1
+}
+
+row wl_high {
+    quantity "selected wordline level at the end of its cycle, lowest of 16"
+    measure  lowest_high
+    unit     %
+    bound    min
+    brief    ""
+    limit    {* 95}
+    reason   "hand-analysis.md, section 6: a wordline below 95 % of VDD weakens the cell's read and write"
+    points   full
+    marks    1
+}
+
+row wl_low {
+    quantity "deselected wordline level at the end of the cycle, highest of 16"
+    measure  highest_low
+    unit     %
+    bound    max
+    brief    ""
+    limit    {* 5}
+    reason   "hand-analysis.md, section 6: a deselected wordline above 5 % of VDD leaks its row onto the bitlines"
+    points   full
+    marks    1
+}
+
+# ---- offline constraint procedures: M is one point's logged measures ----
+
+proc worst_rise {M} { worst $M tr_* }
+proc worst_fall {M} { worst $M tf_* }
+# Levels as a percentage of the point's supply (VDD is logged by the bench).
+proc lowest_high {M} { expr {100.0 * [best $M hi_*] / [value $M vdd_level]} }
+proc highest_low {M} { expr {100.0 * [worst $M lo_*] / [value $M vdd_level]} }

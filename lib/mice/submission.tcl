@@ -1,0 +1,282 @@
+# submission.tcl -- read a submission folder without trusting it.
+#
+# A submission is a folder with the lab's cell as CELL.sch and CELL.sym (plus
+# the sub-cells it uses, and later CELL.mag).  Everything here only reads the
+# folder: xschem runs on a throw-away copy in the run folder, with a reduced
+# environment and a time limit, and only after the files were scanned for
+# anything that could run code or inject SPICE.  The netlist that comes back
+# is checked line by line against a grammar of what a lab cell may hold.
+
+namespace eval mice::submission {
+    # Symbols a schematic may place, besides the submission's own.
+    variable allowed_symbols {
+        sky130_fd_pr/nfet_01v8_lvt.sym sky130_fd_pr/pfet_01v8_lvt.sym
+        sky130_fd_pr/pfet_01v8.sym
+        devices/lab_pin.sym devices/lab_wire.sym devices/ipin.sym
+        devices/opin.sym devices/iopin.sym devices/noconn.sym devices/title.sym
+    }
+    variable max_file_bytes 2000000
+    # Instance parameters a device may carry in the LVS netlist.
+    variable device_params {L W nf m mult}
+}
+
+# A verdict that stops grading.  FILE and LINE say where; WHAT says why.
+proc mice::submission::reject {file line what} {
+    set where [file tail $file]
+    if {$line ne ""} { append where ":$line" }
+    return -code error -errorcode [list MICE REJECT $file $line] "$where: $what"
+}
+
+# The files of a submission that the grader reads, checked for being
+# ordinary, readable, of sane size.
+proc mice::submission::files {dir cell} {
+    variable max_file_bytes
+    if {![file isdirectory $dir]} { reject $dir "" "submission folder does not exist" }
+    foreach need [list $cell.sch $cell.sym] {
+        if {![file exists [file join $dir $need]]} {
+            reject [file join $dir $need] "" "missing: the lab's cell must be named $cell (expected $need)"
+        }
+    }
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir *.sch *.sym *.mag]] {
+        if {[file type $f] ne "file"} { reject $f "" "not a regular file (links are not accepted)" }
+        if {[file size $f] > $max_file_bytes} { reject $f "" "larger than $max_file_bytes bytes" }
+        if {![file readable $f]} { reject $f "" "not readable" }
+        lappend out $f
+    }
+    return $out
+}
+
+# Scan schematics and symbols before xschem ever sees them.
+proc mice::submission::scan_xschem {files} {
+    variable allowed_symbols
+    set own {}
+    foreach f $files { if {[file extension $f] eq ".sym"} { lappend own [file tail $f] } }
+    foreach f $files {
+        set ext [file extension $f]
+        if {$ext ni {.sch .sym}} continue
+        set text [mice::util::slurp $f]
+        if {[string first "\0" $text] >= 0} { reject $f "" "binary content, not an xschem file" }
+        if {![string match "v \{xschem version=*" $text]} {
+            reject $f 1 "not an xschem file (no 'v {xschem version=...}' header)"
+        }
+        if {![info complete $text]} { reject $f "" "truncated or unbalanced braces" }
+        set n 0
+        foreach line [split $text \n] {
+            incr n
+            foreach bad {tcleval tclcommand {[exec} {[open} {[source} {[file} {[eval}} {
+                if {[string first $bad $line] >= 0} {
+                    reject $f $n "contains '$bad': schematics may not carry Tcl"
+                }
+            }
+            if {[regexp {^C \{([^\}]*)\}} $line -> sym]} {
+                if {$sym in $allowed_symbols} continue
+                if {[string first / $sym] < 0 && $sym in $own} continue
+                if {[string first / $sym] < 0} {
+                    reject $f $n "uses symbol '$sym', which is not in the submission"
+                }
+                reject $f $n "uses symbol '$sym': only the lab devices, pins, labels and the submission's own symbols are allowed"
+            }
+        }
+        if {$ext eq ".sym"} {
+            # A symbol's K block: own symbols are subcircuits netlisted the standard way.
+            if {![regexp {K \{([^\}]*)\}} $text -> kblock]} { reject $f "" "symbol has no K {} block" }
+            if {![regexp {type=subcircuit} $kblock]} {
+                reject $f "" "symbol type must be subcircuit"
+            }
+            if {[regexp {format="([^"]*)"} $kblock -> fmt] && $fmt ne "@name @pinlist @symname"} {
+                reject $f "" "symbol format must be \"@name @pinlist @symname\" (found \"$fmt\")"
+            }
+            foreach bad {spice_primitive verilog_primitive vhdl_primitive lvs_format spice_sym_def} {
+                if {[string first $bad $kblock] >= 0} { reject $f "" "symbol attribute '$bad' is not allowed" }
+            }
+        }
+    }
+}
+
+# Netlist the cell with xschem in WORK (a copy of the .sch/.sym files).
+# Returns the path of the LVS-style netlist.
+proc mice::submission::netlist {files cell work} {
+    set src [file join $work src]
+    set out [file join $work netlist]
+    file delete -force $src $out
+    file mkdir $src $out
+    mice::util::copy_files [lsearch -all -inline -regexp $files {\.(sch|sym)$}] $src
+    set cmd [list xschem -n -s -q -x --rcfile $mice::tech::xschemrc \
+        --tcl "set top_subckt 1; set lvs_netlist 1" -o $out $cell.sch]
+    set r [mice::util::run $src 60 $cmd [file join $work xschem.log]]
+    set net [file join $out $cell.spice]
+    if {[dict get $r status] eq "timeout"} { reject $cell.sch "" "xschem did not finish netlisting within 60 s" }
+    if {![file exists $net] || [file size $net] == 0} {
+        reject $cell.sch "" "does not netlist (xschem: [string range [string trim [dict get $r output]] 0 300])"
+    }
+    return $net
+}
+
+# Parse and check an LVS netlist.  Returns a dict:
+#   top CELL  ports {...}  subckts {NAME {ports {...} devices {...} insts {...} file F}}
+proc mice::submission::parse_netlist {path cell contract allowed_devices} {
+    variable device_params
+    set text [mice::util::slurp $path]
+    # Join continuation lines, keeping the first line number of each statement.
+    set stmts {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string match +* $line]} {
+            if {![llength $stmts]} { reject $path $n "continuation with nothing to continue" }
+            lset stmts end 1 "[lindex $stmts end 1] [string range $line 1 end]"
+        } else {
+            lappend stmts [list $n $line]
+        }
+    }
+    set subckts {}
+    set cur ""
+    set schfile ""
+    foreach s $stmts {
+        lassign $s n line
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[regexp {^\*\* sch_path: (.*)$} $line -> p]} { set schfile [file tail $p]; continue }
+        if {[string match {\**} $line]} continue
+        set where [expr {$schfile ne "" ? $schfile : [file tail $path]}]
+        set words [regexp -all -inline {\S+} $line]
+        set w0 [string tolower [lindex $words 0]]
+        switch -glob -- $w0 {
+            .subckt {
+                if {$cur ne ""} { reject $where "" "nested .subckt in netlist line $n" }
+                set cur [lindex $words 1]
+                if {[dict exists $subckts $cur]} { reject $where "" "cell $cur defined twice" }
+                set ports [lrange $words 2 end]
+                foreach p $ports {
+                    if {[string first = $p] >= 0} { reject $where "" "cell $cur has parameters ($p): sizes must be written on the devices" }
+                }
+                dict set subckts $cur [dict create ports $ports devices {} insts {} file $where]
+            }
+            .ends { set cur "" }
+            .end { }
+            x* {
+                if {$cur eq ""} { reject $where "" "element outside any cell: $line" }
+                set name [lindex $words 0]
+                # Split into nodes, model, params: params are the trailing k=v words.
+                set params {}
+                set rest [lrange $words 1 end]
+                while {[llength $rest] && [string first = [lindex $rest end]] >= 0} {
+                    set params [linsert $params 0 [lindex $rest end]]
+                    set rest [lrange $rest 0 end-1]
+                }
+                set model [lindex $rest end]
+                set nodes [lrange $rest 0 end-1]
+                foreach nd $nodes {
+                    if {![regexp {^[A-Za-z0-9_#.:<>\[\]-]+$} $nd]} { reject $where "" "instance $name: bad net name '$nd'" }
+                }
+                if {[mice::tech::device_info $model] ne ""} {
+                    if {$model ni $allowed_devices} {
+                        reject $where "" "instance $name uses $model, which lab allows only as: [join $allowed_devices {, }]"
+                    }
+                    if {[llength $nodes] != 4} { reject $where "" "device $name has [llength $nodes] terminals, not 4" }
+                    set pd {}
+                    foreach kv $params {
+                        lassign [split $kv =] k v
+                        if {$k ni $device_params} { reject $where "" "device $name: parameter '$k' is not allowed" }
+                        if {[catch {mice::util::spice_number $v} num]} { reject $where "" "device $name: $k=$v is not a plain number" }
+                        dict set pd $k $num
+                    }
+                    foreach k {L W} {
+                        if {![dict exists $pd $k]} { reject $where "" "device $name has no $k" }
+                    }
+                    if {![dict exists $pd nf]} { dict set pd nf 1 }
+                    set m 1
+                    foreach k {m mult} { if {[dict exists $pd $k]} { set m [dict get $pd $k] } }
+                    dict set pd m $m
+                    set info [mice::tech::device_info $model]
+                    set nf [dict get $pd nf]
+                    if {$nf < 1 || $nf != int($nf) || $m < 1 || $m != int($m)} { reject $where "" "device $name: nf and m must be whole numbers >= 1" }
+                    if {[dict get $pd L] < [dict get $info lmin] - 1e-9} {
+                        reject $where "" "device $name ($model): L=[dict get $pd L] um is below the course minimum [dict get $info lmin] um"
+                    }
+                    if {[dict get $pd W] / $nf < [dict get $info wmin] - 1e-9} {
+                        reject $where "" "device $name ($model): W/nf=[expr {[dict get $pd W] / $nf}] um is below the minimum [dict get $info wmin] um"
+                    }
+                    dict with subckts $cur { lappend devices [dict create name $name model $model nodes $nodes params $pd] }
+                } else {
+                    if {[llength $params]} { reject $where "" "instance $name of $model passes parameters: sub-cells take none" }
+                    if {[string match -nocase sky130* $model]} {
+                        reject $where "" "instance $name uses $model: only lab devices and the submission's own cells are allowed"
+                    }
+                    dict with subckts $cur { lappend insts [dict create name $name cell $model nodes $nodes] }
+                }
+            }
+            default {
+                reject $where "" "netlist line '[string range $line 0 60]' is not a device or a cell instance (no sources, passives, models or SPICE directives in a lab cell)"
+            }
+        }
+    }
+    if {![dict exists $subckts $cell]} { reject $cell.sch "" "netlist has no cell named $cell" }
+    # Every instantiated cell defined, with matching pin count; no recursion.
+    dict for {name sc} $subckts {
+        foreach i [dict get $sc insts] {
+            set c [dict get $i cell]
+            if {![dict exists $subckts $c]} { reject [dict get $sc file] "" "instance [dict get $i name] of cell $c, which the submission does not define" }
+            if {[llength [dict get $i nodes]] != [llength [dict get $subckts $c ports]]} {
+                reject [dict get $sc file] "" "instance [dict get $i name] connects [llength [dict get $i nodes]] pins, cell $c has [llength [dict get $subckts $c ports]]"
+            }
+        }
+    }
+    check_recursion $subckts $cell {}
+    # The port contract, by name.
+    set have [dict get $subckts $cell ports]
+    set missing {}
+    foreach p $contract { if {$p ni $have} { lappend missing $p } }
+    set extra {}
+    foreach p $have { if {$p ni $contract} { lappend extra $p } }
+    if {[llength $missing] || [llength $extra]} {
+        set msg "port contract of $cell:"
+        if {[llength $missing]} { append msg " missing port(s) [join $missing {, }]" }
+        if {[llength $extra]} { append msg " unexpected port(s) [join $extra {, }]" }
+        reject $cell.sch "" $msg
+    }
+    return [dict create top $cell ports $have subckts $subckts]
+}
+
+proc mice::submission::check_recursion {subckts cell stack} {
+    if {$cell in $stack} { reject [dict get $subckts $cell file] "" "cell $cell instantiates itself" }
+    foreach i [dict get $subckts $cell insts] {
+        check_recursion $subckts [dict get $i cell] [linsert $stack end $cell]
+    }
+}
+
+# Count devices of the flattened cell, by model.
+proc mice::submission::device_count {parsed {cell ""}} {
+    if {$cell eq ""} { set cell [dict get $parsed top] }
+    set sc [dict get $parsed subckts $cell]
+    set n [llength [dict get $sc devices]]
+    foreach i [dict get $sc insts] { incr n [device_count $parsed [dict get $i cell]] }
+    return $n
+}
+
+# SPICE for simulation, written by the grader from the parsed netlist: the
+# student's text never reaches ngspice.  Diffusion area and perimeter follow
+# the kit's xschem formula for unshared contacts (0.29 um contacted diffusion).
+proc mice::submission::sim_netlist {parsed} {
+    set out "* device-under-test, rewritten by MiCE from the checked netlist\n"
+    dict for {name sc} [dict get $parsed subckts] {
+        append out ".subckt $name [join [dict get $sc ports]]\n"
+        foreach d [dict get $sc devices] {
+            set p [dict get $d params]
+            set W [dict get $p W]; set L [dict get $p L]; set nf [expr {int([dict get $p nf])}]
+            set ad [expr {int(($nf + 1) / 2) * $W / $nf * 0.29}]
+            set as [expr {int(($nf + 2) / 2) * $W / $nf * 0.29}]
+            set pd [expr {2 * int(($nf + 1) / 2) * ($W / $nf + 0.29)}]
+            set ps [expr {2 * int(($nf + 2) / 2) * ($W / $nf + 0.29)}]
+            append out [format "%s %s %s L=%g W=%g nf=%d ad=%g as=%g pd=%g ps=%g m=%d\n" \
+                [dict get $d name] [join [dict get $d nodes]] [dict get $d model] \
+                $L $W $nf $ad $as $pd $ps [expr {int([dict get $p m])}]]
+        }
+        foreach i [dict get $sc insts] {
+            append out "[dict get $i name] [join [dict get $i nodes]] [dict get $i cell]\n"
+        }
+        append out ".ends $name\n"
+    }
+    return $out
+}

@@ -1,0 +1,99 @@
+# util.tcl -- small helpers shared by the grader: files, units, running tools.
+
+namespace eval mice::util {}
+
+proc mice::util::slurp {file} {
+    set f [open $file r]
+    fconfigure $f -encoding binary -translation lf
+    set s [read $f]
+    close $f
+    return $s
+}
+
+proc mice::util::spit {file text} {
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    fconfigure $f -translation lf
+    puts -nonewline $f $text
+    close $f
+}
+
+# Engineering units used in spec tables and reports.
+proc mice::util::unit_scale {unit} {
+    set scales {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12
+                V 1 mV 1e-3 uV 1e-6 A 1 mA 1e-3 uA 1e-6 nA 1e-9 pA 1e-12
+                F 1 pF 1e-12 fF 1e-15 J 1 pJ 1e-12 fJ 1e-15 % 1 - 1 runs 1}
+    if {![dict exists $scales $unit]} { error "unknown unit '$unit'" }
+    return [dict get $scales $unit]
+}
+
+# A number for a report: three significant digits, no exponent for the
+# ranges the course uses.
+proc mice::util::fmt {x} {
+    if {$x eq "" || ![string is double -strict $x]} { return $x }
+    set a [expr {abs($x)}]
+    if {$a == 0} { return 0 }
+    if {$a >= 100} { return [format %.0f $x] }
+    if {$a >= 10} { return [format %.1f $x] }
+    if {$a >= 1} { return [format %.2f $x] }
+    if {$a >= 0.01} { return [format %.3f $x] }
+    return [format %.3g $x]
+}
+
+# Parse a SPICE number with an engineering suffix (1.5n, 300p, 2meg).
+proc mice::util::spice_number {s} {
+    set s [string tolower [string trim $s]]
+    if {[string is double -strict $s]} { return [expr {double($s)}] }
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $s -> num suf]} {
+        error "not a number: '$s'"
+    }
+    set mult {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    set m [expr {$suf eq "" ? 1.0 : [dict get $mult $suf]}]
+    return [expr {$num * $m}]
+}
+
+# The environment a tool run gets: only what the tools need, so a hostile
+# submission sees no secrets and the run is reproducible.
+proc mice::util::clean_env {home} {
+    set keep {}
+    foreach v {PATH PDK_ROOT PDK LANG LC_ALL TZ} {
+        if {[info exists ::env($v)]} { lappend keep $v=$::env($v) }
+    }
+    # One thread per ngspice: runs are parallel already, threads would fight.
+    lappend keep HOME=$home TMPDIR=$home OMP_NUM_THREADS=1
+    return $keep
+}
+
+# Run a command in DIR with a wall-clock limit and the reduced environment.
+# Returns a dict {status ok|timeout|error code N output TEXT}.  Never throws.
+proc mice::util::run {dir seconds cmd {logfile ""}} {
+    set argv [list env -i {*}[clean_env $dir] timeout -k 5 $seconds {*}$cmd]
+    set old [pwd]
+    cd $dir
+    set code 0
+    if {[catch {exec {*}$argv 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 1 }
+    }
+    cd $old
+    if {$logfile ne ""} { spit $logfile $out }
+    set status [expr {$code == 0 ? "ok" : ($code == 124 || $code == 137 ? "timeout" : "error")}]
+    return [dict create status $status code $code output $out]
+}
+
+# Copy the named files of a submission into a throw-away folder; the
+# submission itself is only ever read.
+proc mice::util::copy_files {files dest} {
+    file mkdir $dest
+    foreach f $files { file copy -force $f [file join $dest [file tail $f]] }
+}
+
+proc mice::util::now_ms {} { clock milliseconds }
+
+proc mice::util::random_token {} {
+    set t ""
+    for {set i 0} {$i < 12} {incr i} {
+        append t [string index "abcdefghijklmnopqrstuvwxyz0123456789" [expr {int(rand() * 36)}]]
+    }
+    return $t
+}
