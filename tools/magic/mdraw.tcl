@@ -6,7 +6,7 @@
 #   mdraw::erase LAYER x1 y1 x2 y2    erase a layer in a rectangle
 #   mdraw::pin NAME LAYER x1 y1 x2 y2 paint, label and make the label a port
 #   mdraw::mcon x y ?dir?             li->m1 contact with a legal m1 pad
-#   mdraw::via1 x y ?dir?             m1->m2 via with legal m1 and m2 pads
+#   mdraw::via1 x y ?d1? ?d2?         m1->m2 via with legal m1 and m2 pads
 #   mdraw::tapring TYPE x1 y1 x2 y2 ?w?  closed tap ring (n: nsubdiff, p: psubdiff)
 #   mdraw::place CELL INST x y        instance CELL at (x,y), no rotation
 #
@@ -14,6 +14,7 @@
 
 namespace eval mdraw {
     variable grid 0.005
+    namespace export rect crect erase pin mcon via1 tapring place
 }
 
 proc mdraw::s {v} {
@@ -61,15 +62,12 @@ proc mdraw::mcon {x y {dir h}} {
     crect locali $x $y 0.085 0.085
 }
 
-# metal1 -> metal2 via (0.15, enclosures 0.055 / 0.085 on both metals).
-proc mdraw::via1 {x y {dir h}} {
-    crect via1 $x $y 0.075 0.075
-    if {$dir eq "h"} {
-        crect metal1 $x $y 0.16 0.13
-        crect metal2 $x $y 0.16 0.13
-    } else {
-        crect metal1 $x $y 0.13 0.16
-        crect metal2 $x $y 0.13 0.16
+# metal1 -> metal2 via.  Magic's via1 area is cut + 0.055 enclosure (0.26);
+# each metal needs 0.03 more on one pair of sides: d1/d2 = h or v per metal.
+proc mdraw::via1 {x y {d1 h} {d2 v}} {
+    crect via1 $x $y 0.13 0.13
+    foreach m {metal1 metal2} d [list $d1 $d2] {
+        if {$d eq "h"} { crect $m $x $y 0.16 0.13 } else { crect $m $x $y 0.13 0.16 }
     }
 }
 
@@ -94,9 +92,10 @@ proc mdraw::tapring {type x1 y1 x2 y2 {w 0.17}} {
     rect locali $ix2 $y1 $x2 $y2
 }
 
-proc mdraw::place {cell inst x y} {
+# Instance CELL with its origin at (x,y); orient as getcell (e.g. v, h, 90).
+proc mdraw::place {cell inst x y {orient {}}} {
     box_um $x $y $x $y
-    getcell $cell
+    if {$orient eq ""} { getcell $cell child 0 0 } else { getcell $cell $orient child 0 0 }
     identify $inst
     select clear
 }

@@ -1,0 +1,312 @@
+# gen_layout.tcl -- draws the lab 1 reference layout (decoder4to16) in Magic.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         labs/lab1_decoder/reference/layout/gen_layout.tcl
+#
+# Environment: MICE_ROW_PITCH (um, default below), MICE_LAYOUT_OUT (folder for the
+# .mag files, default: this folder).  The committed .mag files are the output of
+# this script; see ../../layout-notes.md for the floorplan and the reasoning.
+#
+# Style: every gate is a horizontal poly line (transistor width runs along x),
+# so one NAND2+inverter stage fits one row of the bitcell pitch.  PMOS sit in
+# an n-well column on the left, NMOS in a p-well column on the right; each
+# column is closed by a tap ring (n+ ring in the n-well tied to VDD, p+ ring
+# tied to VSS).  Gates cross between the columns in metal1 only, so the rings
+# stay closed.  metal2 runs vertically: predecode bus, address lines, rails.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. .. .. tools magic mdraw.tcl]
+namespace import mdraw::rect mdraw::crect
+
+set P   [expr {[info exists env(MICE_ROW_PITCH)] ? $env(MICE_ROW_PITCH) : 2.72}]
+set out [expr {[info exists env(MICE_LAYOUT_OUT)] ? $env(MICE_LAYOUT_OUT) : $here}]
+set Ppd 2.6          ;# predecoder stage pitch (not bound to the array)
+set g   0.68         ;# gate pitch inside a stage (contact between gates)
+set Lp  0.35
+set Ln  0.15
+set tp  0.36         ;# metal2 track pitch
+set minP [expr {3*$g + 0.29 + 0.27}]
+file mkdir $out
+cd $out               ;# getcell reads placed cells from the working folder
+if {$P < $minP - 1e-9} { error "row pitch $P below the minimum $minP of this style" }
+
+# ---- column positions of a block (pmos diff left edge at x = 0) ----------------
+proc columns {WpI WnI ntr} {
+    set c [dict create]
+    dict set c ringL [list -0.44 -0.27]
+    set tlast [expr {0.15 + ($ntr-1)*$::tp}]
+    set xI [expr {max($WpI + 0.32, $tlast + 0.445)}]
+    dict set c xI $xI
+    dict set c xAB [set xAB [expr {$xI + 0.45}]]
+    dict set c ringRn [list [expr {$xAB+0.33}] [expr {$xAB+0.5}]]
+    set nw2 [expr {$xAB + 0.5 + 0.18}]
+    dict set c nw [list -0.62 $nw2]
+    set p1 [expr {$nw2 + 0.13}]
+    dict set c ringLp [list $p1 [expr {$p1+0.17}]]
+    dict set c xABn [set xABn [expr {$p1 + 0.17 + 0.33}]]
+    dict set c xs [set xs [expr {$xABn + 0.45}]]
+    dict set c xn0 [set xn0 [expr {$xs + 0.32}]]
+    set r1 [expr {$xn0 + $WnI + 0.27}]
+    dict set c ringRp [list $r1 [expr {$r1+0.17}]]
+    dict set c pw [list $nw2 [expr {$r1 + 0.17 + 0.18}]]
+    dict set c xe [expr {$r1 + 0.17 + 0.18}]
+    for {set k 0} {$k < $ntr} {incr k} { dict lappend c t [expr {0.15 + $k*$::tp}] }
+    return $c
+}
+
+# y of gates and gaps of a stage whose row starts at oy with pitch p
+proc ys {oy p} {
+    set yc [expr {$oy + $p/2.0}]
+    set g $::g
+    return [dict create yA [expr {$yc-$g}] yB $yc yI [expr {$yc+$g}] \
+        g0 [expr {$yc-1.5*$g}] g1 [expr {$yc-0.5*$g}] g2 [expr {$yc+0.5*$g}] g3 [expr {$yc+1.5*$g}]]
+}
+
+# Contact strip on a diffusion of width w starting at x0, centred at y.
+proc dcontact {type x0 w y} {
+    rect $type [expr {$x0+0.06}] [expr {$y-0.085}] [expr {$x0+$w-0.06}] [expr {$y+0.085}]
+    rect locali [expr {$x0-0.02}] [expr {$y-0.085}] [expr {$x0+$w+0.02}] [expr {$y+0.085}]
+}
+# metal1 strip over a contact strip with mcons every 0.36 um
+proc dstrap {x0 w y} {
+    set n [expr {max(1, int(($w - 0.29) / 0.36) + 1)}]
+    set span [expr {($n-1)*0.36}]
+    set xa [expr {$x0 + ($w - $span)/2.0}]
+    for {set i 0} {$i < $n} {incr i} { crect viali [expr {$xa + $i*0.36}] $y 0.085 0.085 }
+    rect metal1 [expr {$xa-0.145}] [expr {$y-0.115}] [expr {$xa+$span+0.145}] [expr {$y+0.115}]
+}
+# poly contact (licon 0.17, poly landing 0.33, li 0.17 x 0.33)
+proc pcon {x y} {
+    crect poly $x $y 0.165 0.165
+    crect polycont $x $y 0.085 0.085
+    crect locali $x $y 0.085 0.165
+}
+
+# One NAND2 + inverter stage: inputs A (next to the output in the nfet stack)
+# and B, internal node sel, output out.  W = {pAB pI nAB nI}.
+proc stage {c oy p W} {
+    global Lp Ln
+    lassign $W pAB pI nAB nI
+    set y [ys $oy $p]
+    dict with y {}
+    set xI [dict get $c xI]; set xAB [dict get $c xAB]
+    set xABn [dict get $c xABn]; set xs [dict get $c xs]; set xn0 [dict get $c xn0]
+    lassign [dict get $c ringL] rl1 rl2
+    lassign [dict get $c ringRp] rr1 rr2
+    # --- pfets: [VDD] A [sel] B [VDD] I [out], A/B parallel, I the inverter
+    rect pdiff 0 [expr {$g0-0.145}] $pAB [expr {$g2+0.145}]
+    rect pdiff 0 [expr {$yB+$Lp/2+0.075}] $pI [expr {$g3+0.145}]
+    foreach yy [list $yA $yB $yI] w [list $pAB $pAB $pI] xp [list $xAB $xAB $xI] {
+        rect pmoslvt 0 [expr {$yy-$Lp/2}] $w [expr {$yy+$Lp/2}]
+        rect poly -0.13 [expr {$yy-$Lp/2}] 0 [expr {$yy+$Lp/2}]
+        rect poly $w [expr {$yy-$Lp/2}] [expr {$xp+0.165}] [expr {$yy+$Lp/2}]
+        pcon $xp $yy
+    }
+    foreach yy [list $g0 $g1 $g2] { dcontact pdiffc 0 $pAB $yy }
+    dcontact pdiffc 0 $pI $g3
+    foreach yy [list $g0 $g2] { rect locali $rl1 [expr {$yy-0.085}] 0 [expr {$yy+0.085}] }
+    rect locali $pAB [expr {$g1-0.085}] [expr {$xI+0.085}] [expr {$g1+0.085}]
+    rect locali [expr {$xI-0.085}] [expr {$g1-0.085}] [expr {$xI+0.085}] [expr {$yI+0.165}]
+    mdraw::mcon $xI $g1 h
+    mdraw::mcon $xAB $yA h
+    mdraw::mcon $xAB $yB h
+    dstrap 0 $pI $g3
+    # --- nfets: [sel] A [n1] B [VSS] I [out]
+    rect ndiff $xn0 [expr {$g0-0.145}] [expr {$xn0+$nAB}] [expr {$g2+0.145}]
+    rect ndiff $xn0 [expr {$yB+$Ln/2+0.075}] [expr {$xn0+$nI}] [expr {$g3+0.145}]
+    foreach yy [list $yA $yB $yI] w [list $nAB $nAB $nI] xp [list $xABn $xABn $xs] {
+        rect nmoslvt $xn0 [expr {$yy-$Ln/2}] [expr {$xn0+$w}] [expr {$yy+$Ln/2}]
+        rect poly [expr {$xn0+$w}] [expr {$yy-$Ln/2}] [expr {$xn0+$w+0.13}] [expr {$yy+$Ln/2}]
+        rect poly [expr {$xp-0.165}] [expr {$yy-$Ln/2}] $xn0 [expr {$yy+$Ln/2}]
+        pcon $xp $yy
+    }
+    foreach yy [list $g0 $g2] { dcontact ndiffc $xn0 $nAB $yy }
+    dcontact ndiffc $xn0 $nI $g3
+    rect locali [expr {$xs-0.085}] [expr {$g0-0.085}] $xn0 [expr {$g0+0.085}]
+    rect locali [expr {$xs-0.085}] [expr {$g0-0.085}] [expr {$xs+0.085}] [expr {$yI+0.165}]
+    rect locali [expr {$xn0+$nAB}] [expr {$g2-0.085}] $rr2 [expr {$g2+0.085}]
+    mdraw::mcon $xs $g1 h
+    mdraw::mcon $xABn $yA h
+    mdraw::mcon $xABn $yB h
+    dstrap $xn0 $nI $g3
+    # --- metal1 crossings
+    rect metal1 $xAB [expr {$yA-0.07}] $xABn [expr {$yA+0.07}]
+    rect metal1 $xAB [expr {$yB-0.07}] $xABn [expr {$yB+0.07}]
+    rect metal1 $xI [expr {$g1-0.07}] $xs [expr {$g1+0.07}]
+    rect metal1 [expr {$pI-0.3}] [expr {$g3-0.07}] [expr {$xn0+0.3}] [expr {$g3+0.07}]
+    return $y
+}
+
+# Rings, wells and rail straps around rows [oy, oy + n*p) of a block.
+proc block_rings {c oy n p} {
+    set db [expr {$oy + $p/2.0 - 1.5*$::g - 0.145}]
+    set dt [expr {$oy + ($n-1)*$p + $p/2.0 + 1.5*$::g + 0.145}]
+    set y1 [expr {$db - 0.44}]; set y2 [expr {$dt + 0.44}]
+    lassign [dict get $c ringL] a1 a2
+    lassign [dict get $c ringRn] b1 b2
+    lassign [dict get $c ringLp] c1 c2
+    lassign [dict get $c ringRp] d1 d2
+    lassign [dict get $c nw] n1 n2
+    lassign [dict get $c pw] w1 w2
+    rect nwell $n1 [expr {$y1-0.18}] $n2 [expr {$y2+0.18}]
+    rect pwell $w1 [expr {$y1-0.18}] $w2 [expr {$y2+0.18}]
+    mdraw::tapring n $a1 $y1 $b2 $y2
+    mdraw::tapring p $c1 $y1 $d2 $y2
+    return [list [expr {$y1-0.18}] [expr {$y2+0.18}]]
+}
+
+# metal2 rail over a ring side (centre x) with an mcon+via1 stack at each y
+proc rail {x ylo yhi ystacks} {
+    rect metal2 [expr {$x-0.16}] $ylo [expr {$x+0.16}] $yhi
+    foreach y $ystacks {
+        crect viali $x $y 0.085 0.085
+        crect metal1 $x $y 0.16 0.13
+        crect via1 $x $y 0.13 0.13
+    }
+}
+proc ctr {pair} { expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0} }
+
+# ---------------------------------------------------------------- row_driver
+set Wrow {1.5 2.5 0.84 1.0}
+set crow [columns 2.5 1.0 8]
+load row_driver
+set y [stage $crow 0 $P $Wrow]
+dict with y {}
+rect nwell {*}[lindex [dict get $crow nw] 0] 0 {*}[lindex [dict get $crow nw] 1] $P
+rect pwell {*}[lindex [dict get $crow pw] 0] 0 {*}[lindex [dict get $crow pw] 1] $P
+set xe [dict get $crow xe]
+rect metal1 [dict get $crow xn0] [expr {$g3-0.07}] $xe [expr {$g3+0.07}]
+set xm [expr {([dict get $crow xAB] + [dict get $crow xABn]) / 2.0}]
+mdraw::pin P metal1 $xm [expr {$yA-0.07}] [expr {$xm+0.2}] [expr {$yA+0.07}]
+mdraw::pin Q metal1 $xm [expr {$yB-0.07}] [expr {$xm+0.2}] [expr {$yB+0.07}]
+mdraw::pin WL metal1 [expr {$xe-0.2}] [expr {$g3-0.07}] $xe [expr {$g3+0.07}]
+mdraw::pin VDD locali -0.2 [expr {$g0-0.085}] 0 [expr {$g0+0.085}]
+set xr [lindex [dict get $crow ringRp] 1]
+mdraw::pin VSS locali [expr {$xr-0.2}] [expr {$g2-0.085}] $xr [expr {$g2+0.085}]
+save [file join $out row_driver]
+
+# ---------------------------------------------------------------- predec2to4
+# Tracks (x over the pfet column): t0..t3 outputs (drawn by the parent),
+# t4..t7 free for the other predecoder's lines, t8..t11 inputs X0 X1 XB0 XB1.
+set Wpd {3 5 1.5 2.5}
+set cpd [columns 5 2.5 12]
+load predec2to4
+set tpd [dict get $cpd t]
+# lo inputs (X0, XB0) on the outer tracks so that no pin-stub via sits next to
+# a B-input via of the same stage
+set inx [dict create X0 [lindex $tpd 8] X1 [lindex $tpd 9] XB1 [lindex $tpd 10] XB0 [lindex $tpd 11]]
+set gy {}
+foreach s {0 1 2 3} hi {XB1 XB1 X1 X1} lo {XB0 X0 XB0 X0} {
+    set y [stage $cpd [expr {$s*$Ppd}] $Ppd $Wpd]
+    lappend gy $y
+    dict with y {}
+    foreach sig [list $hi $lo] yy [list $yA $yB] {
+        set x [dict get $inx $sig]
+        rect metal1 [expr {$x-0.13}] [expr {$yy-0.07}] [dict get $cpd xAB] [expr {$yy+0.07}]
+        mdraw::via1 $x $yy h v
+    }
+}
+lassign [block_rings $cpd 0 4 $Ppd] pdy1 pdy2
+set pdxl [expr {[lindex [dict get $cpd nw] 0]}]
+# input lines and their pin stubs (metal1 at g2 of a stage whose B input is
+# another signal, out to the left edge)
+set stubstage {X0 0 X1 2 XB1 1 XB0 3}
+foreach sig {X0 X1 XB0 XB1} {
+    set j [dict get $stubstage $sig]
+    set x [dict get $inx $sig]
+    set ymin 1e9; set ymax -1e9
+    foreach y $gy { foreach k {yA yB g2} { set ymin [expr {min($ymin,[dict get $y $k])}]; set ymax [expr {max($ymax,[dict get $y $k])}] } }
+    rect metal2 [expr {$x-0.07}] [expr {$ymin-0.16}] [expr {$x+0.07}] [expr {$ymax+0.16}]
+    set yy [dict get [lindex $gy $j] g2]
+    rect metal1 $pdxl [expr {$yy-0.07}] [expr {$x+0.13}] [expr {$yy+0.07}]
+    mdraw::via1 $x $yy h v
+}
+set stacks {}
+foreach y $gy { lappend stacks [dict get $y g1] }
+rail [ctr [dict get $cpd ringL]] $pdy1 $pdy2 $stacks
+rail [ctr [dict get $cpd ringRp]] $pdy1 $pdy2 $stacks
+# ports in contract order
+foreach sig {X0 X1 XB0 XB1} {
+    set yy [dict get [lindex $gy [dict get $stubstage $sig]] g2]
+    mdraw::pin $sig metal1 $pdxl [expr {$yy-0.07}] [expr {$pdxl+0.2}] [expr {$yy+0.07}]
+}
+foreach j {0 1 2 3} {
+    set yy [dict get [lindex $gy $j] g3]
+    set x [expr {[dict get $cpd xAB]}]
+    mdraw::pin P$j metal1 $x [expr {$yy-0.07}] [expr {$x+0.2}] [expr {$yy+0.07}]
+}
+set xv [ctr [dict get $cpd ringL]]
+mdraw::pin VDD metal2 [expr {$xv-0.16}] [expr {$pdy2-0.3}] [expr {$xv+0.16}] $pdy2
+set xv [ctr [dict get $cpd ringRp]]
+mdraw::pin VSS metal2 [expr {$xv-0.16}] [expr {$pdy2-0.3}] [expr {$xv+0.16}] $pdy2
+save [file join $out predec2to4]
+
+# ---------------------------------------------------------------- decoder4to16
+# Bottom to top: xph (A3A2 -> Q), xpl (A1A0 -> P), 16 row drivers.
+load decoder4to16
+set gap 1.7                                  ;# between blocks (n-well spacing 1.27)
+set pdh [expr {$pdy2 - $pdy1}]
+set yph [expr {-$pdy1}]
+set ypl [expr {$yph + $pdh + $gap}]
+mdraw::place predec2to4 xph 0 $yph
+mdraw::place predec2to4 xpl 0 $ypl
+# row block: ring outer bottom must sit gap above xpl's top
+set rb0 [expr {$P/2.0 - 1.5*$g - 0.145 - 0.44 - 0.18}]
+set yr [expr {$ypl + $pdh + $gap - $rb0}]
+for {set r 0} {$r < 16} {incr r} { mdraw::place row_driver xrow$r 0 [expr {$yr + $r*$P}] }
+lassign [block_rings $crow $yr 16 $P] rby1 rby2
+set t [dict get $crow t]
+# predecoder outputs onto the bus: P_i at t_i from xpl, Q_i at t_(4+i) from xph
+set top $rby2
+foreach inst {xpl xph} oy [list $ypl $yph] base {0 4} {
+    foreach i {0 1 2 3} {
+        set y [ys [expr {$oy + $i*$Ppd}] $Ppd]
+        set yy [dict get $y g3]
+        set x [lindex $t [expr {$base + $i}]]
+        mdraw::via1 $x $yy h v
+        rect metal1 [expr {$x-0.16}] [expr {$yy-0.115}] 1.0 [expr {$yy+0.115}]
+        rect metal2 [expr {$x-0.07}] [expr {$yy-0.16}] [expr {$x+0.07}] [expr {$rby2 - 0.5}]
+    }
+}
+# row hookups: P track to t[lo], Q track to t[4+hi]
+set xAB [dict get $crow xAB]
+set stacks {}
+for {set r 0} {$r < 16} {incr r} {
+    set y [ys [expr {$yr + $r*$P}] $P]
+    set lo [expr {$r % 4}]; set hi [expr {$r / 4}]
+    foreach k {yA yB} tr [list $lo [expr {4+$hi}]] {
+        set x [lindex $t $tr]; set yy [dict get $y $k]
+        rect metal1 [expr {$x-0.13}] [expr {$yy-0.07}] $xAB [expr {$yy+0.07}]
+        mdraw::via1 $x $yy h v
+    }
+    lappend stacks [dict get $y g1]
+}
+# rails: VDD on the left ring of all blocks, VSS on each right p-ring, strapped
+set xvdd [ctr [dict get $crow ringL]]
+set ybot [expr {$yph + $pdy1}]
+rail $xvdd $ybot $rby2 $stacks
+set xvss [ctr [dict get $crow ringRp]]
+rail $xvss [expr {$rby1 - 0.9}] $rby2 $stacks
+set xvss_pd [ctr [dict get $cpd ringRp]]
+set ys_strap [expr {$rby1 - 0.9}]
+rect metal2 [expr {$xvss-0.16}] [expr {$ys_strap-0.16}] [expr {$xvss_pd+0.16}] [expr {$ys_strap+0.16}]
+rect metal2 [expr {$xvss_pd-0.16}] [expr {$ypl + $pdy2 - 0.5}] [expr {$xvss_pd+0.16}] [expr {$ys_strap+0.16}]
+rect metal2 [expr {$xvss_pd-0.16}] [expr {$yph + $pdy2 - 0.5}] [expr {$xvss_pd+0.16}] [expr {$ypl + $pdy1 + 0.5}]
+# top-level ports, contract order
+set pdxl [lindex [dict get $cpd nw] 0]
+foreach {name inst sig} {A0 xpl X0 A1 xpl X1 A2 xph X0 A3 xph X1 AB0 xpl XB0 AB1 xpl XB1 AB2 xph XB0 AB3 xph XB1} {
+    set j [dict get $stubstage $sig]
+    set oy [expr {$inst eq "xpl" ? $ypl : $yph}]
+    set yy [dict get [ys [expr {$oy + $j*$Ppd}] $Ppd] g2]
+    mdraw::pin $name metal1 $pdxl [expr {$yy-0.07}] [expr {$pdxl+0.6}] [expr {$yy+0.07}]
+}
+set xe [dict get $crow xe]
+for {set r 0} {$r < 16} {incr r} {
+    set yy [dict get [ys [expr {$yr + $r*$P}] $P] g3]
+    mdraw::pin WL$r metal1 [expr {$xe-0.6}] [expr {$yy-0.07}] $xe [expr {$yy+0.07}]
+}
+mdraw::pin VDD metal2 [expr {$xvdd-0.16}] [expr {$rby2-0.3}] [expr {$xvdd+0.16}] $rby2
+mdraw::pin VSS metal2 [expr {$xvss-0.16}] [expr {$rby2-0.3}] [expr {$xvss+0.16}] $rby2
+save [file join $out decoder4to16]
+puts "MICE_GEN_DONE pitch=$P"
+quit -noprompt
