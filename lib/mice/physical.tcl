@@ -1,0 +1,777 @@
+# physical.tcl -- MiCE physical verification: DRC, LVS, extraction, course rules.
+#
+# Sourced by the grader (lib/mice/mice.tcl) or directly by a test.  Tcl 8.6
+# core only.  Every procedure takes a run folder RUNDIR where all its output
+# goes, runs each tool under `timeout` in a throw-away copy of the submission's
+# .mag files (RUNDIR/<step>/), never writes into the submission, never throws
+# on a bad layout and returns a dict.  Every dict carries
+#     pass 0|1   message "one line naming the file and the cause"   log FILE
+#     seconds    wall time of the step
+#
+# API
+#   mice::physical::drc RUNDIR MAGDIR CELL
+#       Magic drc(full) over CELL flattened (so errors inside sub-cells count).
+#       -> errors N  pass  first {{rule x y} ...} (first box of each rule, um)
+#          by_rule {rule count ...}  gds RUNDIR/CELL.gds (written from the
+#          hierarchical cell, for KLayout)  log
+#   mice::physical::klayout_drc RUNDIR GDS CELL
+#       KLayout sky130A_mr.drc with feol, beol and offgrid on (no density:
+#       the deck has none).  -> errors N  pass  by_rule {...}  report FILE  log
+#   mice::physical::extract RUNDIR MAGDIR CELL ?PORTS?
+#       Flattened extraction.  -> lvs CELL.lvs.spice (devices only),
+#          pex_c CELL.pex_c.spice (devices + every parasitic C to ground or
+#          coupling), pex_rc CELL.pex_rc.spice (R+C, extresist), ports {..}
+#          as labelled in the layout, pass, log.  Every netlist is
+#          `.subckt CELL <ports>`; with PORTS given and equal as a set to the
+#          layout ports, the .subckt line is written in PORTS order.
+#   mice::physical::lvs RUNDIR LAYSPICE SCHSPICE CELL PORTS
+#       netgen with sky130A_setup.tcl.  -> match 0|1 (unique)  property_errors N
+#          pin_errors {..}  blackbox {..}  pass  report FILE  json FILE  log
+#       pass = unique match, 0 property errors, no pin error, no black box.
+#       Pin errors: layout port names differ from PORTS (missing/extra), or a
+#       matched pin pair with different names (a swap of two labels).
+#   mice::physical::rules RUNDIR MAGDIR CELL ?OPTS?
+#       The course rule script.  OPTS dict: allowed {model ...} (default the
+#       two lvt devices), pfet_lvt_lmin 0.35, forbid {glob ...}.
+#       -> violations {{rule what where} ...}  devices N  pass  log
+#       rule is one of guard_ring, device_type, pfet_lvt_length,
+#       forbidden_cell, kit_cell, no_devices, tool.
+#   mice::physical::check_all RUNDIR MAGDIR CELL SCHSPICE PORTS ?OPTS?
+#       All of the above in order -> dict drc klayout extract lvs rules.
+#
+# Guard-ring rule (course definition, see labs/lab1_decoder/layout-notes.md):
+# every nfet must lie inside a closed loop of p+ tap (psubdiff/psubdiffcont),
+# every pfet inside a closed loop of n+ tap (nsubdiff/nsubdiffcont).  "Inside"
+# means the transistor cannot be reached from outside the cell's bounding box
+# without crossing that tap; one ring may hold a whole group of devices.
+
+package require Tcl 8.6
+
+namespace eval mice::physical {
+    variable pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A]
+    # seconds per tool run
+    variable limit [dict create magic 300 netgen 300 klayout 900]
+    variable lvt_models {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
+    variable forbid {sky130_fd_sc_* sky130_fd_bd_sram* sky130_sram_* sky130_fd_io* sky130_ef_*}
+    variable flatname mice_flat
+}
+
+proc mice::physical::magicrc {} { variable pdk; file join $pdk libs.tech magic sky130A.magicrc }
+proc mice::physical::netgen_setup {} { variable pdk; file join $pdk libs.tech netgen sky130A_setup.tcl }
+proc mice::physical::klayout_deck {} { variable pdk; file join $pdk libs.tech klayout drc sky130A_mr.drc }
+
+proc mice::physical::slurp {f} {
+    set h [open $f r]; set t [read $h]; close $h; return $t
+}
+proc mice::physical::spit {f text} {
+    set h [open $f w]; puts -nonewline $h $text; close $h
+}
+
+# Run CMD in DIR under `timeout`, stdout+stderr to LOG, reduced environment.
+# -> dict status ok|timeout|error code N
+proc mice::physical::run {dir seconds cmd log} {
+    set keep {}
+    foreach v {PATH PDK_ROOT PDK LANG LC_ALL TZ} {
+        if {[info exists ::env($v)]} { lappend keep $v=$::env($v) }
+    }
+    lappend keep HOME=$dir TMPDIR=$dir
+    set argv [list env -i {*}$keep timeout -k 5 $seconds {*}$cmd]
+    set code 0
+    set old [pwd]
+    cd $dir
+    if {[catch {exec {*}$argv >& $log} out opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    cd $old
+    set status [expr {$code == 0 ? "ok" : ($code == 124 || $code == 137 ? "timeout" : "error")}]
+    return [dict create status $status code $code]
+}
+
+proc mice::physical::fail {msg args} {
+    return [dict create pass 0 message $msg {*}$args]
+}
+
+proc mice::physical::valid_cell {cell} {
+    regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell
+}
+
+# Copy MAGDIR/*.mag into RUNDIR/STEP (fresh).  -> {ok DIR} or {error MSG}
+proc mice::physical::stage {rundir step magdir cell} {
+    if {![valid_cell $cell]} { return [list error "cell name '$cell' is not a plain identifier"] }
+    if {![file isdirectory $magdir]} { return [list error "layout folder $magdir does not exist"] }
+    if {![file exists [file join $magdir $cell.mag]]} {
+        return [list error "layout $magdir/$cell.mag does not exist"]
+    }
+    set dir [file normalize [file join $rundir $step]]
+    file delete -force $dir
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $magdir -types f *.mag] {
+        file copy -force $f [file join $dir [file tail $f]]
+    }
+    return [list ok $dir]
+}
+
+# Run a Magic Tcl script (text) in DIR.  The script writes its results with
+# `mice_result KEY VALUE` into DIR/NAME.result; that file is read back as a
+# dict (not evaluated).  -> dict status ... result DICT log FILE
+proc mice::physical::magic {dir name script} {
+    variable limit
+    set res [file join $dir $name.result]
+    set log [file join $dir $name.log]
+    file delete $res
+    set pre [string map [list @RES@ [list $res]] {
+        set ::mice_res_file @RES@
+        proc mice_result {k v} {
+            set h [open $::mice_res_file a]; puts $h [list $k $v]; close $h
+        }
+    }]
+    set post {
+        mice_result done 1
+        quit -noprompt
+    }
+    spit [file join $dir $name.tcl] "$pre\n$script\n$post\n"
+    set r [run $dir [dict get $limit magic] \
+        [list magic -dnull -noconsole -rcfile [magicrc] [file join $dir $name.tcl]] $log]
+    set d [dict create]
+    if {[file exists $res]} {
+        foreach line [split [slurp $res] \n] {
+            if {$line eq ""} continue
+            if {[catch {dict set d [lindex $line 0] [lindex $line 1]}]} continue
+        }
+    }
+    dict set r result $d
+    dict set r log $log
+    return $r
+}
+
+proc mice::physical::tool_trouble {r what} {
+    set st [dict get $r status]
+    if {$st eq "timeout"} { return "$what timed out (log [dict get $r log])" }
+    if {![dict exists $r result done]} { return "$what stopped before the end (status $st, log [dict get $r log])" }
+    return ""
+}
+
+# --------------------------------------------------------------------- DRC
+proc mice::physical::drc_impl {rundir magdir cell} {
+    variable flatname
+    set t0 [clock milliseconds]
+    lassign [stage $rundir drc $magdir $cell] st dir
+    if {$st ne "ok"} { return [fail $dir errors -1 first {} by_rule {} log {} seconds 0] }
+    set gds [file join [file normalize $rundir] $cell.gds]
+    set script [string map [list @CELL@ $cell @FLAT@ $flatname @GDS@ [list $gds]] {
+        load @CELL@
+        mice_result cells [cellname list allcells]
+        select top cell
+        flatten @FLAT@
+        load @FLAT@
+        select top cell
+        drc style drc(full)
+        drc check
+        drc catchup
+        set sc [cif scale out]
+        set n 0; set by {}; set first {}
+        foreach {why boxes} [drc listall why] {
+            incr n [llength $boxes]
+            lappend by $why [llength $boxes]
+            lassign [lindex $boxes 0] x1 y1 x2 y2
+            lappend first [list $why [format %.3f [expr {($x1+$x2)/2.0*$sc}]] [format %.3f [expr {($y1+$y2)/2.0*$sc}]]]
+        }
+        mice_result errors $n
+        mice_result by_rule $by
+        mice_result first $first
+        load @CELL@
+        gds write @GDS@
+        mice_result gds_done 1
+    }]
+    set r [magic $dir drc $script]
+    set log [dict get $r log]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    set trouble [tool_trouble $r "Magic DRC of $magdir/$cell.mag"]
+    if {$trouble ne "" || ![dict exists $r result errors]} {
+        if {$trouble eq ""} { set trouble "Magic DRC of $magdir/$cell.mag gave no count (log $log)" }
+        return [fail $trouble errors -1 first {} by_rule {} log $log gds {} seconds $secs]
+    }
+    set res [dict get $r result]
+    set n [dict get $res errors]
+    set by {}
+    foreach {w c} [dict get $res by_rule] { lappend by [list $w $c] }
+    set by [lsort -integer -decreasing -index 1 $by]
+    set msg [expr {$n == 0 ? "Magic drc(full): 0 errors in $cell" :
+        "Magic drc(full): $n errors in $magdir/$cell.mag, e.g. [lindex [dict get $res first] 0]"}]
+    return [dict create pass [expr {$n == 0}] errors $n first [dict get $res first] \
+        by_rule [concat {*}$by] gds [expr {[dict exists $res gds_done] ? $gds : ""}] \
+        log $log seconds $secs message $msg]
+}
+
+# ------------------------------------------------------------- KLayout DRC
+proc mice::physical::klayout_drc_impl {rundir gds cell} {
+    variable limit
+    set t0 [clock milliseconds]
+    set rundir [file normalize $rundir]
+    set dir [file join $rundir klayout]
+    file delete -force $dir
+    file mkdir $dir
+    set log [file join $dir klayout_drc.log]
+    if {![valid_cell $cell] || ![file exists $gds]} {
+        return [fail "no GDS $gds for KLayout DRC" errors -1 by_rule {} report {} log {} seconds 0]
+    }
+    set rep [file join $dir $cell.lyrdb]
+    set r [run $dir [dict get $limit klayout] [list klayout -b -r [klayout_deck] \
+        -rd input=[file normalize $gds] -rd top_cell=$cell -rd report=$rep \
+        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2] $log]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {[dict get $r status] ne "ok" || ![file exists $rep]} {
+        return [fail "KLayout DRC of $gds: [dict get $r status] (log $log)" errors -1 by_rule {} report $rep log $log seconds $secs]
+    }
+    # A lyrdb report: one <item> per error, its <category> names the rule.
+    set xml [slurp $rep]
+    set n 0; set by [dict create]
+    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $xml] {
+        incr n
+        set cat "?"
+        regexp {<category>'?([^<']*)'?</category>} $body -> cat
+        dict incr by $cat
+    }
+    set msg [expr {$n == 0 ? "KLayout sky130A_mr.drc (feol, beol, offgrid): 0 errors" :
+        "KLayout sky130A_mr.drc: $n errors in $gds ([join [dict keys $by] {, }])"}]
+    return [dict create pass [expr {$n == 0}] errors $n by_rule $by report $rep log $log seconds $secs message $msg]
+}
+
+# -------------------------------------------------------------- extraction
+proc mice::physical::spice_ports {file cell} {
+    # ports of `.subckt CELL ...` (with + continuations) in FILE, or {} if absent
+    if {![file exists $file]} { return {} }
+    set text [string map {"\n+" " "} [slurp $file]]
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
+            set ports {}
+            foreach p [lrange $line 2 end] { if {[string first = $p] < 0} { lappend ports $p } }
+            return $ports
+        }
+    }
+    return {}
+}
+
+# Rename the flat cell to CELL in a netlist and optionally reorder its ports.
+proc mice::physical::fix_netlist {file flat cell ports} {
+    set text [slurp $file]
+    set text [string map {"\n+" " "} $text]
+    set out {}
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $flat} {
+            set lp [lrange $line 2 end]
+            if {[llength $ports] && [lsort $ports] eq [lsort $lp]} { set lp $ports }
+            set line ".subckt $cell [join $lp]"
+        } elseif {[string match -nocase ".ends*" $line]} {
+            set line ".ends"
+        }
+        lappend out $line
+    }
+    spit $file [join $out \n]\n
+}
+
+proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
+    variable flatname
+    set t0 [clock milliseconds]
+    lassign [stage $rundir extract $magdir $cell] st dir
+    if {$st ne "ok"} { return [fail $dir lvs {} pex_c {} pex_rc {} ports {} log {} seconds 0] }
+    set rundir [file normalize $rundir]
+    set lvs [file join $rundir $cell.lvs.spice]
+    set pc [file join $rundir $cell.pex_c.spice]
+    set prc [file join $rundir $cell.pex_rc.spice]
+    foreach f [list $lvs $pc $prc] { file delete $f }
+    set script [string map [list @CELL@ $cell @FLAT@ $flatname @LVS@ [list $lvs] @PC@ [list $pc] @PRC@ [list $prc]] {
+        load @CELL@
+        select top cell
+        flatten @FLAT@
+        load @FLAT@
+        select top cell
+        extract all
+        ext2spice lvs
+        ext2spice -o @LVS@
+        mice_result lvs 1
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice -o @PC@
+        mice_result pex_c 1
+        extract do resistance
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice extresist on
+        ext2spice -o @PRC@
+        mice_result pex_rc 1
+    }]
+    set r [magic $dir extract $script]
+    set log [dict get $r log]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    set trouble [tool_trouble $r "Magic extraction of $magdir/$cell.mag"]
+    foreach f [list $lvs $pc $prc] {
+        if {[file exists $f]} { fix_netlist $f $flatname $cell $ports }
+    }
+    set lp [spice_ports $lvs $cell]
+    if {$trouble ne "" || ![file exists $lvs]} {
+        if {$trouble eq ""} { set trouble "Magic extraction of $magdir/$cell.mag wrote no netlist (log $log)" }
+        return [fail $trouble lvs {} pex_c {} pex_rc {} ports $lp log $log seconds $secs]
+    }
+    set ndev 0
+    foreach line [split [slurp $lvs] \n] { if {[string match -nocase {x*} $line]} { incr ndev } }
+    return [dict create pass [expr {$ndev > 0}] lvs $lvs \
+        pex_c [expr {[file exists $pc] ? $pc : ""}] pex_rc [expr {[file exists $prc] ? $prc : ""}] \
+        ports $lp devices $ndev log $log seconds $secs \
+        message [expr {$ndev > 0 ? "extracted $ndev devices from $cell" : "no device extracted from $magdir/$cell.mag"}]]
+}
+
+# --------------------------------------------------------------------- LVS
+# Simple JSON reader sufficient for netgen's -json output (objects, arrays,
+# strings, numbers).  Returns Tcl values: objects as dicts, arrays as lists.
+proc mice::physical::json_parse {text} {
+    set pos 0
+    return [json_value $text pos]
+}
+proc mice::physical::json_ws {text posv} {
+    upvar $posv pos
+    while {$pos < [string length $text] && [string is space [string index $text $pos]]} { incr pos }
+}
+proc mice::physical::json_value {text posv} {
+    upvar $posv pos
+    json_ws $text pos
+    set c [string index $text $pos]
+    switch -- $c {
+        "\{" {
+            incr pos; set d [dict create]
+            json_ws $text pos
+            if {[string index $text $pos] eq "\}"} { incr pos; return $d }
+            while 1 {
+                json_ws $text pos
+                set k [json_value $text pos]
+                json_ws $text pos; incr pos ;# :
+                dict set d $k [json_value $text pos]
+                json_ws $text pos
+                set c [string index $text $pos]; incr pos
+                if {$c eq "\}"} { return $d }
+                if {$c ne ","} { error "json: expected , at $pos" }
+            }
+        }
+        "\[" {
+            incr pos; set l {}
+            json_ws $text pos
+            if {[string index $text $pos] eq "\]"} { incr pos; return $l }
+            while 1 {
+                lappend l [json_value $text pos]
+                json_ws $text pos
+                set c [string index $text $pos]; incr pos
+                if {$c eq "\]"} { return $l }
+                if {$c ne ","} { error "json: expected , at $pos" }
+            }
+        }
+        "\"" {
+            incr pos; set s ""
+            while {$pos < [string length $text]} {
+                set c [string index $text $pos]
+                if {$c eq "\\"} {
+                    incr pos
+                    set e [string index $text $pos]
+                    switch -- $e { n { append s \n } t { append s \t } u { append s ? ; incr pos 4 } default { append s $e } }
+                } elseif {$c eq "\""} {
+                    incr pos; return $s
+                } else { append s $c }
+                incr pos
+            }
+            error "json: unterminated string"
+        }
+        default {
+            regexp {\A[^,\]\}\s]+} [string range $text $pos end] tok
+            if {![info exists tok]} { error "json: bad token at $pos" }
+            incr pos [string length $tok]
+            return $tok
+        }
+    }
+}
+
+# Subcircuit names defined in a netlist, and models instantiated (X lines).
+proc mice::physical::netlist_cells {file} {
+    set defs {}; set uses {}
+    set text [string map {"\n+" " "} [slurp $file]]
+    foreach line [split $text \n] {
+        set w [string tolower [lindex $line 0]]
+        if {$w eq ".subckt"} { lappend defs [lindex $line 1] }
+        if {[string match x* $w]} {
+            set model ""
+            foreach tok [lrange $line 1 end] { if {[string first = $tok] >= 0} break; set model $tok }
+            lappend uses $model
+        }
+    }
+    return [list [lsort -unique $defs] [lsort -unique $uses]]
+}
+
+proc mice::physical::lvs_impl {rundir layspice schspice cell ports} {
+    variable limit
+    set t0 [clock milliseconds]
+    set rundir [file normalize $rundir]
+    set dir [file join $rundir lvs]
+    file delete -force $dir
+    file mkdir $dir
+    set rep [file join $dir $cell.lvs.report]
+    set js [file join $dir $cell.lvs.json]
+    set log [file join $dir netgen.log]
+    set base [dict create match 0 property_errors -1 pin_errors {} blackbox {} report $rep json $js log $log seconds 0]
+    if {![valid_cell $cell]} { return [fail "cell name '$cell' is not a plain identifier" {*}$base] }
+    foreach f [list $layspice $schspice] {
+        if {![file exists $f]} { return [fail "netlist $f does not exist" {*}$base] }
+    }
+    # Black boxes: an instance whose model is neither a kit device nor defined.
+    set blackbox {}
+    foreach f [list $layspice $schspice] side {layout schematic} {
+        lassign [netlist_cells $f] defs uses
+        foreach m $uses {
+            if {[string match sky130_fd_pr__* $m]} continue
+            if {[lsearch -exact $defs $m] < 0} { lappend blackbox "$side: $m (no definition in [file tail $f])" }
+        }
+    }
+    # Pin names against the port contract.
+    set pin_errors {}
+    set lp [spice_ports $layspice $cell]
+    if {![llength $lp]} { lappend pin_errors "layout netlist has no .subckt $cell" }
+    foreach p $ports { if {[lsearch -exact $lp $p] < 0} { lappend pin_errors "port $p missing in layout" } }
+    foreach p $lp { if {[lsearch -exact $ports $p] < 0} { lappend pin_errors "layout pin $p is not in the port contract" } }
+    set r [run $dir [dict get $limit netgen] [list netgen -batch lvs \
+        "[file normalize $layspice] $cell" "[file normalize $schspice] $cell" \
+        [netgen_setup] $rep -json] $log]
+    dict set base seconds [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {[dict get $r status] eq "timeout" || ![file exists $rep]} {
+        return [fail "netgen on $cell: [dict get $r status] (log $log)" {*}$base pin_errors $pin_errors blackbox $blackbox]
+    }
+    set text [slurp $rep]
+    set final ""
+    regexp {Final result:\s*([^\n]*)} $text -> final
+    set match [expr {[string match "*Circuits match uniquely*" $final]}]
+    foreach line [split $text \n] {
+        if {[regexp {[Cc]ell (\S+) .*black box} $line -> c] || [regexp {(\S+) is a black box} $line -> c]} {
+            if {![string match sky130_fd_pr__* $c] && [lsearch $blackbox "netgen: $c"] < 0} { lappend blackbox "netgen: $c" }
+        }
+    }
+    # Property errors and pin pairs from the JSON record of the top circuit.
+    set nprop 0
+    set topfound 0
+    if {[file exists $js] && ![catch {json_parse [slurp $js]} jl]} {
+        foreach c $jl {
+            if {![dict exists $c name]} continue
+            set props {}
+            if {[dict exists $c properties]} { set props [dict get $c properties] }
+            incr nprop [llength $props]
+            if {[lindex [dict get $c name] 0] eq $cell} {
+                set topfound 1
+                if {[dict exists $c pins]} {
+                    lassign [dict get $c pins] p1 p2
+                    foreach a $p1 b $p2 {
+                        if {$a ne $b} { lappend pin_errors "layout pin $a matched schematic pin $b" }
+                    }
+                }
+            }
+        }
+    }
+    if {[string match "*Property errors were found*" $text] && $nprop == 0} { set nprop 1 }
+    if {[regexp {failed pin matching} $text]} { lappend pin_errors "netgen: top level cell failed pin matching" }
+    if {!$topfound} { lappend pin_errors "netgen reported no comparison of $cell" }
+    set pass [expr {$match && $nprop == 0 && ![llength $pin_errors] && ![llength $blackbox]}]
+    set why {}
+    if {!$match} { lappend why "netlists do not match uniquely ($final)" }
+    if {$nprop} { lappend why "$nprop property (device size) errors" }
+    if {[llength $pin_errors]} { lappend why "pins: [join $pin_errors {; }]" }
+    if {[llength $blackbox]} { lappend why "black boxes: [join $blackbox {; }]" }
+    set msg [expr {$pass ? "LVS: $cell matches uniquely, 0 property errors, pins by name" :
+        "LVS of [file tail $layspice] against [file tail $schspice]: [join $why {; }]"}]
+    return [dict merge $base [dict create pass $pass match $match property_errors $nprop \
+        pin_errors $pin_errors blackbox $blackbox message $msg]]
+}
+
+# ------------------------------------------------------------ course rules
+# Parse a Magic .ext file: scale, devices, uses.
+proc mice::physical::read_ext {file} {
+    set unit 0.01
+    set devs {}; set uses {}
+    foreach line [split [slurp $file] \n] {
+        switch -- [lindex $line 0] {
+            scale { set unit [expr {[lindex $line 3] / 1e8}] }
+            device {
+                # device msubckt MODEL x1 y1 x2 y2 params... "sub" "gate" ...
+                set model [lindex $line 2]
+                lassign [lrange $line 3 6] x1 y1
+                set l ""; set w ""
+                foreach tok [lrange $line 7 end] {
+                    regexp {^l=([-0-9.]+)$} $tok -> l
+                    regexp {^w=([-0-9.]+)$} $tok -> w
+                }
+                lappend devs [list [lindex $line 1] $model $x1 $y1 $l $w]
+            }
+            use {
+                set id [lindex $line 2]
+                set arr {}
+                if {[regexp {^(.*?)\[(-?\d+):(-?\d+):(-?\d+)\](?:\[(-?\d+):(-?\d+):(-?\d+)\])?$} $id -> base a b s c d t]} {
+                    set id $base; set arr [list $a $b $s $c $d $t]
+                }
+                lappend uses [list [lindex $line 1] $id $arr [lrange $line 3 8]]
+            }
+        }
+    }
+    return [dict create unit $unit devs $devs uses $uses]
+}
+
+# Flatten the device list of CELL from the hierarchical .ext files in DIR.
+# -> list of {path model x_um y_um l_um w_um}
+proc mice::physical::flat_devices {dir cell {xf {1 0 0 0 1 0}} {path ""} {depth 0}} {
+    set f [file join $dir $cell.ext]
+    if {![file exists $f] || $depth > 30} { return {} }
+    set e [read_ext $f]
+    set u [dict get $e unit]
+    lassign $xf a b c d ee ff
+    set out {}
+    foreach dv [dict get $e devs] {
+        lassign $dv class model x y l w
+        set X [expr {$a*$x + $b*$y + $c}]
+        set Y [expr {$d*$x + $ee*$y + $ff}]
+        lappend out [list [string trimright $path /] $model [expr {$X*$u}] [expr {$Y*$u}] \
+            [expr {$l eq "" ? "" : $l*$u}] [expr {$w eq "" ? "" : $w*$u}] $class]
+    }
+    foreach us [dict get $e uses] {
+        lassign $us def id arr t
+        lassign $t ta tb tc td te tf
+        set insts {}
+        if {[llength $arr]} {
+            lassign $arr xa xb xs ya yb ys
+            # Magic array: element (i,j) offset by (i-xa)*xs, (j-ya)*ys in the child frame
+            if {$ya eq ""} { set ya 0; set yb 0; set ys 0 }
+            set xs [expr {abs($xs)}]; set ys [expr {abs($ys)}]
+            for {set i [expr {min($xa,$xb)}]} {$i <= max($xa,$xb)} {incr i} {
+                for {set j [expr {min($ya,$yb)}]} {$j <= max($ya,$yb)} {incr j} {
+                    set ox [expr {($i - $xa) * ($xb >= $xa ? $xs : -$xs)}]
+                    set oy [expr {($j - $ya) * ($yb >= $ya ? $ys : -$ys)}]
+                    lappend insts "$id\[$i,$j\]" [list $ta $tb [expr {$tc + $ta*$ox + $tb*$oy}] $td $te [expr {$tf + $td*$ox + $te*$oy}]]
+                }
+            }
+        } else {
+            lappend insts $id $t
+        }
+        foreach {nm tt} $insts {
+            lassign $tt ta tb tc td te tf
+            # compose: parent(xf) o child(tt)
+            set na [expr {$a*$ta + $b*$td}]; set nb [expr {$a*$tb + $b*$te}]
+            set nc [expr {$a*$tc + $b*$tf + $c}]
+            set nd [expr {$d*$ta + $ee*$td}]; set ne [expr {$d*$tb + $ee*$te}]
+            set nf [expr {$d*$tc + $ee*$tf + $ff}]
+            lappend out {*}[flat_devices $dir $def [list $na $nb $nc $nd $ne $nf] "${path}${nm}($def)/" [expr {$depth+1}]]
+        }
+    }
+    return $out
+}
+
+# Rectangles (um) of the given layers in a saved .mag file.
+proc mice::physical::mag_rects {file layers} {
+    set unit 0.01
+    set cur ""; set rects {}
+    foreach line [split [slurp $file] \n] {
+        if {[lindex $line 0] eq "magscale"} { set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}] }
+        if {[regexp {^<< (\S+) >>} $line -> cur]} continue
+        if {[lindex $line 0] eq "rect" && [lsearch -exact $layers $cur] >= 0} {
+            lassign [lrange $line 1 4] x1 y1 x2 y2
+            lappend rects [list [expr {$x1*$unit}] [expr {$y1*$unit}] [expr {$x2*$unit}] [expr {$y2*$unit}]]
+        }
+    }
+    return $rects
+}
+
+# Which POINTS ({x y} ...) are enclosed by RECTS: a point is enclosed when its
+# grid cell cannot be reached from the border of the bounding box without
+# crossing a rectangle.  Compressed-coordinate flood fill.  -> list of 0|1
+proc mice::physical::enclosed {rects points} {
+    if {![llength $rects]} { return [lrepeat [llength $points] 0] }
+    set xs {}; set ys {}
+    foreach r $rects { lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
+    foreach p $points { lassign $p x y; lappend xs $x; lappend ys $y }
+    set xs [lsort -real -unique $xs]; set ys [lsort -real -unique $ys]
+    set xs [list [expr {[lindex $xs 0]-1}] {*}$xs [expr {[lindex $xs end]+1}]]
+    set ys [list [expr {[lindex $ys 0]-1}] {*}$ys [expr {[lindex $ys end]+1}]]
+    set nx [expr {[llength $xs]-1}]; set ny [expr {[llength $ys]-1}]
+    set ix [dict create]; set i 0; foreach x $xs { dict set ix $x $i; incr i }
+    set iy [dict create]; set i 0; foreach y $ys { dict set iy $y $i; incr i }
+    # blocked cells: cell (i,j) spans xs(i)..xs(i+1), ys(j)..ys(j+1)
+    set grid [lrepeat [expr {$nx*$ny}] 0]
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        for {set i [dict get $ix $x1]} {$i < [dict get $ix $x2]} {incr i} {
+            for {set j [dict get $iy $y1]} {$j < [dict get $iy $y2]} {incr j} {
+                lset grid [expr {$j*$nx+$i}] 1
+            }
+        }
+    }
+    # flood from cell (0,0) which lies outside everything; 2 = reached
+    set stack [list 0]
+    lset grid 0 2
+    while {[llength $stack]} {
+        set k [lindex $stack end]
+        set stack [lreplace $stack [set stack end] end]
+        set i [expr {$k % $nx}]; set j [expr {$k / $nx}]
+        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+            set a [expr {$i+$di}]; set b [expr {$j+$dj}]
+            if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
+            set q [expr {$b*$nx+$a}]
+            if {[lindex $grid $q] == 0} { lset grid $q 2; lappend stack $q }
+        }
+    }
+    set out {}
+    foreach p $points {
+        lassign $p x y
+        # the cell just above-right of the point (the point is a grid line)
+        set i [dict get $ix $x]; set j [dict get $iy $y]
+        set v [lindex $grid [expr {$j*$nx+$i}]]
+        lappend out [expr {$v != 2}]
+    }
+    return $out
+}
+
+proc mice::physical::rules_impl {rundir magdir cell {opts {}}} {
+    variable lvt_models
+    variable forbid
+    variable flatname
+    set t0 [clock milliseconds]
+    set allowed [expr {[dict exists $opts allowed] ? [dict get $opts allowed] : $lvt_models}]
+    set lmin [expr {[dict exists $opts pfet_lvt_lmin] ? [dict get $opts pfet_lvt_lmin] : 0.35}]
+    set forb [expr {[dict exists $opts forbid] ? [dict get $opts forbid] : $forbid}]
+    lassign [stage $rundir rules $magdir $cell] st dir
+    if {$st ne "ok"} { return [fail $dir violations [list [list tool $dir $magdir]] devices 0 log {} seconds 0] }
+    set script [string map [list @CELL@ $cell @FLAT@ $flatname] {
+        load @CELL@
+        set cells {}
+        foreach c [cellname list allcells] {
+            if {$c eq "(UNNAMED)"} continue
+            lappend cells [list $c [cellname filepath $c]]
+        }
+        mice_result cells $cells
+        select top cell
+        extract all
+        mice_result extracted 1
+        flatten @FLAT@
+        load @FLAT@
+        save @FLAT@
+        mice_result flat 1
+    }]
+    set r [magic $dir rules $script]
+    set log [dict get $r log]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    set trouble [tool_trouble $r "Magic rule script on $magdir/$cell.mag"]
+    if {$trouble ne ""} {
+        return [fail $trouble violations [list [list tool $trouble $magdir]] devices 0 log $log seconds $secs]
+    }
+    set v {}
+    # cells: none of the kit's, none read from outside the submission
+    foreach cp [dict get $r result cells] {
+        lassign $cp c path
+        foreach g $forb {
+            if {[string match $g $c]} { lappend v [list forbidden_cell "kit cell $c instantiated" $c] }
+        }
+        if {$path ne "" && [file normalize $path] ne $dir && ![string match $dir* [file normalize $path]]} {
+            lappend v [list kit_cell "cell $c read from $path, not from the submission" $c]
+        }
+    }
+    set devs [flat_devices $dir $cell]
+    if {![llength $devs]} { lappend v [list no_devices "no transistor extracted from $cell" $magdir/$cell.mag] }
+    # device types and the course length rule
+    foreach dv $devs {
+        lassign $dv path model x y l w
+        set where [format "%s (%.3f, %.3f) um" [expr {$path eq "" ? $cell : $path}] $x $y]
+        if {[lsearch -exact $allowed $model] < 0} {
+            lappend v [list device_type "$model is not allowed in this lab" $where]
+        }
+        if {$model eq "sky130_fd_pr__pfet_01v8_lvt" && $l ne "" && $l < $lmin - 1e-6} {
+            lappend v [list pfet_lvt_length [format "pfet_01v8_lvt L=%.3f um < %.2f um" $l $lmin] $where]
+        }
+    }
+    # guard rings
+    set flat [file join $dir $flatname.mag]
+    if {[file exists $flat]} {
+        set ring(n) [mag_rects $flat {nsubdiff nsubdiffcont}]
+        set ring(p) [mag_rects $flat {psubdiff psubdiffcont}]
+        foreach kind {n p} {
+            set pts {}; set who {}
+            foreach dv $devs {
+                lassign $dv path model x y
+                set isp [regexp {pfet} $model]
+                if {($kind eq "n") != $isp} continue
+                lappend pts [list $x $y]; lappend who $dv
+            }
+            if {![llength $pts]} continue
+            set inside [enclosed $ring($kind) $pts]
+            set bad [dict create]
+            foreach in $inside dv $who {
+                if {$in} continue
+                lassign $dv path model x y
+                set top [lindex [split $path /] 0]
+                if {$top eq ""} { set top $cell }
+                dict lappend bad $top $dv
+            }
+            dict for {top list} $bad {
+                lassign [lindex $list 0] path model x y
+                set what [format "%d %s in %s not inside a closed %s+ tap guard ring (%s ring missing or open)" \
+                    [llength $list] [expr {$kind eq "n" ? "pfet" : "nfet"}] $top $kind \
+                    [expr {$kind eq "n" ? "n-well" : "p-well"}]]
+                lappend v [list guard_ring $what [format "first at %s (%.3f, %.3f) um" $path $x $y]]
+            }
+        }
+    } else {
+        lappend v [list tool "flattened layout not written" $log]
+    }
+    set pass [expr {[llength $v] == 0}]
+    set msg [expr {$pass ? "rules: [llength $devs] devices, all in guard rings, allowed types, pfet_lvt L >= $lmin" :
+        "rules on $magdir/$cell.mag: [llength $v] violations, first: [lindex $v 0 0]: [lindex $v 0 1]"}]
+    return [dict create pass $pass violations $v devices [llength $devs] log $log seconds $secs message $msg]
+}
+
+# Public entry points: the *_impl bodies behind a catch, so an unexpected
+# input (a malformed file, a tool's odd output) still gives a verdict.
+foreach {name argl} {
+    drc {rundir magdir cell}
+    klayout_drc {rundir gds cell}
+    extract {rundir magdir cell {ports {}}}
+    lvs {rundir layspice schspice cell ports}
+    rules {rundir magdir cell {opts {}}}
+} {
+    set call [list]
+    foreach a $argl { lappend call "\$[lindex $a 0]" }
+    proc mice::physical::$name $argl [string map [list @N@ $name @CALL@ [join $call]] {
+        if {[catch {@N@_impl @CALL@} r opts]} {
+            return [dict create pass 0 message "internal error in mice::physical::@N@: $r" \
+                errors -1 violations [list [list tool $r {}]] match 0 property_errors -1 \
+                pin_errors {} blackbox {} lvs {} pex_c {} pex_rc {} ports {} log {} seconds 0 \
+                trace [dict get $opts -errorinfo]]
+        }
+        return $r
+    }]
+}
+unset name argl call a
+
+# ---------------------------------------------------------------- all four
+proc mice::physical::check_all {rundir magdir cell schspice ports {opts {}}} {
+    file mkdir $rundir
+    set d [dict create]
+    dict set d drc [drc $rundir $magdir $cell]
+    set gds [dict get $d drc gds]
+    if {$gds ne ""} {
+        dict set d klayout [klayout_drc $rundir $gds $cell]
+    } else {
+        dict set d klayout [fail "no GDS written, KLayout DRC not run" errors -1]
+    }
+    dict set d extract [extract $rundir $magdir $cell $ports]
+    if {[dict get $d extract lvs] ne ""} {
+        dict set d lvs [lvs $rundir [dict get $d extract lvs] $schspice $cell $ports]
+    } else {
+        dict set d lvs [fail "no layout netlist: [dict get $d extract message]" match 0 property_errors -1 pin_errors {} blackbox {}]
+    }
+    dict set d rules [rules $rundir $magdir $cell $opts]
+    return $d
+}
