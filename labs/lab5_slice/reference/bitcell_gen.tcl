@@ -48,6 +48,16 @@ proc L {name layer x1 y1 x2 y2 {port ""} {dir inout} {use signal}} {
     }
 }
 
+# Magic (8.3.629) scales a property set in a session whose grid was refined
+# while drawing; write FIXED_BBOX into the saved file in its own units
+# (magscale 1 2: 0.005 um) so that load/save round trips keep it.
+proc fix_bbox {file w h} {
+    set f [open $file]; set t [read $f]; close $f
+    if {![regexp {magscale 1 2} $t]} { error "$file: expected magscale 1 2" }
+    regsub {string FIXED_BBOX [-0-9 ]+\n} $t "string FIXED_BBOX 0 0 [iu $w] [iu $h]\n" t
+    set f [open $file w]; puts -nonewline $f $t; close $f
+}
+
 set out [expr {[info exists env(MICE_OUT)] ? $env(MICE_OUT) : [file dirname [file normalize [info script]]]}]
 
 # ------------------------------------------------------------------ bitcell
@@ -109,6 +119,9 @@ proc draw_bitcell {} {
     R m2 1.86 -0.16 2.12 [expr {$HC+0.16}]
     # n-well stripe (the tap row ties it)
     R nwell 1.255 -0.305 2.725 [expr {$HC+0.305}]
+    # p-well marker on both sides of the stripe (names the substrate node)
+    R pwell -0.165 -0.305 1.255 [expr {$HC+0.305}]
+    R pwell 2.725 -0.305 [expr {$WC+0.165}] [expr {$HC+0.305}]
     # labels: ports in the order BL BLB WL VDD VSS
     L BL  metal2 0.355 0.5 0.615 0.8 1
     L BLB metal2 [expr {$WC-0.615}] 0.5 [expr {$WC-0.355}] 0.8 2
@@ -119,11 +132,64 @@ proc draw_bitcell {} {
     # rows of an array (or the neighbour cells); in the lone cell it carries
     # the same port name
     L VSS metal2 [expr {$WC-0.13}] 0.5 [expr {$WC+0.13}] 0.8 5 inout ground
+    # bodies: the well and the substrate carry the supply names; in an array
+    # the tap rows tie them physically (checked by the array LVS)
+    L VDD nwell 1.3 0.9 1.4 1.0 4 inout power
+    L VSS pwell 0.0 0.35 0.1 0.45 5 inout ground
     L Q  locali 0.9 0.545 1.1 0.715
     L QB locali [expr {$WC-1.1}] [expr {$HC-0.715}] [expr {$WC-0.9}] [expr {$HC-0.545}]
     # abutment box = the pitch
-    # (FIXED_BBOX is in internal units: 0.005 um after the grid refinement)
     property FIXED_BBOX "0 0 [iu $WC] [iu $HC]"
+}
+
+# ------------------------------------------------------------------ tap row
+# Sits against the y=0 edge of a bitcell row (its top edge at HT touches the
+# row; flip it in y for the top of a block).  Per column: a p-tap under each
+# n-diffusion, an n-tap in the well stripe; met1 rails across the row: VSS
+# (tied to both VSS met2 lines) and VDD (tied to the VDD met2 line).
+# BL/BLB/VDD/VSS met2 run through to the bottom edge.
+set HT 1.08
+proc draw_tap {} {
+    global WC HT
+    set yc 0.56
+    set c1 [expr {$yc-0.085}]; set c2 [expr {$yc+0.085}]
+    # p-taps (left under ndiff_L, right under ndiff_R) and the n-tap
+    R psubdiff 0.275 [expr {$yc-0.125}] 0.915 [expr {$yc+0.125}]
+    R psubdiff [expr {$WC-0.915}] [expr {$yc-0.125}] [expr {$WC-0.275}] [expr {$yc+0.125}]
+    R nsubdiff 1.435 [expr {$yc-0.125}] 2.545 [expr {$yc+0.125}]
+    R psc 0.40 $c1 0.57 $c2
+    R psc [expr {$WC-0.57}] $c1 [expr {$WC-0.40}] $c2
+    R nsc 1.56 $c1 1.73 $c2
+    R nsc 2.25 $c1 2.42 $c2
+    # li: p-taps to the column-edge contacts; n-tap up to the cell's VDD li
+    R li -0.085 $c1 0.65 $c2
+    R li [expr {$WC-0.65}] $c1 [expr {$WC+0.085}] $c2
+    R li 1.56 [expr {$c1-0.08}] 1.73 $HT
+    R li 2.25 [expr {$c1-0.08}] 2.42 [expr {$c2+0.08}]
+    R li 1.56 [expr {$c1-0.08}] 2.42 [expr {$c1+0.09}]
+    R mcon -0.085 $c1 0.085 $c2
+    R mcon [expr {$WC-0.085}] $c1 [expr {$WC+0.085}] $c2
+    # met1 rails
+    R m1 -0.16 [expr {$yc-0.13}] [expr {$WC+0.16}] [expr {$yc+0.13}]
+    R m1 -0.16 0.03 [expr {$WC+0.16}] 0.29
+    R via -0.13 [expr {$yc-0.13}] 0.13 [expr {$yc+0.13}]
+    R via [expr {$WC-0.13}] [expr {$yc-0.13}] [expr {$WC+0.13}] [expr {$yc+0.13}]
+    R via 1.86 0.03 2.12 0.29
+    # met2 through-lines
+    R m2 -0.13 0.0 0.13 $HT
+    R m2 0.355 0.0 0.615 $HT
+    R m2 1.86 0.0 2.12 $HT
+    R m2 [expr {$WC-0.615}] 0.0 [expr {$WC-0.355}] $HT
+    R m2 [expr {$WC-0.13}] 0.0 [expr {$WC+0.13}] $HT
+    # wells
+    R nwell 1.255 [expr {$yc-0.305}] 2.725 $HT
+    R pwell -0.165 0.0 1.255 $HT
+    R pwell 2.725 0.0 [expr {$WC+0.165}] $HT
+    L BL  metal2 0.355 0.3 0.615 0.5 1
+    L BLB metal2 [expr {$WC-0.615}] 0.3 [expr {$WC-0.355}] 0.5 2
+    L VDD metal1 2.4 0.05 2.6 0.2 3 inout power
+    L VSS metal1 2.4 [expr {$yc-0.1}] 2.6 [expr {$yc+0.1}] 4 inout ground
+    property FIXED_BBOX "0 0 [iu $WC] [iu $HT]"
 }
 
 # start from an empty cell: never load an old copy
@@ -132,5 +198,12 @@ cd $out
 load bitcell -silent
 draw_bitcell
 save $out/bitcell.mag
+fix_bbox $out/bitcell.mag $WC $HC
 puts "MICE_GEN wrote $out/bitcell.mag  pitch ${WC} x ${HC} um"
+file delete -force $out/bitcell_tap.mag
+load bitcell_tap -silent
+draw_tap
+save $out/bitcell_tap.mag
+fix_bbox $out/bitcell_tap.mag $WC $HT
+puts "MICE_GEN wrote $out/bitcell_tap.mag  ${WC} x ${HT} um"
 quit -noprompt
