@@ -1,886 +1,1058 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386467
+timestamp 1797386755
 << checkpaint >>
-rect -1384 6437 2713 15459
-rect -1384 6148 3433 6437
-rect -1384 -1260 3454 6148
+rect -1154 11489 4684 11628
+rect -1192 11417 4722 11489
+rect -1192 7000 4834 11417
+rect -1263 6148 4834 7000
+rect -1284 4909 4834 6148
+rect -1284 4837 4722 4909
+rect -1284 4698 4684 4837
+rect -1284 4506 4663 4698
+rect -1284 -1260 3554 4506
 << nwell >>
-rect -124 5325 849 14199
+rect 710 5958 2820 10368
 << pwell >>
-rect 849 5325 1453 14199
+rect 106 5958 710 10368
+rect 2820 5958 3424 10368
 << psubdiff >>
-rect 875 14129 959 14163
-rect 1333 14129 1417 14163
-rect 875 14079 909 14129
-rect 875 5395 909 5445
-rect 1383 14079 1417 14129
-rect 1383 5395 1417 5445
-rect 875 5361 959 5395
-rect 1333 5361 1417 5395
+rect 142 10298 226 10332
+rect 600 10298 684 10332
+rect 142 10248 176 10298
+rect 142 6028 176 6078
+rect 650 10248 684 10298
+rect 650 6028 684 6078
+rect 142 5994 226 6028
+rect 600 5994 684 6028
+rect 2846 10298 2930 10332
+rect 3304 10298 3388 10332
+rect 2846 10248 2880 10298
+rect 2846 6028 2880 6078
+rect 3354 10248 3388 10298
+rect 3354 6028 3388 6078
+rect 2846 5994 2930 6028
+rect 3304 5994 3388 6028
 << nsubdiff >>
-rect -88 14129 -4 14163
-rect 729 14129 813 14163
-rect -88 14079 -54 14129
-rect -88 5395 -54 5445
-rect 779 14079 813 14129
-rect 779 5395 813 5445
-rect -88 5361 -4 5395
-rect 729 5361 813 5395
+rect 746 10298 830 10332
+rect 1504 10298 1588 10332
+rect 746 10248 780 10298
+rect 746 6028 780 6078
+rect 1554 10248 1588 10298
+rect 1554 6028 1588 6078
+rect 746 5994 830 6028
+rect 1504 5994 1588 6028
+rect 1942 10298 2026 10332
+rect 2700 10298 2784 10332
+rect 1942 10248 1976 10298
+rect 1942 6028 1976 6078
+rect 2750 10248 2784 10298
+rect 2750 6028 2784 6078
+rect 1942 5994 2026 6028
+rect 2700 5994 2784 6028
 << psubdiffcont >>
-rect 959 14129 1333 14163
-rect 875 5445 909 14079
-rect 1383 5445 1417 14079
-rect 959 5361 1333 5395
+rect 226 10298 600 10332
+rect 142 6078 176 10248
+rect 650 6078 684 10248
+rect 226 5994 600 6028
+rect 2930 10298 3304 10332
+rect 2846 6078 2880 10248
+rect 3354 6078 3388 10248
+rect 2930 5994 3304 6028
 << nsubdiffcont >>
-rect -4 14129 729 14163
-rect -88 5445 -54 14079
-rect 779 5445 813 14079
-rect -4 5361 729 5395
+rect 830 10298 1504 10332
+rect 746 6078 780 10248
+rect 1554 6078 1588 10248
+rect 830 5994 1504 6028
+rect 2026 10298 2700 10332
+rect 1942 6078 1976 10248
+rect 2750 6078 2784 10248
+rect 2026 5994 2700 6028
 << locali >>
-rect -88 14129 -4 14163
-rect 729 14129 813 14163
-rect -88 14079 -54 14129
-rect -88 5395 -54 5445
-rect 779 14079 813 14129
-rect 779 5395 813 5445
-rect -88 5361 -4 5395
-rect 729 5361 813 5395
-rect 875 14129 959 14163
-rect 1333 14129 1417 14163
-rect 875 14079 909 14129
-rect 875 5395 909 5445
-rect 1383 14079 1417 14129
-rect 1383 5395 1417 5445
-rect 875 5361 959 5395
-rect 1333 5361 1417 5395
+rect 142 10298 226 10332
+rect 600 10298 684 10332
+rect 142 10248 176 10298
+rect 142 6028 176 6078
+rect 650 10248 684 10298
+rect 650 6028 684 6078
+rect 142 5994 226 6028
+rect 600 5994 684 6028
+rect 746 10298 830 10332
+rect 1504 10298 1588 10332
+rect 746 10248 780 10298
+rect 746 6028 780 6078
+rect 1554 10248 1588 10298
+rect 1554 6028 1588 6078
+rect 746 5994 830 6028
+rect 1504 5994 1588 6028
+rect 1942 10298 2026 10332
+rect 2700 10298 2784 10332
+rect 1942 10248 1976 10298
+rect 1942 6028 1976 6078
+rect 2750 10248 2784 10298
+rect 2750 6028 2784 6078
+rect 1942 5994 2026 6028
+rect 2700 5994 2784 6028
+rect 2846 10298 2930 10332
+rect 3304 10298 3388 10332
+rect 2846 10248 2880 10298
+rect 2846 6028 2880 6078
+rect 3354 10248 3388 10298
+rect 3354 6028 3388 6078
+rect 2846 5994 2930 6028
+rect 3304 5994 3388 6028
 << viali >>
-rect -88 13757 -54 13791
-rect -88 13213 -54 13247
-rect -88 12669 -54 12703
-rect -88 12125 -54 12159
-rect -88 11581 -54 11615
-rect -88 11037 -54 11071
-rect -88 10493 -54 10527
-rect -88 9949 -54 9983
-rect -88 9405 -54 9439
-rect -88 8861 -54 8895
-rect -88 8317 -54 8351
-rect -88 7773 -54 7807
-rect -88 7229 -54 7263
-rect -88 6685 -54 6719
-rect -88 6141 -54 6175
-rect -88 5597 -54 5631
-rect 1383 13757 1417 13791
-rect 1383 13213 1417 13247
-rect 1383 12669 1417 12703
-rect 1383 12125 1417 12159
-rect 1383 11581 1417 11615
-rect 1383 11037 1417 11071
-rect 1383 10493 1417 10527
-rect 1383 9949 1417 9983
-rect 1383 9405 1417 9439
-rect 1383 8861 1417 8895
-rect 1383 8317 1417 8351
-rect 1383 7773 1417 7807
-rect 1383 7229 1417 7263
-rect 1383 6685 1417 6719
-rect 1383 6141 1417 6175
-rect 1383 5597 1417 5631
+rect 142 9926 176 9960
+rect 142 9398 176 9432
+rect 142 8870 176 8904
+rect 142 8342 176 8376
+rect 142 7814 176 7848
+rect 142 7286 176 7320
+rect 142 6758 176 6792
+rect 142 6230 176 6264
+rect 1554 9926 1588 9960
+rect 1554 9398 1588 9432
+rect 1554 8870 1588 8904
+rect 1554 8342 1588 8376
+rect 1554 7814 1588 7848
+rect 1554 7286 1588 7320
+rect 1554 6758 1588 6792
+rect 1554 6230 1588 6264
+rect 1942 9926 1976 9960
+rect 1942 9398 1976 9432
+rect 1942 8870 1976 8904
+rect 1942 8342 1976 8376
+rect 1942 7814 1976 7848
+rect 1942 7286 1976 7320
+rect 1942 6758 1976 6792
+rect 1942 6230 1976 6264
+rect 3354 9926 3388 9960
+rect 3354 9398 3388 9432
+rect 3354 8870 3388 8904
+rect 3354 8342 3388 8376
+rect 3354 7814 3388 7848
+rect 3354 7286 3388 7320
+rect 3354 6758 3388 6792
+rect 3354 6230 3388 6264
 << metal1 >>
-rect 1333 14032 1453 14060
-rect 502 13816 508 13868
-rect 560 13856 566 13868
-rect 560 13828 713 13856
-rect 560 13816 566 13828
-rect -103 13748 -97 13800
-rect -45 13748 -39 13800
-rect 1368 13748 1374 13800
-rect 1426 13748 1432 13800
-rect 214 13680 220 13732
-rect 272 13720 278 13732
-rect 272 13692 713 13720
-rect 272 13680 278 13692
-rect 1333 13488 1453 13516
-rect 502 13272 508 13324
-rect 560 13312 566 13324
-rect 560 13284 713 13312
-rect 560 13272 566 13284
-rect -103 13204 -97 13256
-rect -45 13204 -39 13256
-rect 1368 13204 1374 13256
-rect 1426 13204 1432 13256
-rect 142 13136 148 13188
-rect 200 13176 206 13188
-rect 200 13148 713 13176
-rect 200 13136 206 13148
-rect 1333 12944 1453 12972
-rect 502 12728 508 12780
-rect 560 12768 566 12780
-rect 560 12740 713 12768
-rect 560 12728 566 12740
-rect -103 12660 -97 12712
-rect -45 12660 -39 12712
-rect 1368 12660 1374 12712
-rect 1426 12660 1432 12712
-rect 70 12592 76 12644
-rect 128 12632 134 12644
-rect 128 12604 713 12632
-rect 128 12592 134 12604
-rect 1333 12400 1453 12428
-rect 502 12184 508 12236
-rect 560 12224 566 12236
-rect 560 12196 713 12224
-rect 560 12184 566 12196
-rect -103 12116 -97 12168
-rect -45 12116 -39 12168
-rect 1368 12116 1374 12168
-rect 1426 12116 1432 12168
-rect -2 12048 4 12100
-rect 56 12088 62 12100
-rect 56 12060 713 12088
-rect 56 12048 62 12060
-rect 1333 11856 1453 11884
-rect 430 11640 436 11692
-rect 488 11680 494 11692
-rect 488 11652 713 11680
-rect 488 11640 494 11652
-rect -103 11572 -97 11624
-rect -45 11572 -39 11624
-rect 1368 11572 1374 11624
-rect 1426 11572 1432 11624
-rect 214 11504 220 11556
-rect 272 11544 278 11556
-rect 272 11516 713 11544
-rect 272 11504 278 11516
-rect 1333 11312 1453 11340
-rect 430 11096 436 11148
-rect 488 11136 494 11148
-rect 488 11108 713 11136
-rect 488 11096 494 11108
-rect -103 11028 -97 11080
-rect -45 11028 -39 11080
-rect 1368 11028 1374 11080
-rect 1426 11028 1432 11080
-rect 142 10960 148 11012
-rect 200 11000 206 11012
-rect 200 10972 713 11000
-rect 200 10960 206 10972
-rect 1333 10768 1453 10796
-rect 430 10552 436 10604
-rect 488 10592 494 10604
-rect 488 10564 713 10592
-rect 488 10552 494 10564
-rect -103 10484 -97 10536
-rect -45 10484 -39 10536
-rect 1368 10484 1374 10536
-rect 1426 10484 1432 10536
-rect 70 10416 76 10468
-rect 128 10456 134 10468
-rect 128 10428 713 10456
-rect 128 10416 134 10428
-rect 1333 10224 1453 10252
-rect 430 10008 436 10060
-rect 488 10048 494 10060
-rect 488 10020 713 10048
-rect 488 10008 494 10020
-rect -103 9940 -97 9992
-rect -45 9940 -39 9992
-rect 1368 9940 1374 9992
-rect 1426 9940 1432 9992
-rect -2 9872 4 9924
-rect 56 9912 62 9924
-rect 56 9884 713 9912
-rect 56 9872 62 9884
-rect 1333 9680 1453 9708
-rect 358 9464 364 9516
-rect 416 9504 422 9516
-rect 416 9476 713 9504
-rect 416 9464 422 9476
-rect -103 9396 -97 9448
-rect -45 9396 -39 9448
-rect 1368 9396 1374 9448
-rect 1426 9396 1432 9448
-rect 214 9328 220 9380
-rect 272 9368 278 9380
-rect 272 9340 713 9368
-rect 272 9328 278 9340
-rect 1333 9136 1453 9164
-rect 358 8920 364 8972
-rect 416 8960 422 8972
-rect 416 8932 713 8960
-rect 416 8920 422 8932
-rect -103 8852 -97 8904
-rect -45 8852 -39 8904
-rect 1368 8852 1374 8904
-rect 1426 8852 1432 8904
-rect 142 8784 148 8836
-rect 200 8824 206 8836
-rect 200 8796 713 8824
-rect 200 8784 206 8796
-rect 1333 8592 1453 8620
-rect 358 8376 364 8428
-rect 416 8416 422 8428
-rect 416 8388 713 8416
-rect 416 8376 422 8388
-rect -103 8308 -97 8360
-rect -45 8308 -39 8360
-rect 1368 8308 1374 8360
-rect 1426 8308 1432 8360
-rect 70 8240 76 8292
-rect 128 8280 134 8292
-rect 128 8252 713 8280
-rect 128 8240 134 8252
-rect 1333 8048 1453 8076
-rect 358 7832 364 7884
-rect 416 7872 422 7884
-rect 416 7844 713 7872
-rect 416 7832 422 7844
-rect -103 7764 -97 7816
-rect -45 7764 -39 7816
-rect 1368 7764 1374 7816
-rect 1426 7764 1432 7816
-rect -2 7696 4 7748
-rect 56 7736 62 7748
-rect 56 7708 713 7736
-rect 56 7696 62 7708
-rect 1333 7504 1453 7532
-rect 286 7288 292 7340
-rect 344 7328 350 7340
-rect 344 7300 713 7328
-rect 344 7288 350 7300
-rect -103 7220 -97 7272
-rect -45 7220 -39 7272
-rect 1368 7220 1374 7272
-rect 1426 7220 1432 7272
-rect 214 7152 220 7204
-rect 272 7192 278 7204
-rect 272 7164 713 7192
-rect 272 7152 278 7164
-rect 1333 6960 1453 6988
-rect 286 6744 292 6796
-rect 344 6784 350 6796
-rect 344 6756 713 6784
-rect 344 6744 350 6756
-rect -103 6676 -97 6728
-rect -45 6676 -39 6728
-rect 1368 6676 1374 6728
-rect 1426 6676 1432 6728
-rect 142 6608 148 6660
-rect 200 6648 206 6660
-rect 200 6620 713 6648
-rect 200 6608 206 6620
-rect 1333 6416 1453 6444
-rect 286 6200 292 6252
-rect 344 6240 350 6252
-rect 344 6212 713 6240
-rect 344 6200 350 6212
-rect -103 6132 -97 6184
-rect -45 6132 -39 6184
-rect 1368 6132 1374 6184
-rect 1426 6132 1432 6184
-rect 70 6064 76 6116
-rect 128 6104 134 6116
-rect 128 6076 713 6104
-rect 128 6064 134 6076
-rect 1333 5872 1453 5900
-rect 286 5656 292 5708
-rect 344 5696 350 5708
-rect 344 5668 713 5696
-rect 344 5656 350 5668
-rect -103 5588 -97 5640
-rect -45 5588 -39 5640
-rect 1368 5588 1374 5640
-rect 1426 5588 1432 5640
-rect -2 5520 4 5572
-rect 56 5560 62 5572
-rect 56 5532 713 5560
-rect 56 5520 62 5532
-rect 214 4758 220 4761
-rect 200 4712 220 4758
-rect 214 4709 220 4712
-rect 272 4709 278 4761
-rect -124 4585 -4 4613
-rect 142 4189 148 4241
-rect 200 4189 206 4241
-rect -124 4065 -4 4093
-rect 70 3669 76 3721
-rect 128 3718 134 3721
-rect 128 3672 200 3718
-rect 128 3669 134 3672
-rect -124 3545 -4 3573
-rect -2 3149 4 3201
-rect 56 3198 62 3201
-rect 56 3152 200 3198
-rect 56 3149 62 3152
-rect -124 3025 -4 3053
-rect 502 2144 508 2147
-rect 200 2098 508 2144
-rect 502 2095 508 2098
-rect 560 2095 566 2147
-rect -124 1971 -4 1999
-rect 430 1624 436 1627
-rect 200 1578 436 1624
-rect 430 1575 436 1578
-rect 488 1575 494 1627
-rect -124 1451 -4 1479
-rect 358 1104 364 1107
-rect 200 1058 364 1104
-rect 358 1055 364 1058
-rect 416 1055 422 1107
-rect -124 931 -4 959
-rect 286 584 292 587
-rect 200 538 292 584
-rect 286 535 292 538
-rect 344 535 350 587
-rect -124 411 -4 439
+rect 68 10201 146 10229
+rect 3384 10201 3462 10229
+rect 68 9821 96 10201
+rect 3434 10157 3462 10201
+rect 3434 10129 3574 10157
+rect 1847 10037 1899 10043
+rect 846 9997 1847 10025
+rect 1899 9997 2684 10025
+rect 1847 9979 1899 9985
+rect 127 9917 133 9969
+rect 185 9917 191 9969
+rect 1539 9917 1545 9969
+rect 1597 9917 1603 9969
+rect 1927 9917 1933 9969
+rect 1985 9917 1991 9969
+rect 3339 9917 3345 9969
+rect 3397 9917 3403 9969
+rect 1366 9889 1372 9901
+rect 846 9861 1372 9889
+rect 1366 9849 1372 9861
+rect 1424 9849 1430 9901
+rect 2100 9849 2106 9901
+rect 2158 9889 2164 9901
+rect 2158 9861 2684 9889
+rect 3434 9865 3574 9893
+rect 2158 9849 2164 9861
+rect 3434 9821 3462 9865
+rect 68 9793 3462 9821
+rect 68 9673 146 9701
+rect 3384 9673 3462 9701
+rect 68 9293 96 9673
+rect 3434 9629 3462 9673
+rect 3434 9601 3574 9629
+rect 1847 9509 1899 9515
+rect 846 9469 1847 9497
+rect 1899 9469 2684 9497
+rect 1847 9451 1899 9457
+rect 127 9389 133 9441
+rect 185 9389 191 9441
+rect 1539 9389 1545 9441
+rect 1597 9389 1603 9441
+rect 1927 9389 1933 9441
+rect 1985 9389 1991 9441
+rect 3339 9389 3345 9441
+rect 3397 9389 3403 9441
+rect 1438 9361 1444 9373
+rect 846 9333 1444 9361
+rect 1438 9321 1444 9333
+rect 1496 9321 1502 9373
+rect 2028 9321 2034 9373
+rect 2086 9361 2092 9373
+rect 2086 9333 2684 9361
+rect 3434 9337 3574 9365
+rect 2086 9321 2092 9333
+rect 3434 9293 3462 9337
+rect 68 9265 3462 9293
+rect 68 9145 146 9173
+rect 3384 9145 3462 9173
+rect 68 8765 96 9145
+rect 3434 9101 3462 9145
+rect 3434 9073 3574 9101
+rect 1775 8981 1827 8987
+rect 846 8941 1775 8969
+rect 1827 8941 2684 8969
+rect 1775 8923 1827 8929
+rect 127 8861 133 8913
+rect 185 8861 191 8913
+rect 1539 8861 1545 8913
+rect 1597 8861 1603 8913
+rect 1927 8861 1933 8913
+rect 1985 8861 1991 8913
+rect 3339 8861 3345 8913
+rect 3397 8861 3403 8913
+rect 1366 8833 1372 8845
+rect 846 8805 1372 8833
+rect 1366 8793 1372 8805
+rect 1424 8793 1430 8845
+rect 2100 8793 2106 8845
+rect 2158 8833 2164 8845
+rect 2158 8805 2684 8833
+rect 3434 8809 3574 8837
+rect 2158 8793 2164 8805
+rect 3434 8765 3462 8809
+rect 68 8737 3462 8765
+rect 68 8617 146 8645
+rect 3384 8617 3462 8645
+rect 68 8237 96 8617
+rect 3434 8573 3462 8617
+rect 3434 8545 3574 8573
+rect 1775 8453 1827 8459
+rect 846 8413 1775 8441
+rect 1827 8413 2684 8441
+rect 1775 8395 1827 8401
+rect 127 8333 133 8385
+rect 185 8333 191 8385
+rect 1539 8333 1545 8385
+rect 1597 8333 1603 8385
+rect 1927 8333 1933 8385
+rect 1985 8333 1991 8385
+rect 3339 8333 3345 8385
+rect 3397 8333 3403 8385
+rect 1438 8305 1444 8317
+rect 846 8277 1444 8305
+rect 1438 8265 1444 8277
+rect 1496 8265 1502 8317
+rect 2028 8265 2034 8317
+rect 2086 8305 2092 8317
+rect 2086 8277 2684 8305
+rect 3434 8281 3574 8309
+rect 2086 8265 2092 8277
+rect 3434 8237 3462 8281
+rect 68 8209 3462 8237
+rect 68 8089 146 8117
+rect 3384 8089 3462 8117
+rect 68 7709 96 8089
+rect 3434 8045 3462 8089
+rect 3434 8017 3574 8045
+rect 1703 7925 1755 7931
+rect 846 7885 1703 7913
+rect 1755 7885 2684 7913
+rect 1703 7867 1755 7873
+rect 127 7805 133 7857
+rect 185 7805 191 7857
+rect 1539 7805 1545 7857
+rect 1597 7805 1603 7857
+rect 1927 7805 1933 7857
+rect 1985 7805 1991 7857
+rect 3339 7805 3345 7857
+rect 3397 7805 3403 7857
+rect 1366 7777 1372 7789
+rect 846 7749 1372 7777
+rect 1366 7737 1372 7749
+rect 1424 7737 1430 7789
+rect 2100 7737 2106 7789
+rect 2158 7777 2164 7789
+rect 2158 7749 2684 7777
+rect 3434 7753 3574 7781
+rect 2158 7737 2164 7749
+rect 3434 7709 3462 7753
+rect 68 7681 3462 7709
+rect 68 7561 146 7589
+rect 3384 7561 3462 7589
+rect 68 7181 96 7561
+rect 3434 7517 3462 7561
+rect 3434 7489 3574 7517
+rect 1703 7397 1755 7403
+rect 846 7357 1703 7385
+rect 1755 7357 2684 7385
+rect 1703 7339 1755 7345
+rect 127 7277 133 7329
+rect 185 7277 191 7329
+rect 1539 7277 1545 7329
+rect 1597 7277 1603 7329
+rect 1927 7277 1933 7329
+rect 1985 7277 1991 7329
+rect 3339 7277 3345 7329
+rect 3397 7277 3403 7329
+rect 1438 7249 1444 7261
+rect 846 7221 1444 7249
+rect 1438 7209 1444 7221
+rect 1496 7209 1502 7261
+rect 2028 7209 2034 7261
+rect 2086 7249 2092 7261
+rect 2086 7221 2684 7249
+rect 3434 7225 3574 7253
+rect 2086 7209 2092 7221
+rect 3434 7181 3462 7225
+rect 68 7153 3462 7181
+rect 68 7033 146 7061
+rect 3384 7033 3462 7061
+rect 68 6653 96 7033
+rect 3434 6989 3462 7033
+rect 3434 6961 3574 6989
+rect 1631 6869 1683 6875
+rect 846 6829 1631 6857
+rect 1683 6829 2684 6857
+rect 1631 6811 1683 6817
+rect 127 6749 133 6801
+rect 185 6749 191 6801
+rect 1539 6749 1545 6801
+rect 1597 6749 1603 6801
+rect 1927 6749 1933 6801
+rect 1985 6749 1991 6801
+rect 3339 6749 3345 6801
+rect 3397 6749 3403 6801
+rect 1366 6721 1372 6733
+rect 846 6693 1372 6721
+rect 1366 6681 1372 6693
+rect 1424 6681 1430 6733
+rect 2100 6681 2106 6733
+rect 2158 6721 2164 6733
+rect 2158 6693 2684 6721
+rect 3434 6697 3574 6725
+rect 2158 6681 2164 6693
+rect 3434 6653 3462 6697
+rect 68 6625 3462 6653
+rect 68 6505 146 6533
+rect 3384 6505 3462 6533
+rect 68 6125 96 6505
+rect 3434 6461 3462 6505
+rect 3434 6433 3574 6461
+rect 1631 6341 1683 6347
+rect 846 6301 1631 6329
+rect 1683 6301 2684 6329
+rect 1631 6283 1683 6289
+rect 127 6221 133 6273
+rect 185 6221 191 6273
+rect 1539 6221 1545 6273
+rect 1597 6221 1603 6273
+rect 1927 6221 1933 6273
+rect 1985 6221 1991 6273
+rect 3339 6221 3345 6273
+rect 3397 6221 3403 6273
+rect 1438 6193 1444 6205
+rect 846 6165 1444 6193
+rect 1438 6153 1444 6165
+rect 1496 6153 1502 6205
+rect 2028 6153 2034 6205
+rect 2086 6193 2092 6205
+rect 2086 6165 2684 6193
+rect 3434 6169 3574 6197
+rect 2086 6153 2092 6165
+rect 3434 6125 3462 6169
+rect 68 6097 3462 6125
+rect 127 5772 133 5824
+rect 185 5812 191 5824
+rect 2209 5812 2215 5824
+rect 185 5784 2215 5812
+rect 185 5772 191 5784
+rect 2209 5772 2215 5784
+rect 2267 5812 2273 5824
+rect 3339 5812 3345 5824
+rect 2267 5784 3345 5812
+rect 2267 5772 2273 5784
+rect 3339 5772 3345 5784
+rect 3397 5772 3403 5824
+rect -3 5682 3 5734
+rect 55 5722 61 5734
+rect 1539 5722 1545 5734
+rect 55 5694 1545 5722
+rect 55 5682 61 5694
+rect 1539 5682 1545 5694
+rect 1597 5722 1603 5734
+rect 1927 5722 1933 5734
+rect 1597 5694 1933 5722
+rect 1597 5682 1603 5694
+rect 1927 5682 1933 5694
+rect 1985 5682 1991 5734
+rect 242 5592 248 5644
+rect 300 5632 306 5644
+rect 1366 5632 1372 5644
+rect 300 5604 1372 5632
+rect 300 5592 306 5604
+rect 1366 5592 1372 5604
+rect 1424 5592 1430 5644
+rect 98 5502 104 5554
+rect 156 5542 162 5554
+rect 1438 5542 1444 5554
+rect 156 5514 1444 5542
+rect 156 5502 162 5514
+rect 1438 5502 1444 5514
+rect 1496 5502 1502 5554
+rect 386 5412 392 5464
+rect 444 5452 450 5464
+rect 1625 5452 1631 5464
+rect 444 5424 1631 5452
+rect 444 5412 450 5424
+rect 1625 5412 1631 5424
+rect 1683 5412 1689 5464
+rect 458 5322 464 5374
+rect 516 5362 522 5374
+rect 1697 5362 1703 5374
+rect 516 5334 1703 5362
+rect 516 5322 522 5334
+rect 1697 5322 1703 5334
+rect 1755 5322 1761 5374
+rect 530 5232 536 5284
+rect 588 5272 594 5284
+rect 1769 5272 1775 5284
+rect 588 5244 1775 5272
+rect 588 5232 594 5244
+rect 1769 5232 1775 5244
+rect 1827 5232 1833 5284
+rect 602 5142 608 5194
+rect 660 5182 666 5194
+rect 1841 5182 1847 5194
+rect 660 5154 1847 5182
+rect 660 5142 666 5154
+rect 1841 5142 1847 5154
+rect 1899 5142 1905 5194
+rect 170 5052 176 5104
+rect 228 5092 234 5104
+rect 2028 5092 2034 5104
+rect 228 5064 2034 5092
+rect 228 5052 234 5064
+rect 2028 5052 2034 5064
+rect 2086 5052 2092 5104
+rect 314 4962 320 5014
+rect 372 5002 378 5014
+rect 2100 5002 2106 5014
+rect 372 4974 2106 5002
+rect 372 4962 378 4974
+rect 2100 4962 2106 4974
+rect 2158 4962 2164 5014
+rect 314 4709 320 4761
+rect 372 4709 378 4761
+rect -24 4585 96 4613
+rect 242 4189 248 4241
+rect 300 4189 306 4241
+rect -24 4065 96 4093
+rect 170 3669 176 3721
+rect 228 3669 234 3721
+rect -24 3545 96 3573
+rect 98 3149 104 3201
+rect 156 3149 162 3201
+rect -24 3025 96 3053
+rect 602 2095 608 2147
+rect 660 2095 666 2147
+rect -24 1971 96 1999
+rect 530 1575 536 1627
+rect 588 1575 594 1627
+rect -24 1451 96 1479
+rect 458 1055 464 1107
+rect 516 1055 522 1107
+rect -24 931 96 959
+rect 386 535 392 587
+rect 444 535 450 587
+rect -24 411 96 439
 << via1 >>
-rect 508 13816 560 13868
-rect -97 13791 -45 13800
-rect -97 13757 -88 13791
-rect -88 13757 -54 13791
-rect -54 13757 -45 13791
-rect -97 13748 -45 13757
-rect 1374 13791 1426 13800
-rect 1374 13757 1383 13791
-rect 1383 13757 1417 13791
-rect 1417 13757 1426 13791
-rect 1374 13748 1426 13757
-rect 220 13680 272 13732
-rect 508 13272 560 13324
-rect -97 13247 -45 13256
-rect -97 13213 -88 13247
-rect -88 13213 -54 13247
-rect -54 13213 -45 13247
-rect -97 13204 -45 13213
-rect 1374 13247 1426 13256
-rect 1374 13213 1383 13247
-rect 1383 13213 1417 13247
-rect 1417 13213 1426 13247
-rect 1374 13204 1426 13213
-rect 148 13136 200 13188
-rect 508 12728 560 12780
-rect -97 12703 -45 12712
-rect -97 12669 -88 12703
-rect -88 12669 -54 12703
-rect -54 12669 -45 12703
-rect -97 12660 -45 12669
-rect 1374 12703 1426 12712
-rect 1374 12669 1383 12703
-rect 1383 12669 1417 12703
-rect 1417 12669 1426 12703
-rect 1374 12660 1426 12669
-rect 76 12592 128 12644
-rect 508 12184 560 12236
-rect -97 12159 -45 12168
-rect -97 12125 -88 12159
-rect -88 12125 -54 12159
-rect -54 12125 -45 12159
-rect -97 12116 -45 12125
-rect 1374 12159 1426 12168
-rect 1374 12125 1383 12159
-rect 1383 12125 1417 12159
-rect 1417 12125 1426 12159
-rect 1374 12116 1426 12125
-rect 4 12048 56 12100
-rect 436 11640 488 11692
-rect -97 11615 -45 11624
-rect -97 11581 -88 11615
-rect -88 11581 -54 11615
-rect -54 11581 -45 11615
-rect -97 11572 -45 11581
-rect 1374 11615 1426 11624
-rect 1374 11581 1383 11615
-rect 1383 11581 1417 11615
-rect 1417 11581 1426 11615
-rect 1374 11572 1426 11581
-rect 220 11504 272 11556
-rect 436 11096 488 11148
-rect -97 11071 -45 11080
-rect -97 11037 -88 11071
-rect -88 11037 -54 11071
-rect -54 11037 -45 11071
-rect -97 11028 -45 11037
-rect 1374 11071 1426 11080
-rect 1374 11037 1383 11071
-rect 1383 11037 1417 11071
-rect 1417 11037 1426 11071
-rect 1374 11028 1426 11037
-rect 148 10960 200 11012
-rect 436 10552 488 10604
-rect -97 10527 -45 10536
-rect -97 10493 -88 10527
-rect -88 10493 -54 10527
-rect -54 10493 -45 10527
-rect -97 10484 -45 10493
-rect 1374 10527 1426 10536
-rect 1374 10493 1383 10527
-rect 1383 10493 1417 10527
-rect 1417 10493 1426 10527
-rect 1374 10484 1426 10493
-rect 76 10416 128 10468
-rect 436 10008 488 10060
-rect -97 9983 -45 9992
-rect -97 9949 -88 9983
-rect -88 9949 -54 9983
-rect -54 9949 -45 9983
-rect -97 9940 -45 9949
-rect 1374 9983 1426 9992
-rect 1374 9949 1383 9983
-rect 1383 9949 1417 9983
-rect 1417 9949 1426 9983
-rect 1374 9940 1426 9949
-rect 4 9872 56 9924
-rect 364 9464 416 9516
-rect -97 9439 -45 9448
-rect -97 9405 -88 9439
-rect -88 9405 -54 9439
-rect -54 9405 -45 9439
-rect -97 9396 -45 9405
-rect 1374 9439 1426 9448
-rect 1374 9405 1383 9439
-rect 1383 9405 1417 9439
-rect 1417 9405 1426 9439
-rect 1374 9396 1426 9405
-rect 220 9328 272 9380
-rect 364 8920 416 8972
-rect -97 8895 -45 8904
-rect -97 8861 -88 8895
-rect -88 8861 -54 8895
-rect -54 8861 -45 8895
-rect -97 8852 -45 8861
-rect 1374 8895 1426 8904
-rect 1374 8861 1383 8895
-rect 1383 8861 1417 8895
-rect 1417 8861 1426 8895
-rect 1374 8852 1426 8861
-rect 148 8784 200 8836
-rect 364 8376 416 8428
-rect -97 8351 -45 8360
-rect -97 8317 -88 8351
-rect -88 8317 -54 8351
-rect -54 8317 -45 8351
-rect -97 8308 -45 8317
-rect 1374 8351 1426 8360
-rect 1374 8317 1383 8351
-rect 1383 8317 1417 8351
-rect 1417 8317 1426 8351
-rect 1374 8308 1426 8317
-rect 76 8240 128 8292
-rect 364 7832 416 7884
-rect -97 7807 -45 7816
-rect -97 7773 -88 7807
-rect -88 7773 -54 7807
-rect -54 7773 -45 7807
-rect -97 7764 -45 7773
-rect 1374 7807 1426 7816
-rect 1374 7773 1383 7807
-rect 1383 7773 1417 7807
-rect 1417 7773 1426 7807
-rect 1374 7764 1426 7773
-rect 4 7696 56 7748
-rect 292 7288 344 7340
-rect -97 7263 -45 7272
-rect -97 7229 -88 7263
-rect -88 7229 -54 7263
-rect -54 7229 -45 7263
-rect -97 7220 -45 7229
-rect 1374 7263 1426 7272
-rect 1374 7229 1383 7263
-rect 1383 7229 1417 7263
-rect 1417 7229 1426 7263
-rect 1374 7220 1426 7229
-rect 220 7152 272 7204
-rect 292 6744 344 6796
-rect -97 6719 -45 6728
-rect -97 6685 -88 6719
-rect -88 6685 -54 6719
-rect -54 6685 -45 6719
-rect -97 6676 -45 6685
-rect 1374 6719 1426 6728
-rect 1374 6685 1383 6719
-rect 1383 6685 1417 6719
-rect 1417 6685 1426 6719
-rect 1374 6676 1426 6685
-rect 148 6608 200 6660
-rect 292 6200 344 6252
-rect -97 6175 -45 6184
-rect -97 6141 -88 6175
-rect -88 6141 -54 6175
-rect -54 6141 -45 6175
-rect -97 6132 -45 6141
-rect 1374 6175 1426 6184
-rect 1374 6141 1383 6175
-rect 1383 6141 1417 6175
-rect 1417 6141 1426 6175
-rect 1374 6132 1426 6141
-rect 76 6064 128 6116
-rect 292 5656 344 5708
-rect -97 5631 -45 5640
-rect -97 5597 -88 5631
-rect -88 5597 -54 5631
-rect -54 5597 -45 5631
-rect -97 5588 -45 5597
-rect 1374 5631 1426 5640
-rect 1374 5597 1383 5631
-rect 1383 5597 1417 5631
-rect 1417 5597 1426 5631
-rect 1374 5588 1426 5597
-rect 4 5520 56 5572
-rect 220 4709 272 4761
-rect 148 4189 200 4241
-rect 76 3669 128 3721
-rect 4 3149 56 3201
-rect 508 2095 560 2147
-rect 436 1575 488 1627
-rect 364 1055 416 1107
-rect 292 535 344 587
+rect 1847 9985 1899 10037
+rect 133 9960 185 9969
+rect 133 9926 142 9960
+rect 142 9926 176 9960
+rect 176 9926 185 9960
+rect 133 9917 185 9926
+rect 1545 9960 1597 9969
+rect 1545 9926 1554 9960
+rect 1554 9926 1588 9960
+rect 1588 9926 1597 9960
+rect 1545 9917 1597 9926
+rect 1933 9960 1985 9969
+rect 1933 9926 1942 9960
+rect 1942 9926 1976 9960
+rect 1976 9926 1985 9960
+rect 1933 9917 1985 9926
+rect 3345 9960 3397 9969
+rect 3345 9926 3354 9960
+rect 3354 9926 3388 9960
+rect 3388 9926 3397 9960
+rect 3345 9917 3397 9926
+rect 1372 9849 1424 9901
+rect 2106 9849 2158 9901
+rect 1847 9457 1899 9509
+rect 133 9432 185 9441
+rect 133 9398 142 9432
+rect 142 9398 176 9432
+rect 176 9398 185 9432
+rect 133 9389 185 9398
+rect 1545 9432 1597 9441
+rect 1545 9398 1554 9432
+rect 1554 9398 1588 9432
+rect 1588 9398 1597 9432
+rect 1545 9389 1597 9398
+rect 1933 9432 1985 9441
+rect 1933 9398 1942 9432
+rect 1942 9398 1976 9432
+rect 1976 9398 1985 9432
+rect 1933 9389 1985 9398
+rect 3345 9432 3397 9441
+rect 3345 9398 3354 9432
+rect 3354 9398 3388 9432
+rect 3388 9398 3397 9432
+rect 3345 9389 3397 9398
+rect 1444 9321 1496 9373
+rect 2034 9321 2086 9373
+rect 1775 8929 1827 8981
+rect 133 8904 185 8913
+rect 133 8870 142 8904
+rect 142 8870 176 8904
+rect 176 8870 185 8904
+rect 133 8861 185 8870
+rect 1545 8904 1597 8913
+rect 1545 8870 1554 8904
+rect 1554 8870 1588 8904
+rect 1588 8870 1597 8904
+rect 1545 8861 1597 8870
+rect 1933 8904 1985 8913
+rect 1933 8870 1942 8904
+rect 1942 8870 1976 8904
+rect 1976 8870 1985 8904
+rect 1933 8861 1985 8870
+rect 3345 8904 3397 8913
+rect 3345 8870 3354 8904
+rect 3354 8870 3388 8904
+rect 3388 8870 3397 8904
+rect 3345 8861 3397 8870
+rect 1372 8793 1424 8845
+rect 2106 8793 2158 8845
+rect 1775 8401 1827 8453
+rect 133 8376 185 8385
+rect 133 8342 142 8376
+rect 142 8342 176 8376
+rect 176 8342 185 8376
+rect 133 8333 185 8342
+rect 1545 8376 1597 8385
+rect 1545 8342 1554 8376
+rect 1554 8342 1588 8376
+rect 1588 8342 1597 8376
+rect 1545 8333 1597 8342
+rect 1933 8376 1985 8385
+rect 1933 8342 1942 8376
+rect 1942 8342 1976 8376
+rect 1976 8342 1985 8376
+rect 1933 8333 1985 8342
+rect 3345 8376 3397 8385
+rect 3345 8342 3354 8376
+rect 3354 8342 3388 8376
+rect 3388 8342 3397 8376
+rect 3345 8333 3397 8342
+rect 1444 8265 1496 8317
+rect 2034 8265 2086 8317
+rect 1703 7873 1755 7925
+rect 133 7848 185 7857
+rect 133 7814 142 7848
+rect 142 7814 176 7848
+rect 176 7814 185 7848
+rect 133 7805 185 7814
+rect 1545 7848 1597 7857
+rect 1545 7814 1554 7848
+rect 1554 7814 1588 7848
+rect 1588 7814 1597 7848
+rect 1545 7805 1597 7814
+rect 1933 7848 1985 7857
+rect 1933 7814 1942 7848
+rect 1942 7814 1976 7848
+rect 1976 7814 1985 7848
+rect 1933 7805 1985 7814
+rect 3345 7848 3397 7857
+rect 3345 7814 3354 7848
+rect 3354 7814 3388 7848
+rect 3388 7814 3397 7848
+rect 3345 7805 3397 7814
+rect 1372 7737 1424 7789
+rect 2106 7737 2158 7789
+rect 1703 7345 1755 7397
+rect 133 7320 185 7329
+rect 133 7286 142 7320
+rect 142 7286 176 7320
+rect 176 7286 185 7320
+rect 133 7277 185 7286
+rect 1545 7320 1597 7329
+rect 1545 7286 1554 7320
+rect 1554 7286 1588 7320
+rect 1588 7286 1597 7320
+rect 1545 7277 1597 7286
+rect 1933 7320 1985 7329
+rect 1933 7286 1942 7320
+rect 1942 7286 1976 7320
+rect 1976 7286 1985 7320
+rect 1933 7277 1985 7286
+rect 3345 7320 3397 7329
+rect 3345 7286 3354 7320
+rect 3354 7286 3388 7320
+rect 3388 7286 3397 7320
+rect 3345 7277 3397 7286
+rect 1444 7209 1496 7261
+rect 2034 7209 2086 7261
+rect 1631 6817 1683 6869
+rect 133 6792 185 6801
+rect 133 6758 142 6792
+rect 142 6758 176 6792
+rect 176 6758 185 6792
+rect 133 6749 185 6758
+rect 1545 6792 1597 6801
+rect 1545 6758 1554 6792
+rect 1554 6758 1588 6792
+rect 1588 6758 1597 6792
+rect 1545 6749 1597 6758
+rect 1933 6792 1985 6801
+rect 1933 6758 1942 6792
+rect 1942 6758 1976 6792
+rect 1976 6758 1985 6792
+rect 1933 6749 1985 6758
+rect 3345 6792 3397 6801
+rect 3345 6758 3354 6792
+rect 3354 6758 3388 6792
+rect 3388 6758 3397 6792
+rect 3345 6749 3397 6758
+rect 1372 6681 1424 6733
+rect 2106 6681 2158 6733
+rect 1631 6289 1683 6341
+rect 133 6264 185 6273
+rect 133 6230 142 6264
+rect 142 6230 176 6264
+rect 176 6230 185 6264
+rect 133 6221 185 6230
+rect 1545 6264 1597 6273
+rect 1545 6230 1554 6264
+rect 1554 6230 1588 6264
+rect 1588 6230 1597 6264
+rect 1545 6221 1597 6230
+rect 1933 6264 1985 6273
+rect 1933 6230 1942 6264
+rect 1942 6230 1976 6264
+rect 1976 6230 1985 6264
+rect 1933 6221 1985 6230
+rect 3345 6264 3397 6273
+rect 3345 6230 3354 6264
+rect 3354 6230 3388 6264
+rect 3388 6230 3397 6264
+rect 3345 6221 3397 6230
+rect 1444 6153 1496 6205
+rect 2034 6153 2086 6205
+rect 133 5772 185 5824
+rect 2215 5772 2267 5824
+rect 3345 5772 3397 5824
+rect 3 5682 55 5734
+rect 1545 5682 1597 5734
+rect 1933 5682 1985 5734
+rect 248 5592 300 5644
+rect 1372 5592 1424 5644
+rect 104 5502 156 5554
+rect 1444 5502 1496 5554
+rect 392 5412 444 5464
+rect 1631 5412 1683 5464
+rect 464 5322 516 5374
+rect 1703 5322 1755 5374
+rect 536 5232 588 5284
+rect 1775 5232 1827 5284
+rect 608 5142 660 5194
+rect 1847 5142 1899 5194
+rect 176 5052 228 5104
+rect 2034 5052 2086 5104
+rect 320 4962 372 5014
+rect 2106 4962 2158 5014
+rect 320 4709 372 4761
+rect 248 4189 300 4241
+rect 176 3669 228 3721
+rect 104 3149 156 3201
+rect 608 2095 660 2147
+rect 536 1575 588 1627
+rect 464 1055 516 1107
+rect 392 535 444 587
 << metal2 >>
-rect -103 13800 -39 14199
-rect -103 13748 -97 13800
-rect -45 13748 -39 13800
-rect -103 13256 -39 13748
-rect -103 13204 -97 13256
-rect -45 13204 -39 13256
-rect -103 12712 -39 13204
-rect -103 12660 -97 12712
-rect -45 12660 -39 12712
-rect -103 12168 -39 12660
-rect -103 12116 -97 12168
-rect -45 12116 -39 12168
-rect -103 11624 -39 12116
-rect 16 12106 44 14099
-rect 88 12650 116 14099
-rect 160 13194 188 14099
-rect 232 13738 260 14099
-rect 220 13732 272 13738
-rect 220 13674 272 13680
-rect 148 13188 200 13194
-rect 148 13130 200 13136
-rect 76 12644 128 12650
-rect 76 12586 128 12592
-rect 4 12100 56 12106
-rect 4 12042 56 12048
-rect -103 11572 -97 11624
-rect -45 11572 -39 11624
-rect -103 11080 -39 11572
-rect -103 11028 -97 11080
-rect -45 11028 -39 11080
-rect -103 10536 -39 11028
-rect -103 10484 -97 10536
-rect -45 10484 -39 10536
-rect -103 9992 -39 10484
-rect -103 9940 -97 9992
-rect -45 9940 -39 9992
-rect -103 9448 -39 9940
-rect 16 9930 44 12042
-rect 88 10474 116 12586
-rect 160 11018 188 13130
-rect 232 11562 260 13674
-rect 220 11556 272 11562
-rect 220 11498 272 11504
-rect 148 11012 200 11018
-rect 148 10954 200 10960
-rect 76 10468 128 10474
-rect 76 10410 128 10416
-rect 4 9924 56 9930
-rect 4 9866 56 9872
-rect -103 9396 -97 9448
-rect -45 9396 -39 9448
-rect -103 8904 -39 9396
-rect -103 8852 -97 8904
-rect -45 8852 -39 8904
-rect -103 8360 -39 8852
-rect -103 8308 -97 8360
-rect -45 8308 -39 8360
-rect -103 7816 -39 8308
-rect -103 7764 -97 7816
-rect -45 7764 -39 7816
-rect -103 7272 -39 7764
-rect 16 7754 44 9866
-rect 88 8298 116 10410
-rect 160 8842 188 10954
-rect 232 9386 260 11498
-rect 220 9380 272 9386
-rect 220 9322 272 9328
-rect 148 8836 200 8842
-rect 148 8778 200 8784
-rect 76 8292 128 8298
-rect 76 8234 128 8240
-rect 4 7748 56 7754
-rect 4 7690 56 7696
-rect -103 7220 -97 7272
-rect -45 7220 -39 7272
-rect -103 6728 -39 7220
-rect -103 6676 -97 6728
-rect -45 6676 -39 6728
-rect -103 6184 -39 6676
-rect -103 6132 -97 6184
-rect -45 6132 -39 6184
-rect -103 5640 -39 6132
-rect -103 5588 -97 5640
-rect -45 5588 -39 5640
-rect -103 0 -39 5588
-rect 16 5578 44 7690
-rect 88 6122 116 8234
-rect 160 6666 188 8778
-rect 232 7210 260 9322
-rect 304 7346 332 14099
-rect 376 9522 404 14099
-rect 448 11698 476 14099
-rect 520 13874 548 14099
-rect 508 13868 560 13874
-rect 508 13810 560 13816
-rect 520 13330 548 13810
-rect 1368 13800 1432 14199
-rect 1368 13748 1374 13800
-rect 1426 13748 1432 13800
-rect 508 13324 560 13330
-rect 508 13266 560 13272
-rect 520 12786 548 13266
-rect 1368 13256 1432 13748
-rect 1368 13204 1374 13256
-rect 1426 13204 1432 13256
-rect 508 12780 560 12786
-rect 508 12722 560 12728
-rect 520 12242 548 12722
-rect 1368 12712 1432 13204
-rect 1368 12660 1374 12712
-rect 1426 12660 1432 12712
-rect 508 12236 560 12242
-rect 508 12178 560 12184
-rect 436 11692 488 11698
-rect 436 11634 488 11640
-rect 448 11154 476 11634
-rect 436 11148 488 11154
-rect 436 11090 488 11096
-rect 448 10610 476 11090
-rect 436 10604 488 10610
-rect 436 10546 488 10552
-rect 448 10066 476 10546
-rect 436 10060 488 10066
-rect 436 10002 488 10008
-rect 364 9516 416 9522
-rect 364 9458 416 9464
-rect 376 8978 404 9458
-rect 364 8972 416 8978
-rect 364 8914 416 8920
-rect 376 8434 404 8914
-rect 364 8428 416 8434
-rect 364 8370 416 8376
-rect 376 7890 404 8370
-rect 364 7884 416 7890
-rect 364 7826 416 7832
-rect 292 7340 344 7346
-rect 292 7282 344 7288
-rect 220 7204 272 7210
-rect 220 7146 272 7152
-rect 148 6660 200 6666
-rect 148 6602 200 6608
-rect 76 6116 128 6122
-rect 76 6058 128 6064
-rect 4 5572 56 5578
-rect 4 5514 56 5520
-rect 16 3207 44 5514
-rect 88 3727 116 6058
-rect 160 4247 188 6602
-rect 232 4767 260 7146
-rect 304 6802 332 7282
-rect 292 6796 344 6802
-rect 292 6738 344 6744
-rect 304 6258 332 6738
-rect 292 6252 344 6258
-rect 292 6194 344 6200
-rect 304 5714 332 6194
-rect 292 5708 344 5714
-rect 292 5650 344 5656
-rect 220 4761 272 4767
-rect 220 4703 272 4709
-rect 148 4241 200 4247
-rect 148 4183 200 4189
-rect 76 3721 128 3727
-rect 76 3663 128 3669
-rect 4 3201 56 3207
-rect 4 3143 56 3149
-rect 304 593 332 5650
-rect 376 1113 404 7826
-rect 448 1633 476 10002
-rect 520 2153 548 12178
-rect 1368 12168 1432 12660
-rect 1368 12116 1374 12168
-rect 1426 12116 1432 12168
-rect 1368 11624 1432 12116
-rect 1368 11572 1374 11624
-rect 1426 11572 1432 11624
-rect 1368 11080 1432 11572
-rect 1368 11028 1374 11080
-rect 1426 11028 1432 11080
-rect 1368 10536 1432 11028
-rect 1368 10484 1374 10536
-rect 1426 10484 1432 10536
-rect 1368 9992 1432 10484
-rect 1368 9940 1374 9992
-rect 1426 9940 1432 9992
-rect 1368 9448 1432 9940
-rect 1368 9396 1374 9448
-rect 1426 9396 1432 9448
-rect 1368 8904 1432 9396
-rect 1368 8852 1374 8904
-rect 1426 8852 1432 8904
-rect 1368 8360 1432 8852
-rect 1368 8308 1374 8360
-rect 1426 8308 1432 8360
-rect 1368 7816 1432 8308
-rect 1368 7764 1374 7816
-rect 1426 7764 1432 7816
-rect 1368 7272 1432 7764
-rect 1368 7220 1374 7272
-rect 1426 7220 1432 7272
-rect 1368 6728 1432 7220
-rect 1368 6676 1374 6728
-rect 1426 6676 1432 6728
-rect 1368 6184 1432 6676
-rect 1368 6132 1374 6184
-rect 1426 6132 1432 6184
-rect 1368 5640 1432 6132
-rect 1368 5588 1374 5640
-rect 1426 5588 1432 5640
-rect 1368 5177 1432 5588
-rect 1368 5113 2173 5177
-rect 2109 4788 2173 5113
-rect 2109 2174 2173 2714
-rect 508 2147 560 2153
-rect 508 2089 560 2095
-rect 436 1627 488 1633
-rect 436 1569 488 1575
-rect 364 1107 416 1113
-rect 364 1049 416 1055
-rect 292 587 344 593
-rect 292 529 344 535
+rect 127 9969 191 10368
+rect 127 9917 133 9969
+rect 185 9917 191 9969
+rect 127 9441 191 9917
+rect 1539 9969 1603 10368
+rect 1847 10037 1899 10043
+rect 1847 9979 1899 9985
+rect 1539 9917 1545 9969
+rect 1597 9917 1603 9969
+rect 1372 9901 1424 9907
+rect 1372 9843 1424 9849
+rect 127 9389 133 9441
+rect 185 9389 191 9441
+rect 127 8913 191 9389
+rect 127 8861 133 8913
+rect 185 8861 191 8913
+rect 127 8385 191 8861
+rect 1384 8851 1412 9843
+rect 1539 9441 1603 9917
+rect 1859 9515 1887 9979
+rect 1927 9969 1991 10368
+rect 1927 9917 1933 9969
+rect 1985 9917 1991 9969
+rect 1847 9509 1899 9515
+rect 1847 9451 1899 9457
+rect 1539 9389 1545 9441
+rect 1597 9389 1603 9441
+rect 1444 9373 1496 9379
+rect 1444 9315 1496 9321
+rect 1372 8845 1424 8851
+rect 1372 8787 1424 8793
+rect 127 8333 133 8385
+rect 185 8333 191 8385
+rect 127 7857 191 8333
+rect 127 7805 133 7857
+rect 185 7805 191 7857
+rect 127 7329 191 7805
+rect 1384 7795 1412 8787
+rect 1456 8323 1484 9315
+rect 1539 8913 1603 9389
+rect 1775 8981 1827 8987
+rect 1775 8923 1827 8929
+rect 1539 8861 1545 8913
+rect 1597 8861 1603 8913
+rect 1539 8385 1603 8861
+rect 1787 8459 1815 8923
+rect 1775 8453 1827 8459
+rect 1775 8395 1827 8401
+rect 1539 8333 1545 8385
+rect 1597 8333 1603 8385
+rect 1444 8317 1496 8323
+rect 1444 8259 1496 8265
+rect 1372 7789 1424 7795
+rect 1372 7731 1424 7737
+rect 127 7277 133 7329
+rect 185 7277 191 7329
+rect 127 6801 191 7277
+rect 127 6749 133 6801
+rect 185 6749 191 6801
+rect 127 6273 191 6749
+rect 1384 6739 1412 7731
+rect 1456 7267 1484 8259
+rect 1539 7857 1603 8333
+rect 1703 7925 1755 7931
+rect 1703 7867 1755 7873
+rect 1539 7805 1545 7857
+rect 1597 7805 1603 7857
+rect 1539 7329 1603 7805
+rect 1715 7403 1743 7867
+rect 1703 7397 1755 7403
+rect 1703 7339 1755 7345
+rect 1539 7277 1545 7329
+rect 1597 7277 1603 7329
+rect 1444 7261 1496 7267
+rect 1444 7203 1496 7209
+rect 1372 6733 1424 6739
+rect 1372 6675 1424 6681
+rect 127 6221 133 6273
+rect 185 6221 191 6273
+rect 127 5824 191 6221
+rect 127 5772 133 5824
+rect 185 5772 191 5824
+rect 127 5766 191 5772
+rect -3 5734 61 5740
+rect -3 5682 3 5734
+rect 55 5682 61 5734
+rect -3 4788 61 5682
+rect 1384 5650 1412 6675
+rect 1456 6211 1484 7203
+rect 1539 6801 1603 7277
+rect 1631 6869 1683 6875
+rect 1631 6811 1683 6817
+rect 1539 6749 1545 6801
+rect 1597 6749 1603 6801
+rect 1539 6273 1603 6749
+rect 1643 6347 1671 6811
+rect 1631 6341 1683 6347
+rect 1631 6283 1683 6289
+rect 1539 6221 1545 6273
+rect 1597 6221 1603 6273
+rect 1444 6205 1496 6211
+rect 1444 6147 1496 6153
+rect 248 5644 300 5650
+rect 248 5586 300 5592
+rect 1372 5644 1424 5650
+rect 1372 5586 1424 5592
+rect 104 5554 156 5560
+rect 104 5496 156 5502
+rect 116 3207 144 5496
+rect 176 5104 228 5110
+rect 176 5046 228 5052
+rect 188 3727 216 5046
+rect 260 4247 288 5586
+rect 1456 5560 1484 6147
+rect 1539 5734 1603 6221
+rect 1539 5682 1545 5734
+rect 1597 5682 1603 5734
+rect 1539 5676 1603 5682
+rect 1444 5554 1496 5560
+rect 1444 5496 1496 5502
+rect 1643 5470 1671 6283
+rect 392 5464 444 5470
+rect 392 5406 444 5412
+rect 1631 5464 1683 5470
+rect 1631 5406 1683 5412
+rect 320 5014 372 5020
+rect 320 4956 372 4962
+rect 332 4767 360 4956
+rect 320 4761 372 4767
+rect 320 4703 372 4709
+rect 248 4241 300 4247
+rect 248 4183 300 4189
+rect 176 3721 228 3727
+rect 176 3663 228 3669
+rect 104 3201 156 3207
+rect 104 3143 156 3149
+rect -3 2174 61 2714
+rect 404 593 432 5406
+rect 1715 5380 1743 7339
+rect 464 5374 516 5380
+rect 464 5316 516 5322
+rect 1703 5374 1755 5380
+rect 1703 5316 1755 5322
+rect 476 1113 504 5316
+rect 1787 5290 1815 8395
+rect 536 5284 588 5290
+rect 536 5226 588 5232
+rect 1775 5284 1827 5290
+rect 1775 5226 1827 5232
+rect 548 1633 576 5226
+rect 1859 5200 1887 9451
+rect 1927 9441 1991 9917
+rect 3339 9969 3403 10368
+rect 3339 9917 3345 9969
+rect 3397 9917 3403 9969
+rect 2106 9901 2158 9907
+rect 2106 9843 2158 9849
+rect 1927 9389 1933 9441
+rect 1985 9389 1991 9441
+rect 1927 8913 1991 9389
+rect 2034 9373 2086 9379
+rect 2034 9315 2086 9321
+rect 1927 8861 1933 8913
+rect 1985 8861 1991 8913
+rect 1927 8385 1991 8861
+rect 1927 8333 1933 8385
+rect 1985 8333 1991 8385
+rect 1927 7857 1991 8333
+rect 2046 8323 2074 9315
+rect 2118 8851 2146 9843
+rect 3339 9441 3403 9917
+rect 3339 9389 3345 9441
+rect 3397 9389 3403 9441
+rect 3339 8913 3403 9389
+rect 3339 8861 3345 8913
+rect 3397 8861 3403 8913
+rect 2106 8845 2158 8851
+rect 2106 8787 2158 8793
+rect 2034 8317 2086 8323
+rect 2034 8259 2086 8265
+rect 1927 7805 1933 7857
+rect 1985 7805 1991 7857
+rect 1927 7329 1991 7805
+rect 1927 7277 1933 7329
+rect 1985 7277 1991 7329
+rect 1927 6801 1991 7277
+rect 2046 7267 2074 8259
+rect 2118 7795 2146 8787
+rect 3339 8385 3403 8861
+rect 3339 8333 3345 8385
+rect 3397 8333 3403 8385
+rect 3339 7857 3403 8333
+rect 3339 7805 3345 7857
+rect 3397 7805 3403 7857
+rect 2106 7789 2158 7795
+rect 2106 7731 2158 7737
+rect 2034 7261 2086 7267
+rect 2034 7203 2086 7209
+rect 1927 6749 1933 6801
+rect 1985 6749 1991 6801
+rect 1927 6273 1991 6749
+rect 1927 6221 1933 6273
+rect 1985 6221 1991 6273
+rect 1927 5734 1991 6221
+rect 2046 6211 2074 7203
+rect 2118 6739 2146 7731
+rect 3339 7329 3403 7805
+rect 3339 7277 3345 7329
+rect 3397 7277 3403 7329
+rect 3339 6801 3403 7277
+rect 3339 6749 3345 6801
+rect 3397 6749 3403 6801
+rect 2106 6733 2158 6739
+rect 2106 6675 2158 6681
+rect 2034 6205 2086 6211
+rect 2034 6147 2086 6153
+rect 1927 5682 1933 5734
+rect 1985 5682 1991 5734
+rect 1927 5676 1991 5682
+rect 608 5194 660 5200
+rect 608 5136 660 5142
+rect 1847 5194 1899 5200
+rect 1847 5136 1899 5142
+rect 620 2153 648 5136
+rect 2046 5110 2074 6147
+rect 2034 5104 2086 5110
+rect 2034 5046 2086 5052
+rect 2118 5020 2146 6675
+rect 3339 6273 3403 6749
+rect 3339 6221 3345 6273
+rect 3397 6221 3403 6273
+rect 2209 5824 2273 5830
+rect 2209 5772 2215 5824
+rect 2267 5772 2273 5824
+rect 2106 5014 2158 5020
+rect 2106 4956 2158 4962
+rect 2209 4788 2273 5772
+rect 3339 5824 3403 6221
+rect 3339 5772 3345 5824
+rect 3397 5772 3403 5824
+rect 3339 5766 3403 5772
+rect 2209 2174 2273 2714
+rect 608 2147 660 2153
+rect 608 2089 660 2095
+rect 536 1627 588 1633
+rect 536 1569 588 1575
+rect 464 1107 516 1113
+rect 464 1049 516 1055
+rect 392 587 444 593
+rect 392 529 444 535
 use predec2to4  xph
-timestamp 1797386467
-transform 1 0 0 0 1 97
+timestamp 1797386755
+transform 1 0 100 0 1 97
 box -124 -97 2194 2177
 use predec2to4  xpl
-timestamp 1797386467
-transform 1 0 0 0 1 2711
+timestamp 1797386755
+transform 1 0 100 0 1 2711
 box -124 -97 2194 2177
-use row_driver  xrow0
-timestamp 1797386467
-transform 1 0 0 0 1 5410
-box -124 0 1453 544
-use row_driver  xrow1
-timestamp 1797386467
-transform 1 0 0 0 1 5954
-box -124 0 1453 544
-use row_driver  xrow2
-timestamp 1797386467
-transform 1 0 0 0 1 6498
-box -124 0 1453 544
-use row_driver  xrow3
-timestamp 1797386467
-transform 1 0 0 0 1 7042
-box -124 0 1453 544
-use row_driver  xrow4
-timestamp 1797386467
-transform 1 0 0 0 1 7586
-box -124 0 1453 544
-use row_driver  xrow5
-timestamp 1797386467
-transform 1 0 0 0 1 8130
-box -124 0 1453 544
-use row_driver  xrow6
-timestamp 1797386467
-transform 1 0 0 0 1 8674
-box -124 0 1453 544
-use row_driver  xrow7
-timestamp 1797386467
-transform 1 0 0 0 1 9218
-box -124 0 1453 544
-use row_driver  xrow8
-timestamp 1797386467
-transform 1 0 0 0 1 9762
-box -124 0 1453 544
-use row_driver  xrow9
-timestamp 1797386467
-transform 1 0 0 0 1 10306
-box -124 0 1453 544
-use row_driver  xrow10
-timestamp 1797386467
-transform 1 0 0 0 1 10850
-box -124 0 1453 544
-use row_driver  xrow11
-timestamp 1797386467
-transform 1 0 0 0 1 11394
-box -124 0 1453 544
-use row_driver  xrow12
-timestamp 1797386467
-transform 1 0 0 0 1 11938
-box -124 0 1453 544
-use row_driver  xrow13
-timestamp 1797386467
-transform 1 0 0 0 1 12482
-box -124 0 1453 544
-use row_driver  xrow14
-timestamp 1797386467
-transform 1 0 0 0 1 13026
-box -124 0 1453 544
-use row_driver  xrow15
-timestamp 1797386467
-transform 1 0 0 0 1 13570
-box -124 0 1453 544
+use row_driver  xrowA0
+timestamp 1797386755
+transform -1 0 1500 0 1 6051
+box -124 -40 1394 568
+use row_driver  xrowA1
+timestamp 1797386755
+transform -1 0 1500 0 1 6579
+box -124 -40 1394 568
+use row_driver  xrowA2
+timestamp 1797386755
+transform -1 0 1500 0 1 7107
+box -124 -40 1394 568
+use row_driver  xrowA3
+timestamp 1797386755
+transform -1 0 1500 0 1 7635
+box -124 -40 1394 568
+use row_driver  xrowA4
+timestamp 1797386755
+transform -1 0 1500 0 1 8163
+box -124 -40 1394 568
+use row_driver  xrowA5
+timestamp 1797386755
+transform -1 0 1500 0 1 8691
+box -124 -40 1394 568
+use row_driver  xrowA6
+timestamp 1797386755
+transform -1 0 1500 0 1 9219
+box -124 -40 1394 568
+use row_driver  xrowA7
+timestamp 1797386755
+transform -1 0 1500 0 1 9747
+box -124 -40 1394 568
+use row_driver  xrowB0
+timestamp 1797386755
+transform 1 0 2030 0 1 6051
+box -124 -40 1394 568
+use row_driver  xrowB1
+timestamp 1797386755
+transform 1 0 2030 0 1 6579
+box -124 -40 1394 568
+use row_driver  xrowB2
+timestamp 1797386755
+transform 1 0 2030 0 1 7107
+box -124 -40 1394 568
+use row_driver  xrowB3
+timestamp 1797386755
+transform 1 0 2030 0 1 7635
+box -124 -40 1394 568
+use row_driver  xrowB4
+timestamp 1797386755
+transform 1 0 2030 0 1 8163
+box -124 -40 1394 568
+use row_driver  xrowB5
+timestamp 1797386755
+transform 1 0 2030 0 1 8691
+box -124 -40 1394 568
+use row_driver  xrowB6
+timestamp 1797386755
+transform 1 0 2030 0 1 9219
+box -124 -40 1394 568
+use row_driver  xrowB7
+timestamp 1797386755
+transform 1 0 2030 0 1 9747
+box -124 -40 1394 568
 << labels >>
-rlabel metal1 -124 3025 -4 3053 0 A0
+rlabel metal1 -24 3025 96 3053 0 A0
 port 1 nsew
-rlabel metal1 -124 4065 -4 4093 0 A1
+rlabel metal1 -24 4065 96 4093 0 A1
 port 2 nsew
-rlabel metal1 -124 411 -4 439 0 A2
+rlabel metal1 -24 411 96 439 0 A2
 port 3 nsew
-rlabel metal1 -124 1451 -4 1479 0 A3
+rlabel metal1 -24 1451 96 1479 0 A3
 port 4 nsew
-rlabel metal1 -124 4585 -4 4613 0 AB0
+rlabel metal1 -24 4585 96 4613 0 AB0
 port 5 nsew
-rlabel metal1 -124 3545 -4 3573 0 AB1
+rlabel metal1 -24 3545 96 3573 0 AB1
 port 6 nsew
-rlabel metal1 -124 1971 -4 1999 0 AB2
+rlabel metal1 -24 1971 96 1999 0 AB2
 port 7 nsew
-rlabel metal1 -124 931 -4 959 0 AB3
+rlabel metal1 -24 931 96 959 0 AB3
 port 8 nsew
-rlabel metal1 1333 5872 1453 5900 0 WL0
+rlabel metal1 3434 6169 3574 6197 0 WL0
 port 9 nsew
-rlabel metal1 1333 6416 1453 6444 0 WL1
+rlabel metal1 3434 6433 3574 6461 0 WL1
 port 10 nsew
-rlabel metal1 1333 6960 1453 6988 0 WL2
+rlabel metal1 3434 6697 3574 6725 0 WL2
 port 11 nsew
-rlabel metal1 1333 7504 1453 7532 0 WL3
+rlabel metal1 3434 6961 3574 6989 0 WL3
 port 12 nsew
-rlabel metal1 1333 8048 1453 8076 0 WL4
+rlabel metal1 3434 7225 3574 7253 0 WL4
 port 13 nsew
-rlabel metal1 1333 8592 1453 8620 0 WL5
+rlabel metal1 3434 7489 3574 7517 0 WL5
 port 14 nsew
-rlabel metal1 1333 9136 1453 9164 0 WL6
+rlabel metal1 3434 7753 3574 7781 0 WL6
 port 15 nsew
-rlabel metal1 1333 9680 1453 9708 0 WL7
+rlabel metal1 3434 8017 3574 8045 0 WL7
 port 16 nsew
-rlabel metal1 1333 10224 1453 10252 0 WL8
+rlabel metal1 3434 8281 3574 8309 0 WL8
 port 17 nsew
-rlabel metal1 1333 10768 1453 10796 0 WL9
+rlabel metal1 3434 8545 3574 8573 0 WL9
 port 18 nsew
-rlabel metal1 1333 11312 1453 11340 0 WL10
+rlabel metal1 3434 8809 3574 8837 0 WL10
 port 19 nsew
-rlabel metal1 1333 11856 1453 11884 0 WL11
+rlabel metal1 3434 9073 3574 9101 0 WL11
 port 20 nsew
-rlabel metal1 1333 12400 1453 12428 0 WL12
+rlabel metal1 3434 9337 3574 9365 0 WL12
 port 21 nsew
-rlabel metal1 1333 12944 1453 12972 0 WL13
+rlabel metal1 3434 9601 3574 9629 0 WL13
 port 22 nsew
-rlabel metal1 1333 13488 1453 13516 0 WL14
+rlabel metal1 3434 9865 3574 9893 0 WL14
 port 23 nsew
-rlabel metal1 1333 14032 1453 14060 0 WL15
+rlabel metal1 3434 10129 3574 10157 0 WL15
 port 24 nsew
-rlabel metal2 -103 14139 -39 14199 0 VDD
+rlabel metal2 1539 10308 1603 10368 0 VDD
 port 25 nsew
-rlabel metal2 1368 14139 1432 14199 0 VSS
+rlabel metal2 3339 10308 3403 10368 0 VSS
 port 26 nsew
 << end >>

@@ -15,20 +15,37 @@
 # stay closed.  metal2 runs vertically: predecode bus, address lines, rails.
 
 set here [file dirname [file normalize [info script]]]
+
+# Row pitch: MICE_ROW_PITCH, else the bitcell's PITCH.md, else 1.32 um.
+proc default_pitch {} {
+    set f [file join $::here .. .. .. lab5_slice reference PITCH.md]
+    if {[file exists $f]} {
+        set h [open $f]; set t [read $h]; close $h
+        if {[regexp {row pitch[^|]*\|\s*\**([0-9.]+)} $t -> p]} { return $p }
+    }
+    return 1.32
+}
 source [file join $here .. .. .. .. tools magic mdraw.tcl]
 namespace import mdraw::rect mdraw::crect
 
-set P   [expr {[info exists env(MICE_ROW_PITCH)] ? $env(MICE_ROW_PITCH) : 2.72}]
+set P   [expr {[info exists env(MICE_ROW_PITCH)] ? $env(MICE_ROW_PITCH) : [default_pitch]}]
 set out [expr {[info exists env(MICE_LAYOUT_OUT)] ? $env(MICE_LAYOUT_OUT) : $here}]
 set Ppd 2.6          ;# predecoder stage pitch (not bound to the array)
 set g   0.68         ;# gate pitch inside a stage (contact between gates)
 set Lp  0.35
 set Ln  0.15
 set tp  0.36         ;# metal2 track pitch
+# One stage (NAND2 + inverter) needs 3 gates + 4 contacts + diffusion space
+# in y: 2.60 um.  The bitcell row is thinner, so a stage spans a band of two
+# rows (Pb = 2P) and two driver columns share the band: column A (mirrored,
+# far from the array) drives the even row, column B the odd row.
 set minP [expr {3*$g + 0.29 + 0.27}]
+set Pb [expr {2*$P}]
 file mkdir $out
 cd $out               ;# getcell reads placed cells from the working folder
-if {$P < $minP - 1e-9} { error "row pitch $P below the minimum $minP of this style" }
+# start from empty cells: `load` would otherwise paint over the old files
+foreach c {row_driver predec2to4 decoder4to16} { file delete [file join $out $c.mag] }
+if {$Pb < $minP - 1e-9} { error "row pitch $P: band 2P below the minimum $minP of this style" }
 
 # ---- column positions of a block (pmos diff left edge at x = 0) ----------------
 proc columns {WpI WnI ntr} {
@@ -137,7 +154,12 @@ proc stage {c oy p W} {
     return $y
 }
 
-# Rings, wells and rail straps around rows [oy, oy + n*p) of a block.
+# Parent-frame placement of a column: local x -> xo + xs*x (xs = 1 or -1).
+proc X {x} { expr {$::XO + $::XS * $x} }
+proc mrect {layer x1 y1 x2 y2} { rect $layer [X $x1] $y1 [X $x2] $y2 }
+set XO 0; set XS 1
+
+# Rings and wells around n stages of pitch p from oy, in the current frame.
 proc block_rings {c oy n p} {
     set db [expr {$oy + $p/2.0 - 1.5*$::g - 0.145}]
     set dt [expr {$oy + ($n-1)*$p + $p/2.0 + 1.5*$::g + 0.145}]
@@ -148,10 +170,10 @@ proc block_rings {c oy n p} {
     lassign [dict get $c ringRp] d1 d2
     lassign [dict get $c nw] n1 n2
     lassign [dict get $c pw] w1 w2
-    rect nwell $n1 [expr {$y1-0.18}] $n2 [expr {$y2+0.18}]
-    rect pwell $w1 [expr {$y1-0.18}] $w2 [expr {$y2+0.18}]
-    mdraw::tapring n $a1 $y1 $b2 $y2
-    mdraw::tapring p $c1 $y1 $d2 $y2
+    mrect nwell $n1 [expr {$y1-0.18}] $n2 [expr {$y2+0.18}]
+    mrect pwell $w1 [expr {$y1-0.18}] $w2 [expr {$y2+0.18}]
+    mdraw::tapring n [expr {min([X $a1],[X $b2])}] $y1 [expr {max([X $a1],[X $b2])}] $y2
+    mdraw::tapring p [expr {min([X $c1],[X $d2])}] $y1 [expr {max([X $c1],[X $d2])}] $y2
     return [list [expr {$y1-0.18}] [expr {$y2+0.18}]]
 }
 
@@ -166,14 +188,16 @@ proc rail {x ylo yhi ystacks} {
 }
 proc ctr {pair} { expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0} }
 
+
 # ---------------------------------------------------------------- row_driver
+# One stage in a band of height Pb.  Ports P Q WL VDD VSS.
 set Wrow {1.5 2.5 0.84 1.0}
-set crow [columns 2.5 1.0 8]
+set crow [columns 2.5 1.0 2]
 load row_driver
-set y [stage $crow 0 $P $Wrow]
+set y [stage $crow 0 $Pb $Wrow]
 dict with y {}
-rect nwell {*}[lindex [dict get $crow nw] 0] 0 {*}[lindex [dict get $crow nw] 1] $P
-rect pwell {*}[lindex [dict get $crow pw] 0] 0 {*}[lindex [dict get $crow pw] 1] $P
+rect nwell {*}[lindex [dict get $crow nw] 0] -0.2 {*}[lindex [dict get $crow nw] 1] [expr {$Pb+0.2}]
+rect pwell {*}[lindex [dict get $crow pw] 0] 0 {*}[lindex [dict get $crow pw] 1] $Pb
 set xe [dict get $crow xe]
 rect metal1 [dict get $crow xn0] [expr {$g3-0.07}] $xe [expr {$g3+0.07}]
 set xm [expr {([dict get $crow xAB] + [dict get $crow xABn]) / 2.0}]
@@ -187,7 +211,7 @@ save [file join $out row_driver]
 
 # ---------------------------------------------------------------- predec2to4
 # Tracks (x over the pfet column): t0..t3 outputs (drawn by the parent),
-# t4..t7 free for the other predecoder's lines, t8..t11 inputs X0 X1 XB0 XB1.
+# t4..t7 free for the other predecoder's lines, t8..t11 inputs.
 set Wpd {3 5 1.5 2.5}
 set cpd [columns 5 2.5 12]
 load predec2to4
@@ -225,7 +249,6 @@ set stacks {}
 foreach y $gy { lappend stacks [dict get $y g1] }
 rail [ctr [dict get $cpd ringL]] $pdy1 $pdy2 $stacks
 rail [ctr [dict get $cpd ringRp]] $pdy1 $pdy2 $stacks
-# ports in contract order
 foreach sig {X0 X1 XB0 XB1} {
     set yy [dict get [lindex $gy [dict get $stubstage $sig]] g2]
     mdraw::pin $sig metal1 $pdxl [expr {$yy-0.07}] [expr {$pdxl+0.2}] [expr {$yy+0.07}]
@@ -242,71 +265,142 @@ mdraw::pin VSS metal2 [expr {$xv-0.16}] [expr {$pdy2-0.3}] [expr {$xv+0.16}] $pd
 save [file join $out predec2to4]
 
 # ---------------------------------------------------------------- decoder4to16
-# Bottom to top: xph (A3A2 -> Q), xpl (A1A0 -> P), 16 row drivers.
+# Bottom to top: xph (A3A2 -> Q), xpl (A1A0 -> P), routing channel, row block.
+# Row block: 8 bands; in band k column A (mirrored) drives WL(2k), column B
+# drives WL(2k+1).  The two pfet columns face each other across a middle strip
+# carrying Q0..Q3 and the two VDD rails; P0,P2 run over A's pfets, P1,P3 over
+# B's.  WL pins leave on the right edge, one per row at the row's centre.
 load decoder4to16
-set gap 1.7                                  ;# between blocks (n-well spacing 1.27)
+set XP 0.5                                   ;# predecoder origin x
+set XA 7.5                                   ;# column A origin (mirrored)
+set D 2.65                                   ;# column A origin to column B origin
+set XB [expr {$XA + $D}]
+set gap 1.7
 set pdh [expr {$pdy2 - $pdy1}]
 set yph [expr {-$pdy1}]
 set ypl [expr {$yph + $pdh + $gap}]
-mdraw::place predec2to4 xph 0 $yph
-mdraw::place predec2to4 xpl 0 $ypl
-# row block: ring outer bottom must sit gap above xpl's top
-set rb0 [expr {$P/2.0 - 1.5*$g - 0.145 - 0.44 - 0.18}]
-set yr [expr {$ypl + $pdh + $gap - $rb0}]
-for {set r 0} {$r < 16} {incr r} { mdraw::place row_driver xrow$r 0 [expr {$yr + $r*$P}] }
-lassign [block_rings $crow $yr 16 $P] rby1 rby2
-set t [dict get $crow t]
-# predecoder outputs onto the bus: P_i at t_i from xpl, Q_i at t_(4+i) from xph
-set top $rby2
-foreach inst {xpl xph} oy [list $ypl $yph] base {0 4} {
-    foreach i {0 1 2 3} {
-        set y [ys [expr {$oy + $i*$Ppd}] $Ppd]
-        set yy [dict get $y g3]
-        set x [lindex $t [expr {$base + $i}]]
-        mdraw::via1 $x $yy h v
-        rect metal1 [expr {$x-0.16}] [expr {$yy-0.115}] 1.0 [expr {$yy+0.115}]
-        rect metal2 [expr {$x-0.07}] [expr {$yy-0.16}] [expr {$x+0.07}] [expr {$rby2 - 0.5}]
-    }
+mdraw::place predec2to4 xph $XP $yph
+mdraw::place predec2to4 xpl $XP $ypl
+set tpdx {}
+foreach t $tpd { lappend tpdx [expr {$XP + $t}] }
+# --- channel geometry
+set nj 8
+set jp 0.45
+set yc0 [expr {$ypl + $pdy2 + 0.5}]
+set yjog {}
+for {set i 0} {$i < $nj} {incr i} { lappend yjog [expr {$yc0 + $i*$jp}] }
+set yvdd [expr {$yc0 + $nj*$jp}]
+set yvss [expr {$yvdd + $jp}]
+set rb0 [expr {$Pb/2.0 - 1.5*$g - 0.145 - 0.44 - 0.18}]
+set yr [expr {$yvss + 0.8 - $rb0}]          ;# first band origin
+for {set k 0} {$k < 8} {incr k} {
+    mdraw::place row_driver xrowA$k $XA [expr {$yr + $k*$Pb}] h
+    mdraw::place row_driver xrowB$k $XB [expr {$yr + $k*$Pb}]
 }
-# row hookups: P track to t[lo], Q track to t[4+hi]
+set XO $XA; set XS -1
+lassign [block_rings $crow $yr 8 $Pb] rby1 rby2
+set XO $XB; set XS 1
+block_rings $crow $yr 8 $Pb
+set XO 0; set XS 1
+# one n-well over both pfet columns and the middle strip
+rect nwell [expr {$XA + 0.6}] [expr {$rby1}] [expr {$XB - 0.6}] [expr {$rby2}]
+set t [dict get $crow t]
+set xbus [dict create P0 [expr {$XA - [lindex $t 0]}] P2 [expr {$XA - [lindex $t 1]}] \
+    P1 [expr {$XB + [lindex $t 0]}] P3 [expr {$XB + [lindex $t 1]}]]
+foreach q {0 1 2 3} { dict set xbus Q$q [expr {$XA + 0.785 + $q*0.36}] }
+set xvddA [expr {$XA - [ctr [dict get $crow ringL]]}]
+set xvddB [expr {$XB + [ctr [dict get $crow ringL]]}]
+set xvssA [expr {$XA - [ctr [dict get $crow ringRp]]}]
+set xvssB [expr {$XB + [ctr [dict get $crow ringRp]]}]
+set xe [dict get $crow xe]
+set xjog [expr {$XB + $xe + 0.12}]          ;# WL jogs right of column B
+set xpin [expr {$XB + $xe + 0.75}]
+set xjogA [expr {$XA - $xe - 0.12}]         ;# column A turn-down left of A
 set xAB [dict get $crow xAB]
 set stacks {}
-for {set r 0} {$r < 16} {incr r} {
-    set y [ys [expr {$yr + $r*$P}] $P]
-    set lo [expr {$r % 4}]; set hi [expr {$r / 4}]
-    foreach k {yA yB} tr [list $lo [expr {4+$hi}]] {
-        set x [lindex $t $tr]; set yy [dict get $y $k]
-        rect metal1 [expr {$x-0.13}] [expr {$yy-0.07}] $xAB [expr {$yy+0.07}]
-        mdraw::via1 $x $yy h v
-    }
-    lappend stacks [dict get $y g1]
+set ytop [dict create]
+for {set k 0} {$k < 8} {incr k} {
+    set y [ys [expr {$yr + $k*$Pb}] $Pb]
+    dict with y {}
+    set ra [expr {2*$k}]; set rb [expr {2*$k+1}]
+    # P hookups over each column's pfets
+    set x [dict get $xbus P[expr {$ra % 4}]]
+    rect metal1 [expr {$XA - $xAB}] [expr {$yA-0.07}] [expr {$x+0.13}] [expr {$yA+0.07}]
+    mdraw::via1 $x $yA h v
+    dict set ytop P[expr {$ra % 4}] $yA
+    set x [dict get $xbus P[expr {$rb % 4}]]
+    rect metal1 [expr {$x-0.13}] [expr {$yA-0.07}] [expr {$XB + $xAB}] [expr {$yA+0.07}]
+    mdraw::via1 $x $yA h v
+    dict set ytop P[expr {$rb % 4}] $yA
+    # Q: one metal1 line from A's gate contact to B's, via in the middle
+    set q Q[expr {$ra / 4}]
+    set x [dict get $xbus $q]
+    rect metal1 [expr {$XA - $xAB}] [expr {$yB-0.07}] [expr {$XB + $xAB}] [expr {$yB+0.07}]
+    mdraw::via1 $x $yB v v
+    dict set ytop $q $yB
+    lappend stacks $g1
+    # WL of column B: from its g3 strap, jog to the odd row centre
+    set yw [expr {$yr + $k*$Pb + 1.5*$P}]
+    rect metal1 [expr {$XB + $xe - 0.2}] [expr {$g3-0.07}] [expr {$xjog+0.07}] [expr {$g3+0.07}]
+    rect metal1 [expr {$xjog-0.07}] [expr {min($g3,$yw)-0.07}] [expr {$xjog+0.07}] [expr {max($g3,$yw)+0.07}]
+    # WL of column A: turn down left of A to g0, run right across both columns
+    set yw0 [expr {$yr + $k*$Pb + 0.5*$P}]
+    rect metal1 [expr {$xjogA-0.07}] [expr {$g3-0.07}] [expr {$XA - $xe + 0.2}] [expr {$g3+0.07}]
+    rect metal1 [expr {$xjogA-0.07}] [expr {$g0-0.07}] [expr {$xjogA+0.07}] [expr {$g3+0.07}]
+    rect metal1 [expr {$xjogA-0.07}] [expr {$g0-0.07}] [expr {$xjog+0.07}] [expr {$g0+0.07}]
+    rect metal1 [expr {$xjog-0.07}] [expr {min($g0,$yw0)-0.07}] [expr {$xjog+0.07}] [expr {max($g0,$yw0)+0.07}]
 }
-# rails: VDD on the left ring of all blocks, VSS on each right p-ring, strapped
-set xvdd [ctr [dict get $crow ringL]]
-set ybot [expr {$yph + $pdy1}]
-rail $xvdd $ybot $rby2 $stacks
-set xvss [ctr [dict get $crow ringRp]]
-rail $xvss [expr {$rby1 - 0.9}] $rby2 $stacks
-set xvss_pd [ctr [dict get $cpd ringRp]]
-set ys_strap [expr {$rby1 - 0.9}]
-rect metal2 [expr {$xvss-0.16}] [expr {$ys_strap-0.16}] [expr {$xvss_pd+0.16}] [expr {$ys_strap+0.16}]
-rect metal2 [expr {$xvss_pd-0.16}] [expr {$ypl + $pdy2 - 0.5}] [expr {$xvss_pd+0.16}] [expr {$ys_strap+0.16}]
-rect metal2 [expr {$xvss_pd-0.16}] [expr {$yph + $pdy2 - 0.5}] [expr {$xvss_pd+0.16}] [expr {$ypl + $pdy1 + 0.5}]
-# top-level ports, contract order
-set pdxl [lindex [dict get $cpd nw] 0]
+# rails over the rings, a contact stack in every band
+foreach x [list $xvddA $xvddB $xvssA $xvssB] ytb [list $yvdd $yvdd $yvss $yvss] {
+    rail $x [expr {$ytb - 0.16}] $rby2 $stacks
+}
+# --- channel: predecoder outputs up to the bus, one metal1 jog each
+# sources: P_i on xpl's track i, Q_i on track 4+i (from xph through xpl)
+set lines {}
+foreach i {0 1 2 3} {
+    lappend lines [list P$i [lindex $tpdx $i] [expr {$ypl + $i*$Ppd}]]
+    lappend lines [list Q$i [lindex $tpdx [expr {4+$i}]] [expr {$yph + $i*$Ppd}]]
+}
+# jog order: the line whose destination lies furthest right turns first
+set lines [lsort -real -decreasing -index 0 [lmap l $lines { list [dict get $xbus [lindex $l 0]] {*}$l }]]
+set i 0
+foreach l $lines {
+    lassign $l xd name xs oy
+    set ys0 [dict get [ys $oy $Ppd] g3]
+    set yj [lindex $yjog $i]; incr i
+    mdraw::via1 $xs $ys0 h v
+    rect metal1 [expr {$xs-0.16}] [expr {$ys0-0.115}] [expr {$xs+0.16}] [expr {$ys0+0.115}]
+    rect metal2 [expr {$xs-0.07}] $ys0 [expr {$xs+0.07}] $yj
+    mdraw::via1 $xs $yj h v
+    rect metal1 $xs [expr {$yj-0.07}] $xd [expr {$yj+0.07}]
+    mdraw::via1 $xd $yj h v
+    rect metal2 [expr {$xd-0.07}] $yj [expr {$xd+0.07}] [dict get $ytop $name]
+}
+# --- supply straps between the predecoder rails and the row block rails
+set xpvdd [expr {$XP + [ctr [dict get $cpd ringL]]}]
+set xpvss [expr {$XP + [ctr [dict get $cpd ringRp]]}]
+rect metal2 [expr {$xpvdd-0.16}] [expr {$ypl + $pdy2 - 0.5}] [expr {$xpvdd+0.16}] [expr {$yvdd+0.16}]
+rect metal2 [expr {$xpvss-0.16}] [expr {$ypl + $pdy2 - 0.5}] [expr {$xpvss+0.16}] [expr {$yvss+0.16}]
+rect metal2 [expr {$xpvdd-0.16}] [expr {$yph + $pdy2 - 0.5}] [expr {$xpvdd+0.16}] [expr {$ypl + $pdy1 + 0.5}]
+rect metal2 [expr {$xpvss-0.16}] [expr {$yph + $pdy2 - 0.5}] [expr {$xpvss+0.16}] [expr {$ypl + $pdy1 + 0.5}]
+rect metal1 [expr {$xpvdd-0.16}] [expr {$yvdd-0.07}] [expr {$xvddB+0.16}] [expr {$yvdd+0.07}]
+rect metal1 [expr {min($xvssA,$xpvss)-0.16}] [expr {$yvss-0.07}] [expr {$xvssB+0.16}] [expr {$yvss+0.07}]
+foreach x [list $xpvdd $xvddA $xvddB] { mdraw::via1 $x $yvdd h h }
+foreach x [list $xpvss $xvssA $xvssB] { mdraw::via1 $x $yvss h h }
+# --- top-level ports, contract order
+set pdxl [expr {$XP + [lindex [dict get $cpd nw] 0]}]
 foreach {name inst sig} {A0 xpl X0 A1 xpl X1 A2 xph X0 A3 xph X1 AB0 xpl XB0 AB1 xpl XB1 AB2 xph XB0 AB3 xph XB1} {
     set j [dict get $stubstage $sig]
     set oy [expr {$inst eq "xpl" ? $ypl : $yph}]
     set yy [dict get [ys [expr {$oy + $j*$Ppd}] $Ppd] g2]
     mdraw::pin $name metal1 $pdxl [expr {$yy-0.07}] [expr {$pdxl+0.6}] [expr {$yy+0.07}]
 }
-set xe [dict get $crow xe]
 for {set r 0} {$r < 16} {incr r} {
-    set yy [dict get [ys [expr {$yr + $r*$P}] $P] g3]
-    mdraw::pin WL$r metal1 [expr {$xe-0.6}] [expr {$yy-0.07}] $xe [expr {$yy+0.07}]
+    set yy [expr {$yr + $r*$P + 0.5*$P}]
+    mdraw::pin WL$r metal1 [expr {$xjog-0.07}] [expr {$yy-0.07}] $xpin [expr {$yy+0.07}]
 }
-mdraw::pin VDD metal2 [expr {$xvdd-0.16}] [expr {$rby2-0.3}] [expr {$xvdd+0.16}] $rby2
-mdraw::pin VSS metal2 [expr {$xvss-0.16}] [expr {$rby2-0.3}] [expr {$xvss+0.16}] $rby2
+mdraw::pin VDD metal2 [expr {$xvddA-0.16}] [expr {$rby2-0.3}] [expr {$xvddA+0.16}] $rby2
+mdraw::pin VSS metal2 [expr {$xvssB-0.16}] [expr {$rby2-0.3}] [expr {$xvssB+0.16}] $rby2
 save [file join $out decoder4to16]
-puts "MICE_GEN_DONE pitch=$P"
+puts "MICE_GEN_DONE pitch=$P band=$Pb yjog=$yjog yvdd=$yvdd yvss=$yvss yr=$yr"
 quit -noprompt

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386467
+timestamp 1797386755
 << checkpaint >>
 rect -1384 -1357 3454 3437
 << nwell >>

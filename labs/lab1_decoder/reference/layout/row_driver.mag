@@ -1,214 +1,216 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386467
+timestamp 1797386755
 << checkpaint >>
-rect -1384 -1260 2713 1804
+rect -1384 1788 2050 1828
+rect -1384 -1260 2654 1788
+rect -1384 -1300 2050 -1260
 << nwell >>
-rect -124 0 849 544
+rect -124 -40 790 568
 << pwell >>
-rect 849 0 1453 544
+rect 790 0 1394 528
 << pmoslvt >>
-rect 0 373 500 443
-rect 0 237 300 307
-rect 0 101 300 171
+rect 0 365 500 435
+rect 0 229 300 299
+rect 0 93 300 163
 << nmoslvt >>
-rect 1129 393 1329 423
-rect 1129 257 1297 287
-rect 1129 121 1297 151
+rect 1070 385 1270 415
+rect 1070 249 1238 279
+rect 1070 113 1238 143
 << ndiff >>
-rect 1129 493 1329 505
-rect 1129 459 1141 493
-rect 1317 459 1329 493
-rect 1129 423 1329 459
-rect 1129 357 1329 393
-rect 1129 323 1141 357
-rect 1285 323 1329 357
-rect 1129 302 1329 323
-rect 1129 287 1297 302
-rect 1129 151 1297 257
-rect 1129 85 1297 121
-rect 1129 51 1141 85
-rect 1285 51 1297 85
-rect 1129 39 1297 51
+rect 1070 485 1270 497
+rect 1070 451 1082 485
+rect 1258 451 1270 485
+rect 1070 415 1270 451
+rect 1070 349 1270 385
+rect 1070 315 1082 349
+rect 1226 315 1270 349
+rect 1070 294 1270 315
+rect 1070 279 1238 294
+rect 1070 143 1238 249
+rect 1070 77 1238 113
+rect 1070 43 1082 77
+rect 1226 43 1238 77
+rect 1070 31 1238 43
 << pdiff >>
-rect 0 493 500 505
-rect 0 459 12 493
-rect 488 459 500 493
-rect 0 443 500 459
-rect 0 357 500 373
-rect 0 323 12 357
-rect 288 323 500 357
-rect 0 322 500 323
-rect 0 307 300 322
-rect 0 221 300 237
-rect 0 187 12 221
-rect 288 187 300 221
-rect 0 171 300 187
-rect 0 85 300 101
-rect 0 51 12 85
-rect 288 51 300 85
-rect 0 39 300 51
+rect 0 485 500 497
+rect 0 451 12 485
+rect 488 451 500 485
+rect 0 435 500 451
+rect 0 349 500 365
+rect 0 315 12 349
+rect 288 315 500 349
+rect 0 314 500 315
+rect 0 299 300 314
+rect 0 213 300 229
+rect 0 179 12 213
+rect 288 179 300 213
+rect 0 163 300 179
+rect 0 77 300 93
+rect 0 43 12 77
+rect 288 43 300 77
+rect 0 31 300 43
 << ndiffc >>
-rect 1141 459 1317 493
-rect 1141 323 1285 357
-rect 1141 51 1285 85
+rect 1082 451 1258 485
+rect 1082 315 1226 349
+rect 1082 43 1226 77
 << pdiffc >>
-rect 12 459 488 493
-rect 12 323 288 357
-rect 12 187 288 221
-rect 12 51 288 85
+rect 12 451 488 485
+rect 12 315 288 349
+rect 12 179 288 213
+rect 12 43 288 77
 << poly >>
-rect -26 373 0 443
-rect 500 425 656 443
-rect 500 391 606 425
-rect 640 391 656 425
-rect 500 373 656 391
-rect 1032 425 1098 441
-rect 1032 391 1048 425
-rect 1082 423 1098 425
-rect 1082 393 1129 423
-rect 1329 393 1355 423
-rect 1082 391 1098 393
-rect 1032 375 1098 391
-rect -26 237 0 307
-rect 300 289 746 307
-rect 300 255 696 289
-rect 730 255 746 289
-rect 300 237 746 255
-rect 942 289 1008 305
-rect 942 255 958 289
-rect 992 287 1008 289
-rect 992 257 1129 287
-rect 1297 257 1323 287
-rect 992 255 1008 257
-rect 942 239 1008 255
-rect -26 101 0 171
-rect 300 153 746 171
-rect 300 119 696 153
-rect 730 119 746 153
-rect 300 101 746 119
-rect 942 153 1008 169
-rect 942 119 958 153
-rect 992 151 1008 153
-rect 992 121 1129 151
-rect 1297 121 1323 151
-rect 992 119 1008 121
-rect 942 103 1008 119
+rect -26 365 0 435
+rect 500 417 597 435
+rect 500 383 547 417
+rect 581 383 597 417
+rect 500 365 597 383
+rect 973 417 1039 433
+rect 973 383 989 417
+rect 1023 415 1039 417
+rect 1023 385 1070 415
+rect 1270 385 1296 415
+rect 1023 383 1039 385
+rect 973 367 1039 383
+rect -26 229 0 299
+rect 300 281 687 299
+rect 300 247 637 281
+rect 671 247 687 281
+rect 300 229 687 247
+rect 883 281 949 297
+rect 883 247 899 281
+rect 933 279 949 281
+rect 933 249 1070 279
+rect 1238 249 1264 279
+rect 933 247 949 249
+rect 883 231 949 247
+rect -26 93 0 163
+rect 300 145 687 163
+rect 300 111 637 145
+rect 671 111 687 145
+rect 300 93 687 111
+rect 883 145 949 161
+rect 883 111 899 145
+rect 933 143 949 145
+rect 933 113 1070 143
+rect 1238 113 1264 143
+rect 933 111 949 113
+rect 883 95 949 111
 << polycont >>
-rect 606 391 640 425
-rect 1048 391 1082 425
-rect 696 255 730 289
-rect 958 255 992 289
-rect 696 119 730 153
-rect 958 119 992 153
+rect 547 383 581 417
+rect 989 383 1023 417
+rect 637 247 671 281
+rect 899 247 933 281
+rect 637 111 671 145
+rect 899 111 933 145
 << locali >>
-rect -4 459 12 493
-rect 488 459 504 493
-rect 1125 459 1141 493
-rect 1317 459 1333 493
-rect 606 425 640 441
-rect -88 323 12 357
-rect 288 323 304 357
-rect 606 221 640 391
-rect 1048 425 1082 441
-rect 696 289 730 305
-rect 696 239 730 255
-rect 958 289 992 305
-rect 958 239 992 255
-rect -4 187 12 221
-rect 288 187 606 221
-rect 1048 221 1082 391
-rect 1125 323 1141 357
-rect 1285 323 1417 357
-rect 696 153 730 169
-rect 696 103 730 119
-rect 958 153 992 169
-rect 958 103 992 119
-rect 1048 85 1082 187
-rect -88 51 12 85
-rect 288 51 304 85
-rect 1048 51 1141 85
-rect 1285 51 1301 85
+rect -4 451 12 485
+rect 488 451 504 485
+rect 1066 451 1082 485
+rect 1258 451 1274 485
+rect 547 417 581 433
+rect -88 315 12 349
+rect 288 315 304 349
+rect 547 213 581 383
+rect 989 417 1023 433
+rect 637 281 671 297
+rect 637 231 671 247
+rect 899 281 933 297
+rect 899 231 933 247
+rect -4 179 12 213
+rect 288 179 547 213
+rect 989 213 1023 383
+rect 1066 315 1082 349
+rect 1226 315 1358 349
+rect 637 145 671 161
+rect 637 95 671 111
+rect 899 145 933 161
+rect 899 95 933 111
+rect 989 77 1023 179
+rect -88 43 12 77
+rect 288 43 304 77
+rect 989 43 1082 77
+rect 1226 43 1242 77
 << viali >>
-rect 17 459 51 493
-rect 89 459 123 493
-rect 161 459 195 493
-rect 233 459 267 493
-rect 305 459 339 493
-rect 377 459 411 493
-rect 449 459 483 493
-rect 1176 459 1210 493
-rect 1248 459 1282 493
-rect 696 255 730 289
-rect 958 255 992 289
-rect 606 187 640 221
-rect 1048 187 1082 221
-rect 696 119 730 153
-rect 958 119 992 153
+rect 17 451 51 485
+rect 89 451 123 485
+rect 161 451 195 485
+rect 233 451 267 485
+rect 305 451 339 485
+rect 377 451 411 485
+rect 449 451 483 485
+rect 1117 451 1151 485
+rect 1189 451 1223 485
+rect 637 247 671 281
+rect 899 247 933 281
+rect 547 179 581 213
+rect 989 179 1023 213
+rect 637 111 671 145
+rect 899 111 933 145
 << metal1 >>
-rect 5 493 495 499
-rect 5 459 17 493
-rect 51 459 89 493
-rect 123 459 161 493
-rect 195 459 233 493
-rect 267 459 305 493
-rect 339 459 377 493
-rect 411 459 449 493
-rect 483 490 495 493
-rect 1164 493 1294 499
-rect 1164 490 1176 493
-rect 483 462 1176 490
-rect 483 459 495 462
-rect 5 453 495 459
-rect 1164 459 1176 462
-rect 1210 459 1248 493
-rect 1282 490 1294 493
-rect 1282 462 1453 490
-rect 1282 459 1294 462
-rect 1164 453 1294 459
-rect 684 289 742 295
-rect 684 255 696 289
-rect 730 286 742 289
-rect 946 289 1004 295
-rect 946 286 958 289
-rect 730 258 958 286
-rect 730 255 742 258
-rect 684 249 742 255
-rect 946 255 958 258
-rect 992 255 1004 289
-rect 946 249 1004 255
-rect 594 221 652 227
-rect 594 187 606 221
-rect 640 218 652 221
-rect 1036 221 1094 227
-rect 1036 218 1048 221
-rect 640 190 1048 218
-rect 640 187 652 190
-rect 594 181 652 187
-rect 1036 187 1048 190
-rect 1082 187 1094 221
-rect 1036 181 1094 187
-rect 684 153 742 159
-rect 684 119 696 153
-rect 730 150 742 153
-rect 946 153 1004 159
-rect 946 150 958 153
-rect 730 122 958 150
-rect 730 119 742 122
-rect 684 113 742 119
-rect 946 119 958 122
-rect 992 119 1004 153
-rect 946 113 1004 119
+rect 5 485 495 491
+rect 5 451 17 485
+rect 51 451 89 485
+rect 123 451 161 485
+rect 195 451 233 485
+rect 267 451 305 485
+rect 339 451 377 485
+rect 411 451 449 485
+rect 483 482 495 485
+rect 1105 485 1235 491
+rect 1105 482 1117 485
+rect 483 454 1117 482
+rect 483 451 495 454
+rect 5 445 495 451
+rect 1105 451 1117 454
+rect 1151 451 1189 485
+rect 1223 482 1235 485
+rect 1223 454 1394 482
+rect 1223 451 1235 454
+rect 1105 445 1235 451
+rect 625 281 683 287
+rect 625 247 637 281
+rect 671 278 683 281
+rect 887 281 945 287
+rect 887 278 899 281
+rect 671 250 899 278
+rect 671 247 683 250
+rect 625 241 683 247
+rect 887 247 899 250
+rect 933 247 945 281
+rect 887 241 945 247
+rect 535 213 593 219
+rect 535 179 547 213
+rect 581 210 593 213
+rect 977 213 1035 219
+rect 977 210 989 213
+rect 581 182 989 210
+rect 581 179 593 182
+rect 535 173 593 179
+rect 977 179 989 182
+rect 1023 179 1035 213
+rect 977 173 1035 179
+rect 625 145 683 151
+rect 625 111 637 145
+rect 671 142 683 145
+rect 887 145 945 151
+rect 887 142 899 145
+rect 671 114 899 142
+rect 671 111 683 114
+rect 625 105 683 111
+rect 887 111 899 114
+rect 933 111 945 145
+rect 887 105 945 111
 << labels >>
-rlabel metal1 844 122 884 150 0 P
+rlabel metal1 785 114 825 142 0 P
 port 1 nsew
-rlabel metal1 844 258 884 286 0 Q
+rlabel metal1 785 250 825 278 0 Q
 port 2 nsew
-rlabel metal1 1413 462 1453 490 0 WL
+rlabel metal1 1354 454 1394 482 0 WL
 port 3 nsew
-rlabel locali -40 51 0 85 0 VDD
+rlabel locali -40 43 0 77 0 VDD
 port 4 nsew
-rlabel locali 1377 323 1417 357 0 VSS
+rlabel locali 1318 315 1358 349 0 VSS
 port 5 nsew
 << end >>
