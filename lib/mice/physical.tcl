@@ -440,6 +440,10 @@ proc mice::physical::lvs_impl {rundir layspice schspice cell ports} {
     if {![llength $lp]} { lappend pin_errors "layout netlist has no .subckt $cell" }
     foreach p $ports { if {[lsearch -exact $lp $p] < 0} { lappend pin_errors "port $p missing in layout" } }
     foreach p $lp { if {[lsearch -exact $ports $p] < 0} { lappend pin_errors "layout pin $p is not in the port contract" } }
+    # Run 1: the kit setup, sizes compared.  Run 2: the same with W and L
+    # deleted, so that netgen resolves the decoder's many symmetries by pin
+    # name and not by a (wrong) device size: topology and pins come from run 2,
+    # property errors from run 1.
     set r [run $dir [dict get $limit netgen] [list netgen -batch lvs \
         "[file normalize $layspice] $cell" "[file normalize $schspice] $cell" \
         [netgen_setup] $rep -json] $log]
@@ -447,48 +451,89 @@ proc mice::physical::lvs_impl {rundir layspice schspice cell ports} {
     if {[dict get $r status] eq "timeout" || ![file exists $rep]} {
         return [fail "netgen on $cell: [dict get $r status] (log $log)" {*}$base pin_errors $pin_errors blackbox $blackbox]
     }
+    set models {}
+    foreach f [list $layspice $schspice] {
+        foreach m [lindex [netlist_cells $f] 1] { if {[string match sky130_fd_pr__* $m]} { lappend models $m } }
+    }
+    set setup2 [file join $dir topology_setup.tcl]
+    spit $setup2 "source [list [netgen_setup]]\nforeach dev [list [lsort -unique $models]] {\n    foreach c {-circuit1 -circuit2} { catch {property \"\$c \$dev\" delete l w} }\n}\n"
+    set rep2 [file join $dir $cell.topology.report]
+    set r2 [run $dir [dict get $limit netgen] [list netgen -batch lvs \
+        "[file normalize $layspice] $cell" "[file normalize $schspice] $cell" \
+        $setup2 $rep2] [file join $dir netgen_topology.log]]
+    dict set base seconds [expr {([clock milliseconds]-$t0)/1000.0}]
     set text [slurp $rep]
+    set text2 [expr {[file exists $rep2] ? [slurp $rep2] : ""}]
     set final ""
     regexp {Final result:\s*([^\n]*)} $text -> final
-    set match [expr {[string match "*Circuits match uniquely*" $final]}]
+    set final2 ""
+    regexp {Final result:\s*([^\n]*)} $text2 -> final2
+    # Top cell part of a report: after its last "Subcircuit summary".
+    set k [string last "Subcircuit summary" $text2]
+    set toppart [expr {$k >= 0 ? [string range $text2 $k end] : $text2}]
+    set match [expr {[string match "*Circuits match uniquely*" $final2] ||
+        ([regexp {Netlists match uniquely} $toppart] && ![regexp {Netlists do not match} $toppart])}]
     foreach line [split $text \n] {
         if {[regexp {[Cc]ell (\S+) .*black box} $line -> c] || [regexp {(\S+) is a black box} $line -> c]} {
             if {![string match sky130_fd_pr__* $c] && [lsearch $blackbox "netgen: $c"] < 0} { lappend blackbox "netgen: $c" }
         }
     }
-    # Property errors and pin pairs from the JSON record of the top circuit.
+    # Pin pairs of the top cell: rows "layout | schematic **Mismatch**".
+    if {$match} {
+        set j [string last "Subcircuit pins:" $toppart]
+        if {$j >= 0} {
+            foreach line [split [string range $toppart $j end] \n] {
+                if {[regexp {^(\S+)\s*\|(\S+) \*\*Mismatch\*\*} $line -> a b]} {
+                    lappend pin_errors "layout pin $a sits where the schematic has $b"
+                }
+            }
+        }
+        if {[regexp {failed pin matching} $final2] && ![llength $pin_errors]} {
+            lappend pin_errors "netgen: top level cell failed pin matching"
+        }
+    }
+    # Property errors from the JSON record (all compared circuits).
     set nprop 0
     set topfound 0
     if {[file exists $js] && ![catch {json_parse [slurp $js]} jl]} {
         foreach c $jl {
             if {![dict exists $c name]} continue
-            set props {}
-            if {[dict exists $c properties]} { set props [dict get $c properties] }
-            incr nprop [llength $props]
-            if {[lindex [dict get $c name] 0] eq $cell} {
-                set topfound 1
-                if {[dict exists $c pins]} {
-                    lassign [dict get $c pins] p1 p2
-                    foreach a $p1 b $p2 {
-                        if {$a ne $b} { lappend pin_errors "layout pin $a matched schematic pin $b" }
-                    }
-                }
-            }
+            if {[dict exists $c properties]} { incr nprop [llength [dict get $c properties]] }
+            if {[lindex [dict get $c name] 0] eq $cell} { set topfound 1 }
         }
     }
+    # Property error details (run 1): "model:N vs. path:
+    #  w circuit1: 2   circuit2: 2.5 ...".  Layout device N is line XN of
+    # the layout netlist; its terminals name where it sits.
+    set details {}
+    set laylines [dict create]
+    foreach line [split [string map {"\n+" " "} [slurp $layspice]] \n] {
+        if {[regexp {^[Xx](\S+)} $line -> id]} { dict set laylines $id [lrange $line 1 4] }
+    }
+    set cur ""
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+):(\S+) vs\. (.*):$} $line -> m id other]} { set cur [list $id $other]; continue }
+        if {$cur ne "" && [regexp {^\s*(\S+) circuit1: (\S+)\s+circuit2: (\S+)} $line -> p v1 v2]} {
+            lassign $cur id other
+            set nets [expr {[dict exists $laylines $id] ? " (d g s b: [dict get $laylines $id])" : ""}]
+            lappend details "layout X$id$nets $p=$v1 vs schematic $other $p=$v2"
+            continue
+        }
+        if {![string match " *" $line]} { set cur "" }
+    }
     if {[string match "*Property errors were found*" $text] && $nprop == 0} { set nprop 1 }
-    if {[regexp {failed pin matching} $text]} { lappend pin_errors "netgen: top level cell failed pin matching" }
     if {!$topfound} { lappend pin_errors "netgen reported no comparison of $cell" }
     set pass [expr {$match && $nprop == 0 && ![llength $pin_errors] && ![llength $blackbox]}]
     set why {}
-    if {!$match} { lappend why "netlists do not match uniquely ($final)" }
-    if {$nprop} { lappend why "$nprop property (device size) errors" }
+    if {!$match} { lappend why "netlists do not match uniquely ($final2)" }
+    if {$nprop} { lappend why "$nprop property (device size) errors, e.g. [lindex $details 0]" }
     if {[llength $pin_errors]} { lappend why "pins: [join $pin_errors {; }]" }
     if {[llength $blackbox]} { lappend why "black boxes: [join $blackbox {; }]" }
     set msg [expr {$pass ? "LVS: $cell matches uniquely, 0 property errors, pins by name" :
         "LVS of [file tail $layspice] against [file tail $schspice]: [join $why {; }]"}]
     return [dict merge $base [dict create pass $pass match $match property_errors $nprop \
-        pin_errors $pin_errors blackbox $blackbox message $msg]]
+        pin_errors $pin_errors blackbox $blackbox message $msg topology_report $rep2 \
+        property_details [lrange $details 0 19]]]
 }
 
 # ------------------------------------------------------------ course rules
