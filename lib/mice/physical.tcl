@@ -695,7 +695,7 @@ proc mice::physical::rules_impl {rundir magdir cell {opts {}}} {
         set cells {}
         foreach c [cellname list allcells] {
             if {$c eq "(UNNAMED)"} continue
-            lappend cells [list $c [cellname filepath $c]]
+            lappend cells [list $c [cellname list filepath $c]]
         }
         mice_result cells $cells
         select top cell
@@ -720,7 +720,8 @@ proc mice::physical::rules_impl {rundir magdir cell {opts {}}} {
         foreach g $forb {
             if {[string match $g $c]} { lappend v [list forbidden_cell "kit cell $c instantiated" $c] }
         }
-        if {$path ne "" && [file normalize $path] ne $dir && ![string match $dir* [file normalize $path]]} {
+        # Magic answers "default" or a relative name for a cell of the working folder
+        if {$path ni {"" default} && [file pathtype $path] eq "absolute" && ![string match $dir* [file normalize $path]]} {
             lappend v [list kit_cell "cell $c read from $path, not from the submission" $c]
         }
     }

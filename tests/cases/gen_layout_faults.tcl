@@ -8,7 +8,9 @@
 #
 # EXPECT holds "<check> <what>": the check of report.json / physical.tcl that
 # must fail and the field that shows it:
-#   drc errors | lvs match | lvs property_errors | lvs pin_errors | rules guard_ring
+#   drc errors | lvs match | lvs property_errors | lvs pin_errors |
+#   rules guard_ring | rules pfet_lvt_length | rules device_type | rules forbidden_cell
+# (for "rules X": a violation whose rule is X).
 #
 # Cases (all mutate decoder4to16 or a per-instance copy of row_driver, so one
 # row is hit and the others stay intact):
@@ -19,6 +21,9 @@
 #   lvs_pin_swap      labels A0 and A1 swapped on the top cell
 #   rules_ring_removed the p+ guard ring around column B's nfets erased
 #   rules_ring_open   one side of that ring erased (taps remain, ring open)
+#   rules_pfet_short  row 5 MP_WL drawn with L = 0.15 um       (rules pfet_lvt_length)
+#   rules_device_type row 5 MN_WL drawn as a standard-Vt nfet   (rules device_type)
+#   rules_kit_cell    a kit standard cell instantiated in the top (rules forbidden_cell)
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -187,5 +192,36 @@ magic_edit [file join $d layout] [join [list "load $top" \
     "erase psubdiff" "erase psubdiffcont" "erase locali" \
     "save $top"] \n]
 lappend made rules_ring_open
+
+# --- rules: a short-channel lvt pfet (L 0.35 -> 0.15 um) in row 5
+set d [new_case rules_pfet_short "rules pfet_lvt_length"]
+set lay [file join $d layout]
+private_row $lay xrowB2
+lassign [mp_wl [file join $lay row_driver_f.mag]] g c
+lassign $g gx1 gy1 gx2 gy2
+set yk [expr {$gy1 + 0.15}]
+magic_edit $lay [join [list "load row_driver_f" \
+    [box $gx1 $yk $gx2 $gy2] "erase pmoslvt" "paint pdiff" \
+    [box [expr {$gx1-0.13}] $yk $gx1 $gy2] "erase poly" \
+    [box $gx2 $yk [expr {$gx2+0.1}] $gy2] "erase poly" \
+    "save row_driver_f"] \n]
+lappend made rules_pfet_short
+
+# --- rules: a standard-Vt nfet (not allowed in lab 1) as row 5's MN_WL
+set d [new_case rules_device_type "rules device_type"]
+set lay [file join $d layout]
+private_row $lay xrowB2
+set best {}
+foreach r [rects [file join $lay row_driver_f.mag] nmoslvt] {
+    if {$best eq "" || [lindex $r 2]-[lindex $r 0] > [lindex $best 2]-[lindex $best 0]} { set best $r }
+}
+magic_edit $lay [join [list "load row_driver_f" [box {*}$best] "erase nmoslvt" "paint nmos" "save row_driver_f"] \n]
+lappend made rules_device_type
+
+# --- rules: a kit standard cell placed beside the decoder
+set d [new_case rules_kit_cell "rules forbidden_cell"]
+magic_edit [file join $d layout] [join [list "load $top" "box values -10um 0um -10um 0um" \
+    "getcell sky130_fd_sc_hd__inv_1 child 0 0" "save $top"] \n]
+lappend made rules_kit_cell
 
 puts "generated [llength $made] layout fault cases in $out: [join $made {, }]"
