@@ -20,14 +20,14 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1
 * One row of the column: the two access devices of a 6T cell (lab 5 size,
 * W=0.42 L=0.15, with the kit's diffusion area and perimeter so their drain
 * junctions load the bitlines) with the wordline off, plus the bitline wire
-* over one row pitch (hand-analysis.md section 1: 0.5 fF per row and side).
+* over one row pitch (hand-analysis.md section 1: 0.3 fF per row and side).
 * The storage nodes are held by the rails (q, qb), i.e. by the cell's own
 * inverters.
 .subckt bench_row wl bl blb q qb vss
 XA1 bl wl q vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XA2 blb wl qb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwbl bl vss 0.5f
-Cwblb blb vss 0.5f
+Cwbl bl vss 0.3f
+Cwblb blb vss 0.3f
 .ends
 
 * 16 rows, wordlines off.  Rows 0-7 store 0 on the BL side, rows 8-15 on the
