@@ -8,6 +8,7 @@ def {
     tstep   10p
     timeout 180
     short   {{tt 27} {ss 85} {ff -40}}
+    mc      {process tt temp 27 first 1 n 30 rows {v_sense t_mux} yield 100}
 }
 row v_sense {
     quantity "differential at the sense nodes, right sign, 1 ns after wordline rise (50 %), smallest of four reads"
