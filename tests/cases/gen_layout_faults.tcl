@@ -91,8 +91,8 @@ proc private_row {lay inst} {
     spit $m $t
 }
 
-# The wordline pfet of row_driver: the widest pfet gate; and its drain contact
-# (the pdiffc strip just above it).
+# The wordline pfet of row_driver: the widest pfet gate; its drain contact
+# (the pdiffc strip just above it) and source contact (just below).
 proc mp_wl {mag} {
     set best {}
     foreach r [rects $mag pmoslvt] {
@@ -102,7 +102,11 @@ proc mp_wl {mag} {
     foreach c [rects $mag pdiffc] {
         if {[lindex $c 1] > [lindex $best 3] && ($drain eq "" || [lindex $c 1] < [lindex $drain 1])} { set drain $c }
     }
-    return [list $best $drain]
+    set source {}
+    foreach c [rects $mag pdiffc] {
+        if {[lindex $c 3] < [lindex $best 1] && ($source eq "" || [lindex $c 3] > [lindex $source 3])} { set source $c }
+    }
+    return [list $best $drain $source]
 }
 
 file mkdir $out
@@ -138,12 +142,13 @@ lappend made lvs_device_open
 set d [new_case lvs_resized_only "lvs property_errors"]
 set lay [file join $d layout]
 private_row $lay xrowB2
-lassign [mp_wl [file join $lay row_driver_f.mag]] g c
+lassign [mp_wl [file join $lay row_driver_f.mag]] g c cs
 lassign $g gx1 gy1 gx2 gy2
 set nx [expr {$gx2 - 0.5}]
 magic_edit $lay [join [list "load row_driver_f" \
     [box [expr {$nx-0.06}] [lindex $c 1] [expr {$gx2+0.05}] [lindex $c 3]] "erase pdiffc" "paint pdiff" "paint locali" \
-    [box $nx [expr {$gy1-0.3}] [expr {$gx2+0.05}] [expr {[lindex $c 3]+0.1}]] "erase pdiff" "erase pmoslvt" \
+    [box [expr {$nx-0.06}] [lindex $cs 1] [expr {$gx2+0.05}] [lindex $cs 3]] "erase pdiffc" "paint pdiff" "paint locali" \
+    [box $nx [expr {[lindex $cs 1]-0.1}] [expr {$gx2+0.05}] [expr {[lindex $c 3]+0.1}]] "erase pdiff" "erase pmoslvt" \
     [box $nx $gy1 $gx2 $gy2] "paint poly" \
     "save row_driver_f"] \n]
 lappend made lvs_resized_only

@@ -30,7 +30,7 @@ namespace import mdraw::rect mdraw::crect
 
 set P   [expr {[info exists env(MICE_ROW_PITCH)] ? $env(MICE_ROW_PITCH) : [default_pitch]}]
 set out [expr {[info exists env(MICE_LAYOUT_OUT)] ? $env(MICE_LAYOUT_OUT) : $here}]
-set Ppd 2.6          ;# predecoder stage pitch (not bound to the array)
+set Ppd 2.64         ;# predecoder stage pitch (not bound to the array)
 set g   0.68         ;# gate pitch inside a stage (contact between gates)
 set Lp  0.35
 set Ln  0.15
@@ -39,13 +39,17 @@ set tp  0.36         ;# metal2 track pitch
 # in y: 2.60 um.  The bitcell row is thinner, so a stage spans a band of two
 # rows (Pb = 2P) and two driver columns share the band: column A (mirrored,
 # far from the array) drives the even row, column B the odd row.
-set minP [expr {3*$g + 0.29 + 0.27}]
+set gBI 0.71         ;# B gate to inverter gate: room for a full-width source contact
+# stage span: diffusion from g0-0.145 to g3+0.145 (see ys), plus 0.27 spacing
+set minP [expr {$g + $gBI + 0.34 + 0.32 + 2*0.145 + 0.27}]
 set Pb [expr {2*$P}]
 file mkdir $out
 cd $out               ;# getcell reads placed cells from the working folder
 # start from empty cells: `load` would otherwise paint over the old files
 foreach c {row_driver predec2to4 decoder4to16} { file delete [file join $out $c.mag] }
 if {$Pb < $minP - 1e-9} { error "row pitch $P: band 2P below the minimum $minP of this style" }
+
+proc ctr {pair} { expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0} }
 
 # ---- column positions of a block (pmos diff left edge at x = 0) ----------------
 proc columns {WpI WnI ntr} {
@@ -71,12 +75,20 @@ proc columns {WpI WnI ntr} {
     return $c
 }
 
-# y of gates and gaps of a stage whose row starts at oy with pitch p
+# y of gates and gaps of a stage whose row starts at oy with pitch p.
+# Gaps: g0 below A, g1 between A and B, g2 between B and I (the shared
+# source of the NAND pull-ups and of the inverter: its contact spans the
+# inverter's full width, which needs the wider B-I pitch gBI), g3 above I.
+# db/dt: bottom and top of the diffusion.
 proc ys {oy p} {
-    set yc [expr {$oy + $p/2.0}]
-    set g $::g
-    return [dict create yA [expr {$yc-$g}] yB $yc yI [expr {$yc+$g}] \
-        g0 [expr {$yc-1.5*$g}] g1 [expr {$yc-0.5*$g}] g2 [expr {$yc+0.5*$g}] g3 [expr {$yc+1.5*$g}]]
+    set g $::g; set gBI $::gBI
+    set span [expr {0.34 + $g + $gBI + 0.32 + 2*0.145}]
+    set yA [expr {$oy + ($p - $span)/2.0 + 0.145 + 0.34}]
+    set yB [expr {$yA + $g}]
+    set yI [expr {$yB + $gBI}]
+    return [dict create yA $yA yB $yB yI $yI \
+        g0 [expr {$yA-0.34}] g1 [expr {$yA+$g/2.0}] g2 [expr {$yB+0.395}] g3 [expr {$yI+0.32}] \
+        db [expr {$yA-0.34-0.145}] dt [expr {$yI+0.32+0.145}]]
 }
 
 # Contact strip on a diffusion of width w starting at x0, centred at y.
@@ -119,8 +131,8 @@ proc stage {c oy p W} {
         rect poly $w [expr {$yy-$Lp/2}] [expr {$xp+0.165}] [expr {$yy+$Lp/2}]
         pcon $xp $yy
     }
-    foreach yy [list $g0 $g1 $g2] { dcontact pdiffc 0 $pAB $yy }
-    dcontact pdiffc 0 $pI $g3
+    foreach yy [list $g0 $g1] { dcontact pdiffc 0 $pAB $yy }
+    foreach yy [list $g2 $g3] { dcontact pdiffc 0 $pI $yy }
     foreach yy [list $g0 $g2] { rect locali $rl1 [expr {$yy-0.085}] 0 [expr {$yy+0.085}] }
     rect locali $pAB [expr {$g1-0.085}] [expr {$xI+0.085}] [expr {$g1+0.085}]
     rect locali [expr {$xI-0.085}] [expr {$g1-0.085}] [expr {$xI+0.085}] [expr {$yI+0.165}]
@@ -128,6 +140,9 @@ proc stage {c oy p W} {
     mdraw::mcon $xAB $yA h
     mdraw::mcon $xAB $yB h
     dstrap 0 $pI $g3
+    # metal1 over the shared source to the n-ring (a via stack there joins the rail)
+    dstrap 0 $pI $g2
+    rect metal1 [ctr [dict get $c ringL]] [expr {$g2-0.115}] [expr {$pI/2.0}] [expr {$g2+0.115}]
     # --- nfets: [sel] A [n1] B [VSS] I [out]
     rect ndiff $xn0 [expr {$g0-0.145}] [expr {$xn0+$nAB}] [expr {$g2+0.145}]
     rect ndiff $xn0 [expr {$yB+$Ln/2+0.075}] [expr {$xn0+$nI}] [expr {$g3+0.145}]
@@ -137,15 +152,17 @@ proc stage {c oy p W} {
         rect poly [expr {$xp-0.165}] [expr {$yy-$Ln/2}] $xn0 [expr {$yy+$Ln/2}]
         pcon $xp $yy
     }
-    foreach yy [list $g0 $g2] { dcontact ndiffc $xn0 $nAB $yy }
-    dcontact ndiffc $xn0 $nI $g3
+    dcontact ndiffc $xn0 $nAB $g0
+    foreach yy [list $g2 $g3] { dcontact ndiffc $xn0 $nI $yy }
     rect locali [expr {$xs-0.085}] [expr {$g0-0.085}] $xn0 [expr {$g0+0.085}]
     rect locali [expr {$xs-0.085}] [expr {$g0-0.085}] [expr {$xs+0.085}] [expr {$yI+0.165}]
-    rect locali [expr {$xn0+$nAB}] [expr {$g2-0.085}] $rr2 [expr {$g2+0.085}]
+    rect locali [expr {$xn0+$nI}] [expr {$g2-0.085}] $rr2 [expr {$g2+0.085}]
     mdraw::mcon $xs $g1 h
     mdraw::mcon $xABn $yA h
     mdraw::mcon $xABn $yB h
     dstrap $xn0 $nI $g3
+    dstrap $xn0 $nI $g2
+    rect metal1 [expr {$xn0+$nI/2.0}] [expr {$g2-0.115}] [ctr [dict get $c ringRp]] [expr {$g2+0.115}]
     # --- metal1 crossings
     rect metal1 $xAB [expr {$yA-0.07}] $xABn [expr {$yA+0.07}]
     rect metal1 $xAB [expr {$yB-0.07}] $xABn [expr {$yB+0.07}]
@@ -161,8 +178,8 @@ set XO 0; set XS 1
 
 # Rings and wells around n stages of pitch p from oy, in the current frame.
 proc block_rings {c oy n p} {
-    set db [expr {$oy + $p/2.0 - 1.5*$::g - 0.145}]
-    set dt [expr {$oy + ($n-1)*$p + $p/2.0 + 1.5*$::g + 0.145}]
+    set db [dict get [ys $oy $p] db]
+    set dt [dict get [ys [expr {$oy + ($n-1)*$p}] $p] dt]
     set y1 [expr {$db - 0.44}]; set y2 [expr {$dt + 0.44}]
     lassign [dict get $c ringL] a1 a2
     lassign [dict get $c ringRn] b1 b2
@@ -186,7 +203,6 @@ proc rail {x ylo yhi ystacks} {
         crect via1 $x $y 0.13 0.13
     }
 }
-proc ctr {pair} { expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0} }
 
 
 # ---------------------------------------------------------------- row_driver
@@ -216,9 +232,9 @@ set Wpd {3 5 1.5 2.5}
 set cpd [columns 5 2.5 12]
 load predec2to4
 set tpd [dict get $cpd t]
-# lo inputs (X0, XB0) on the outer tracks so that no pin-stub via sits next to
-# a B-input via of the same stage
-set inx [dict create X0 [lindex $tpd 8] X1 [lindex $tpd 9] XB1 [lindex $tpd 10] XB0 [lindex $tpd 11]]
+# hi inputs (X1, XB1) on the outer tracks so that no pin-stub via (at g0)
+# sits next to an A-input via of the same stage
+set inx [dict create X1 [lindex $tpd 8] X0 [lindex $tpd 9] XB0 [lindex $tpd 10] XB1 [lindex $tpd 11]]
 set gy {}
 foreach s {0 1 2 3} hi {XB1 XB1 X1 X1} lo {XB0 X0 XB0 X0} {
     set y [stage $cpd [expr {$s*$Ppd}] $Ppd $Wpd]
@@ -232,25 +248,25 @@ foreach s {0 1 2 3} hi {XB1 XB1 X1 X1} lo {XB0 X0 XB0 X0} {
 }
 lassign [block_rings $cpd 0 4 $Ppd] pdy1 pdy2
 set pdxl [expr {[lindex [dict get $cpd nw] 0]}]
-# input lines and their pin stubs (metal1 at g2 of a stage whose B input is
-# another signal, out to the left edge)
-set stubstage {X0 0 X1 2 XB1 1 XB0 3}
+# input lines and their pin stubs (metal1 at g0 of a stage whose A input is
+# two tracks away or more, out to the left edge)
+set stubstage {X1 0 X0 1 XB1 2 XB0 3}
 foreach sig {X0 X1 XB0 XB1} {
     set j [dict get $stubstage $sig]
     set x [dict get $inx $sig]
     set ymin 1e9; set ymax -1e9
-    foreach y $gy { foreach k {yA yB g2} { set ymin [expr {min($ymin,[dict get $y $k])}]; set ymax [expr {max($ymax,[dict get $y $k])}] } }
+    foreach y $gy { foreach k {yA yB g0} { set ymin [expr {min($ymin,[dict get $y $k])}]; set ymax [expr {max($ymax,[dict get $y $k])}] } }
     rect metal2 [expr {$x-0.07}] [expr {$ymin-0.16}] [expr {$x+0.07}] [expr {$ymax+0.16}]
-    set yy [dict get [lindex $gy $j] g2]
+    set yy [dict get [lindex $gy $j] g0]
     rect metal1 $pdxl [expr {$yy-0.07}] [expr {$x+0.13}] [expr {$yy+0.07}]
     mdraw::via1 $x $yy h v
 }
 set stacks {}
-foreach y $gy { lappend stacks [dict get $y g1] }
+foreach y $gy { lappend stacks [dict get $y g1] [dict get $y g2] }
 rail [ctr [dict get $cpd ringL]] $pdy1 $pdy2 $stacks
 rail [ctr [dict get $cpd ringRp]] $pdy1 $pdy2 $stacks
 foreach sig {X0 X1 XB0 XB1} {
-    set yy [dict get [lindex $gy [dict get $stubstage $sig]] g2]
+    set yy [dict get [lindex $gy [dict get $stubstage $sig]] g0]
     mdraw::pin $sig metal1 $pdxl [expr {$yy-0.07}] [expr {$pdxl+0.2}] [expr {$yy+0.07}]
 }
 foreach j {0 1 2 3} {
@@ -291,7 +307,7 @@ set yjog {}
 for {set i 0} {$i < $nj} {incr i} { lappend yjog [expr {$yc0 + $i*$jp}] }
 set yvdd [expr {$yc0 + $nj*$jp}]
 set yvss [expr {$yvdd + $jp}]
-set rb0 [expr {$Pb/2.0 - 1.5*$g - 0.145 - 0.44 - 0.18}]
+set rb0 [expr {[dict get [ys 0 $Pb] db] - 0.44 - 0.18}]
 set yr [expr {$yvss + 0.8 - $rb0}]          ;# first band origin
 for {set k 0} {$k < 8} {incr k} {
     mdraw::place row_driver xrowA$k $XA [expr {$yr + $k*$Pb}] h
@@ -338,7 +354,7 @@ for {set k 0} {$k < 8} {incr k} {
     rect metal1 [expr {$XA - $xAB}] [expr {$yB-0.07}] [expr {$XB + $xAB}] [expr {$yB+0.07}]
     mdraw::via1 $x $yB v v
     dict set ytop $q $yB
-    lappend stacks $g1
+    lappend stacks $g1 $g2
     # WL of column B: from its g3 strap, jog to the odd row centre
     set yw [expr {$yr + $k*$Pb + 1.5*$P}]
     rect metal1 [expr {$XB + $xe - 0.2}] [expr {$g3-0.07}] [expr {$xjog+0.07}] [expr {$g3+0.07}]
@@ -392,7 +408,7 @@ set pdxl [expr {$XP + [lindex [dict get $cpd nw] 0]}]
 foreach {name inst sig} {A0 xpl X0 A1 xpl X1 A2 xph X0 A3 xph X1 AB0 xpl XB0 AB1 xpl XB1 AB2 xph XB0 AB3 xph XB1} {
     set j [dict get $stubstage $sig]
     set oy [expr {$inst eq "xpl" ? $ypl : $yph}]
-    set yy [dict get [ys [expr {$oy + $j*$Ppd}] $Ppd] g2]
+    set yy [dict get [ys [expr {$oy + $j*$Ppd}] $Ppd] g0]
     mdraw::pin $name metal1 $pdxl [expr {$yy-0.07}] [expr {$pdxl+0.6}] [expr {$yy+0.07}]
 }
 for {set r 0} {$r < 16} {incr r} {

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386755
+timestamp 1797387725
 << checkpaint >>
 rect -1384 1788 2050 1828
 rect -1384 -1260 2654 1788
@@ -11,206 +11,230 @@ rect -124 -40 790 568
 << pwell >>
 rect 790 0 1394 528
 << pmoslvt >>
-rect 0 365 500 435
-rect 0 229 300 299
-rect 0 93 300 163
+rect 0 370 500 440
+rect 0 228 300 298
+rect 0 92 300 162
 << nmoslvt >>
-rect 1070 385 1270 415
-rect 1070 249 1238 279
-rect 1070 113 1238 143
+rect 1070 390 1270 420
+rect 1070 248 1238 278
+rect 1070 112 1238 142
 << ndiff >>
-rect 1070 485 1270 497
-rect 1070 451 1082 485
-rect 1258 451 1270 485
-rect 1070 415 1270 451
-rect 1070 349 1270 385
-rect 1070 315 1082 349
-rect 1226 315 1270 349
-rect 1070 294 1270 315
-rect 1070 279 1238 294
-rect 1070 143 1238 249
-rect 1070 77 1238 113
-rect 1070 43 1082 77
-rect 1226 43 1238 77
-rect 1070 31 1238 43
+rect 1070 486 1270 498
+rect 1070 452 1082 486
+rect 1258 452 1270 486
+rect 1070 420 1270 452
+rect 1070 359 1270 390
+rect 1070 325 1082 359
+rect 1258 325 1270 359
+rect 1070 293 1270 325
+rect 1070 278 1238 293
+rect 1070 142 1238 248
+rect 1070 76 1238 112
+rect 1070 42 1082 76
+rect 1226 42 1238 76
+rect 1070 30 1238 42
 << pdiff >>
-rect 0 485 500 497
-rect 0 451 12 485
-rect 488 451 500 485
-rect 0 435 500 451
-rect 0 349 500 365
-rect 0 315 12 349
-rect 288 315 500 349
-rect 0 314 500 315
-rect 0 299 300 314
-rect 0 213 300 229
-rect 0 179 12 213
-rect 288 179 300 213
-rect 0 163 300 179
-rect 0 77 300 93
-rect 0 43 12 77
-rect 288 43 300 77
-rect 0 31 300 43
+rect 0 486 500 498
+rect 0 452 12 486
+rect 488 452 500 486
+rect 0 440 500 452
+rect 0 359 500 370
+rect 0 325 12 359
+rect 488 325 500 359
+rect 0 313 500 325
+rect 0 298 300 313
+rect 0 212 300 228
+rect 0 178 12 212
+rect 288 178 300 212
+rect 0 162 300 178
+rect 0 76 300 92
+rect 0 42 12 76
+rect 288 42 300 76
+rect 0 30 300 42
 << ndiffc >>
-rect 1082 451 1258 485
-rect 1082 315 1226 349
-rect 1082 43 1226 77
+rect 1082 452 1258 486
+rect 1082 325 1258 359
+rect 1082 42 1226 76
 << pdiffc >>
-rect 12 451 488 485
-rect 12 315 288 349
-rect 12 179 288 213
-rect 12 43 288 77
+rect 12 452 488 486
+rect 12 325 488 359
+rect 12 178 288 212
+rect 12 42 288 76
 << poly >>
-rect -26 365 0 435
-rect 500 417 597 435
-rect 500 383 547 417
-rect 581 383 597 417
-rect 500 365 597 383
-rect 973 417 1039 433
-rect 973 383 989 417
-rect 1023 415 1039 417
-rect 1023 385 1070 415
-rect 1270 385 1296 415
-rect 1023 383 1039 385
-rect 973 367 1039 383
-rect -26 229 0 299
-rect 300 281 687 299
-rect 300 247 637 281
-rect 671 247 687 281
-rect 300 229 687 247
-rect 883 281 949 297
-rect 883 247 899 281
-rect 933 279 949 281
-rect 933 249 1070 279
-rect 1238 249 1264 279
-rect 933 247 949 249
-rect 883 231 949 247
-rect -26 93 0 163
-rect 300 145 687 163
-rect 300 111 637 145
-rect 671 111 687 145
-rect 300 93 687 111
-rect 883 145 949 161
-rect 883 111 899 145
-rect 933 143 949 145
-rect 933 113 1070 143
-rect 1238 113 1264 143
-rect 933 111 949 113
-rect 883 95 949 111
+rect -26 370 0 440
+rect 500 422 597 440
+rect 500 388 547 422
+rect 581 388 597 422
+rect 500 370 597 388
+rect 973 422 1039 438
+rect 973 388 989 422
+rect 1023 420 1039 422
+rect 1023 390 1070 420
+rect 1270 390 1296 420
+rect 1023 388 1039 390
+rect 973 372 1039 388
+rect -26 228 0 298
+rect 300 280 687 298
+rect 300 246 637 280
+rect 671 246 687 280
+rect 300 228 687 246
+rect 883 280 949 296
+rect 883 246 899 280
+rect 933 278 949 280
+rect 933 248 1070 278
+rect 1238 248 1264 278
+rect 933 246 949 248
+rect 883 230 949 246
+rect -26 92 0 162
+rect 300 144 687 162
+rect 300 110 637 144
+rect 671 110 687 144
+rect 300 92 687 110
+rect 883 144 949 160
+rect 883 110 899 144
+rect 933 142 949 144
+rect 933 112 1070 142
+rect 1238 112 1264 142
+rect 933 110 949 112
+rect 883 94 949 110
 << polycont >>
-rect 547 383 581 417
-rect 989 383 1023 417
-rect 637 247 671 281
-rect 899 247 933 281
-rect 637 111 671 145
-rect 899 111 933 145
+rect 547 388 581 422
+rect 989 388 1023 422
+rect 637 246 671 280
+rect 899 246 933 280
+rect 637 110 671 144
+rect 899 110 933 144
 << locali >>
-rect -4 451 12 485
-rect 488 451 504 485
-rect 1066 451 1082 485
-rect 1258 451 1274 485
-rect 547 417 581 433
-rect -88 315 12 349
-rect 288 315 304 349
-rect 547 213 581 383
-rect 989 417 1023 433
-rect 637 281 671 297
-rect 637 231 671 247
-rect 899 281 933 297
-rect 899 231 933 247
-rect -4 179 12 213
-rect 288 179 547 213
-rect 989 213 1023 383
-rect 1066 315 1082 349
-rect 1226 315 1358 349
-rect 637 145 671 161
-rect 637 95 671 111
-rect 899 145 933 161
-rect 899 95 933 111
-rect 989 77 1023 179
-rect -88 43 12 77
-rect 288 43 304 77
-rect 989 43 1082 77
-rect 1226 43 1242 77
+rect -4 452 12 486
+rect 488 452 504 486
+rect 1066 452 1082 486
+rect 1258 452 1274 486
+rect 547 422 581 438
+rect -88 325 12 359
+rect 488 325 504 359
+rect 547 212 581 388
+rect 989 422 1023 438
+rect 637 280 671 296
+rect 637 230 671 246
+rect 899 280 933 296
+rect 899 230 933 246
+rect -4 178 12 212
+rect 288 178 547 212
+rect 989 212 1023 388
+rect 1066 325 1082 359
+rect 1258 325 1358 359
+rect 637 144 671 160
+rect 637 94 671 110
+rect 899 144 933 160
+rect 899 94 933 110
+rect 989 76 1023 178
+rect -88 42 12 76
+rect 288 42 304 76
+rect 989 42 1082 76
+rect 1226 42 1242 76
 << viali >>
-rect 17 451 51 485
-rect 89 451 123 485
-rect 161 451 195 485
-rect 233 451 267 485
-rect 305 451 339 485
-rect 377 451 411 485
-rect 449 451 483 485
-rect 1117 451 1151 485
-rect 1189 451 1223 485
-rect 637 247 671 281
-rect 899 247 933 281
-rect 547 179 581 213
-rect 989 179 1023 213
-rect 637 111 671 145
-rect 899 111 933 145
+rect 17 452 51 486
+rect 89 452 123 486
+rect 161 452 195 486
+rect 233 452 267 486
+rect 305 452 339 486
+rect 377 452 411 486
+rect 449 452 483 486
+rect 1117 452 1151 486
+rect 1189 452 1223 486
+rect 17 325 51 359
+rect 89 325 123 359
+rect 161 325 195 359
+rect 233 325 267 359
+rect 305 325 339 359
+rect 377 325 411 359
+rect 449 325 483 359
+rect 637 246 671 280
+rect 899 246 933 280
+rect 547 178 581 212
+rect 1117 325 1151 359
+rect 1189 325 1223 359
+rect 989 178 1023 212
+rect 637 110 671 144
+rect 899 110 933 144
 << metal1 >>
-rect 5 485 495 491
-rect 5 451 17 485
-rect 51 451 89 485
-rect 123 451 161 485
-rect 195 451 233 485
-rect 267 451 305 485
-rect 339 451 377 485
-rect 411 451 449 485
-rect 483 482 495 485
-rect 1105 485 1235 491
-rect 1105 482 1117 485
-rect 483 454 1117 482
-rect 483 451 495 454
-rect 5 445 495 451
-rect 1105 451 1117 454
-rect 1151 451 1189 485
-rect 1223 482 1235 485
-rect 1223 454 1394 482
-rect 1223 451 1235 454
-rect 1105 445 1235 451
-rect 625 281 683 287
-rect 625 247 637 281
-rect 671 278 683 281
-rect 887 281 945 287
-rect 887 278 899 281
-rect 671 250 899 278
-rect 671 247 683 250
-rect 625 241 683 247
-rect 887 247 899 250
-rect 933 247 945 281
-rect 887 241 945 247
-rect 535 213 593 219
-rect 535 179 547 213
-rect 581 210 593 213
-rect 977 213 1035 219
-rect 977 210 989 213
-rect 581 182 989 210
-rect 581 179 593 182
-rect 535 173 593 179
-rect 977 179 989 182
-rect 1023 179 1035 213
-rect 977 173 1035 179
-rect 625 145 683 151
-rect 625 111 637 145
-rect 671 142 683 145
-rect 887 145 945 151
-rect 887 142 899 145
-rect 671 114 899 142
-rect 671 111 683 114
-rect 625 105 683 111
-rect 887 111 899 114
-rect 933 111 945 145
-rect 887 105 945 111
+rect 5 486 495 492
+rect 5 452 17 486
+rect 51 452 89 486
+rect 123 452 161 486
+rect 195 452 233 486
+rect 267 452 305 486
+rect 339 452 377 486
+rect 411 452 449 486
+rect 483 483 495 486
+rect 1105 486 1235 492
+rect 1105 483 1117 486
+rect 483 455 1117 483
+rect 483 452 495 455
+rect 5 446 495 452
+rect 1105 452 1117 455
+rect 1151 452 1189 486
+rect 1223 483 1235 486
+rect 1223 455 1394 483
+rect 1223 452 1235 455
+rect 1105 446 1235 452
+rect -71 359 495 365
+rect -71 325 17 359
+rect 51 325 89 359
+rect 123 325 161 359
+rect 195 325 233 359
+rect 267 325 305 359
+rect 339 325 377 359
+rect 411 325 449 359
+rect 483 325 495 359
+rect -71 319 495 325
+rect 1105 359 1341 365
+rect 1105 325 1117 359
+rect 1151 325 1189 359
+rect 1223 325 1341 359
+rect 1105 319 1341 325
+rect 625 280 683 286
+rect 625 246 637 280
+rect 671 277 683 280
+rect 887 280 945 286
+rect 887 277 899 280
+rect 671 249 899 277
+rect 671 246 683 249
+rect 625 240 683 246
+rect 887 246 899 249
+rect 933 246 945 280
+rect 887 240 945 246
+rect 535 212 593 218
+rect 535 178 547 212
+rect 581 209 593 212
+rect 977 212 1035 218
+rect 977 209 989 212
+rect 581 181 989 209
+rect 581 178 593 181
+rect 535 172 593 178
+rect 977 178 989 181
+rect 1023 178 1035 212
+rect 977 172 1035 178
+rect 625 144 683 150
+rect 625 110 637 144
+rect 671 141 683 144
+rect 887 144 945 150
+rect 887 141 899 144
+rect 671 113 899 141
+rect 671 110 683 113
+rect 625 104 683 110
+rect 887 110 899 113
+rect 933 110 945 144
+rect 887 104 945 110
 << labels >>
-rlabel metal1 785 114 825 142 0 P
+rlabel metal1 785 113 825 141 0 P
 port 1 nsew
-rlabel metal1 785 250 825 278 0 Q
+rlabel metal1 785 249 825 277 0 Q
 port 2 nsew
-rlabel metal1 1354 454 1394 482 0 WL
+rlabel metal1 1354 455 1394 483 0 WL
 port 3 nsew
-rlabel locali -40 43 0 77 0 VDD
+rlabel locali -40 42 0 76 0 VDD
 port 4 nsew
-rlabel locali 1318 315 1358 349 0 VSS
+rlabel locali 1318 325 1358 359 0 VSS
 port 5 nsew
 << end >>
