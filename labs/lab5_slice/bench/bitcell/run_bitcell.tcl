@@ -2,7 +2,8 @@
 # MiCE lab 5 -- 6T bitcell characterisation runner.
 #
 #   tclsh run_bitcell.tcl ?-out DIR? ?-cell NETLIST? ?-subckt NAME? ?-q NET? ?-qb NET?
-#                         ?-jobs N? ?-points {{corner temp vdd} ...}? ?-quick?
+#                         ?-jobs N? ?-points {{corner temp vdd} ...}? ?-quick? ?-layout?
+#                         ?-mc N? ?-mcpoint {tt_mm 27 1.2}? ?-seed FIRST?
 #
 # Measures, per PVT point: read SNM and hold SNM (butterfly, largest square),
 # bitline-sweep write trip, wordline-sweep write trip, read current, read
@@ -11,6 +12,12 @@
 # -cell may name any SPICE file holding the subckt (e.g. the extracted layout);
 # -q/-qb name the storage nodes inside it (needed to open the loop for SNM
 # and to set the initial state).
+# -layout: extract reference/bitcell.mag with Magic (device geometry and
+# parasitic capacitances, cthresh 0) into the run folder and use that netlist.
+# -mc N: N Monte Carlo runs (local mismatch, corner tt_mm unless -mcpoint),
+# seeds FIRST..FIRST+N-1 (default FIRST=1), split over the jobs; reports mean,
+# sigma and worst of read SNM, hold SNM and BL write trip, and how many seeds
+# miss the targets.  With -mc the corner table is not run.
 # Every file written goes under -out (default: a fresh folder under /tmp).
 # Exit status: 0 if every check passed, 1 if any failed, 2 on a tool error.
 
@@ -19,10 +26,12 @@ set repo [file normalize [file join $here .. .. .. ..]]
 set pdk  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set lib  $pdk/sky130A/libs.tech/combined/sky130.lib.spice
 
-array set opt [list -out "" -cell "" -subckt bitcell -q Q -qb QB -jobs 8 -points "" -quick 0]
+array set opt [list -out "" -cell "" -subckt bitcell -q Q -qb QB -jobs 8 -points "" -quick 0 -layout 0 \
+                   -mc 0 -mcpoint {tt_mm 27 1.2} -seed 1]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {$a eq "-quick"} { set opt(-quick) 1; continue }
+    if {$a eq "-layout"} { set opt(-layout) 1; continue }
     if {![info exists opt($a)]} { puts stderr "unknown option $a"; exit 2 }
     set opt($a) [lindex $argv [incr i]]
 }
@@ -44,6 +53,16 @@ if {$opt(-points) eq ""} {
 }
 
 # ---------------------------------------------------------------- the cell
+if {$opt(-layout)} {
+    file mkdir $out/extract
+    file copy -force $repo/labs/lab5_slice/reference/bitcell.mag $out/extract/bitcell.mag
+    set f [open $out/extract/ext.tcl w]
+    puts $f "load bitcell\nselect top cell\nextract all\next2spice subcircuit top on\next2spice cthresh 0\next2spice -o bitcell_pex.spice\nquit -noprompt"
+    close $f
+    catch {exec sh -c "cd $out/extract && magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc ext.tcl > ext.log 2>&1 < /dev/null"}
+    if {![file exists $out/extract/bitcell_pex.spice]} { puts stderr "extraction failed (see $out/extract/ext.log)"; exit 2 }
+    set opt(-cell) $out/extract/bitcell_pex.spice
+}
 if {$opt(-cell) eq ""} {
     file mkdir $out/netlist
     set sch $repo/labs/lab5_slice/reference/bitcell.sch
@@ -58,6 +77,8 @@ set fh [open $opt(-cell)]; set text [read $fh]; close $fh
 set lines {}
 foreach l [split $text \n] {
     if {[regexp {^\*\*(\.subckt|\.ends)(.*)$} $l -> k rest]} { set l "$k$rest" }
+    # Magic's trailing "**FLOATING" notes are not comments to ngspice
+    if {![string match {\**} $l]} { regsub {\s+\*\*.*$} $l "" l }
     if {[string index $l 0] eq "+" && [llength $lines]} {
         lset lines end "[lindex $lines end] [string range $l 1 end]"
     } else { lappend lines $l }
@@ -109,6 +130,24 @@ foreach k {1 2 3 4} {
 
 # ---------------------------------------------------------------- run folders
 set jobs {}
+if {$opt(-mc) > 0} {
+    lassign $opt(-mcpoint) corner temp vdd
+    set n $opt(-mc); set nj [expr {min($opt(-jobs), $n)}]
+    set first $opt(-seed)
+    for {set j 0} {$j < $nj} {incr j} {
+        set s0 [expr {$first + ($n*$j)/$nj}]; set s1 [expr {$first + ($n*($j+1))/$nj - 1}]
+        set d $out/mc_$j
+        file mkdir $d
+        file copy -force $pdk/sky130A/libs.tech/ngspice/spinit $d/.spiceinit
+        set f [open $d/cell.spice w]; puts $f [join $sub \n]; close $f
+        set f [open $d/cell_open.spice w]; puts $f [join $open \n]; close $f
+        set m [concat $subst [list @CORNER@ $corner @TEMP@ $temp @VDD@ $vdd @START@ $s0 @END@ $s1]]
+        set f [open $here/mc.cir.in]; set t [read $f]; close $f
+        set f [open $d/mc.cir w]; puts -nonewline $f [string map $m $t]; close $f
+        lappend jobs [list $d mc]
+    }
+    set opt(-points) {}
+}
 foreach pt $opt(-points) {
     lassign $pt corner temp vdd
     set d $out/${corner}_${temp}_${vdd}
@@ -194,6 +233,58 @@ set LIM(iread) 20e-6  ;# read current >= 20 uA (lab 4: 100 mV on the bitline in 
 set LIM(twrite) 200e-12 ;# cell flips within 200 ps of WL 50 % with BL held at 0
 
 set fail 0
+if {$opt(-mc) > 0} {
+    set rs {}; set hs {}; set bl {}; set missing 0
+    set miss [dict create rsnm 0 hsnm 0 bltrip 0]
+    for {set j 0} {$j < [llength $jobs]} {incr j} {
+        set d $out/mc_$j
+        set w {}
+        if {[file exists $d/mc_write.txt]} {
+            set f [open $d/mc_write.txt]
+            foreach l [split [read $f] \n] { if {[regexp {^MCW (\d+) (\S+)} $l -> k v] && [string is double $v]} { dict set w $k $v } }
+            close $f
+        }
+        foreach df [lsort -dictionary [glob -nocomplain $d/mc_*.dat]] {
+            regexp {mc_(\d+)\.dat$} $df -> k
+            set f [open $df]; set xs {}; set rq {}; set rqb {}; set hq {}; set hqb {}
+            foreach l [split [read $f] \n] {
+                set t [regexp -all -inline {\S+} $l]
+                if {[llength $t] < 8 || ![string is double [lindex $t 0]]} continue
+                lappend xs [lindex $t 0]; lappend rq [lindex $t 1]; lappend rqb [lindex $t 3]
+                lappend hq [lindex $t 5]; lappend hqb [lindex $t 7]
+            }
+            close $f
+            set r [snm $rq $xs $xs $rqb]; set h [snm $hq $xs $xs $hqb]
+            lappend rs $r; lappend hs $h
+            if {$r < $LIM(rsnm)} { dict incr miss rsnm }
+            if {$h < $LIM(hsnm)} { dict incr miss hsnm }
+            if {[dict exists $w $k]} {
+                set b [dict get $w $k]; lappend bl $b
+                if {$b < $LIM(bltrip)} { dict incr miss bltrip }
+            } else { dict incr miss bltrip; incr missing }
+        }
+    }
+    proc stats {l} {
+        set n [llength $l]; if {$n == 0} { return {0 0 0 0} }
+        set m [expr {[tcl::mathop::+ {*}$l]/double($n)}]
+        set v 0.0; foreach x $l { set v [expr {$v + ($x-$m)**2}] }
+        set sd [expr {$n > 1 ? sqrt($v/($n-1)) : 0.0}]
+        return [list $n $m $sd [tcl::mathfunc::min {*}$l]]
+    }
+    set got [llength $rs]
+    puts "cell: $opt(-cell)"
+    puts "Monte Carlo $opt(-mcpoint), seeds $opt(-seed)..[expr {$opt(-seed)+$opt(-mc)-1}], $got of $opt(-mc) runs returned"
+    puts "| quantity | n | mean (mV) | sigma (mV) | worst (mV) | mean-3sigma (mV) | runs below target |"
+    puts "|---|---|---|---|---|---|---|"
+    foreach {name l k} [list "read SNM" $rs rsnm "hold SNM" $hs hsnm "BL write trip" $bl bltrip] {
+        lassign [stats $l] n m sd mn
+        puts [format "| %s | %d | %.1f | %.1f | %.1f | %.1f | %d (target %.0f mV) |" $name $n [expr {$m*1e3}] [expr {$sd*1e3}] [expr {$mn*1e3}] [expr {($m-3*$sd)*1e3}] [dict get $miss $k] [expr {$LIM($k)*1e3}]]
+    }
+    if {$got < $opt(-mc) || [dict get $miss rsnm] || [dict get $miss hsnm] || [dict get $miss bltrip]} { set fail 1 }
+    puts "run folder: $out  ([llength $jobs] ngspice processes, $elapsed s)"
+    puts [expr {$fail ? "RESULT: FAIL" : "RESULT: PASS"}]
+    exit $fail
+}
 set rows {}
 foreach pt $opt(-points) {
     lassign $pt corner temp vdd
