@@ -631,11 +631,72 @@ proc mice::physical::mag_rects {file layers} {
     return $rects
 }
 
-# Which POINTS ({x y} ...) are enclosed by RECTS: a point is enclosed when its
-# grid cell cannot be reached from the border of the bounding box without
-# crossing a rectangle.  Compressed-coordinate flood fill.  -> list of 0|1
+# Which POINTS ({x y} ...) are enclosed by RECTS: a point is enclosed when
+# one connected group of rectangles surrounds it, i.e. the point cannot be
+# reached from outside that group's bounding box without crossing it.
+# Groups (rectangles that overlap or touch) are found by a sweep over x, then
+# each group is tested on its own compressed grid, so a layout with many
+# small rings costs little.  -> list of 0|1
 proc mice::physical::enclosed {rects points} {
-    if {![llength $rects]} { return [lrepeat [llength $points] 0] }
+    set n [llength $rects]
+    set res [lrepeat [llength $points] 0]
+    if {!$n} { return $res }
+    # union-find over rects that touch
+    for {set i 0} {$i < $n} {incr i} { set parent($i) $i }
+    set order {}
+    set i 0
+    foreach r $rects { lappend order [list $i [lindex $r 0]]; incr i }
+    set order [lsort -real -index 1 $order]
+    set m [llength $order]
+    for {set a 0} {$a < $m} {incr a} {
+        set i [lindex $order $a 0]
+        lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+        for {set b [expr {$a+1}]} {$b < $m} {incr b} {
+            set j [lindex $order $b 0]
+            lassign [lindex $rects $j] bx1 by1 bx2 by2
+            if {$bx1 > $ax2} break
+            if {$by1 <= $ay2 && $by2 >= $ay1} {
+                set ri [find_root parent $i]; set rj [find_root parent $j]
+                if {$ri != $rj} { set parent($ri) $rj }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} { dict lappend groups [find_root parent $i] [lindex $rects $i] }
+    dict for {g grects} $groups {
+        if {[llength $grects] < 3} continue   ;# two rectangles cannot close a loop
+        set bx1 1e99; set by1 1e99; set bx2 -1e99; set by2 -1e99
+        foreach r $grects {
+            lassign $r x1 y1 x2 y2
+            set bx1 [expr {min($bx1,$x1)}]; set by1 [expr {min($by1,$y1)}]
+            set bx2 [expr {max($bx2,$x2)}]; set by2 [expr {max($by2,$y2)}]
+        }
+        set idx {}; set pts {}
+        set k 0
+        foreach p $points {
+            lassign $p x y
+            if {![lindex $res $k] && $x > $bx1 && $x < $bx2 && $y > $by1 && $y < $by2} { lappend idx $k; lappend pts $p }
+            incr k
+        }
+        if {![llength $pts]} continue
+        foreach k $idx v [enclosed_group $grects $pts] {
+            if {$v} { lset res $k 1 }
+        }
+    }
+    return $res
+}
+
+proc mice::physical::find_root {pv i} {
+    upvar $pv parent
+    while {$parent($i) != $i} {
+        set parent($i) $parent($parent($i))
+        set i $parent($i)
+    }
+    return $i
+}
+
+# Flood fill on the compressed grid of one group.
+proc mice::physical::enclosed_group {rects points} {
     set xs {}; set ys {}
     foreach r $rects { lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
     foreach p $points { lassign $p x y; lappend xs $x; lappend ys $y }
@@ -655,7 +716,7 @@ proc mice::physical::enclosed {rects points} {
             }
         }
     }
-    # flood from cell (0,0) which lies outside everything; 2 = reached
+    # flood from cell (0,0), outside everything; 2 = reached
     set stack [list 0]
     lset grid 0 2
     while {[llength $stack]} {
@@ -673,8 +734,7 @@ proc mice::physical::enclosed {rects points} {
     foreach p $points {
         lassign $p x y
         # the cell just above-right of the point (the point is a grid line)
-        set i [dict get $ix $x]; set j [dict get $iy $y]
-        set v [lindex $grid [expr {$j*$nx+$i}]]
+        set v [lindex $grid [expr {[dict get $iy $y]*$nx + [dict get $ix $x]}]]
         lappend out [expr {$v != 2}]
     }
     return $out
