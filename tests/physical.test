@@ -189,13 +189,14 @@ test bad-cellname {a cell name with shell or Tcl syntax is refused} -body {
     list [dict get $d pass] [string match "*not a plain identifier*" [dict get $d message]]
 } -result {0 1}
 
-test bad-mag {a garbage .mag file: verdicts from every step, no throw} -body {
+test bad-mag {a garbage .mag file: every step fails with a verdict, no throw} -body {
     set g [file join $tmp garbage]
     file mkdir $g
     mice::physical::spit [file join $g decoder4to16.mag] "this is not magic\n\x00\x01 rect 1 2\n"
     set d [mice::physical::check_all [file join $tmp bad3] $g decoder4to16 $schspice $::ports]
-    lmap k {drc klayout extract lvs rules} { dict get $d $k pass }
-} -result {1 1 0 0 0}
+    list {*}[lmap k {drc klayout extract lvs rules} { dict get $d $k pass }] \
+        [string match "*is empty*" [dict get $d drc message]]
+} -result {0 0 0 0 0 1}
 
 test bad-lvs-files {LVS with a missing netlist gives a verdict} -body {
     set d [mice::physical::lvs [file join $tmp bad4] [file join $tmp none.spice] $schspice decoder4to16 $::ports]

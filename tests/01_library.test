@@ -1,0 +1,115 @@
+# 01_library.test -- level 1: the grader library alone, no simulator.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test stim-1 {template loops nest and substitute} -body {
+    mice::stim::expand "a @{X}\n*@for I 0 1\n*@for J 0 1\nx@{I}@{J}\n*@end\n*@end\nz" {} {X 7}
+} -result "a 7\nx00\nx01\nx10\nx11\nz"
+
+test stim-2 {an unknown template name is an error naming it} -body {
+    mice::stim::expand "v @{NOPE}" {} {}
+} -returnCodes error -match glob -result {*unknown @{NOPE}*}
+
+test stim-3 {an unclosed loop is an error} -body {
+    mice::stim::expand "*@for I 0 1\nx" {} {}
+} -returnCodes error -match glob -result {*without \*@end*}
+
+test stim-4 {step loop gives each step its keys and times} -body {
+    set stim [dict create period 1e-9 edge 1e-10 start 5e-10 ports {A} steps [list \
+        [dict create drive {A 0}] [dict create drive {A 1} N 3] [dict create drive {A 0} N 4]]]
+    mice::stim::expand "*@foreach step\n@{K} @{N} @{TS} @{T} @{TE}\n*@end" $stim {}
+} -result "1 3 5e-10 5.5e-10 1.5e-09\n2 4 1.5e-09 1.55e-09 2.5e-09"
+
+test stim-5 {PWL sources follow the steps and go through the bench driver} -body {
+    set stim [dict create period 1e-9 edge 1e-10 start 5e-10 ports {A} driver drv steps [list \
+        [dict create drive {A 0}] [dict create drive {A 1}] [dict create drive {A 1}] [dict create drive {A 0}]]]
+    mice::stim::spice $stim 1.2
+} -result "* stimuli (generated from stimuli.tcl)\nVstim_A stim_A 0 PWL(0 0.0 5e-10 0.0 6e-10 1.2 2.5e-09 1.2 2.6e-09 0.0)\nXstim_A stim_A A VDD VSS drv\n"
+
+test units-1 {spice numbers with suffixes} -body {
+    lmap s {1.5n 300p 2meg 0.35 1e-3} {format %.4g [mice::util::spice_number $s]}
+} -result {1.5e-09 3e-10 2e+06 0.35 0.001}
+
+test units-2 {a word that is not a number is refused} -body {
+    mice::util::spice_number 1.5x'y
+} -returnCodes error -match glob -result {not a number*}
+
+# ---- the netlist grammar -------------------------------------------------
+
+proc netlist {text} {
+    set f [scratch netlist.spice]
+    mice::util::spit $f $text
+    mice::submission::parse_netlist $f top {A Y VDD VSS} {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
+}
+set good ".subckt top A Y VDD VSS\nXMP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 m=1\nXMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 m=1\n.ends\n"
+
+test net-1 {a clean inverter parses} -body {
+    dict get [netlist $good] ports
+} -result {A Y VDD VSS}
+
+test net-2 {a pfet_01v8_lvt shorter than 0.35 um is refused} -body {
+    netlist [string map {L=0.35 L=0.15} $good]
+} -returnCodes error -match glob -result {*XMP (sky130_fd_pr__pfet_01v8_lvt): L=0.15 um is below the course minimum 0.35 um*}
+
+test net-3 {an ideal source inside the cell is refused} -body {
+    netlist [string map {.ends "V1 Y 0 1.2\n.ends"} $good]
+} -returnCodes error -match glob -result {*'V1 Y 0 1.2' is not a device or a cell instance*}
+
+test net-4 {a SPICE directive inside the cell is refused} -body {
+    netlist [string map {.ends ".include /etc/passwd\n.ends"} $good]
+} -returnCodes error -match glob -result {*'.include /etc/passwd' is not a device*}
+
+test net-5 {a device type the lab does not allow is refused} -body {
+    netlist [string map {pfet_01v8_lvt pfet_01v8 "L=0.35" "L=0.5"} $good]
+} -returnCodes error -match glob -result {*uses sky130_fd_pr__pfet_01v8, which lab allows only as*}
+
+test net-6 {a parameter expression on a device is refused} -body {
+    netlist [string map {W=0.5 W={wn}} $good]
+} -returnCodes error -match glob -result {*W={wn} is not a plain number*}
+
+test net-7 {a missing port is named} -body {
+    netlist [string map {"top A Y VDD VSS" "top A VDD VSS"} $good]
+} -returnCodes error -match glob -result {*missing port(s) Y*}
+
+test net-8 {a cell used but not defined is named} -body {
+    netlist [string map {.ends "xa A Y VDD VSS ghost\n.ends"} $good]
+} -returnCodes error -match glob -result {*instance xa of cell ghost, which the submission does not define*}
+
+test net-9 {the rewritten simulation netlist adds diffusion geometry} -body {
+    set s [mice::submission::sim_netlist [netlist $good]]
+    regexp -inline {XMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1} $s
+} -result {{XMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1}}
+
+# ---- logs: only token lines count ---------------------------------------
+
+test log-1 {a measurement line without the run's token is ignored} -body {
+    set f [scratch log.txt]
+    mice::util::spit $f "MICE_fake meas tr_1 1e-12\nMICE_tok ran\nMICE_tok meas tr_1 4.5E-10\nMICE_tok meas tf_1 1e99\nMICE_tok done\n"
+    set r [mice::sim::parse_log $f tok 0]
+    list [dict get $r status] [dict get $r measures]
+} -result {ok {tr_1 4.5E-10 tf_1 missing}}
+
+test log-2 {a run that never logs done is an error with ngspice's reason} -body {
+    set f [scratch log2.txt]
+    mice::util::spit $f "doAnalyses: TRAN:  Timestep too small\nMICE_tok meas tr_1 1e-12\n"
+    set r [mice::sim::parse_log $f tok 1]
+    list [dict get $r status] [dict get $r message]
+} -result {error {the transient did not converge (timestep too small)}}
+
+# ---- the spec table -------------------------------------------------------
+
+test table-1 {a limit that differs from the brief needs a written reason} -body {
+    mice::lab::row x {quantity q measure m unit ps bound max limit {tt 700} brief 600 points full}
+} -returnCodes error -match glob -result {*differs from the brief's 600 without a reason*}
+
+test table-2 {every lab loads, and every row keeps the brief's figure or says there is none} -body {
+    set bad {}
+    foreach n [mice::lab::list_labs] {
+        set lab [mice::lab::load $n]
+        foreach r [dict get $lab rows] {
+            if {![dict exists $r brief]} { lappend bad "lab $n [dict get $r id]" }
+        }
+    }
+    set bad
+} -result {}
+
+cleanupTests

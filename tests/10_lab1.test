@@ -1,0 +1,65 @@
+# 10_lab1.test -- level 2: lab 1 graded end to end through bin/mice, with
+# ngspice: the reference at nine PVT points and the generated bad cases.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set ref [file join $::root labs lab1_decoder reference]
+set before [tree_digest $ref]
+lassign [grade 1 $ref --corners full] code rep stdout
+
+test lab1-ref-1 {the reference scores full marks at nine PVT points} -body {
+    list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total]}] \
+        [lindex [split [string trim $stdout] \n] end]
+} -result [list 0 graded 1 "marks: [dict get $rep marks total]/[dict get $rep marks total]"]
+
+test lab1-ref-2 {delay rows exist at all nine points, with the brief's 600 ps beside the limit} -body {
+    set pts {}
+    foreach r [dict get $rep rows] {
+        if {[dict get $r id] ne "t_wl_rise"} continue
+        lappend pts [dict get $r process]/[dict get $r temp_c]
+        if {[dict get $r brief_limit] != 600} { return "brief_limit [dict get $r brief_limit]" }
+    }
+    lsort $pts
+} -result [lsort {tt/-40 tt/27 tt/85 ss/-40 ss/27 ss/85 ff/-40 ff/27 ff/85}]
+
+test lab1-ref-3 {grading leaves the submission folder byte-identical} -body {
+    expr {[tree_digest $ref] eq $before}
+} -result 1
+
+test lab1-ref-4 {the short corner set holds the worst point of every row} -body {
+    set lab [mice::lab::load 1]
+    set short [lmap p [mice::lab::short_points $lab] {mice::tech::point_key $p}]
+    set worst {}
+    foreach r [dict get $rep rows] {
+        # Worst = least margin to the limit, relative.
+        set m [dict get $r measured]; set l [dict get $r limit]
+        if {$m eq ""} { return "[dict get $r id] not measured at [dict get $r process] [dict get $r temp_c]" }
+        set margin [expr {[dict get $r bound] eq "max" ? $l - $m : $m - $l}]
+        set k [mice::tech::point_key [dict create process [dict get $r process] temp [dict get $r temp_c] vdd [dict get $r vdd]]]
+        set id [dict get $r id]
+        if {![dict exists $worst $id] || $margin < [lindex [dict get $worst $id] 0]} { dict set worst $id [list $margin $k] }
+    }
+    set miss {}
+    dict for {id w} $worst { if {[lindex $w 1] ni $short} { lappend miss "$id worst at [lindex $w 1]" } }
+    set miss
+} -result {}
+
+set cases [cases 1]
+foreach c [lsort [glob -directory $cases -types d *]] {
+    set before [tree_digest $c]
+    lassign [grade 1 $c --corners short] code crep stdout
+    test lab1-case-[file tail $c] "generated case [file tail $c] gets the verdict and loses the marks its EXPECT names" -body {
+        check_case $c $code $crep
+    } -result {}
+    test lab1-case-[file tail $c]-untouched "case [file tail $c] is not modified by grading" -body {
+        expr {[tree_digest $c] eq $before}
+    } -result 1
+}
+
+test lab1-abort-1 {the dead decoder's runs stop at the online constraint, before the full transient} -body {
+    set logs [glob [scratch grade dead_predecoder sim schematic * ngspice.log]]
+    set ran 0
+    foreach l $logs { if {[regexp {MICE_\w+ ran} [mice::util::slurp $l]]} { incr ran } }
+    list [llength $logs] $ran
+} -result {3 0}
+
+cleanupTests

@@ -1,0 +1,93 @@
+# common.tcl -- shared by the tests: the grader library, a scratch area,
+# generated cases and expectation checks.
+package require tcltest
+namespace import ::tcltest::*
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::root lib]
+package require mice
+package require json
+
+# Scratch space for one test file, outside the repository's sources.
+set ::scratch [file join $::root runs tests [file rootname [file tail $::argv0]]]
+proc scratch {args} { file join $::scratch {*}$args }
+
+proc nproc {} { if {[catch {exec nproc} n]} { return 2 }; return $n }
+
+# Generate a lab's cases (once per test file) and return their folder.
+proc cases {lab} {
+    set out [scratch cases]
+    if {![file exists [file join $out lab$lab]]} {
+        exec [info nameofexecutable] [file join $::root tests cases gen_lab${lab}_cases.tcl] $out
+    }
+    return [file join $out lab$lab]
+}
+
+# Grade through the command staff type; returns {exit code, report dict from JSON, stdout}.
+proc grade {lab sub args} {
+    set out [scratch grade [file tail $sub]]
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root bin mice] grade $lab $sub --out $out {*}$args 2>@1} stdout opts]} {
+        set code [lindex [dict get $opts -errorcode] 2]
+    }
+    set rep [json::json2dict [mice::util::slurp [file join $out report.json]]]
+    return [list $code $rep $stdout]
+}
+
+# Rows that failed, as a sorted unique list of ids.
+proc failed_rows {rep} {
+    set out {}
+    foreach r [dict get $rep rows] { if {![dict get $r pass]} { lappend out [dict get $r id] } }
+    return [lsort -unique $out]
+}
+
+# Checksums of every file under DIR, to prove a submission is untouched.
+proc tree_digest {dir} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir *]] {
+        if {[file isdirectory $f]} { lappend out [file tail $f]/ [tree_digest $f]; continue }
+        lappend out [file tail $f] [file size $f] [file mtime $f] [mice::util::slurp $f]
+    }
+    return $out
+}
+
+# Hold a graded case to its EXPECT file.  Returns "" when it holds, else
+# the first way it does not.
+proc check_case {dir code rep} {
+    set e [mice::util::slurp [file join $dir EXPECT]]
+    set verdict [dict get $rep verdict]
+    if {[dict get $e verdict] ne $verdict} { return "verdict $verdict, expected [dict get $e verdict]: [dict get $rep message]" }
+    if {$verdict eq "rejected"} {
+        if {$code != 2} { return "exit status $code for a rejected submission, expected 2" }
+        if {![regexp -- [dict get $e reason] [dict get $rep message]]} { return "message '[dict get $rep message]' does not match '[dict get $e reason]'" }
+        if {[dict get $rep marks earned] != 0} { return "a rejected submission earned marks" }
+        return ""
+    }
+    if {$code != 0} { return "exit status $code for a graded submission" }
+    if {[dict exists $e fails]} {
+        set got [failed_rows $rep]
+        if {$got ne [lsort [dict get $e fails]]} { return "failing rows {$got}, expected {[lsort [dict get $e fails]]}" }
+    }
+    if {[dict exists $e lose_at_least]} {
+        dict for {row keys} [dict get $e lose_at_least] {
+            foreach k $keys {
+                set found 0
+                foreach r [dict get $rep rows] {
+                    set rk [mice::tech::point_key [dict create process [dict get $r process] temp [dict get $r temp_c] vdd [dict get $r vdd]]]
+                    if {[dict get $r id] eq $row && $rk eq $k} {
+                        set found 1
+                        if {[dict get $r pass]} { return "$row passes at $k" }
+                    }
+                }
+                if {!$found} { return "$row was not graded at $k" }
+            }
+        }
+    }
+    if {[dict exists $e aborted]} {
+        foreach r [dict get $rep rows] {
+            if {![string match "*online constraint [dict get $e aborted]*" [dict get $r note]]} {
+                return "row [dict get $r id] at [dict get $r process] was not stopped by [dict get $e aborted]: [dict get $r note]"
+            }
+        }
+    }
+    return ""
+}
