@@ -32,6 +32,7 @@ proc mice::grade::run {labn subdir opts} {
     if {[catch {
         set files [mice::submission::files $subdir $cell]
         mice::submission::scan_xschem $files
+        mice::submission::check_pins $files
         set netpath [mice::submission::netlist $files $cell [file join $out xschem]]
         set parsed [mice::submission::parse_netlist $netpath $cell [mice::lab::get $lab ports] \
             [mice::lab::get $lab devices $mice::tech::default_devices]]

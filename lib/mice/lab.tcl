@@ -23,7 +23,9 @@ proc mice::lab::list_labs {} {
     variable root
     set out {}
     foreach d [lsort [glob -nocomplain -types d [file join $root lab*_*]]] {
-        if {[regexp {lab(\d+)_} [file tail $d] -> n]} { lappend out $n }
+        # A lab exists once its four bench parts do.
+        set parts [lmap f {bias.spice stimuli.tcl extract.meas constraints.tcl} {file exists [file join $d $f]}]
+        if {[regexp {lab(\d+)_} [file tail $d] -> n] && 0 ni $parts} { lappend out $n }
     }
     return [lsort -integer $out]
 }

@@ -166,6 +166,9 @@ proc mice::physical::drc_impl {rundir magdir cell} {
         flatten @FLAT@
         load @FLAT@
         select top cell
+        select area
+        mice_result layers [llength [lindex [what -list] 0]]
+        select clear
         drc style drc(full)
         drc check
         drc catchup
@@ -194,6 +197,12 @@ proc mice::physical::drc_impl {rundir magdir cell} {
     }
     set res [dict get $r result]
     set n [dict get $res errors]
+    if {[dict exists $res layers]} {
+        if {[dict get $res layers] == 0} {
+            return [fail "layout $magdir/$cell.mag is empty (or not a Magic file): nothing to check" \
+                errors -1 first {} by_rule {} log $log gds {} seconds $secs]
+        }
+    }
     set by {}
     foreach {w c} [dict get $res by_rule] { lappend by [list $w $c] }
     set by [lsort -integer -decreasing -index 1 $by]
@@ -866,7 +875,7 @@ proc mice::physical::check_all {rundir magdir cell schspice ports {opts {}}} {
     file mkdir $rundir
     set d [dict create]
     dict set d drc [drc $rundir $magdir $cell]
-    set gds [dict get $d drc gds]
+    set gds [expr {[dict exists $d drc gds] ? [dict get $d drc gds] : ""}]
     if {$gds ne ""} {
         dict set d klayout [klayout_drc $rundir $gds $cell]
     } else {

@@ -94,6 +94,43 @@ proc mice::submission::scan_xschem {files} {
     }
 }
 
+# Pin names of an xschem schematic (its ipin/opin/iopin labels) or symbol.
+proc mice::submission::xschem_pins {file} {
+    set text [mice::util::slurp $file]
+    set pins {}
+    if {[file extension $file] eq ".sym"} {
+        foreach {all name} [regexp -all -inline -line {^B 5 [^\{]*\{[^\}]*\mname=([^ \}]+)} $text] {
+            lappend pins $name
+        }
+    } else {
+        foreach {all name} [regexp -all -inline -line {^C \{devices/(?:i|o|io)pin\.sym\}[^\{]*\{[^\}]*\mlab=([^ \}]+)} $text] {
+            lappend pins $name
+        }
+    }
+    return [lsort -unique $pins]
+}
+
+# Each own cell's schematic and symbol must agree on their pins: xschem
+# would otherwise take the symbol's pins and quietly leave the cell's net
+# unconnected, or the reverse.
+proc mice::submission::check_pins {files} {
+    foreach f $files {
+        if {[file extension $f] ne ".sch"} continue
+        set sym [file rootname $f].sym
+        if {![file exists $sym]} continue
+        set a [xschem_pins $f]
+        set b [xschem_pins $sym]
+        if {$a ne $b} {
+            set only_sch [lmap p $a {expr {$p in $b ? [continue] : $p}}]
+            set only_sym [lmap p $b {expr {$p in $a ? [continue] : $p}}]
+            set msg "schematic and symbol disagree on pins:"
+            if {[llength $only_sym]} { append msg " [join $only_sym {, }] only in [file tail $sym]" }
+            if {[llength $only_sch]} { append msg " [join $only_sch {, }] only in [file tail $f]" }
+            reject $f "" $msg
+        }
+    }
+}
+
 # Netlist the cell with xschem in WORK (a copy of the .sch/.sym files).
 # Returns the path of the LVS-style netlist.
 proc mice::submission::netlist {files cell work} {

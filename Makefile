@@ -1,0 +1,29 @@
+# MiCE -- make targets for each step.  `make grade` and `make test` are the
+# README's two commands.
+
+LAB     ?= 1
+SUB     ?= $(wildcard labs/lab$(LAB)_*/reference)
+CORNERS ?= full
+JOBS    ?= $(shell nproc)
+TCLSH   ?= tclsh
+
+.PHONY: grade test cases bench clean
+
+## grade: grade SUB (default: the lab LAB reference) at CORNERS (full|short)
+grade:
+	$(TCLSH) bin/mice grade $(LAB) $(SUB) --corners $(CORNERS) --jobs $(JOBS)
+
+## test: every test level, ending with "N passed, N failed"
+test:
+	$(TCLSH) tests/run.tcl
+
+## cases: write the generated bad submissions to tests/cases/generated/
+cases:
+	for g in tests/cases/gen_*.tcl; do $(TCLSH) $$g tests/cases/generated || exit 1; done
+
+## bench: wall time of a nine-point grade against its slowest single ngspice run
+bench:
+	$(TCLSH) tools/bench.tcl $(LAB)
+
+clean:
+	rm -rf runs tests/cases/generated

@@ -1,0 +1,142 @@
+# MiCE — graded SRAM-periphery labs on SKY130 at 1.2 V
+
+MiCE is a set of graded labs in SRAM periphery design on sky130A at a
+reduced 1.2 V supply. Students draw low-threshold (lvt) transistor-level cells
+in xschem and lay them out in Magic. MiCE's Tcl grader holds every submission
+to a fixed specification table and prints a graded report. Course staff run
+it; students submit to it. The specification is the course brief,
+`shared/reference/course-brief.md` (copied by command, with its index).
+
+## The two commands
+
+```sh
+make grade      # grade the lab 1 reference at nine PVT points; prints the table and "marks: E/T"
+make test       # every test level; the last line is "N passed, N failed"
+```
+
+On a fresh machine of the course's kind (sky130A under `$PDK_ROOT`, ngspice
+45, xschem, Magic, netgen, KLayout, Icarus, tclsh 8.6), the only package to
+add is Debian's `tcllib`. `.ci/run` installs it if it is missing, then runs
+`make test`.
+
+## Grading a student's folder
+
+```sh
+bin/mice grade LAB SUBMISSION_DIR [--corners full|short] [--jobs N] [--out DIR]
+make grade LAB=1 SUB=path/to/student CORNERS=short
+```
+
+A submission folder holds the lab's cell under its fixed name, both schematic
+and symbol. For lab 1 that is `decoder4to16.sch` and `decoder4to16.sym`,
+together with the sub-cells they use. Later labs add the Magic layout. The
+reference in `labs/lab1_decoder/reference/` is such a folder and is graded
+exactly like a student's.
+
+The grader reads a submission but never writes to it. It first checks the
+files:
+
+- the expected cell exists;
+- schematic and symbol agree on their pins;
+- no Tcl, foreign symbol or injected SPICE is present.
+
+It then netlists a throw-away copy with xschem, under a time limit and a
+reduced environment, and checks the netlist against a grammar. The grammar
+enforces lab devices only, pfet lvt L ≥ 0.35 µm, and no sources, passives or
+directives. Next it checks the lab's port contract by name. Finally it
+rewrites the netlist itself for simulation.
+
+Each PVT point is one ngspice process in its own run folder. The points run in
+parallel (`--jobs`, default `nproc`), each under a time limit. Everything goes
+to `runs/labN/NAME/` (or `--out`):
+
+- `report.md` (for people)
+- `report.json` (for machines)
+- `sim/<view>/<corner>/` (the deck, `.spiceinit` and ngspice log of each run)
+
+Exit status:
+
+- 0: grading completed, whatever the marks;
+- 2: the submission could not be graded (the report and the last lines say
+  which file and why; it earns 0);
+- 1: a usage or internal error.
+
+`--corners full` grades {tt, ss, ff} × {−40, 27, 85} °C at 1.2 V.
+`--corners short` grades tt/27 °C plus the lab's two extremes. The tests show,
+from a full run, that those extremes contain every row's worst case.
+
+## Reading the report
+
+Each row is one quantity at one PVT point. It gives:
+
+- the measured value and the course's limit;
+- **the brief's figure** beside the limit (where the brief gives one);
+- the margin, pass or fail, and marks.
+
+A limit that differs from the brief's carries a written reason in the lab's
+`hand-analysis.md`. The loader refuses a table row whose limit differs from
+the brief without a reason.
+
+A note under a row says why it could not be measured. The possible reasons:
+
+- an online constraint stopped the run (for example, a decoder whose first
+  wordline never rises is stopped after one cycle);
+- the run timed out or did not converge;
+- a measure was missing.
+
+The last line is `marks: EARNED/TOTAL`, and the time line gives the wall time
+against the summed and slowest ngspice runs.
+
+## How a lab is built
+
+Each lab is one folder, `labs/labN_name/`, with the same files:
+
+| file | part of the bench |
+|---|---|
+| `bias.spice` | supplies, preconditions, loads built from real lvt devices (bench elements only) |
+| `stimuli.tcl` | the port-level stimulus: one description drives the ngspice sources (and the Verilog bench) |
+| `extract.meas` | `.meas` lines over the lab's ports only, with `*@foreach step` / `*@for` loops |
+| `constraints.tcl` | the spec table (`row`: quantity, limit per corner, unit, bound, marks, brief's figure, reason), online constraints (`online`: a `.meas` line and an abort condition, checked at a pilot time inside the ngspice run) and the offline constraint procedures over the logged measures |
+| `hand-analysis.md` | the first-milestone analysis that confirms or revises each limit |
+| `reference/` | the reference cell: xschem `.sch`/`.sym` drawn by `draw.tcl`, and later its layout |
+
+Stimuli and extraction never name a net inside the student's cell. That way
+one environment grades any submission, the reference, and (later) its
+extracted layout alike.
+
+Shared code is in `lib/mice/`:
+
+| file | what it does |
+|---|---|
+| `tech.tcl` | technology facts |
+| `submission.tcl` | checks and netlisting |
+| `bench.tcl`, `stim.tcl` | deck assembly |
+| `sim.tcl` | parallel ngspice, online aborts, log parsing |
+| `grade.tcl` | rows and marks |
+| `report.tcl` | the reports |
+
+The command staff type is in `bin/`.
+
+## Labs
+
+| lab | cell | state |
+|---|---|---|
+| 1 | `decoder4to16`: 4-to-16 row decoder, dual-rail address, predecoders, 16 wordline drivers, 16-column load | graded at schematic level over nine PVT points |
+| 2–5 | precharge, write driver, column mux, 16×16 slice | in progress |
+
+## Tests
+
+`make test` runs `tests/run.tcl`. The tests are tcltest files numbered by level:
+
+- `01_library.test` tests the library alone: templates, netlist grammar, log
+  tokens, the spec table's rules.
+- `10_lab1.test` grades the lab 1 reference at nine points. It then grades
+  every generated bad case and holds it to its `EXPECT` file. Each case loses
+  its marks, and no case's folder is modified.
+
+Bad submissions are generated by script from the references, with named
+mutations (`tests/cases/mutate.tcl`, `tests/cases/gen_*.tcl`; `make cases`
+writes them to `tests/cases/generated/`). Files taken from elsewhere go in
+`tests/fixtures/`.
+
+`make bench` measures speed: the wall time of a nine-point grade against its
+slowest single ngspice run. No test asserts a time.
