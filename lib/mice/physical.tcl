@@ -11,6 +11,7 @@
 # API
 #   mice::physical::drc RUNDIR MAGDIR CELL
 #       Magic drc(full) over CELL flattened (so errors inside sub-cells count).
+#       An empty or unreadable layout fails (errors -1).
 #       -> errors N  pass  first {{rule x y} ...} (first box of each rule, um)
 #          by_rule {rule count ...}  gds RUNDIR/CELL.gds (written from the
 #          hierarchical cell, for KLayout)  log
@@ -21,12 +22,17 @@
 #       Flattened extraction.  -> lvs CELL.lvs.spice (devices only),
 #          pex_c CELL.pex_c.spice (devices + every parasitic C to ground or
 #          coupling), pex_rc CELL.pex_rc.spice (R+C, extresist), ports {..}
-#          as labelled in the layout, pass, log.  Every netlist is
+#          as labelled in the layout, devices N, pass (N > 0), log.  Every netlist is
 #          `.subckt CELL <ports>`; with PORTS given and equal as a set to the
 #          layout ports, the .subckt line is written in PORTS order.
 #   mice::physical::lvs RUNDIR LAYSPICE SCHSPICE CELL PORTS
-#       netgen with sky130A_setup.tcl.  -> match 0|1 (unique)  property_errors N
-#          pin_errors {..}  blackbox {..}  pass  report FILE  json FILE  log
+#       netgen with sky130A_setup.tcl, twice: run 1 as the kit sets it up
+#       (property errors), run 2 with W and L deleted (topology and pin pairs:
+#       the decoder's symmetries are then resolved by pin name, not by a
+#       mis-sized device).  -> match 0|1 (unique, run 2)  property_errors N
+#          property_details {"layout Xn (d g s b: ...) w=.. vs schematic .. w=.."}
+#          pin_errors {..}  blackbox {..}  pass  report FILE (run 1)
+#          topology_report FILE (run 2)  json FILE  log
 #       pass = unique match, 0 property errors, no pin error, no black box.
 #       Pin errors: layout port names differ from PORTS (missing/extra), or a
 #       matched pin pair with different names (a swap of two labels).
@@ -37,7 +43,13 @@
 #       rule is one of guard_ring, device_type, pfet_lvt_length,
 #       forbidden_cell, kit_cell, no_devices, tool.
 #   mice::physical::check_all RUNDIR MAGDIR CELL SCHSPICE PORTS ?OPTS?
-#       All of the above in order -> dict drc klayout extract lvs rules.
+#       All of the above in order -> dict drc klayout extract lvs rules
+#       (each the dict of its step).
+#
+# Limits: mice::physical::limit (dict magic/netgen/klayout seconds).
+# Files in RUNDIR: CELL.gds, CELL.lvs.spice, CELL.pex_c.spice,
+# CELL.pex_rc.spice, and folders drc/ klayout/ extract/ lvs/ rules/ with the
+# staged .mag copies, scripts and logs.
 #
 # Guard-ring rule (course definition, see labs/lab1_decoder/layout-notes.md):
 # every nfet must lie inside a closed loop of p+ tap (psubdiff/psubdiffcont),
