@@ -48,6 +48,7 @@ set schspice [file join $tmp sch $cell.spice]
 # --- generated faults
 set cases [file join $tmp cases]
 exec tclsh [file join $here cases gen_layout_faults.tcl] $cases
+set cases [file join $cases lab1_layout]
 set casenames [lsort [lmap d [glob -directory $cases -type d *] {file tail $d}]]
 
 # --- run check_all on the reference and every case, in parallel processes
@@ -129,8 +130,8 @@ test cases-present {the generator made the expected cases} -body {
 
 foreach c $casenames {
     set expect [string trim [mice::physical::slurp [file join $cases $c EXPECT]]]
-    test case-$c "$c fails '$expect'" -body {
-        lassign $expect check what
+    test case-$c "$c fails '[dict get $expect check] [dict get $expect field]'" -body {
+        set check [dict get $expect check]; set what [dict get $expect field]
         set d [R $c $check]
         set v [expr {[dict exists $d $what] ? [dict get $d $what] : ""}]
         switch -- $what {

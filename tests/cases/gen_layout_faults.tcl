@@ -4,13 +4,15 @@
 # they are, layout mutated by a Magic script), each with a one-line EXPECT.
 #
 #   tclsh tests/cases/gen_layout_faults.tcl ?OUTDIR?
-#       OUTDIR default: tests/cases/generated/lab1   (ignored by git)
+#       cases go to OUTDIR/lab1_layout/<case>; OUTDIR default
+#       tests/cases/generated (ignored by git), as the other generators.
 #
-# EXPECT holds "<check> <what>": the check of report.json / physical.tcl that
-# must fail and the field that shows it:
+# EXPECT is one line, a Tcl dict:  lab 1 verdict graded check C field F
+# C is the check of report.json `checks` / physical.tcl that must fail and
+# F the field that shows it:
 #   drc errors | lvs match | lvs property_errors | lvs pin_errors |
 #   rules guard_ring | rules pfet_lvt_length | rules device_type | rules forbidden_cell
-# (for "rules X": a violation whose rule is X).
+# (for rules, F is the rule of a violation that must be reported).
 #
 # Cases (all mutate decoder4to16 or a per-instance copy of row_driver, so one
 # row is hit and the others stay intact):
@@ -30,7 +32,7 @@ set root [file dirname [file dirname $here]]
 source [file join $root lib mice physical.tcl]
 
 set ref [file join $root labs lab1_decoder reference]
-set out [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $here generated lab1]}]
+set out [file join [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $here generated]}] lab1_layout]
 set top decoder4to16
 
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -43,7 +45,8 @@ proc new_case {name expect} {
     file delete -force $d
     file mkdir [file dirname $d]
     file copy $ref $d
-    spit [file join $d EXPECT] "$expect\n"
+    lassign $expect check field
+    spit [file join $d EXPECT] "[list lab 1 verdict graded check $check field $field]\n"
     return $d
 }
 

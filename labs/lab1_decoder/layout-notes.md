@@ -176,6 +176,10 @@ not changed the schematic.
 
 ## Generated layout faults (tests/cases/gen_layout_faults.tcl)
 
+Run `tclsh tests/cases/gen_layout_faults.tcl ?OUTDIR?` to write the cases to
+`OUTDIR/lab1_layout/<case>` (OUTDIR defaults to `tests/cases/generated`). Each
+case has a one-line `EXPECT` dict: `lab 1 verdict graded check C field F`.
+
 The generator copies the full reference folder for each case and mutates the
 layout with a Magic script. To hit one row only, it gives that row its own
 copy of `row_driver` (`row_driver_f`).
@@ -198,5 +202,5 @@ EXPECT, the sharpness columns above, bad inputs (missing folder, hostile cell
 name, garbage `.mag`, missing netlist or GDS: each returns a verdict and never
 throws), the ring flood fill, and that the reference folder is never written.
 
-Result: 31 of 31 pass, about 45–60 s wall time. It runs 11 `check_all` jobs in
+Result: 31 of 31 pass, 14–60 s wall time depending on machine load. It runs 11 `check_all` jobs in
 parallel, and KLayout is the slowest step.
