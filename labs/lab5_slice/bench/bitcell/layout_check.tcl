@@ -51,6 +51,19 @@ if {$opt(-mag) eq ""} {
 foreach c {bitcell bitcell_tap} {
     if {![file exists $lay/$c.mag]} { puts stderr "missing $lay/$c.mag (see $lay/gen.log)"; exit 2 }
 }
+# the committed .mag files must be what the generator draws
+set stale {}
+if {$opt(-mag) eq ""} {
+    foreach c {bitcell bitcell_tap} {
+        set body {}
+        foreach fn [list $ref/$c.mag $lay/$c.mag] {
+            if {![file exists $fn]} { lappend body ""; continue }
+            set f [open $fn]; set t [read $f]; close $f
+            lappend body [regsub -all -line {^timestamp.*$} $t ""]
+        }
+        if {[lindex $body 0] ne [lindex $body 1]} { lappend stale $c }
+    }
+}
 # pitch from the FIXED_BBOX properties (internal units of 0.005 um)
 proc bbox {cell} {
     global lay
@@ -204,6 +217,9 @@ foreach c {bitcell bitcell_tap arr2x2 arr4x4 arr2x2_flat arr4x4_flat} {
 dict for {c r} $lvs {
     puts "LVS $c: $r"
     if {![string match "match uniquely*" $r]} { set fail 1 }
+}
+if {$opt(-mag) eq ""} {
+    if {[llength $stale]} { puts "committed .mag differs from the generator output: [join $stale]"; set fail 1 } else { puts "committed bitcell.mag / bitcell_tap.mag equal the generator output" }
 }
 puts "run folder: $out"
 puts [expr {$fail ? "RESULT: FAIL" : "RESULT: PASS"}]

@@ -127,6 +127,7 @@ lappend subst @XH_PORTS@ "[portlist $ports {BL bl BLB blb WL wlh VDD vdd VSS vss
 foreach k {1 2 3 4} {
     lappend subst @X${k}_PORTS@ [portlist $ports [list BL bl$k BLB blb$k WL wl$k VDD vdd VSS vss]]
 }
+lappend subst @X5_PORTS@ [portlist $ports [list BL bl5 BLB blb5 WL wl5 VDD vdd5 VSS vss]]
 
 # ---------------------------------------------------------------- run folders
 set jobs {}
@@ -310,8 +311,9 @@ foreach pt $opt(-points) {
     set log $d/dyn.log
     set bl [meas $log bltrip]; set wl [meas $log wltrip]; set ir [meas $log iread]
     set vd [meas $log vdisturb]; set tw [meas $log twrite]; set q4 [meas $log q4end]; set qb3 [meas $log qb3end]
+    set il [meas $log ileak]
     dict set r rsnm $rs; dict set r hsnm $hs; dict set r bltrip $bl; dict set r wltrip $wl
-    dict set r iread [expr {$ir eq "" ? "" : abs($ir)}]; dict set r vdist $vd; dict set r twrite $tw
+    dict set r iread [expr {$ir eq "" ? "" : abs($ir)}]; dict set r vdist $vd; dict set r twrite $tw; dict set r ileak $il
     # checks
     set v {}
     if {$rs eq "" || $rs < $LIM(rsnm)} { lappend v rsnm }
@@ -325,15 +327,15 @@ foreach pt $opt(-points) {
     lappend rows $r
 }
 proc mv {x {scale 1000.0} {fmt %.0f}} { if {$x eq ""} { return "--" }; return [format $fmt [expr {$x*$scale}]] }
-set hdr "| corner | T (C) | VDD (V) | read SNM (mV) | hold SNM (mV) | BL write trip (mV) | WL write trip (mV) | WL margin (mV) | I_read (uA) | read bump (mV) | t_write (ps) | verdict |"
-set sep "|---|---|---|---|---|---|---|---|---|---|---|---|"
+set hdr "| corner | T (C) | VDD (V) | read SNM (mV) | hold SNM (mV) | BL write trip (mV) | WL write trip (mV) | WL margin (mV) | I_read (uA) | read bump (mV) | t_write (ps) | I_leak hold (nA) | verdict |"
+set sep "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set tab [list $hdr $sep]
 foreach r $rows {
     lassign [dict get $r pt] c t v
     set wl [dict get $r wltrip]
     set wm [expr {$wl eq "" ? "--" : [format %.0f [expr {($v-$wl)*1000}]]}]
     set fl [dict get $r fails]
-    lappend tab "| $c | $t | $v | [mv [dict get $r rsnm]] | [mv [dict get $r hsnm]] | [mv [dict get $r bltrip]] | [mv $wl] | $wm | [mv [dict get $r iread] 1e6 %.1f] | [mv [dict get $r vdist]] | [mv [dict get $r twrite] 1e12 %.0f] | [expr {[llength $fl] ? "FAIL ([join $fl ,])" : "pass"}] |"
+    lappend tab "| $c | $t | $v | [mv [dict get $r rsnm]] | [mv [dict get $r hsnm]] | [mv [dict get $r bltrip]] | [mv $wl] | $wm | [mv [dict get $r iread] 1e6 %.1f] | [mv [dict get $r vdist]] | [mv [dict get $r twrite] 1e12 %.0f] | [mv [dict get $r ileak] 1e9 %.2f] | [expr {[llength $fl] ? "FAIL ([join $fl ,])" : "pass"}] |"
 }
 set lim "Targets: read SNM >= [mv $LIM(rsnm)] mV, hold SNM >= [mv $LIM(hsnm)] mV, BL write trip >= [mv $LIM(bltrip)] mV, I_read >= [mv $LIM(iread) 1e6] uA, t_write <= [mv $LIM(twrite) 1e12] ps, no flip on read."
 set f [open $out/results.md w]
