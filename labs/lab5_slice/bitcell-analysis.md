@@ -62,7 +62,7 @@ bitline below 10 % of VDD (108 mV at 1.08 V) within 500 ps. The cell flips
 once the bitline is below ~215 mV (worst of ss/1.08 V/−40…85 °C), and below
 150 mV in every one of 200 mismatch samples at ss_mm −40 °C 1.08 V. A driver
 that meets lab 3's 10 % row therefore writes this cell at the ss 1.08 V points
-with ≥ 40 mV to spare under 3σ local mismatch.
+with about 37 mV to spare at mean − 3σ of local mismatch (145 mV against 108 mV).
 
 ### Read current and lab 4
 Read current ≈ PG saturation current with its source lifted by the read
