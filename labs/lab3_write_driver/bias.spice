@@ -70,13 +70,13 @@ Vbench_wl bench_wlsrc 0 PWL(0 0 {@{START}+1*@{PERIOD}} 0 {@{START}+1*@{PERIOD}+5
 Xbench_wldrv bench_wlsrc bench_wl VDD VSS bench_wldrv
 Cbench_wl bench_wl VSS 33f
 
-* The bench's precharge (a lab-2 style pair and equaliser, W=3/2 L=0.35):
+* The bench's precharge (lab 2's reference: pair W=2.5, equaliser W=3, L=0.35):
 * on (bench_pchb low) except from 0.2 * @{PERIOD} before each write step
 * to 0.2 * @{PERIOD} after WE fell (the write driver let go).
 .subckt bench_pch pchb bl blb vdd
-XP1 bl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP2 blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP3 bl pchb blb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 bl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP2 blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP3 bl pchb blb vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 Vbench_pchb bench_pchb 0 PWL(0 0 {@{START}+0.8*@{PERIOD}} 0 {@{START}+0.8*@{PERIOD}+50p} @{VDD} {@{START}+2.2*@{PERIOD}} @{VDD} {@{START}+2.2*@{PERIOD}+50p} 0 {@{START}+3.8*@{PERIOD}} 0 {@{START}+3.8*@{PERIOD}+50p} @{VDD} {@{START}+5.2*@{PERIOD}} @{VDD} {@{START}+5.2*@{PERIOD}+50p} 0)
 Xbench_pch bench_pchb BL BLB VDD bench_pch

@@ -43,12 +43,12 @@ Cwbl bl vss 0.3f
 Cwblb blb vss 0.3f
 .ends
 
-* The bench's bitline precharge (lab 2's reference: pair W=3, equaliser
-* W=2, L=0.35), on while bench_pchb is low.
+* The bench's bitline precharge (lab 2's reference: pair W=2.5, equaliser
+* W=3, L=0.35), on while bench_pchb is low.
 .subckt bench_pch pchb bl blb vdd
-XP1 bl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP2 blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP3 bl pchb blb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 bl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP2 blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP3 bl pchb blb vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 * Four columns.  Row 0 is a real cell on the bench wordline, holding

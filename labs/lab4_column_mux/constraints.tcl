@@ -1,4 +1,11 @@
-# draft 2
+# constraints.tcl -- Lab 4 specification table, online constraints, offline
+# constraint procedures and the Monte Carlo request.  Limits come from the
+# brief; where the course adds a row, hand-analysis.md gives the reason, and
+# the brief's figure (if it has one) is printed beside it in every report.
+#
+# Cell colmux4: SELc high (SELBc low, its complement, driven by the bench)
+# joins column c's BLc/BLBc to the sense nodes SN/SNB; one column at a time.
+
 def {
     title   "4:1 column mux"
     cell    colmux4
@@ -7,39 +14,63 @@ def {
     devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
     tstep   10p
     timeout 180
-    short   {{tt 27} {ss 85} {ff -40}}
+    short   {{tt 27} {ss 85} {ff 85}}
     mc      {process tt temp 27 first 1 n 30 rows {v_sense t_mux} yield 100}
 }
+
+# Online: if the sense nodes have not split by 100 mV either way within the
+# first read step, the mux passes nothing; stop that run there.
+online first_read {
+    at          {@{START} + @{PERIOD}}
+    meas        {.meas tran on_first_read WHEN v(bench_sd)=-0.1 FALL=1 TD=@{START}}
+    abort_when  missing
+    message     "SN - SNB did not reach 100 mV during the first read: the mux does not pass the selected column"
+}
+
 row v_sense {
-    quantity "differential at the sense nodes, right sign, 1 ns after wordline rise (50 %), smallest of four reads"
+    quantity "SN - SNB with the right sign 1 ns after wordline rise (50 %), smallest of four reads (one per column)"
     measure  worst_diff
     unit     mV
     bound    min
     brief    100
     limit    {* 100}
+    reason   "hand-analysis.md, section 3: the brief's 100 mV at 1 ns is confirmed at all nine points"
     points   full
+    marks    1
 }
+
 row t_mux {
     quantity "mux lag: selected bitline pair at 100 mV to sense nodes at 100 mV, worst of four reads"
     measure  worst_lag
     unit     ps
     bound    max
     brief    ""
+    brief_note "no figure; the brief's 100 mV row"
     limit    {* 100}
-    reason   draft
+    reason   "hand-analysis.md, section 4: the mux may add at most the bitline pair's own time to 100 mV at the slowest corner (98 ps at ss 85 C), i.e. at most double the time to sense"
     points   full
+    marks    1
 }
+
+# ---- offline constraint procedures: M is one point's logged measures ----
+
+# dp_K: SN must be above SNB; dn_K: below.  The smallest signed margin.
 proc worst_diff {M} {
     set out {}
     foreach n [dict keys $M dp_*] { lappend out [value $M $n] }
     foreach n [dict keys $M dn_*] { lappend out [expr {-[value $M $n]}] }
+    if {![llength $out]} { error "no measure matches dp_* or dn_*" }
     tcl::mathfunc::min {*}$out
 }
+
+# tsn_K - tbl_K: how much later the sense nodes reach 100 mV than the
+# selected bitline pair does.
 proc worst_lag {M} {
     set out {}
     foreach n [lsort [dict keys $M tsn_*]] {
         set k [string range $n 4 end]
         lappend out [expr {[value $M $n] - [value $M tbl_$k]}]
     }
+    if {![llength $out]} { error "no measure matches tsn_*" }
     tcl::mathfunc::max {*}$out
 }

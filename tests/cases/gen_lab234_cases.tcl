@@ -7,7 +7,7 @@
 # "lose_at_least" names row/point pairs that must fail.
 #
 # Lab 2 (precharge)
-#   weak_equaliser     the brief's case: equaliser MP_EQ cut from W=2 to the
+#   weak_equaliser     the brief's case: equaliser MP_EQ cut from W=3 to the
 #                      minimum 0.42 um -- the bitlines no longer settle within
 #                      10 mV in 300 ps at ss
 #   weak_precharge     the precharge pair MP_BL/MP_BLB cut to 0.42 um -- the
@@ -25,8 +25,9 @@
 #                      (the brief's 100 mV at 1 ns still passes: see
 #                      labs/lab4_column_mux/hand-analysis.md, section 5)
 #   swapped_select     column 0's and column 1's select gates swapped inside
-#                      the cell: the mux reads the wrong column and the
-#                      sense nodes show the wrong sign, losing the 100 mV row
+#                      the cell: the mux reads the wrong column, the sense
+#                      nodes show the wrong sign, and the online constraint
+#                      stops every run in the first read (100 mV row lost)
 set here [file dirname [file normalize [info script]]]
 source [file join $here mutate.tcl]
 set labs [file normalize [file join $here .. .. labs]]
@@ -108,7 +109,7 @@ mutate::expect $d {
     lab 4
     verdict graded
     fails {t_mux}
-    lose_at_least {t_mux {ss_85C_1p2V}}
+    lose_at_least {t_mux {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}
     mc_fails {t_mux}
 }
 
@@ -120,7 +121,7 @@ mutate::expect $d {
     lab 4
     verdict graded
     fails {v_sense t_mux}
-    lose_at_least {v_sense {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}}
+    aborted first_read
 }
 
 puts "lab 2, 3 and 4 cases written under $out"
