@@ -21,11 +21,11 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1
 * access size, W=0.42 L=0.15) with the bitlines precharged to VDD and the
 * cell's storage nodes held by its own inverters (modelled as the rails:
 * Q low, QB high), plus the wordline wire over one column pitch
-* (hand-analysis.md: 0.2 fF/um of metal1 over 3 um).
+* (hand-analysis.md: 0.2 fF/um of metal1 over the 3.98 um column pitch).
 .subckt bench_col wl bl blb q qb vss
 XA1 bl wl q vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
 XA2 blb wl qb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
-Cw wl vss 0.6f
+Cw wl vss 0.8f
 .ends
 
 * Bitlines precharged, storage nodes held (sources, outside the cell).

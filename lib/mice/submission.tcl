@@ -18,6 +18,8 @@ namespace eval mice::submission {
     variable max_file_bytes 2000000
     # Instance parameters a device may carry in the LVS netlist.
     variable device_params {L W nf m mult}
+    # A lab cell larger than this is not a lab cell (lab 5's slice is ~2,000).
+    variable max_devices 20000
 }
 
 # A verdict that stops grading.  FILE and LINE say where; WHAT says why.
@@ -183,6 +185,10 @@ proc mice::submission::parse_netlist {path cell contract allowed_devices} {
             .subckt {
                 if {$cur ne ""} { reject $where "" "nested .subckt in netlist line $n" }
                 set cur [lindex $words 1]
+                if {[string match -nocase bench_* $cur] || [string match -nocase sky130* $cur]} {
+                    reject $where "" "cell name $cur is reserved (bench_* and sky130* belong to the bench and the kit)"
+                }
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cur]} { reject $where "" "cell name '$cur' is not a plain identifier" }
                 if {[dict exists $subckts $cur]} { reject $where "" "cell $cur defined twice" }
                 set ports [lrange $words 2 end]
                 foreach p $ports {
@@ -236,6 +242,8 @@ proc mice::submission::parse_netlist {path cell contract allowed_devices} {
                         reject $where "" "device $name ($model): W/nf=[expr {[dict get $pd W] / $nf}] um is below the minimum [dict get $info wmin] um"
                     }
                     dict with subckts $cur { lappend devices [dict create name $name model $model nodes $nodes params $pd] }
+                } elseif {[string match -nocase sky130_fd_pr__* $model]} {
+                    reject $where "" "instance $name uses $model: not a device of this course (allowed: [join $allowed_devices {, }])"
                 } else {
                     if {[llength $params]} { reject $where "" "instance $name of $model passes parameters: sub-cells take none" }
                     if {[string match -nocase sky130* $model]} {
@@ -261,6 +269,9 @@ proc mice::submission::parse_netlist {path cell contract allowed_devices} {
         }
     }
     check_recursion $subckts $cell {}
+    variable max_devices
+    set n [device_count [dict create top $cell subckts $subckts]]
+    if {$n > $max_devices} { reject $cell.sch "" "$n devices: more than the $max_devices a lab cell may have" }
     # The port contract, by name.
     set have [dict get $subckts $cell ports]
     set missing {}
@@ -276,19 +287,29 @@ proc mice::submission::parse_netlist {path cell contract allowed_devices} {
     return [dict create top $cell ports $have subckts $subckts]
 }
 
-proc mice::submission::check_recursion {subckts cell stack} {
+proc mice::submission::check_recursion {subckts cell stack {doneVar ""}} {
+    # Depth-first, each cell expanded once: a wide, deep hierarchy costs
+    # its number of cells, not its number of instances.
+    if {$doneVar eq ""} { set seen {} } else { upvar 1 $doneVar seen }
     if {$cell in $stack} { reject [dict get $subckts $cell file] "" "cell $cell instantiates itself" }
+    if {[dict exists $seen $cell]} return
     foreach i [dict get $subckts $cell insts] {
-        check_recursion $subckts [dict get $i cell] [linsert $stack end $cell]
+        check_recursion $subckts [dict get $i cell] [linsert $stack end $cell] seen
     }
+    dict set seen $cell 1
 }
 
-# Count devices of the flattened cell, by model.
-proc mice::submission::device_count {parsed {cell ""}} {
+# Devices in the flattened cell; counted per cell once, so a deep hierarchy
+# of wide arrays cannot make the count itself explode.
+proc mice::submission::device_count {parsed {cell ""} {memoVar ""}} {
     if {$cell eq ""} { set cell [dict get $parsed top] }
+    if {$memoVar eq ""} { set m {} } else { upvar 1 $memoVar m }
+    if {[dict exists $m $cell]} { return [dict get $m $cell] }
     set sc [dict get $parsed subckts $cell]
     set n [llength [dict get $sc devices]]
-    foreach i [dict get $sc insts] { incr n [device_count $parsed [dict get $i cell]] }
+    foreach d [dict get $sc devices] { incr n [expr {int([dict get $d params m]) - 1}] }
+    foreach i [dict get $sc insts] { set n [expr {$n + [device_count $parsed [dict get $i cell] m]}] }
+    dict set m $cell $n
     return $n
 }
 

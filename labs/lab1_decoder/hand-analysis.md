@@ -48,14 +48,13 @@ These were measured once with a DC operating point, `|Vgs| = |Vds| = 1.2 V`, 27 
 
 Each column puts two access gates on the wordline (lab 5 cell, W = 0.42,
 L = 0.15). That is 0.063 µm² each, so 0.53 fF of gate plus 0.13 fF of overlap:
-32 × 0.66 ≈ 21 fF. The wordline wire runs on metal1 across 16 columns. At a
-provisional 3 µm column pitch and 0.2 fF/µm, that is 16 × 0.6 fF ≈ 10 fF
-(`bias.spice`, `bench_col`); the lab 5 bitcell's pitch will replace this
-figure. The wire's resistance, 0.125 Ω/sq × 48 µm / 0.14 µm ≈ 43 Ω, adds under
-1 ps against a 5.8 kΩ driver and is left out. The driver's own drain adds
-about 3 fF.
+32 × 0.66 ≈ 21 fF. The wordline wire runs on metal1 across 16 columns at lab
+5's column pitch of 3.98 µm (`labs/lab5_slice/reference/PITCH.md`). At about
+0.2 fF/µm that is 16 × 0.8 fF ≈ 13 fF (`bias.spice`, `bench_col`). The wire's
+resistance, 0.125 Ω/sq × 64 µm / 0.23 µm ≈ 35 Ω, adds about 1 ps against a
+5.8 kΩ driver and is left out. The driver's own drain adds about 3 fF.
 
-**C_WL ≈ 34 fF.**
+**C_WL ≈ 37 fF.**
 
 ## 4. Delay estimate, stage by stage (tt, 27 °C)
 
