@@ -85,7 +85,7 @@ XP3 sn pchb snb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 
 Xbench_sn SN SNB bench_pchb VDD VSS bench_sn
 
 * The bench's wordline: a 100 ps ramp (the edge of lab 1's reference
-* driver, hand-analysis.md section 2), up from 0.35 to 0.90 of each step.
+* driver, hand-analysis.md section 1), up from 0.35 to 0.90 of each step.
 Vbench_wl bench_wl 0 PWL(0 0
 *@foreach step
 + @{TWL0} 0 @{TWL1} @{VDD} @{TWLF0} @{VDD} @{TWLF1} 0

@@ -47,7 +47,7 @@ row t_mux {
     brief    ""
     brief_note "no figure; the brief's 100 mV row"
     limit    {* 100}
-    reason   "hand-analysis.md, section 4: the mux may add at most the bitline pair's own time to 100 mV at the slowest corner (98 ps at ss 85 C), i.e. at most double the time to sense"
+    reason   "hand-analysis.md, section 4: the mux may add at most the bitline pair's own time to 100 mV at the slowest corner (100 ps at ss 85 C), i.e. at most double the time to sense"
     points   full
     marks    1
 }

@@ -1,0 +1,138 @@
+# Lab 2 hand analysis: bitline precharge and equalise
+
+Reference cell `precharge` (ports `PCHB BL BLB VDD VSS`, PCHB active low),
+drawn by `reference/draw.tcl`:
+
+| device | type | W/L (µm) | between |
+|---|---|---|---|
+| MP_BL  | pfet_01v8_lvt | 2.5 / 0.35 | BL – VDD (precharge) |
+| MP_BLB | pfet_01v8_lvt | 2.5 / 0.35 | BLB – VDD (precharge) |
+| MP_EQ  | pfet_01v8_lvt | 3.0 / 0.35 | BL – BLB (equaliser) |
+
+All figures below are estimates by hand from device numbers measured once
+with ngspice 45 on the combined library (single devices, DC), then compared
+with the graded simulation of the reference (`bin/mice grade 2
+labs/lab2_precharge/reference --corners full`).
+
+## 1. The load: one bitline of a 16-row column
+
+- Wire: the lab 5 bitcell (`labs/lab5_slice/reference/PITCH.md`) has a
+  1.32 µm row pitch and BL/BLB on metal2; 16 rows plus two 1.08 µm tap rows
+  make 23.3 µm of metal2.  At 0.2 fF/µm (lab 1's wire figure: a 0.26 µm
+  line with neighbours 1.5 µm away, plus the crossing metal1 wordlines) that
+  is 4.7 fF; the bench puts 0.3 fF on each bitline per row (4.8 fF).
+- Cells: 16 access devices (W=0.42 L=0.15) with their wordlines off; the
+  bench gives them the kit's diffusion area and perimeter (AD = 0.12 µm²,
+  PD = 1.42 µm) so their drain junctions load the line.  Hand estimate
+  about 0.3 fF each, 4.6 fF.
+- Measured (10 µA into BL, 0.2 V → 1.0 V, bench without the cell under
+  grade): **9.4 fF**; with the reference's drains **11.0 fF**.  The hand sum
+  (4.8 + 4.6 = 9.4 fF) agrees.
+
+## 2. Device numbers used (per µm of width)
+
+|  | tt 27 | ss 85 | ss −40 | ff −40 |
+|---|---|---|---|---|
+| pfet lvt L=0.35, \|Vgs\|=\|Vds\|=1.2 V, I_on (µA/µm) | 62 | 50 | 44 | 77 |
+| pfet lvt L=0.35, \|Vgs\|=1.2 V, Vds=50 mV, g (µS/µm) | 129 | 105 | 114 | 163 |
+| nfet lvt L=0.15, Vgs=Vds=1.2 V, I_on (µA/µm) | 219 | 166 | 184 | 294 |
+
+The pfet lvt at 1.2 V gets *faster* when hot (its threshold falls faster
+than its mobility), the nfet slower; ss/85 °C is the slow corner for
+anything that a pfet's linear conductance sets.
+
+## 3. The precharge pulse
+
+The bench gives PCHB a 500 ps low pulse (one stimulus step) from lab 1's
+register stage (`bench_drv`).  That stage also drives the cell's three
+gates (8 µm of L=0.35 pfet gate, about 25 fF), so the port's 50 % point
+comes 150–215 ps after the source edge (measured: tt 27 180 ps, ss 85
+215 ps, ff −40 148 ps).  A large precharge is therefore not free: its own
+gate load eats into the pulse (this is why MP_EQ is not made larger still).
+
+## 4. Row t_eq: |BL − BLB| < 10 mV within 300 ps (brief)
+
+Two phases after PCHB crosses 50 %:
+
+1. *Large signal.*  PCHB finishes its fall (50 % → 10 %: 33 ps at tt).
+   MP_BL, in saturation, lifts BL (2.5 × 62 = 155 µA); MP_EQ moves charge
+   from BLB to BL.  MP_EQ's gate drive is the *higher* bitline's voltage,
+   not VDD (its source is BLB), and its body sits at VDD, so |Vt| rises
+   by roughly 0.1 V: take half of its full-drive current, 3 × 62 / 2 =
+   93 µA.  d(BLB − BL)/dt ≈ (155 + 2 × 93) µA / 11 fF = 31 mV/ps, so the
+   split falls from 1.2 V to 0.3 V in about 30 ps, 60 ps after the 50 %
+   point with the gate edge.  Measured (50 % → |ΔV| = 0.3 V): **70 ps** tt,
+   88 ps ss 85.
+2. *Small signal.*  The difference decays with τ = C / (2 G_eq + G_pch).
+   With both lines near 1 V, MP_EQ has about 60 % of its full-drive
+   conductance: G_eq ≈ 0.6 × 3 × 129 = 232 µS; G_pch = 2.5 × 129 = 323 µS.
+   τ = 11 fF / 787 µS = 14 ps; 0.3 V → 10 mV takes ln(30) τ = 3.4 τ =
+   48 ps.  Measured: 147 − 70 = **77 ps** at tt.  The hand estimate is
+   optimistic by about 30 ps: the two bitlines are not at 1 V during this
+   phase but rising from about 0.7 V, so MP_EQ's drive is lower still.
+
+Estimate ≈ 110 ps at tt, ≈ 140 ps at ss 85 (scaling by the pfet
+conductance, 129/105); simulated:
+
+| corner | tt −40 | tt 27 | tt 85 | ss −40 | ss 27 | ss 85 | ff −40 | ff 27 | ff 85 |
+|---|---|---|---|---|---|---|---|---|---|
+| t_eq (ps) | 136 | 147 | 155 | 173 | 179 | **185** | 113 | 124 | 132 |
+
+**Limit: the brief's 300 ps is confirmed at all nine points** (worst
+185 ps at ss 85 °C, 38 % margin).  No revision.
+
+The bad case `weak_equaliser` (MP_EQ cut to the minimum 0.42 µm) leaves
+the equalising to the pair's difference current alone; it settles in 176–
+291 ps at eight points and does not settle within the pulse at ss 85 °C,
+so it loses t_eq there (tests/cases/gen_lab234_cases.tcl).  The reference
+is sized so that the equaliser, not the pair, does the equalising: with
+the pair at 3 µm and the equaliser at 2 µm the minimum-width equaliser
+still passed everywhere, which would make the equaliser untestable.
+
+## 5. Row v_pch: both bitlines within 5 % of VDD at the end of the pulse
+
+The brief names no level; the issue asks for "both bitlines within a stated
+window of VDD".  Stated window: **the lower bitline ≥ 95 % of VDD (within
+60 mV) when the 500 ps precharge command ends** (measured at the end of the
+step, before PCHB starts to rise, so gate kick-back through the pfets'
+overlap capacitance, which lifts the floating lines above VDD for a moment,
+is not counted).
+
+Reason for 5 %: lab 4 and the lab 5 slice start every read from bitlines
+precharged to VDD.  A pair that is equal but 60 mV low is still within the
+100 mV the sense amplifier is given to resolve; a larger droop changes the
+sense amplifier's input common mode (and the read current of the next
+cell) by more than its signal.  A tighter window would size the pair for
+level alone, against the gate load of section 3.
+
+Estimate: after the split has closed (≈ 100 ps after PCHB's 50 %) both
+lines sit near (0 + 1.2)/2 plus what MP_BL/MP_BLB added, ≈ 0.8 V; each line
+then rises with τ = C_total / G_pch = 2 × 11 fF / (2 × 323 µS) = 34 ps at
+tt (42 ps at ss 85).  The pulse leaves 500 − 180 − 100 ≈ 220 ps at tt
+(≈ 185 ps at ss 85): 0.4 V × e^(−220/34) ≈ 1 mV at tt, 0.4 V × e^(−185/42)
+≈ 5 mV at ss 85.  Simulated: 12 mV (99.0 %) at tt 27 and 43 mV (96.4 %) at
+ss 85: the estimate is optimistic because the pfets leave the linear
+region's full conductance as |Vds| shrinks and the gate is still finishing
+its edge; the ranking of corners holds.
+
+| corner | tt −40 | tt 27 | tt 85 | ss −40 | ss 27 | ss 85 | ff −40 | ff 27 | ff 85 |
+|---|---|---|---|---|---|---|---|---|---|
+| v_pch (% VDD) | 99.6 | 99.0 | 98.3 | 98.5 | 97.5 | **96.4** | 99.9 | 99.6 | 99.2 |
+
+Limit 95 % at all nine points; bad case `weak_precharge` (pair cut to
+0.42 µm) ends at 58–84 % and loses v_pch at every point (and t_eq at ss).
+
+## 6. Short corner set
+
+Both rows are worst at ss 85 °C; `short` = {tt 27, ss 85, ff −40}.
+
+## 7. Bench notes
+
+- Preconditions: the bitlines start precharged (PCHB low at t = 0); in the
+  released steps a bench writer (nfet W=2, gate a bench PWL timed from the
+  stimulus) pulls BL to 0 (step 1) or BLB to 0 (step 3), so each graded
+  precharge starts from a full split, once in each direction.
+- Rows 0–7 store 0 on the BL side, rows 8–15 on the BLB side: each bitline
+  leaks through eight off access devices, symmetrically.
+- `bench_adiff` = |BL − BLB| is a behavioural source formed from the two
+  ports only; it loads nothing.
