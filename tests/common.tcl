@@ -67,6 +67,10 @@ proc check_case {dir code rep} {
         set got [failed_rows $rep]
         if {$got ne [lsort [dict get $e fails]]} { return "failing rows {$got}, expected {[lsort [dict get $e fails]]}" }
     }
+    set cfail {}
+    dict for {name c} [dict get $rep checks] { if {![dict get $c pass]} { lappend cfail $name } }
+    set want [expr {[dict exists $e checks_fail] ? [lsort [dict get $e checks_fail]] : {}}]
+    if {[lsort $cfail] ne $want} { return "failing checks {[lsort $cfail]}, expected {$want}" }
     if {[dict exists $e lose_at_least]} {
         dict for {row keys} [dict get $e lose_at_least] {
             foreach k $keys {

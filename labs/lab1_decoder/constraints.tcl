@@ -13,6 +13,7 @@ def {
     tstep   10p
     timeout 300
     short   {{tt 27} {ss 85} {ff -40}}
+    layout  1
 }
 
 # Online: if the first addressed wordline has not risen one period after

@@ -33,6 +33,8 @@ proc mice::grade::run {labn subdir opts} {
         set files [mice::submission::files $subdir $cell]
         mice::submission::scan_xschem $files
         mice::submission::check_pins $files
+        set magdir [mice::submission::layout_dir $subdir $cell]
+        if {$magdir ne "" && [mice::lab::get $lab layout 0]} { mice::submission::scan_magic $magdir }
         set netpath [mice::submission::netlist $files $cell [file join $out xschem]]
         set parsed [mice::submission::parse_netlist $netpath $cell [mice::lab::get $lab ports] \
             [mice::lab::get $lab devices $mice::tech::default_devices]]
@@ -44,17 +46,105 @@ proc mice::grade::run {labn subdir opts} {
     }
     mice::util::spit [file join $out dut.spice] [mice::submission::sim_netlist $parsed]
     dict set rep devices [mice::submission::device_count $parsed]
-
-    # 2. Simulation of the schematic view at every needed PVT point.
     set views [list schematic [dict create spice [mice::submission::sim_netlist $parsed] \
         ports [dict get $parsed ports]]]
+
+    # 2. The layout: DRC, LVS, course rules, and the extracted view.
+    if {[mice::lab::get $lab layout 0]} {
+        set checks [physical $lab $subdir $netpath [file join $out phys]]
+        lassign $checks checks extracted
+        dict set rep checks $checks
+        if {$extracted ne ""} { dict set views extracted $extracted }
+    }
+
+    # 3. Simulation of every view at every needed PVT point, in one batch.
     set points [mice::lab::sim_points $lab [dict get $opts corners]]
     set results [simulate $lab $views $points $out [dict get $opts jobs]]
     dict set rep runs $results
 
-    # 3. Rows.
-    dict set rep rows [evaluate $lab $results $points schematic]
+    # 4. Rows, per view.
+    set rows {}
+    foreach view [dict keys $views] { lappend rows {*}[evaluate $lab $results $points $view] }
+    dict set rep rows $rows
+    if {[dict exists $views extracted]} { dict set rep checks pex [pex_check $lab [dict get $rep checks pex] $results] }
     return [finish $rep $lab $t0 $out]
+}
+
+# Physical verification of the layout.  Returns {checks extracted-view}:
+# checks is a dict drc/lvs/rules/pex, each {pass marks marks_max summary
+# details ...}; the extracted view is {spice ports} or "" when there is none.
+proc mice::grade::physical {lab subdir schnet dir} {
+    set cell [mice::lab::get $lab cell]
+    set ports [mice::lab::get $lab ports]
+    set marks [dict merge {drc 2 lvs 2 rules 1 pex 1} [mice::lab::get $lab check_marks {}]]
+    set checks {}
+    set magdir [mice::submission::layout_dir $subdir $cell]
+    if {$magdir eq ""} {
+        foreach c {drc lvs rules pex} {
+            dict set checks $c [dict create pass 0 marks 0 marks_max [dict get $marks $c] \
+                summary "no layout" details "No $cell.mag in the submission (or its layout/ folder)."]
+        }
+        return [list $checks ""]
+    }
+    set opts [dict create allowed [mice::lab::get $lab devices $mice::tech::default_devices]]
+    set p [mice::physical::check_all $dir $magdir $cell $schnet $ports $opts]
+
+    set d [dict get $p drc]; set k [dict get $p klayout]
+    set ok [expr {[dict get $d pass] && [dict get $k pass]}]
+    set first [join [lmap e [lrange [dict get $d first] 0 9] {format "- %s at (%s, %s) um" {*}$e}] \n]
+    dict set checks drc [dict create pass $ok errors [dict get $d errors] klayout_errors [dict get $k errors] \
+        marks [expr {$ok ? [dict get $marks drc] : 0}] marks_max [dict get $marks drc] \
+        summary "Magic drc(full) [dict get $d errors] errors, KLayout [dict get $k errors]" \
+        details "[dict get $d message]\n\nKLayout: [dict get $k message]\n\n$first"]
+
+    set l [dict get $p lvs]
+    set ok [dict get $l pass]
+    set pin_errors [expr {[dict exists $l pin_errors] ? [dict get $l pin_errors] : {}}]
+    set props [expr {[dict exists $l property_details] ? [dict get $l property_details] : {}}]
+    dict set checks lvs [dict create pass $ok match [dict get $l match] property_errors [dict get $l property_errors] \
+        pin_errors [llength $pin_errors] marks [expr {$ok ? [dict get $marks lvs] : 0}] marks_max [dict get $marks lvs] \
+        summary "[expr {[dict get $l match] ? {unique match} : {no match}}], [dict get $l property_errors] property errors, [llength $pin_errors] pin errors" \
+        details "[dict get $l message]\n\n[join [lmap e [concat $pin_errors $props] {format "- %s" $e}] \n]"]
+
+    set r [dict get $p rules]
+    set ok [dict get $r pass]
+    dict set checks rules [dict create pass $ok violations [llength [dict get $r violations]] \
+        marks [expr {$ok ? [dict get $marks rules] : 0}] marks_max [dict get $marks rules] \
+        summary "[llength [dict get $r violations]] violations" \
+        details "[dict get $r message]\n\n[join [lmap v [lrange [dict get $r violations] 0 19] {format "- %s: %s (%s)" {*}$v}] \n]"]
+
+    # The extracted view: R+C where Magic gave it, else C only.
+    set e [dict get $p extract]
+    set view ""
+    set net [expr {[dict get $e pex_rc] ne "" ? [dict get $e pex_rc] : [dict get $e pex_c]}]
+    set summary "no extracted netlist"
+    set details [dict get $e message]
+    if {[dict get $e pass] && $net ne ""} {
+        if {[catch {mice::submission::check_extracted $net $cell [mice::lab::get $lab devices $mice::tech::default_devices]} res]} {
+            set details $res
+        } else {
+            lassign $res eports text
+            set view [dict create spice "* extracted from the layout ([file tail $net])\n$text\n" ports $eports]
+            set summary "[expr {[dict get $e pex_rc] ne {} ? {R+C} : {C}}] extracted, [dict get $e devices] devices"
+        }
+    }
+    dict set checks pex [dict create pass [expr {$view ne ""}] marks 0 marks_max [dict get $marks pex] \
+        summary $summary details $details]
+    return [list $checks $view]
+}
+
+# The extraction check passes when the extracted view simulated at every point.
+proc mice::grade::pex_check {lab pex results} {
+    if {![dict get $pex pass]} { return $pex }
+    set bad {}
+    dict for {k r} $results {
+        if {[string match extracted/* $k] && [dict get $r status] ne "ok"} { lappend bad "$k: [dict get $r status]" }
+    }
+    set ok [expr {![llength $bad]}]
+    dict set pex pass $ok
+    dict set pex marks [expr {$ok ? [dict get $pex marks_max] : 0}]
+    if {!$ok} { dict append pex details "\nExtracted runs that did not finish: [join $bad {; }]" }
+    return $pex
 }
 
 # Simulate every view at every point, all runs in one parallel batch.
@@ -80,7 +170,7 @@ proc mice::grade::evaluate {lab results points view} {
     foreach o [dict get $lab online] { dict set onl [dict get $o name] [dict get $o message] }
     set out {}
     foreach row [dict get $lab rows] {
-        if {[dict get $row view] ni [list $view any]} continue
+        if {$view ni [dict get $row views]} continue
         set scale [mice::util::unit_scale [dict get $row unit]]
         foreach p [mice::lab::row_points $lab $row] {
             set key [mice::tech::point_key $p]

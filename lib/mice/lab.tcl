@@ -50,7 +50,9 @@ proc mice::lab::online {name body} {
 proc mice::lab::row {id body} {
     variable loading
     dict set body id $id
-    foreach {k d} {reason "" revised_at "" brief_note "" marks 1 view schematic} {
+    # views: which views a row is graded on (the extracted one exists when
+    # the lab has a layout).
+    foreach {k d} {reason "" revised_at "" brief_note "" marks 1 views {schematic extracted}} {
         if {![dict exists $body $k]} { dict set body $k $d }
     }
     foreach k {quantity measure unit bound limit brief points} {

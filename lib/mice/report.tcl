@@ -16,26 +16,77 @@ proc mice::report::limit_text {r} {
 
 proc mice::report::brief_text {r} {
     set b [dict get $r brief_limit]
-    if {$b eq ""} { return "—" }
+    if {$b eq "" || $b eq "null"} { return "—" }
     set s [mice::util::fmt $b]
     if {[dict get $r brief_note] ne ""} { append s " ([dict get $r brief_note])" }
     return $s
 }
 
-proc mice::report::table_lines {rep} {
-    set lines {}
-    lappend lines [format "%-14s %-10s %-15s %10s %10s %-14s %-5s %-4s %s" row view corner measured limit brief unit pass marks]
+# Rows grouped by (row, point): each view's figure side by side.
+# Returns a list of groups {id point rows-by-view}.
+proc mice::report::groups {rep} {
+    set order {}
+    set g {}
     foreach r [dict get $rep rows] {
-        set corner "[dict get $r process]/[dict get $r temp_c]C/[dict get $r vdd]V"
-        set m [expr {[dict get $r measured] eq "" ? "—" : [mice::util::fmt [dict get $r measured]]}]
-        lappend lines [format "%-14s %-10s %-15s %10s %10s %-14s %-5s %-4s %s" \
-            [dict get $r id] [dict get $r view] $corner $m [limit_text $r] [brief_text $r] \
-            [dict get $r unit] [pass_word [dict get $r pass]] "[dict get $r marks]/[dict get $r marks_max]"]
-        if {[dict get $r note] ne ""} { lappend lines "    note: [dict get $r note]" }
+        set key [list [dict get $r id] [dict get $r process] [dict get $r temp_c] [dict get $r vdd]]
+        if {![dict exists $g $key]} { lappend order $key }
+        dict set g $key [dict get $r view] $r
     }
-    dict for {name c} [dict get $rep checks] {
-        lappend lines [format "%-14s %-10s %-15s %10s %10s %-14s %-5s %-4s %s" \
-            $name check - [dict get $c summary] - - - [pass_word [dict get $c pass]] "[dict get $c marks]/[dict get $c marks_max]"]
+    return [lmap k $order {list $k [dict get $g $k]}]
+}
+
+proc mice::report::views {rep} {
+    set v {}
+    foreach r [dict get $rep rows] { if {[dict get $r view] ni $v} { lappend v [dict get $r view] } }
+    return $v
+}
+
+proc mice::report::measured_text {r} {
+    expr {[dict get $r measured] eq "" ? "—" : [mice::util::fmt [dict get $r measured]]}
+}
+
+proc mice::report::margin {r} {
+    set meas [dict get $r measured]
+    set lim [dict get $r limit]
+    if {$meas eq "" || $lim == 0} { return "—" }
+    set mg [expr {[dict get $r bound] eq "max" ? ($lim - $meas) / abs($lim) : ($meas - $lim) / abs($lim)}]
+    return "[format %+.0f [expr {100 * $mg}]] %"
+}
+
+# The verdict of a group: "pass", or FAIL with the views that failed.
+proc mice::report::group_verdict {byview} {
+    set bad {}
+    set earned 0; set max 0
+    dict for {v r} $byview {
+        if {![dict get $r pass]} { lappend bad $v }
+        incr earned [dict get $r marks]; incr max [dict get $r marks_max]
+    }
+    set word [expr {[llength $bad] ? "FAIL ([join $bad ,])" : "pass"}]
+    return [list $word "$earned/$max"]
+}
+
+proc mice::report::table_lines {rep} {
+    set views [views $rep]
+    set lines {}
+    set fmt "%-12s %-15s[string repeat { %10s} [llength $views]] %9s %-13s %-4s %-20s %s"
+    lappend lines [format $fmt row corner {*}$views limit brief unit pass marks]
+    foreach grp [groups $rep] {
+        lassign $grp key byview
+        set any [lindex [dict values $byview] 0]
+        set corner "[dict get $any process]/[dict get $any temp_c]C/[dict get $any vdd]V"
+        set figs [lmap v $views {expr {[dict exists $byview $v] ? [measured_text [dict get $byview $v]] : "·"}}]
+        lassign [group_verdict $byview] word marks
+        lappend lines [format $fmt [dict get $any id] $corner {*}$figs [limit_text $any] [brief_text $any] \
+            [dict get $any unit] $word $marks]
+        dict for {v r} $byview {
+            if {[dict get $r note] ne ""} { lappend lines "    $v: [dict get $r note]" }
+        }
+    }
+    if {[dict size [dict get $rep checks]]} {
+        lappend lines "" [format "%-8s %-60s %-5s %s" check result pass marks]
+        dict for {name c} [dict get $rep checks] {
+            lappend lines [format "%-8s %-60s %-5s %s" $name [dict get $c summary] [pass_word [dict get $c pass]] "[dict get $c marks]/[dict get $c marks_max]"]
+        }
     }
     return $lines
 }
@@ -49,20 +100,19 @@ proc mice::report::markdown {rep lab} {
     append md "- marks: **[dict get $m earned]/[dict get $m total]**\n\n"
     if {[llength [dict get $rep rows]]} {
         append md "## Rows\n\nLimits are the course's table; the brief's figure stands beside each, and a revised limit carries its reason in the lab's hand analysis.\n\n"
-        append md "| row | quantity | view | corner | measured | limit | brief | unit | margin | pass | marks |\n"
-        append md "|---|---|---|---|---|---|---|---|---|---|---|\n"
-        foreach r [dict get $rep rows] {
-            set meas [dict get $r measured]
-            set margin "—"
-            if {$meas ne "" && [dict get $r limit] != 0} {
-                set lim [dict get $r limit]
-                set mg [expr {[dict get $r bound] eq "max" ? ($lim - $meas) / abs($lim) : ($meas - $lim) / abs($lim)}]
-                set margin "[format %+.0f [expr {100 * $mg}]] %"
-            }
-            append md "| [dict get $r id] | [dict get $r quantity] | [dict get $r view] | [dict get $r process] [dict get $r temp_c] °C [dict get $r vdd] V | [expr {$meas eq {} ? {—} : [mice::util::fmt $meas]}] | [limit_text $r] | [brief_text $r] | [dict get $r unit] | $margin | [pass_word [dict get $r pass]] | [dict get $r marks]/[dict get $r marks_max] |\n"
+        set views [views $rep]
+        append md "| row | quantity | corner | [join $views { | }] | limit | brief | unit | margin ([join $views {, }]) | pass | marks |\n"
+        append md "|---|---|---|[string repeat ---| [llength $views]]---|---|---|---|---|---|\n"
+        foreach grp [groups $rep] {
+            lassign $grp key byview
+            set any [lindex [dict values $byview] 0]
+            set figs [lmap v $views {expr {[dict exists $byview $v] ? [measured_text [dict get $byview $v]] : "·"}}]
+            set margins [lmap v $views {expr {[dict exists $byview $v] ? [margin [dict get $byview $v]] : "·"}}]
+            lassign [group_verdict $byview] word marks
+            append md "| [dict get $any id] | [dict get $any quantity] | [dict get $any process] [dict get $any temp_c] °C [dict get $any vdd] V | [join $figs { | }] | [limit_text $any] | [brief_text $any] | [dict get $any unit] | [join $margins {, }] | $word | $marks |\n"
         }
         set notes [lsearch -all -inline -not -exact [lmap r [dict get $rep rows] {
-            expr {[dict get $r note] eq "" ? "" : "- [dict get $r id] at [dict get $r process] [dict get $r temp_c] °C: [dict get $r note]"}}] ""]
+            expr {[dict get $r note] eq "" ? "" : "- [dict get $r id] ([dict get $r view]) at [dict get $r process] [dict get $r temp_c] °C: [dict get $r note]"}}] ""]
         if {[llength $notes]} { append md "\n### Notes\n\n[join [lsort -unique $notes] \n]\n" }
     }
     if {[dict size [dict get $rep checks]]} {

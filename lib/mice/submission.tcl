@@ -96,6 +96,44 @@ proc mice::submission::scan_xschem {files} {
     }
 }
 
+# The folder holding a submission's layout: SUB/layout when it has CELL.mag,
+# else SUB itself; "" when there is no layout.
+proc mice::submission::layout_dir {dir cell} {
+    foreach d [list [file join $dir layout] $dir] {
+        if {[file isfile [file join $d $cell.mag]]} { return $d }
+    }
+    return ""
+}
+
+# Scan Magic files before Magic reads them: a layout may use only cells of
+# its own folder, by name, and may not pull in outside GDS or files.
+proc mice::submission::scan_magic {magdir} {
+    variable max_file_bytes
+    set files [glob -nocomplain -directory $magdir *.mag]
+    foreach f $files {
+        if {[file type $f] ne "file"} { reject $f "" "not a regular file (links are not accepted)" }
+        if {[file size $f] > $max_file_bytes} { reject $f "" "larger than $max_file_bytes bytes" }
+        set text [mice::util::slurp $f]
+        if {![string match "magic\n*" $text]} { reject $f 1 "not a Magic layout (no 'magic' header line)" }
+        if {[string first "<< end >>" $text] < 0} { reject $f "" "truncated Magic layout (no '<< end >>')" }
+        set n 0
+        foreach line [split $text \n] {
+            incr n
+            if {[regexp {^use\s+(\S+)(?:\s+(\S+))?(?:\s+(\S+))?} $line -> c id path]} {
+                if {$path ne "" || [string first / $c] >= 0} {
+                    reject $f $n "uses cell '$c' from '$path$c': a layout may use only cells of its own folder"
+                }
+                if {![file isfile [file join $magdir $c.mag]]} {
+                    reject $f $n "uses cell '$c', which is not in the submission"
+                }
+            }
+            if {[regexp {^string\s+(GDS_FILE|GDS_START|GDS_END|LEFview|FIXED_BBOX_FILE)} $line -> key]} {
+                reject $f $n "property $key points outside the layout: not allowed in a submission"
+            }
+        }
+    }
+}
+
 # Pin names of an xschem schematic (its ipin/opin/iopin labels) or symbol.
 proc mice::submission::xschem_pins {file} {
     set text [mice::util::slurp $file]
@@ -337,4 +375,45 @@ proc mice::submission::sim_netlist {parsed} {
         append out ".ends $name\n"
     }
     return $out
+}
+
+# Check an extracted netlist (Magic's output from the student's layout)
+# before it reaches ngspice: devices of the lab, resistors and capacitors
+# with plain values, nothing else.  Returns {ports TEXT}.
+proc mice::submission::check_extracted {path cell allowed_devices} {
+    set text [string map {"\n+" " "} [mice::util::slurp $path]]
+    set ports {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [string match {\**} $t]} continue
+        set w [regexp -all -inline {\S+} $t]
+        switch -glob -- [string tolower [lindex $w 0]] {
+            .subckt {
+                if {[lindex $w 1] ne $cell} { reject $path $n "extracted cell [lindex $w 1], expected $cell" }
+                set ports [lrange $w 2 end]
+            }
+            .ends - .end {}
+            x* {
+                set model [lindex [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] end]
+                if {$model ni $allowed_devices} { reject $path $n "extracted device [lindex $w 0] is $model, not a device this lab allows" }
+                foreach kv [lsearch -all -inline -glob $w *=*] {
+                    lassign [split $kv =] k v
+                    if {[catch {mice::util::spice_number $v}]} { reject $path $n "extracted device parameter $kv is not a number" }
+                }
+            }
+            r* - c* {
+                if {[llength $w] != 4 || [catch {mice::util::spice_number [lindex $w 3]}]} {
+                    reject $path $n "extracted element '[string range $t 0 60]' is not a plain R or C"
+                }
+            }
+            default { reject $path $n "extracted netlist line '[string range $t 0 60]' is not a device, R or C" }
+        }
+        foreach nd [lrange $w 1 3] {
+            if {[string first = $nd] < 0 && ![regexp {^[A-Za-z0-9_.#:/<>\[\]-]+$} $nd]} { reject $path $n "bad node name '$nd'" }
+        }
+    }
+    if {![llength $ports]} { reject $path "" "no .subckt $cell in the extracted netlist" }
+    return [list $ports $text]
 }

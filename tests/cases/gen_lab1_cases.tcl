@@ -2,9 +2,11 @@
 # gen_lab1_cases.tcl OUTDIR -- the lab 1 bad submissions, from the reference.
 #   weak_wl_pmos   the brief's proof case: the wordline-driver PMOS cut to
 #                  minimum width must exceed the delay limit; its wordline
-#                  also no longer reaches 95 % of VDD within the cycle
-#   dead_predecoder the predecoder inverters lose their pull-up: no wordline
-#                  ever rises; the online constraint must stop every run early
+#                  also no longer reaches 95 % of VDD within the cycle, and
+#                  the unchanged layout no longer matches it (LVS sizes)
+#   dead_predecoder the predecoder inverters lose their pull-up (schematic
+#                  and layout): no wordline ever rises; the online constraint
+#                  must stop every run early
 #   missing_port   a cell drawn without its WL15 port (schematic and symbol)
 #                  must be refused, naming the port
 #   pin_mismatch   WL15 dropped from the schematic only: its symbol still has
@@ -21,6 +23,7 @@ mutate::expect $d {
     lab 1
     verdict graded
     fails {t_wl_rise wl_high}
+    checks_fail {lvs}
     lose_at_least {t_wl_rise {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}}
 }
 
