@@ -33,10 +33,13 @@ proc grade {lab sub args} {
     return [list $code $rep $stdout]
 }
 
-# Rows that failed, as a sorted unique list of ids.
-proc failed_rows {rep} {
+# Rows that failed in VIEW, as a sorted unique list of ids.
+proc failed_rows {rep {view ""}} {
     set out {}
-    foreach r [dict get $rep rows] { if {![dict get $r pass]} { lappend out [dict get $r id] } }
+    foreach r [dict get $rep rows] {
+        if {$view ne "" && [dict get $r view] ne $view} continue
+        if {![dict get $r pass]} { lappend out [dict get $r id] }
+    }
     return [lsort -unique $out]
 }
 
@@ -63,33 +66,42 @@ proc check_case {dir code rep} {
         return ""
     }
     if {$code != 0} { return "exit status $code for a graded submission" }
-    if {[dict exists $e fails]} {
-        set got [failed_rows $rep]
-        if {$got ne [lsort [dict get $e fails]]} { return "failing rows {$got}, expected {[lsort [dict get $e fails]]}" }
+    # fails: {VIEW {ROW ...} ...}, exactly the rows that fail in each view
+    # graded (a view not named must fail nothing).
+    set views [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]]
+    set fails [expr {[dict exists $e fails] ? [dict get $e fails] : {}}]
+    foreach v $views {
+        set want [expr {[dict exists $fails $v] ? [lsort [dict get $fails $v]] : {}}]
+        set got [failed_rows $rep $v]
+        if {$got ne $want} { return "$v view: failing rows {$got}, expected {$want}" }
     }
     set cfail {}
     dict for {name c} [dict get $rep checks] { if {![dict get $c pass]} { lappend cfail $name } }
     set want [expr {[dict exists $e checks_fail] ? [lsort [dict get $e checks_fail]] : {}}]
     if {[lsort $cfail] ne $want} { return "failing checks {[lsort $cfail]}, expected {$want}" }
+    # lose_at_least: {{VIEW ROW {POINT_KEY ...}} ...}: the row fails at each point.
     if {[dict exists $e lose_at_least]} {
-        dict for {row keys} [dict get $e lose_at_least] {
+        foreach item [dict get $e lose_at_least] {
+            lassign $item view row keys
             foreach k $keys {
                 set found 0
                 foreach r [dict get $rep rows] {
+                    if {[dict get $r view] ne $view || [dict get $r id] ne $row} continue
                     set rk [mice::tech::point_key [dict create process [dict get $r process] temp [dict get $r temp_c] vdd [dict get $r vdd]]]
-                    if {[dict get $r id] eq $row && $rk eq $k} {
-                        set found 1
-                        if {[dict get $r pass]} { return "$row passes at $k" }
-                    }
+                    if {$rk ne $k} continue
+                    set found 1
+                    if {[dict get $r pass]} { return "$row ($view) passes at $k" }
                 }
-                if {!$found} { return "$row was not graded at $k" }
+                if {!$found} { return "$row ($view) was not graded at $k" }
             }
         }
     }
     if {[dict exists $e aborted]} {
+        lassign [dict get $e aborted] view name
         foreach r [dict get $rep rows] {
-            if {![string match "*online constraint [dict get $e aborted]*" [dict get $r note]]} {
-                return "row [dict get $r id] at [dict get $r process] was not stopped by [dict get $e aborted]: [dict get $r note]"
+            if {[dict get $r view] ne $view} continue
+            if {![string match "*online constraint $name*" [dict get $r note]]} {
+                return "row [dict get $r id] at [dict get $r process] was not stopped by $name: [dict get $r note]"
             }
         }
     }

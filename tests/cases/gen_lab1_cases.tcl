@@ -4,9 +4,9 @@
 #                  minimum width must exceed the delay limit; its wordline
 #                  also no longer reaches 95 % of VDD within the cycle, and
 #                  the unchanged layout no longer matches it (LVS sizes)
-#   dead_predecoder the predecoder inverters lose their pull-up (schematic
-#                  and layout): no wordline ever rises; the online constraint
-#                  must stop every run early
+#   dead_predecoder the predecoder inverters lose their pull-up in the
+#                  schematic: no wordline ever rises; the online constraint
+#                  must stop every schematic run early (and LVS fails)
 #   missing_port   a cell drawn without its WL15 port (schematic and symbol)
 #                  must be refused, naming the port
 #   pin_mismatch   WL15 dropped from the schematic only: its symbol still has
@@ -22,9 +22,9 @@ mutate::sch_param [file join $d row_driver.sch] MP_WL W 0.42
 mutate::expect $d {
     lab 1
     verdict graded
-    fails {t_wl_rise wl_high}
+    fails {schematic {t_wl_rise wl_high}}
     checks_fail {lvs}
-    lose_at_least {t_wl_rise {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}}
+    lose_at_least {{schematic t_wl_rise {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}}}
 }
 
 set d [file join $out lab1 dead_predecoder]
@@ -33,8 +33,9 @@ mutate::sch_delete [file join $d pd_inv.sch] {^C \{sky130_fd_pr/pfet_01v8_lvt.sy
 mutate::expect $d {
     lab 1
     verdict graded
-    fails {t_wl_rise t_wl_fall wl_high wl_low}
-    aborted first_wordline
+    fails {schematic {t_wl_rise t_wl_fall wl_high wl_low}}
+    checks_fail {lvs}
+    aborted {schematic first_wordline}
 }
 
 set d [file join $out lab1 missing_port]
