@@ -76,7 +76,7 @@ proc mice::grade::run {labn subdir opts} {
 proc mice::grade::physical {lab subdir schnet dir} {
     set cell [mice::lab::get $lab cell]
     set ports [mice::lab::get $lab ports]
-    set marks [dict merge {drc 2 lvs 2 rules 1 pex 1} [mice::lab::get $lab check_marks {}]]
+    set marks [check_marks $lab]
     set checks {}
     set magdir [mice::submission::layout_dir $subdir $cell]
     if {$magdir eq ""} {
@@ -240,14 +240,25 @@ proc mice::grade::finish {rep lab t0 out} {
     return $rep
 }
 
-# Marks the table is worth at these points (for a submission that could not be graded).
+# Marks the table is worth at these points, with every view and check the
+# lab grades (for a submission that could not be graded).
 proc mice::grade::table_total {lab points} {
+    set views [expr {[mice::lab::get $lab layout 0] ? {schematic extracted} : {schematic}}]
     set t 0
     foreach row [dict get $lab rows] {
         foreach p [mice::lab::row_points $lab $row] {
             if {![dict exists $points [mice::tech::point_key $p]]} continue
-            if {[mice::lab::limit_at $row [dict get $p process]] ne ""} { incr t [dict get $row marks] }
+            if {[mice::lab::limit_at $row [dict get $p process]] eq ""} continue
+            foreach v $views { if {$v in [dict get $row views]} { incr t [dict get $row marks] } }
         }
     }
+    if {[mice::lab::get $lab layout 0]} {
+        dict for {c m} [check_marks $lab] { incr t $m }
+    }
     return $t
+}
+
+# Marks of the layout checks: the course's default, or the lab's own.
+proc mice::grade::check_marks {lab} {
+    dict merge {drc 2 lvs 2 rules 1 pex 1} [mice::lab::get $lab check_marks {}]
 }

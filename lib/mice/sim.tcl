@@ -74,64 +74,20 @@ proc mice::sim::prepare {dir deck} {
 # Returns dict key -> {status ok|aborted|timeout|error seconds S measures {...}
 #                      online {...} abort NAME message TEXT log FILE}.
 proc mice::sim::run_all {runs jobs} {
-    variable state
-    variable done
-    set state(queue) [dict keys $runs]
-    set state(active) 0
-    set state(results) {}
-    set state(runs) $runs
-    set state(jobs) [expr {max(1, $jobs)}]
-    set done 0
-    if {![llength $state(queue)]} { return {} }
-    start_more
-    while {!$done} { vwait mice::sim::done }
-    return $state(results)
-}
-
-proc mice::sim::start_more {} {
-    variable state
-    variable done
-    while {$state(active) < $state(jobs) && [llength $state(queue)]} {
-        set key [lindex $state(queue) 0]
-        set state(queue) [lrange $state(queue) 1 end]
-        set r [dict get $state(runs) $key]
-        set dir [dict get $r dir]
-        set cmd [list env -i -C $dir {*}[mice::util::clean_env $dir] \
-            timeout -k 5 [dict get $r timeout] ngspice -b deck.spice]
-        set log [open [file join $dir ngspice.log] w]
-        if {[catch {open |[concat $cmd [list 2>@1]] r} pipe]} {
-            close $log
-            dict set state(results) $key [dict create status error message "cannot start ngspice: $pipe" seconds 0 measures {} online {} log [file join $dir ngspice.log]]
-            continue
-        }
-        fconfigure $pipe -blocking 0 -translation lf
-        set state(log,$key) $log
-        set state(t0,$key) [clock milliseconds]
-        incr state(active)
-        fileevent $pipe readable [list mice::sim::readable $key $pipe]
+    set tasks {}
+    dict for {key r} $runs {
+        dict set tasks $key [dict create dir [dict get $r dir] cmd {ngspice -b deck.spice} \
+            timeout [dict get $r timeout] log [file join [dict get $r dir] ngspice.log]]
     }
-    if {$state(active) == 0 && ![llength $state(queue)]} { set done 1 }
-}
-
-proc mice::sim::readable {key pipe} {
-    variable state
-    set data [read $pipe]
-    puts -nonewline $state(log,$key) $data
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    set code 0
-    if {[catch {close $pipe} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    set done [mice::util::run_parallel $tasks $jobs]
+    set out {}
+    dict for {key r} $runs {
+        set d [dict get $done $key]
+        set res [parse_log [file join [dict get $r dir] ngspice.log] [dict get $r token] [dict get $d code]]
+        dict set res seconds [dict get $d seconds]
+        dict set out $key $res
     }
-    close $state(log,$key)
-    set secs [expr {([clock milliseconds] - $state(t0,$key)) / 1000.0}]
-    set r [dict get $state(runs) $key]
-    set res [parse_log [file join [dict get $r dir] ngspice.log] [dict get $r token] $code]
-    dict set res seconds $secs
-    dict set state(results) $key $res
-    incr state(active) -1
-    start_more
+    return $out
 }
 
 # Read a run's log.  Only token lines count.

@@ -97,3 +97,63 @@ proc mice::util::random_token {} {
     }
     return $t
 }
+
+# Run TASKS in parallel, at most JOBS at a time.  TASKS: dict key ->
+# {dir DIR cmd ARGV log FILE timeout SECONDS}; each runs in DIR with the
+# reduced environment under a wall-clock limit, its output (stdout and
+# stderr) going to LOG.  Returns dict key -> {code N seconds S}.  One task
+# failing never stops the others.
+namespace eval mice::util { variable par }
+proc mice::util::run_parallel {tasks jobs} {
+    variable par
+    array unset par
+    set par(queue) [dict keys $tasks]
+    set par(tasks) $tasks
+    set par(active) 0
+    set par(jobs) [expr {max(1, $jobs)}]
+    set par(results) {}
+    set par(done) 0
+    par_start
+    while {!$par(done)} { vwait mice::util::par(done) }
+    return $par(results)
+}
+
+proc mice::util::par_start {} {
+    variable par
+    while {$par(active) < $par(jobs) && [llength $par(queue)]} {
+        set par(queue) [lassign $par(queue) key]
+        set t [dict get $par(tasks) $key]
+        set dir [dict get $t dir]
+        set cmd [list env -i -C $dir {*}[clean_env $dir] timeout -k 5 [dict get $t timeout] {*}[dict get $t cmd]]
+        set log [open [dict get $t log] w]
+        if {[catch {open |[concat $cmd [list 2>@1]] r} pipe]} {
+            puts $log "cannot start: $pipe"
+            close $log
+            dict set par(results) $key [dict create code 127 seconds 0]
+            continue
+        }
+        fconfigure $pipe -blocking 0 -translation lf
+        set par(log,$key) $log
+        set par(t0,$key) [clock milliseconds]
+        incr par(active)
+        fileevent $pipe readable [list mice::util::par_read $key $pipe]
+    }
+    if {$par(active) == 0 && ![llength $par(queue)]} { set par(done) 1 }
+}
+
+proc mice::util::par_read {key pipe} {
+    variable par
+    puts -nonewline $par(log,$key) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set code 0
+    if {[catch {close $pipe} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    close $par(log,$key)
+    dict set par(results) $key [dict create code $code \
+        seconds [expr {([clock milliseconds] - $par(t0,$key)) / 1000.0}]]
+    incr par(active) -1
+    par_start
+}
