@@ -61,8 +61,8 @@ mutate::sch_param [file join $d precharge.sch] MP_EQ W 0.42
 mutate::expect $d {
     lab 2
     verdict graded
-    fails {t_eq}
-    lose_at_least {t_eq {ss_85C_1p2V}}
+    fails {schematic {t_eq}}
+    lose_at_least {{schematic t_eq {ss_85C_1p2V}}}
 }
 
 set d [file join $out lab2 weak_precharge]
@@ -72,8 +72,8 @@ mutate::sch_param [file join $d precharge.sch] MP_BLB W 0.42
 mutate::expect $d {
     lab 2
     verdict graded
-    fails {t_eq v_pch}
-    lose_at_least {v_pch {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}}
+    fails {schematic {t_eq v_pch}}
+    lose_at_least {{schematic v_pch {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}} {schematic t_eq {ss_85C_1p2V}}}
 }
 
 set d [file join $out lab2 dead_precharge]
@@ -82,8 +82,8 @@ mutate::sch_delete [file join $d precharge.sch] {^C \{sky130_fd_pr/pfet_01v8_lvt
 mutate::expect $d {
     lab 2
     verdict graded
-    fails {t_eq v_pch}
-    aborted first_equalise
+    fails {schematic {t_eq v_pch}}
+    aborted {schematic first_equalise}
 }
 
 # ---- lab 3 ----------------------------------------------------------------
@@ -95,8 +95,8 @@ mutate::sch_param [file join $d write_driver.sch] MN_BLD W 0.42
 mutate::expect $d {
     lab 3
     verdict graded
-    fails {t_low wr_trip}
-    lose_at_least {wr_trip {ss_m40C_1p08V ss_27C_1p08V ss_85C_1p08V} t_low {ss_85C_1p2V}}
+    fails {schematic {t_low wr_trip}}
+    lose_at_least {{schematic wr_trip {ss_m40C_1p08V ss_27C_1p08V ss_85C_1p08V}} {schematic t_low {ss_85C_1p2V}}}
 }
 
 # ---- lab 4 ----------------------------------------------------------------
@@ -108,8 +108,8 @@ mutate::sch_param [file join $d colmux4.sch] MP_T0 W 0.42
 mutate::expect $d {
     lab 4
     verdict graded
-    fails {t_mux}
-    lose_at_least {t_mux {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}
+    fails {schematic {t_mux}}
+    lose_at_least {{schematic t_mux {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
     mc_fails {t_mux}
 }
 
@@ -120,8 +120,8 @@ swap_labels [file join $d colmux4.sch] SELB0 SELB1
 mutate::expect $d {
     lab 4
     verdict graded
-    fails {v_sense t_mux}
-    aborted first_read
+    fails {schematic {v_sense t_mux}}
+    aborted {schematic first_read}
 }
 
 puts "lab 2, 3 and 4 cases written under $out"
