@@ -239,6 +239,9 @@ proc mice::submission::parse_netlist {path cell contract allowed_devices} {
             x* {
                 if {$cur eq ""} { reject $where "" "element outside any cell: $line" }
                 set name [lindex $words 0]
+                if {![regexp {^[xX][A-Za-z0-9_\[\]]*$} $name]} {
+                    reject $where "" "netlist line '[string range $line 0 60]' is not a plain instance: SPICE text injected through an attribute is not allowed"
+                }
                 # Split into nodes, model, params: params are the trailing k=v words.
                 set params {}
                 set rest [lrange $words 1 end]
