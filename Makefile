@@ -7,7 +7,7 @@ CORNERS ?= full
 JOBS    ?= $(shell nproc)
 TCLSH   ?= tclsh
 
-.PHONY: grade test cases bench clean
+.PHONY: grade test cases bench clean mc
 
 ## grade: grade SUB (default: the lab LAB reference) at CORNERS (full|short)
 grade:
@@ -27,3 +27,9 @@ bench:
 
 clean:
 	rm -rf runs tests/cases/generated
+
+## mc: Monte Carlo (mismatch) of a lab's reference or SUB: N samples from seed FIRST
+N     ?= 30
+FIRST ?= 1
+mc:
+	$(TCLSH) lib/mice/mc.tcl $(LAB) $(SUB) --n $(N) --first $(FIRST) --jobs $(JOBS)

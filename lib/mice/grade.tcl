@@ -29,21 +29,13 @@ proc mice::grade::run {labn subdir opts} {
 
     # 1. The submission, read without trust.
     set cell [mice::lab::get $lab cell]
-    if {[catch {
-        set files [mice::submission::files $subdir $cell]
-        mice::submission::scan_xschem $files
-        mice::submission::check_pins $files
-        set magdir [mice::submission::layout_dir $subdir $cell]
-        if {$magdir ne "" && [mice::lab::get $lab layout 0]} { mice::submission::scan_magic $magdir }
-        set netpath [mice::submission::netlist $files $cell [file join $out xschem]]
-        set parsed [mice::submission::parse_netlist $netpath $cell [mice::lab::get $lab ports] \
-            [mice::lab::get $lab devices $mice::tech::default_devices]]
-    } msg opts2]} {
-        if {[lrange [dict get $opts2 -errorcode] 0 1] ne {MICE REJECT}} { return -options $opts2 $msg }
+    if {[catch {read_submission $lab $subdir $out} res opts2]} {
+        if {[lrange [dict get $opts2 -errorcode] 0 1] ne {MICE REJECT}} { return -options $opts2 $res }
         dict set rep verdict rejected
-        dict set rep message $msg
+        dict set rep message $res
         return [finish $rep $lab $t0 $out]
     }
+    lassign $res netpath parsed
     mice::util::spit [file join $out dut.spice] [mice::submission::sim_netlist $parsed]
     dict set rep devices [mice::submission::device_count $parsed]
     set views [list schematic [dict create spice [mice::submission::sim_netlist $parsed] \
@@ -67,6 +59,21 @@ proc mice::grade::run {labn subdir opts} {
     foreach view [dict keys $views] { lappend rows {*}[evaluate $lab $results $points $view] }
     dict set rep rows $rows
     if {[dict exists $views extracted]} { dict set rep checks pex [pex_check $lab [dict get $rep checks pex] $results] }
+
+    # 5. Monte Carlo (mismatch) where the lab asks for it, on every view:
+    # the lab's fixed seeds, all samples in one ngspice process (the model
+    # library loads once); `make mc` spreads larger N over the cores.
+    if {[mice::lab::get $lab mc] ne ""} {
+        set spec [mice::mc::spec $lab]
+        dict for {view v} $views {
+            set r [mice::mc::run $lab $spec $v [file join $out mc_$view] 1]
+            mice::util::spit [file join $out mc_$view.md] [mice::mc::markdown $r]
+            dict for {name c} [mice::mc::checks $r] {
+                dict set rep checks [expr {$view eq "schematic" ? $name : "${name}_$view"}] $c
+            }
+            dict set rep runs [dict merge [dict get $rep runs] [dict map {k x} [dict get $r runs] {set x}]]
+        }
+    }
     return [finish $rep $lab $t0 $out]
 }
 
@@ -145,6 +152,22 @@ proc mice::grade::pex_check {lab pex results} {
     dict set pex marks [expr {$ok ? [dict get $pex marks_max] : 0}]
     if {!$ok} { dict append pex details "\nExtracted runs that did not finish: [join $bad {; }]" }
     return $pex
+}
+
+# Check a submission's files and netlist its schematic in OUT/xschem.
+# Returns {NETLIST_PATH PARSED}; raises a MICE REJECT error naming file and
+# cause when the submission cannot be graded.
+proc mice::grade::read_submission {lab subdir out} {
+    set cell [mice::lab::get $lab cell]
+    set files [mice::submission::files $subdir $cell]
+    mice::submission::scan_xschem $files
+    mice::submission::check_pins $files
+    set magdir [mice::submission::layout_dir $subdir $cell]
+    if {$magdir ne "" && [mice::lab::get $lab layout 0]} { mice::submission::scan_magic $magdir }
+    set netpath [mice::submission::netlist $files $cell [file join $out xschem]]
+    set parsed [mice::submission::parse_netlist $netpath $cell [mice::lab::get $lab ports] \
+        [mice::lab::get $lab devices $mice::tech::default_devices]]
+    return [list $netpath $parsed]
 }
 
 # Simulate every view at every point, all runs in one parallel batch.

@@ -249,18 +249,12 @@ proc mice::mc::main {argv} {
     set spec [spec $lab $ov]
     if {$out eq ""} { set out [file join [mice::grade::default_out $labn $sub] mc] }
     file mkdir $out
-    set cell [mice::lab::get $lab cell]
-    if {[catch {
-        set files [mice::submission::files [file normalize $sub] $cell]
-        mice::submission::scan_xschem $files
-        set netpath [mice::submission::netlist $files $cell [file join $out xschem]]
-        set parsed [mice::submission::parse_netlist $netpath $cell [mice::lab::get $lab ports] \
-            [mice::lab::get $lab devices $mice::tech::default_devices]]
-    } msg opts]} {
-        if {[lrange [dict get $opts -errorcode] 0 1] ne {MICE REJECT}} { return -options $opts $msg }
-        puts "not graded: $msg"
+    if {[catch {mice::grade::read_submission $lab [file normalize $sub] $out} res opts]} {
+        if {[lrange [dict get $opts -errorcode] 0 1] ne {MICE REJECT}} { return -options $opts $res }
+        puts "not graded: $res"
         exit 2
     }
+    set parsed [lindex $res 1]
     set view [dict create spice [mice::submission::sim_netlist $parsed] ports [dict get $parsed ports]]
     set t0 [clock milliseconds]
     set result [run $lab $spec $view $out $jobs]
