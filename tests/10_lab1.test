@@ -35,7 +35,7 @@ test lab1-ref-4 {the short corner set holds the worst point of every row} -body 
         if {$m eq ""} { return "[dict get $r id] not measured at [dict get $r process] [dict get $r temp_c]" }
         set margin [expr {[dict get $r bound] eq "max" ? $l - $m : $m - $l}]
         set k [mice::tech::point_key [dict create process [dict get $r process] temp [dict get $r temp_c] vdd [dict get $r vdd]]]
-        set id [dict get $r id]
+        set id [dict get $r id]/[dict get $r view]
         if {![dict exists $worst $id] || $margin < [lindex [dict get $worst $id] 0]} { dict set worst $id [list $margin $k] }
     }
     set miss {}

@@ -110,7 +110,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {t_mux}}
     lose_at_least {{schematic t_mux {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
-    mc_fails {t_mux}
+    checks_fail {mc_t_mux}
 }
 
 set d [file join $out lab4 swapped_select]
@@ -122,6 +122,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {v_sense t_mux}}
     aborted {schematic first_read}
+    checks_fail {mc_v_sense mc_t_mux}
 }
 
 puts "lab 2, 3 and 4 cases written under $out"

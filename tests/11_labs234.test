@@ -1,0 +1,29 @@
+# 11_labs234.test -- level 2: labs 2, 3 and 4 graded end to end at their
+# short corner sets (tt/27 and two extremes shown to hold each row's worst;
+# lab 3 adds its ss/1.08 V write points, lab 4 its 30-sample Monte Carlo),
+# the references at full marks and every generated bad case held to its
+# EXPECT file.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set out [scratch cases]
+exec [info nameofexecutable] [file join $::root tests cases gen_lab234_cases.tcl] $out
+
+foreach lab {2 3 4} {
+    set ref [mice::lab::dir $lab]/reference
+    set before [tree_digest $ref]
+    lassign [grade $lab $ref --corners short] code rep stdout
+    test lab$lab-ref "the lab $lab reference scores full marks" -body {
+        list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total] && [dict get $rep marks total] > 0}]
+    } -result {0 graded 1}
+    test lab$lab-ref-untouched "grading leaves the lab $lab reference untouched" -body {
+        expr {[tree_digest $ref] eq $before}
+    } -result 1
+    foreach c [lsort [glob -nocomplain -directory [file join $out lab$lab] -types d *]] {
+        lassign [grade $lab $c --corners short] code crep stdout
+        test lab$lab-case-[file tail $c] "lab $lab case [file tail $c] gets its verdict and loses the marks its EXPECT names" -body {
+            check_case $c $code $crep
+        } -result {}
+    }
+}
+
+cleanupTests
