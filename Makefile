@@ -7,7 +7,7 @@ CORNERS ?= full
 JOBS    ?= $(shell nproc)
 TCLSH   ?= tclsh
 
-.PHONY: grade test cases bench clean mc
+.PHONY: grade test cases bench clean mc proof
 
 ## grade: grade SUB (default: the lab LAB reference) at CORNERS (full|short)
 grade:
@@ -33,3 +33,7 @@ N     ?= 30
 FIRST ?= 1
 mc:
 	$(TCLSH) lib/mice/mc.tcl $(LAB) $(SUB) --n $(N) --first $(FIRST) --jobs $(JOBS)
+
+## proof: every generated bad case graded against its EXPECT, references at full marks, with a summary table
+proof:
+	$(TCLSH) tests/run.tcl 40_proof

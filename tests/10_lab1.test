@@ -43,23 +43,4 @@ test lab1-ref-4 {the short corner set holds the worst point of every row} -body 
     set miss
 } -result {}
 
-set cases [cases 1]
-foreach c [lsort [glob -directory $cases -types d *]] {
-    set before [tree_digest $c]
-    lassign [grade 1 $c --corners short] code crep stdout
-    test lab1-case-[file tail $c] "generated case [file tail $c] gets the verdict and loses the marks its EXPECT names" -body {
-        check_case $c $code $crep
-    } -result {}
-    test lab1-case-[file tail $c]-untouched "case [file tail $c] is not modified by grading" -body {
-        expr {[tree_digest $c] eq $before}
-    } -result 1
-}
-
-test lab1-abort-1 {the dead decoder's runs stop at the online constraint, before the full transient} -body {
-    set logs [glob [scratch grade dead_predecoder sim schematic * ngspice.log]]
-    set ran 0
-    foreach l $logs { if {[regexp {MICE_\w+ ran} [mice::util::slurp $l]]} { incr ran } }
-    list [llength $logs] $ran
-} -result {3 0}
-
 cleanupTests

@@ -77,6 +77,13 @@ proc check_case {dir code rep} {
     }
     set cfail {}
     dict for {name c} [dict get $rep checks] { if {![dict get $c pass]} { lappend cfail $name } }
+    # A layout fault names the one check that must catch it (check C field
+    # F, as tests/cases/gen_layout_faults.tcl writes); other views and checks
+    # may suffer too, as a broken layout's extracted view does.
+    if {[dict exists $e check]} {
+        if {[dict get $e check] ni $cfail} { return "check [dict get $e check] passed; failing checks {$cfail}" }
+        return ""
+    }
     set want [expr {[dict exists $e checks_fail] ? [lsort [dict get $e checks_fail]] : {}}]
     if {[lsort $cfail] ne $want} { return "failing checks {[lsort $cfail]}, expected {$want}" }
     # lose_at_least: {{VIEW ROW {POINT_KEY ...}} ...}: the row fails at each point.
@@ -106,4 +113,30 @@ proc check_case {dir code rep} {
         }
     }
     return ""
+}
+
+# What a case must lose, in words, from its EXPECT (for the proof table).
+proc expect_words {dir} {
+    set e [mice::util::slurp [file join $dir EXPECT]]
+    if {[dict get $e verdict] eq "rejected"} { return "refused: [dict get $e reason]" }
+    set w {}
+    if {[dict exists $e fails]} { dict for {v rows} [dict get $e fails] { lappend w "$v [join $rows {, }]" } }
+    if {[dict exists $e checks_fail]} { lappend w "checks [join [dict get $e checks_fail] {, }]" }
+    if {[dict exists $e check]} { lappend w "check [dict get $e check] ([dict get $e field])" }
+    return [join $w "; "]
+}
+
+# What a graded case lost against its lab's reference, in marks and words.
+proc lost_words {rep ref} {
+    set lost [expr {[dict get $ref marks earned] - [dict get $rep marks earned]}]
+    if {[dict get $rep verdict] eq "rejected"} { return [list $lost "refused"] }
+    set w {}
+    foreach v [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]] {
+        set f [failed_rows $rep $v]
+        if {[llength $f]} { lappend w "$v [join $f {, }]" }
+    }
+    set c {}
+    dict for {name x} [dict get $rep checks] { if {![dict get $x pass]} { lappend c $name } }
+    if {[llength $c]} { lappend w "checks [join $c {, }]" }
+    return [list $lost [join $w "; "]]
 }
