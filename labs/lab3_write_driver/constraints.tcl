@@ -14,6 +14,7 @@ def {
     tstep   10p
     timeout 120
     short   {{tt 27} {ss 85} {ff -40}}
+    layout  1
 }
 
 # Online: if BL has not fallen below 10 % of VDD by the end of the first
