@@ -16,6 +16,7 @@ def {
     timeout 180
     short   {{tt 27} {ss 85} {ff 85}}
     mc      {process tt temp 27 first 1 n 30 rows {v_sense t_mux} yield 100}
+    layout  1
 }
 
 # Online: if the sense nodes have not split by 100 mV either way within the

@@ -19,7 +19,8 @@ set P pfet_01v8_lvt
 set Ln 0.15
 set Lp 0.35
 # Sizes (um).
-set Wp 2.0
+set Wp 5.0
+set nfp 2     ;# the pass pfets are two fingers (layout: shared SN/SNB drain)
 set Wn 0.42
 
 set ports {SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
@@ -27,12 +28,12 @@ set ports {SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
 set dirs {}
 foreach p $ports { lappend dirs [expr {[string match SEL* $p] ? "in" : "inout"}] }
 set body [list [xdraw::ports -600 -300 $ports $dirs] \
-    [xdraw::text -600 -380 "MiCE lab 4 reference: 4:1 column mux, transmission gates (pfet W=$Wp L=$Lp, nfet W=$Wn L=$Ln)"]]
+    [xdraw::text -600 -380 "MiCE lab 4 reference: 4:1 column mux, transmission gates (pfet W=$Wp L=$Lp nf=$nfp, nfet W=$Wn L=$Ln)"]]
 for {set c 0} {$c < 4} {incr c} {
     set x [expr {$c * 400}]
-    lappend body [xdraw::mos $P MP_T$c $x   0 SN  SELB$c BL$c  VDD $Wp $Lp]
+    lappend body [xdraw::mos $P MP_T$c $x   0 SN  SELB$c BL$c  VDD $Wp $Lp $nfp]
     lappend body [xdraw::mos $N MN_T$c $x 150 SN  SEL$c  BL$c  VSS $Wn $Ln]
-    lappend body [xdraw::mos $P MP_C$c $x 350 SNB SELB$c BLB$c VDD $Wp $Lp]
+    lappend body [xdraw::mos $P MP_C$c $x 350 SNB SELB$c BLB$c VDD $Wp $Lp $nfp]
     lappend body [xdraw::mos $N MN_C$c $x 500 SNB SEL$c  BLB$c VSS $Wn $Ln]
 }
 xdraw::write [file join $here colmux4.sch] [join $body \n]
