@@ -82,3 +82,15 @@ proc worst_fall {M} { worst $M tf_* }
 # Levels as a percentage of the point's supply (VDD is logged by the bench).
 proc lowest_high {M} { expr {100.0 * [best $M hi_*] / [value $M vdd_level]} }
 proc highest_low {M} { expr {100.0 * [worst $M lo_*] / [value $M vdd_level]} }
+
+# ---- model: the behavioural Verilog comparison (lib/mice/verilog.tcl) ----
+# reference/decoder4to16.v, driven by this lab's stimulus in Icarus; its
+# measures are extract.meas read over the model's events.  Compared at tt
+# 27 C with the extracted layout: the two delay rows within the tolerance
+# (hand-analysis.md, section "Behavioural model"), every sampled wordline
+# level and event window equal.  The annotated parameters come from rows.
+variable model {
+    rows      {t_wl_rise t_wl_fall}
+    tolerance 15
+    annotate  {T_WL_RISE t_wl_rise T_WL_FALL t_wl_fall}
+}

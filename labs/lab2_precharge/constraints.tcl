@@ -68,3 +68,31 @@ proc worst_eq {M} {
 proc lowest_bl {M} {
     expr {100.0 * min([best $M bl_*], [best $M blb_*]) / [value $M vdd_level]}
 }
+
+# ---- model: the behavioural Verilog comparison (lib/mice/verilog.tcl) ----
+# reference/precharge.v, driven by this lab's stimulus in Icarus; its
+# measures are extract.meas read over the model's events, with the digital
+# renderings below of bias.spice's bench writer (its gates' 50 % points) and
+# of the bench net bench_adiff.  Compared at tt 27 C with the extracted
+# layout (the schematic while the lab has none): t_eq within the tolerance
+# (hand-analysis.md, section "Behavioural model"), every sampled bitline
+# level and event window equal.
+variable model {
+    rows      {t_eq}
+    tolerance 15
+    annotate  {T_EQ t_eq}
+    keep      {BL BLB}
+    nets      {bench_wbl bench_wblb}
+    signals   {bench_adiff {abs($BL - $BLB)}}
+    bench {
+  reg bench_wbl = 1'b0, bench_wblb = 1'b0;
+  assign (pull0, highz1) BL  = bench_wbl  ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BLB = bench_wblb ? 1'b0 : 1'b1;
+  initial begin
+    mice_at(@{START} + 0.425 * @{PERIOD}); bench_wbl = 1'b1;
+    mice_at(@{START} + 0.85 * @{PERIOD});  bench_wbl = 1'b0;
+    mice_at(@{START} + 2.425 * @{PERIOD}); bench_wblb = 1'b1;
+    mice_at(@{START} + 2.85 * @{PERIOD});  bench_wblb = 1'b0;
+  end
+    }
+}

@@ -80,3 +80,44 @@ proc worst_flip {M} {
     }
     worst_rel $M tflip twl
 }
+
+# ---- model: the behavioural Verilog comparison (lib/mice/verilog.tcl) ----
+# reference/write_driver.v, driven by this lab's stimulus in Icarus; its
+# measures are extract.meas read over the model's events, with the digital
+# renderings below of bias.spice's bench precharge, wordline (50 % points
+# of their sources) and 6T cell (write only: while its wordline is open, a
+# bitline pulled low writes its side), and of the bench net bench_qd.
+# Compared at tt 27 C with the extracted layout (the schematic while the lab
+# has none): t_low within the tolerance (hand-analysis.md, section
+# "Behavioural model"), every sampled level (the cell holds the written
+# value) and event window equal.  wr_trip is graded at ss 1.08 V only and is
+# a property of the bench cell, not of the driver: it is not compared.
+variable model {
+    rows      {t_low}
+    tolerance 15
+    annotate  {T_LOW t_low}
+    keep      {BL BLB}
+    nets      {bench_wl bench_pchb bench_q bench_qb}
+    signals   {bench_qd {$bench_q - $bench_qb}}
+    ref       {bench_qd 0}
+    bench {
+  reg bench_pchb = 1'b0, bench_wl = 1'b0, bench_q = 1'b1, bench_qb = 1'b0;
+  assign (highz0, pull1) BL  = bench_pchb ? 1'b0 : 1'b1;
+  assign (highz0, pull1) BLB = bench_pchb ? 1'b0 : 1'b1;
+  initial begin
+    mice_at(@{START} + 0.8 * @{PERIOD} + 25e-12); bench_pchb = 1'b1;
+    mice_at(@{START} + 1.0 * @{PERIOD} + 25e-12); bench_wl = 1'b1;
+    mice_at(@{START} + 1.6 * @{PERIOD} + 25e-12); bench_wl = 1'b0;
+    mice_at(@{START} + 2.2 * @{PERIOD} + 25e-12); bench_pchb = 1'b0;
+    mice_at(@{START} + 3.8 * @{PERIOD} + 25e-12); bench_pchb = 1'b1;
+    mice_at(@{START} + 4.0 * @{PERIOD} + 25e-12); bench_wl = 1'b1;
+    mice_at(@{START} + 4.6 * @{PERIOD} + 25e-12); bench_wl = 1'b0;
+    mice_at(@{START} + 5.2 * @{PERIOD} + 25e-12); bench_pchb = 1'b0;
+  end
+  always @(bench_wl or BL or BLB)
+    if (bench_wl === 1'b1) begin
+      if (BL === 1'b0 && BLB === 1'b1) begin bench_q = 1'b0; bench_qb = 1'b1; end
+      else if (BLB === 1'b0 && BL === 1'b1) begin bench_q = 1'b1; bench_qb = 1'b0; end
+    end
+    }
+}

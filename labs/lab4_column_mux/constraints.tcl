@@ -75,3 +75,46 @@ proc worst_lag {M} {
     if {![llength $out]} { error "no measure matches tsn_*" }
     tcl::mathfunc::max {*}$out
 }
+
+# ---- model: the behavioural Verilog comparison (lib/mice/verilog.tcl) ----
+# reference/colmux4.v, driven by this lab's stimulus in Icarus; its
+# measures are extract.meas read over the model's events, with the digital
+# renderings below of bias.spice's bench precharge and wordline (from the
+# same step keys) and cells (Q = 0 1 0 1: the side holding 0 pulls its
+# bitline low while the wordline is open), and of the bench nets bench_sd,
+# bench_bdC (differentials: functional threshold 0 V).  Compared at tt 27 C
+# with the extracted layout (the schematic while the lab has none): t_mux
+# within the tolerance (hand-analysis.md, section "Behavioural model"),
+# every sampled differential's sign and event window equal.  v_sense is analog (the
+# model's swing is VDD): only its sign is compared.
+variable model {
+    rows      {t_mux}
+    tolerance 10
+    annotate  {T_MUX t_mux}
+    keep      {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SN SNB}
+    nets      {bench_wl bench_pchb}
+    signals   {bench_sd {$SN - $SNB} bench_bd0 {$BL0 - $BLB0} bench_bd1 {$BL1 - $BLB1}
+               bench_bd2 {$BL2 - $BLB2} bench_bd3 {$BL3 - $BLB3}}
+    ref       {bench_sd 0 bench_bd0 0 bench_bd1 0 bench_bd2 0 bench_bd3 0}
+    bench {
+  reg bench_wl = 1'b0, bench_pchb = 1'b0;
+*@foreach step
+  initial begin
+    mice_at(@{TPOFF} + 0.5 * @{EDGE}); bench_pchb = 1'b1;
+    mice_at(@{TWL}); bench_wl = 1'b1;
+    mice_at(0.5 * (@{TWLF0} + @{TWLF1})); bench_wl = 1'b0;
+    mice_at(@{TPON} + 0.5 * @{EDGE}); bench_pchb = 1'b0;
+  end
+*@end
+*@for C 0 3
+  assign (highz0, pull1) BL@{C}  = bench_pchb ? 1'b0 : 1'b1;
+  assign (highz0, pull1) BLB@{C} = bench_pchb ? 1'b0 : 1'b1;
+*@end
+  assign (highz0, pull1) SN  = bench_pchb ? 1'b0 : 1'b1;
+  assign (highz0, pull1) SNB = bench_pchb ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BL0  = bench_wl ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BLB1 = bench_wl ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BL2  = bench_wl ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BLB3 = bench_wl ? 1'b0 : 1'b1;
+    }
+}

@@ -140,3 +140,39 @@ the lowest changing address pin, which is driven by the bench's address
 register stage, to 50 % of the wordline (`extract.meas`). The period is 1.5 ns.
 The online constraint stops a run if wordline 0 has not risen one period after
 its address.
+
+## Behavioural model and its tolerance
+
+`reference/decoder4to16.v` is the behavioural view handed over to lab 5: a
+one-hot decode of the dual-rail address (no wordline for an address whose
+rails disagree) with one delay per wordline edge, `T_WL_RISE` and
+`T_WL_FALL`, written into it by back-annotation from the extracted layout
+(`lib/mice/verilog.tcl`, `annotate`), never typed in. The grader drives it
+in Icarus with this lab's stimulus (`stimuli.tcl`, the 16-step address
+sequence, each port changing at its source's 50 % point), reads
+`extract.meas` over its events and compares, at tt 27 °C: every wordline
+level sampled by `hi_K`/`lo_K` and every delay's event window
+(`model_function`, no mismatch allowed), and the two delay rows within
+±15 % of the extracted circuit's (`model_t_wl_rise`, `model_t_wl_fall`).
+
+The model has one delay per edge, so it carries the worst of the 16
+transitions, the figure the rows grade. Measured on the extracted reference
+at tt 27 °C (run of 2026-12-16): rise 742 ps (the 16 transitions span
+656–742 ps), fall 636 ps (440–636 ps); the model is pessimistic for the
+other transitions, by at most 12 % on the rise and 31 % on the fall.
+
+Why ±15 %:
+
+- It must hold the back-annotated model to its own circuit through
+  re-runs. Icarus is deterministic and the ngspice figures repeat (0.0 %
+  between two runs of the lab 3 reference); the margin is for small later
+  edits of the layout that do not yet call for a re-annotation.
+- It must catch a model annotated at the wrong corner. From tt 27 °C the
+  extracted figures move to ss 85 °C by +27 % (rise, 941 ps) and +25 % (fall,
+  792 ps), and to ff −40 °C by −23 % (575 ps) and −21 % (500 ps): the nearest
+  is 21 % away, more than 15 %.
+- It must catch a model annotated from the schematic instead of the layout:
+  the extracted figures are 51 % (rise, 491 → 742 ps) and 45 % (fall,
+  440 → 636 ps) above the schematic's.
+- The bad cases of `tests/cases/gen_verilog_cases.tcl` (address bits
+  swapped; both delays doubled, +100 %) fail their rows.

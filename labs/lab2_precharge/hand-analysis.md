@@ -136,3 +136,25 @@ Both rows are worst at ss 85 °C; `short` = {tt 27, ss 85, ff −40}.
   leaks through eight off access devices, symmetrically.
 - `bench_adiff` = |BL − BLB| is a behavioural source formed from the two
   ports only; it loads nothing.
+
+## Behavioural model and its tolerance
+
+`reference/precharge.v` drives both bitlines to 1 a delay `T_EQ` after PCHB
+falls and lets them go (z) a delay `T_EQ` after it rises; `T_EQ` is written
+in by back-annotation from the circuit (`lib/mice/verilog.tcl`, `annotate`),
+never typed in. The grader drives it in Icarus with this lab's stimulus and
+a digital rendering of the bench writer (the model section at the end of
+`constraints.tcl`), reads `extract.meas` over its events (|BL − BLB| is
+0 V or VDD there) and compares, at tt 27 °C with the extracted layout (the
+schematic while the lab had none): both bitline levels at the end of each
+pulse and every event window (`model_function`), and t_eq within ±15 %
+(`model_t_eq`).
+
+Measured for the annotation (run of 2026-12-16, extracted view, short
+corners): t_eq 174 ps at tt 27 °C, 216 ps at ss 85 °C (+24 %), 138 ps at ff
+−40 °C (−21 %); the schematic gave 138 ps at tt (the extracted figure is
+26 % above it). Why ±15 %: it leaves room for re-runs and small edits (the
+figures repeat run to run), yet a model annotated at the wrong corner (21 %
+or more away) or from the schematic instead of the layout (21 % below the
+extracted figure) fails, and so do the bad cases (precharge active high:
+the pair stays split; T_EQ doubled: +100 %).

@@ -101,3 +101,26 @@ before BL is low — after the wordline has closed.  Graded (full corners):
 
 t_low is worst at ss 85 °C; wr_trip has its own three points, which the
 short form always runs.  `short` = {tt 27, ss 85, ff −40}.
+
+## Behavioural model and its tolerance
+
+`reference/write_driver.v` pulls BL (D = 0) or BLB (D = 1) to 0 a delay
+`T_LOW` after WE rises and lets go (z) a delay `T_LOW` after it falls;
+`T_LOW` is written in by back-annotation from the circuit
+(`lib/mice/verilog.tcl`, `annotate`), never typed in. The grader drives it
+in Icarus with this lab's stimulus and digital renderings of the bench's
+precharge, wordline and 6T cell (write only), reads `extract.meas` over its
+events and compares, at tt 27 °C with the extracted layout (the schematic
+while the lab has none): the bench cell's node written low at the end of
+each write and every event window (`model_function`), and t_low within
+±15 % (`model_t_low`). wr_trip is graded at ss 1.08 V and is the bench
+cell's figure, so it is not compared.
+
+Measured for the annotation (run of 2026-12-16, extracted view, short
+corners): t_low 145.9 ps at tt 27 °C, 200.1 ps at ss 85 °C (+37 %),
+102.4 ps at ff −40 °C (−30 %); the schematic gives 115.7 ps at tt (the
+same to 0.01 ps in two runs), 21 % below the extracted figure. Why ±15 %:
+it leaves room for re-runs and small edits, yet a model annotated at the
+wrong corner (30 % or more away) or from the schematic (21 % away) fails,
+and so do the bad cases (data inverted: the bench cell is written the
+wrong way; T_LOW doubled: +100 %).
