@@ -23,11 +23,12 @@
 #       colmux4       lab 4, SELc joins column c to the data lines SN/SNB
 #       precharge     lab 2 again, on the data lines SN/SNB (PCHB)
 #       write_driver  lab 3 on the data lines: writes through the mux
+#       ctrl_buf      two lvt inverters: PCHB to the group's precharge cells
 #
 # Every cell is a rectangle of the bitcell's pitch family so the layout can
 # be built by abutment: bitcol16 is 3.98 um wide (one column), colgroup4 is
 # 4 x 3.98 = 15.92 um wide (one mux), the decoder sits at the left of row
-# pitch 1.32 um, the header is a strip along the top.  Net names inside a
+# pitch 1.32 um, the header is a strip along one edge.  Net names inside a
 # group: BLc/BLBc (c = 0..3), SN/SNB; in the slice: VVDD (the header's
 # drain, the supply of everything but the header).
 
@@ -35,9 +36,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 source [file join $root tools xschem_draw.tcl]
 
-# ---- sizes (hand-analysis.md, section 3) ----------------------------------
-# Sleep header: sky130_fd_pr__pfet_01v8 (standard Vt), L = 0.15 um, total W
-# in fingers of WF um.
+# ---- sizes (hand-analysis.md, sections 3 and 4) -----------------------------
+# Sleep header: sky130_fd_pr__pfet_01v8 (standard Vt), L = 0.15 um, total
+# width HDR_W um in HDR_NF fingers.
 set HDR_W  120
 set HDR_NF 60
 

@@ -1,0 +1,234 @@
+# Lab 5 hand analysis: 16x16 slice behind a sleep header
+
+Reference cell `slice16x16` (ports in `constraints.tcl`), drawn by
+`reference/draw.tcl`, which copies the lab 1–4 reference cells it uses
+(`decoder4to16` with `predec2to4`, `pd_nand2`, `pd_inv`, `row_driver`;
+`precharge`; `write_driver`; `colmux4`) from their lab folders at generation
+time, so the lab 5 reference folder is a complete submission.  Re-run it
+whenever a lab 1–4 reference changes; `draw.tcl -check` (run by
+`tests/12_lab5.test`) fails while a copy is stale.  The bitcell and its
+analysis: `bitcell-analysis.md`, `reference/PITCH.md`.
+
+Every figure marked *measured* below comes from
+`bin/mice grade 5 labs/lab5_slice/reference --corners full` (schematic view,
+ngspice 45, combined library) or from a deck of that run with internal nets
+saved; *estimate* marks hand arithmetic.
+
+## 1. Organisation and the port contract
+
+| cell | what | instances |
+|---|---|---|
+| `slice16x16` | the cell under grade | 1 |
+| `sleep_header` | one `sky130_fd_pr__pfet_01v8` (standard Vt), W = 120 µm (60 fingers of 2 µm), L = 0.15 µm, VDD → VVDD, gate SLEEP | 1 |
+| `decoder4to16` | lab 1, on VVDD: WL0..WL15 | 1 |
+| `colgroup4` | one bit of the word: four columns and their periphery | 4 |
+| `bitcol16` | 16 course bitcells on one BL/BLB pair (row r on WLr) | 4 per group |
+| `precharge` | lab 2, one per column, and one more on the data lines SN/SNB | 5 per group |
+| `colmux4` | lab 4: SELc joins column c to SN/SNB | 1 per group |
+| `write_driver` | lab 3 on the data lines: writes through the mux | 1 per group |
+| `ctrl_buf` | two lvt inverters: PCHB to the group's five precharge cells | 1 per group |
+
+**Organisation: four 4:1 groups → a 4-bit word.**  Word (row r, select c)
+holds bit g on column 4g + c, g = 0..3: 16 rows × 4 selects = 64 words of
+4 bits.  The write driver sits on the data lines behind the mux (one per
+group, not one per column), so only the selected column is written; the
+mux's transmission gates carry the write's low level (lab 4's nfet) as well
+as the read (its pfet).  The output is the sense-node differential SN/SNB
+of each group (the brief's "sense-node differential as output"): bit g reads
+1 when SNg > SNBg (BL side = Q; a stored 1 leaves BL high).  The bench loads
+each pair with a latch sense amplifier's input pair (nfet lvt W = 1 µm gates)
+and 2 fF of wire.
+
+**Port contract** (`constraints.tcl`): `A0..A3, AB0..AB3` dual-rail row
+address (with both rails of a pair low, lab 1's decoder raises no wordline,
+so the rails are also the wordline enable); `SEL0..3, SELB0..3` dual-rail
+column select; `D0..D3` data in; `WE` write enable (high); `PCHB` precharge
+(low); `SLEEP` (high: header off, data lost); `SN0..3, SNB0..3` data lines
+(outputs); `VDD`, `VSS`.  `VDD` reaches only the header: every other device,
+wells included, is on the header's drain VVDD (an internal net).
+
+**The cycle** (`stimuli.tcl`, 2 ns in four 0.5 ns steps): s0 address rails,
+select, WE and D with PCHB high; s2 the address rails drop (wordline ends);
+s3 WE and PCHB low (precharge), the read sampled at the start of s3.
+
+**Layout by abutment** (for the whole-slice layout that follows): every
+column cell is the bitcell's 3.98 µm pitch; a `colgroup4` is 4 × 3.98 =
+15.92 µm wide (lab 4's mux span); `bitcol16` is 16 rows of 1.32 µm plus the
+tap rows of PITCH.md; lab 1's row drivers at 1.32 µm pitch on the left; the
+group's periphery (precharge, mux, data-line precharge, write driver,
+control buffer) stacked below its columns; the header a strip along the
+bottom edge with VDD on its own rail and VVDD distributed as the array's
+supply rails.  The hierarchy of the schematic is that floorplan.
+
+## 2. Device data used (the header)
+
+`sky130_fd_pr__pfet_01v8`, L = 0.15 µm, one ngspice operating point per
+point (W = 10 µm device, per µm): off current at Vgs = 0, |Vds| = 1.2 V;
+saturation current and linear current at |Vgs| = 1.2 V, |Vds| = 1.2 / 0.1 V.
+
+| point | i_off (pA/µm) | I_sat (µA/µm) | I_lin at 0.1 V (µA/µm) | R_on·W (kΩ·µm) |
+|---|---|---|---|---|
+| tt −40 | 0.13 | 34.6 | 9.15 | 10.9 |
+| tt 27 | 19.8 | 49.4 | 12.5 | 8.0 |
+| tt 85 | 908 | 61.3 | 14.4 | 6.9 |
+| ss −40 | 0.12 | 23.0 | 7.21 | 13.9 |
+| ss 27 | 0.91 | 36.5 | 10.5 | 9.5 |
+| ss 85 | 78 | 48.0 | 12.5 | 8.0 |
+| ff −40 | 1.6 | 50.7 | 11.5 | 8.7 |
+| ff 27 | 394 | 64.8 | 14.8 | 6.8 |
+| ff 85 | 7615 | 74.8 | 16.5 | 6.1 |
+
+For comparison, `pfet_01v8_lvt` at the course's L = 0.35 µm leaks 716 pA/µm
+at tt 27 °C (36× the standard-Vt device) and 133 nA/µm at ff 85 °C.
+
+## 3. Header sizing: sleep leakage (brief: ≤ 200 nA at tt 27 °C)
+
+Without a header the array alone leaks 256 × 2.45 nA = **0.63 µA** at tt
+27 °C (bitcell-analysis.md), three times the budget: the header must cut the
+supply.  Asleep, VVDD falls until the header's off current equals what the
+slice draws at that VVDD (measured 0.13 V at tt 27 °C), so the sleep current
+is the header's off current at |Vds| ≈ 1.07 V:
+I_sleep ≈ W · i_off.
+
+- Budget at tt 27 °C: W ≤ 200 nA / 19.8 pA/µm ≈ 10,000 µm — leakage does not
+  limit a standard-Vt header at tt 27 °C; it limits it at ff 85 °C.
+- Course limits at the other points (the brief gives tt 27 °C only): the
+  brief's 200 nA is held at tt and ss at every temperature (tt 85 °C:
+  120 µm × 0.91 nA/µm = 109 nA estimate); at ff the standard-Vt device's own
+  subthreshold current grows 380× from 27 to 85 °C (20× per 30 °C), so the
+  course sets **1 µA at ff**, which a header of L = 0.15 µm meets up to
+  W = 1000 / 7.6 ≈ 130 µm (the width range of section 4 fits under it).
+
+Measured sleep current (DC equilibrium, SLEEP high), estimate W · i_off
+beside it:
+
+| process | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| tt | 0.0065 nA (est. 0.016) | **3.70 nA** (est. 2.4) | 136 nA (est. 109) |
+| ss | 0.0015 nA (est. 0.015) | 0.32 nA (est. 0.11) | 21.6 nA (est. 9.4) |
+| ff | 0.19 nA (est. 0.19) | 40.8 nA (est. 47) | 766 nA (est. 914) |
+
+Within a factor 2.3 of the estimate at every point that matters (the 2 µm
+fingers leak more per µm than the 10 µm device of the table at tt and ss,
+and at ff 85 °C the equilibrium VVDD, 0.18 V, lowers |Vds| and DIBL).  The
+brief's row at tt 27 °C passes with a 54× margin; the ff 85 °C row with
+23 %.  An lvt header of the same width (case `header_lvt`) draws 273 nA at
+tt 27 °C and 20 µA at ff 85 °C.
+
+## 4. Header sizing: active IR drop and wake-up (brief: ≤ 5 ns)
+
+**Active current** (estimate, per 2 ns cycle): the open wordline lets every
+one of the 16 columns discharge a bitline (a cell's 35–56 µA on 11.2 fF
+takes 0.2–0.4 ns per volt, so a large part of VDD in the ~1 ns wordline):
+≤ 16 × 11.2 fF × 1.2 V = 215 fC; data lines 4 × 7 fF × 1.2 V = 34 fC;
+wordline and decoder ≈ 90 fF × 1.2 V = 110 fC; PCHB's buffers swing 4 × (40
+µm of L = 0.35 µm pfet gate ≈ 150 fF) × 1.2 V = 720 fC.  ≈ 1.1 pC per cycle,
+**0.54 mA** average.  Measured: 0.64 mA average over the pattern at tt 27 °C
+(wake-up included), 0.49 mA at ss −40 °C, 0.81 mA at ff 85 °C; 1.72 pJ per
+cycle (datasheet).
+
+**IR drop**: ≤ 5 % of VDD (60 mV) on average needs R_on ≤ 60 mV / 0.54 mA
+= 110 Ω: W ≥ 8.0 kΩ·µm / 110 Ω = 73 µm at tt 27 °C, W ≥ 13.9 / 110 =
+**126 µm** at ss −40 °C, the weakest point.  With section 3's ≤ 130 µm at
+ff 85 °C: **W = 120 µm** (60 fingers of 2 µm, L = 0.15 µm).  Estimate at
+ss −40 °C: 116 Ω × 0.49 mA = 57 mV (4.7 %); at tt 27 °C 67 Ω × 0.64 mA =
+43 mV.  Measured average VVDD over the pattern: 1.148 V at ss −40 °C (52 mV
+drop), 1.159 V at tt 27 °C (41 mV); short dips to 1.053 V when the
+precharge restores the bitlines.
+
+**Wake-up**: the header recharges everything on VVDD.  Measured charge from
+SLEEP's fall to 1.5 ns later at tt 27 °C: 2.17 pC over 1.07 V, i.e.
+**C_VVDD ≈ 2.0 pF** (estimate: 256 cells' internal nodes ≈ 0.8 pF, 32
+bitlines × 11.2 fF = 0.36 pF, data lines, decoder and buffers ≈ 0.3 pF, the
+header's own drain ≈ 0.2 pF: 1.7 pF).  Saturated header current 120 µm ×
+49 µA/µm = 5.9 mA (tt 27 °C), 2.8 mA (ss −40 °C): VVDD to 90 % in
+2.0 pF × 0.95 V / 5.9 mA = 0.32 ns (tt), 0.68 ns (ss −40 °C), plus SLEEP's
+own edge (the bench driver into the header's ~0.25 pF gate, ≈ 0.3 ns).
+Measured SLEEP 50 % → VVDD at 90 %: 0.70 ns (tt 27 °C), 0.72 ns (ss 85 °C),
+1.09 ns (ss −40 °C), 1.27 ns (ff 85 °C, whose sleeping VVDD is higher but
+whose wake inrush peaks at 4.1 mA into the leakiest load).  Peak inrush
+3.0 mA at tt 27 °C.
+
+**Row t_wake** (SLEEP 50 % → the data of the first read after wake-up valid,
+the read of cycle 2 reading back cycle 1's write): the bench issues the first
+access 1.5 ns after SLEEP's source edge (≈ 1.2 ns after its 50 % point; VVDD
+is at 90 % before that access's wordline rises, ≈ 0.5 ns later, at every
+point), then one 2 ns write cycle, then the read's
+access time (section 6, 0.6–0.85 ns): 1.2 + 2.0 + 0.7 ≈ **3.9 ns**
+(estimate) against the brief's 5 ns, which holds at all nine points.  The row
+also requires the read to be right (the first access valid).  Measured:
+
+| process | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| tt | 3.96 ns | 3.97 ns | 4.02 ns |
+| ss | 4.08 ns | 4.13 ns | **4.19 ns** |
+| ff | 3.85 ns | 3.89 ns | 3.95 ns |
+
+A slice whose header is too small fails it twice: its first write and read
+run on a low VVDD (slower, or wrong), and the read's data come late.
+
+## 5. Row pattern: 16 cycles on the corner words
+
+Corner words: w0 (row 0, select 0: column 0), w1 (row 0, select 3: column
+15), w2 (row 15, select 0), w3 (row 15, select 3).  Cycles: W w0 5, R w0,
+W w1 A, W w2 3, W w3 C, R w1, R w2, R w3, then the complements (W w0 A ...
+W w3 3) and R w0..w3: every bit of every corner word written and read in
+both polarities, neighbouring words with different data, and three other
+writes between a word's write and its read (a write landing on the wrong
+word is caught).  Every read is checked bit by bit against what was written;
+a wrong bit fails the row with a message naming the cycle, the row and
+select (the address), the word and its data, the bit, and SNg − SNBg (the
+voltage), e.g. `cycle 6: read of row 0 select 3 (word w1, written A) bit 0
+read 1, expected 0: SN0 - SNB0 = +0.833 V`.
+
+The row's figure is the smallest read differential with the written value's
+sign; **limit 100 mV**, lab 4's brief figure at the sense nodes, the input a
+latch sense amplifier resolves (the brief gives no figure for the pattern:
+"it passes").  Measured worst **394 mV** (ss 85 °C), 844 mV at tt 27 °C.
+
+## 6. Row t_access: address rail 50 % → |SN − SNB| = 100 mV
+
+Estimate: lab 1's address-to-wordline (its limits: 600 / 790 / 480 ps at tt
+/ ss / ff) plus the bitline pair's own 100 mV (≤ 100 ps: 35 µA on 11 fF
+gives 100 mV in 32 ps, plus the wordline's rise to the access device's
+threshold) plus the mux lag (lab 4's t_mux limit, 100 ps).  **Limits: tt
+800, ss 990, ff 680 ps** (the brief gives no access figure; these are lab 1's
+limits + 200 ps).  The first read after wake-up (cycle 2) belongs to t_wake
+(its supply may still be settling: 876 ps against 833 ps at ss 85 °C,
+620 against 622 ps at tt 27 °C) and is left out of this row.  Measured (worst of 7 reads × 4 bits):
+
+| process | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| tt | 578 ps | 622 ps | 683 ps |
+| ss | 753 ps | 788 ps | **833 ps** |
+| ff | 468 ps | 527 ps | 607 ps |
+
+Tightest margin 11 % (ff 85 °C).  Lab 1's sizes are being reworked for speed
+after extraction; the limits are tied to lab 1's own limits, not to its
+present circuit.
+
+## 7. The header rule (the lvt-header case)
+
+Lab 5 must allow `pfet_01v8_lvt` (every pfet of the slice is one), so the
+netlist grammar cannot refuse an lvt header, and no measured row holds it at
+every width (a narrow lvt header can meet 200 nA at tt 27 °C).  The course
+rule is therefore checked on the netlist: `netlist_rules` in
+`constraints.tcl` walks the hierarchy and requires that every device with a
+terminal on VDD is a `pfet_01v8` with source and body on VDD (a header,
+never bypassed), that every `pfet_01v8` is such a header, and that there is
+one.  The lvt header is named (`xhdr.XMP_HDR (sky130_fd_pr__pfet_01v8_lvt)
+has its source, body on VDD ...`), and the leakage row fails as well at
+every short point (section 3).  The grader's hook for the rule is in the
+lab 5 report to the lead (a check "power").
+
+## 8. Runs and the CI budget
+
+One PVT point simulates the whole slice (1,845 devices, 34.5 ns) in one
+ngspice process: 95–125 s on the course machine while shared (load ≈ 27 on
+8 cores); summed 952 s for nine points.  `.options klu` (bias.spice) and a
+50 ps step ceiling (`tstep`) took a point from ~240 s to ~100 s; the 50 ps
+ceiling moves the measured times by ≤ 5 ps against 10 ps (tt 27 °C).  The
+short set (tt 27 °C, ss 85 °C, ff 85 °C) holds every row's worst point of the
+full run (t_wake, pattern, t_access: ss 85 °C; i_sleep: ff 85 °C), so CI
+grades the full 16x16 slice, no trimmed array: the reference and two cases
+are 9 runs, ≈ 8 minutes on a 2-core machine.
