@@ -231,4 +231,5 @@ ceiling moves the measured times by ≤ 5 ps against 10 ps (tt 27 °C).  The
 short set (tt 27 °C, ss 85 °C, ff 85 °C) holds every row's worst point of the
 full run (t_wake, pattern, t_access: ss 85 °C; i_sleep: ff 85 °C), so CI
 grades the full 16x16 slice, no trimmed array: the reference and two cases
-are 9 runs, ≈ 8 minutes on a 2-core machine.
+are 9 runs, ≈ 10 minutes on a 2-core machine (tests/12_lab5.test took
+3.6 minutes on the shared 8-core machine).
