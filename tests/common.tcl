@@ -103,6 +103,19 @@ proc check_case {dir code rep} {
             }
         }
     }
+    # message: some row's note must match (e.g. lab 5's cycle-level miss).
+    if {[dict exists $e message]} {
+        set notes [lmap r [dict get $rep rows] {dict get $r note}]
+        if {![llength [lsearch -all -regexp $notes [dict get $e message]]]} {
+            return "no row note matches '[dict get $e message]'"
+        }
+    }
+    # rule: the lab's netlist-rule check must report a matching violation.
+    if {[dict exists $e rule]} {
+        if {![dict exists $rep checks power] || ![regexp -- [dict get $e rule] [dict get $rep checks power details]]} {
+            return "no netlist-rule violation matches '[dict get $e rule]'"
+        }
+    }
     if {[dict exists $e aborted]} {
         lassign [dict get $e aborted] view name
         foreach r [dict get $rep rows] {

@@ -212,6 +212,10 @@ proc netlist_rules {parsed} {
         set stack [lassign $stack item]
         lassign $item cell path vddports
         set key [list $cell [lsort [dict keys $vddports]]]
+        # Each cell is walked once per set of VDD-connected ports: a wide,
+        # deep hierarchy costs its number of cells, not of instances.
+        if {[dict exists $seen $key]} continue
+        dict set seen $key 1
         set sc [dict get $subckts $cell]
         foreach d [dict get $sc devices] {
             lassign [dict get $d nodes] nd ng ns nb

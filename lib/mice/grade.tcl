@@ -36,6 +36,16 @@ proc mice::grade::run {labn subdir opts} {
         return [finish $rep $lab $t0 $out]
     }
     lassign $res netpath parsed
+    # A lab's own netlist rules (e.g. lab 5: only the header touches VDD).
+    set rules [dict get $lab ns]::netlist_rules
+    if {[info commands $rules] ne ""} {
+        set v [$rules $parsed]
+        set m [dict get [check_marks $lab] power]
+        dict set rep checks power [dict create pass [expr {![llength $v]}] violations [llength $v] \
+            marks [expr {[llength $v] ? 0 : $m}] marks_max $m \
+            summary "[llength $v] violations of the lab's netlist rules" \
+            details [join [lmap x $v {format "- %s" $x}] \n]]
+    }
     mice::util::spit [file join $out dut.spice] [mice::submission::sim_netlist $parsed]
     dict set rep devices [mice::submission::device_count $parsed]
     set views [list schematic [dict create spice [mice::submission::sim_netlist $parsed] \
@@ -73,6 +83,12 @@ proc mice::grade::run {labn subdir opts} {
             }
             dict set rep runs [dict merge [dict get $rep runs] [dict map {k x} [dict get $r runs] {set x}]]
         }
+    }
+    # 6. Hand-over views (LEF, annotated Verilog, datasheet) for a lab that
+    # hands over, when the submission passed everything.
+    if {[mice::lab::get $lab handover 0]} {
+        set hv [mice::handover::views $lab $subdir $rep $out]
+        if {$hv ne ""} { dict set rep checks handover $hv }
     }
     return [finish $rep $lab $t0 $out]
 }
@@ -276,12 +292,13 @@ proc mice::grade::table_total {lab points} {
         }
     }
     if {[mice::lab::get $lab layout 0]} {
-        dict for {c m} [check_marks $lab] { incr t $m }
+        foreach c {drc lvs rules pex} { incr t [dict get [check_marks $lab] $c] }
     }
+    if {[info commands [dict get $lab ns]::netlist_rules] ne ""} { incr t [dict get [check_marks $lab] power] }
     return $t
 }
 
 # Marks of the layout checks: the course's default, or the lab's own.
 proc mice::grade::check_marks {lab} {
-    dict merge {drc 2 lvs 2 rules 1 pex 1} [mice::lab::get $lab check_marks {}]
+    dict merge {drc 2 lvs 2 rules 1 pex 1 power 1} [mice::lab::get $lab check_marks {}]
 }

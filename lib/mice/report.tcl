@@ -165,7 +165,6 @@ proc mice::report::json {rep} {
     dict for {name c} [dict get $rep checks] {
         set fields {}
         dict for {k v} $c {
-            if {$k in {details}} continue
             if {$k eq "pass"} { lappend fields $k [jbool $v]; continue }
             if {[string is double -strict $v]} { lappend fields $k [jnum $v] } else { lappend fields $k [jstr $v] }
         }
