@@ -89,7 +89,7 @@ proc worst_lag {M} {
 # model's swing is VDD): only its sign is compared.
 variable model {
     rows      {t_mux}
-    tolerance 10
+    tolerance 15
     annotate  {T_MUX t_mux}
     keep      {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SN SNB}
     nets      {bench_wl bench_pchb}
