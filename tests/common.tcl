@@ -70,6 +70,9 @@ proc check_case {dir code rep} {
     # graded (a view not named must fail nothing).
     set views [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]]
     set fails [expr {[dict exists $e fails] ? [dict get $e fails] : {}}]
+    foreach v [dict keys $fails] {
+        if {$v ni $views} { return "the report has no $v view, whose rows the case must fail" }
+    }
     foreach v $views {
         set want [expr {[dict exists $fails $v] ? [lsort [dict get $fails $v]] : {}}]
         set got [failed_rows $rep $v]

@@ -67,6 +67,10 @@ proc mice::grade::run {labn subdir opts} {
     # 4. Rows, per view.
     set rows {}
     foreach view [dict keys $views] { lappend rows {*}[evaluate $lab $results $points $view] }
+    # The behavioural model against the circuit, from the same stimuli.
+    if {[mice::verilog::has_model $lab]} {
+        lappend rows {*}[mice::verilog::compare $lab $subdir $out $results]
+    }
     dict set rep rows $rows
     if {[dict exists $views extracted]} { dict set rep checks pex [pex_check $lab [dict get $rep checks pex] $results] }
 
@@ -180,6 +184,7 @@ proc mice::grade::read_submission {lab subdir out} {
     mice::submission::check_pins $files
     set magdir [mice::submission::layout_dir $subdir $cell]
     if {$magdir ne "" && [mice::lab::get $lab layout 0]} { mice::submission::scan_magic $magdir }
+    if {[mice::verilog::has_model $lab]} { mice::verilog::check_submission $lab $subdir }
     set netpath [mice::submission::netlist $files $cell [file join $out xschem]]
     set parsed [mice::submission::parse_netlist $netpath $cell [mice::lab::get $lab ports] \
         [mice::lab::get $lab devices $mice::tech::default_devices]]
@@ -295,6 +300,8 @@ proc mice::grade::table_total {lab points} {
         foreach c {drc lvs rules pex} { incr t [dict get [check_marks $lab] $c] }
     }
     if {[info commands [dict get $lab ns]::netlist_rules] ne ""} { incr t [dict get [check_marks $lab] power] }
+    # Model rows: function plus one per compared timing row, a mark each.
+    if {[mice::verilog::has_model $lab]} { incr t [expr {1 + [llength [dict get [mice::verilog::spec $lab] rows]]}] }
     return $t
 }
 
