@@ -1,12 +1,16 @@
 # 11_labs234.test -- level 2: labs 2, 3 and 4 graded end to end at their
 # short corner sets (tt/27 and two extremes shown to hold each row's worst;
 # lab 3 adds its ss/1.08 V write points, lab 4 its 30-sample Monte Carlo),
-# the references at full marks and every generated bad case held to its
-# EXPECT file.
+# the references at full marks (schematic and extracted layout, DRC, LVS,
+# rules) and every generated bad case held to its EXPECT file: the
+# schematic-level cases of gen_lab234_cases.tcl and the layout proof cases
+# of gen_lab234_layout_faults.tcl (lab 2 equaliser opened -> LVS, lab 4
+# spacing cut -> DRC).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set out [scratch cases]
 exec [info nameofexecutable] [file join $::root tests cases gen_lab234_cases.tcl] $out
+exec [info nameofexecutable] [file join $::root tests cases gen_lab234_layout_faults.tcl] $out
 
 foreach lab {2 3 4} {
     set ref [mice::lab::dir $lab]/reference
@@ -15,6 +19,11 @@ foreach lab {2 3 4} {
     test lab$lab-ref "the lab $lab reference scores full marks" -body {
         list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total] && [dict get $rep marks total] > 0}]
     } -result {0 graded 1}
+    test lab$lab-ref-layout "the lab $lab reference is graded on its layout too: DRC, LVS, rules and the extracted view pass" -body {
+        set views [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]]
+        list [expr {"schematic" in $views}] [expr {"extracted" in $views}] \
+            {*}[lmap c {drc lvs rules pex} {expr {[dict get $rep checks $c pass] ? 1 : 0}}]
+    } -result {1 1 1 1 1 1}
     test lab$lab-ref-untouched "grading leaves the lab $lab reference untouched" -body {
         expr {[tree_digest $ref] eq $before}
     } -result 1

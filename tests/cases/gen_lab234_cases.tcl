@@ -4,14 +4,22 @@
 # references when those change).  Each case is a full submission folder
 # plus an EXPECT file (format: tests/cases/mutate.tcl, mutate::expect):
 # "fails" is the exact set of rows that fail under --corners short,
-# "lose_at_least" names row/point pairs that must fail.
+# "lose_at_least" names row/point pairs that must fail.  Labs 2-4 are graded
+# with their layouts: a schematic-only change leaves the reference layout in
+# the folder, so every case below also fails LVS (the layout no longer
+# matches), while its extracted view (the unchanged layout) passes every row.
 #
 # Lab 2 (precharge)
-#   weak_equaliser     the brief's case: equaliser MP_EQ cut from W=3 to the
-#                      minimum 0.42 um -- the bitlines no longer settle within
-#                      10 mV in 300 ps at ss
+#   weak_equaliser     equaliser MP_EQ cut from W=3 to the minimum 0.42 um in
+#                      the schematic -- caught by LVS only: with the 3.5 um
+#                      precharge pair the layout needs (hand-analysis.md,
+#                      section 8) the pair alone settles the split within
+#                      300 ps (254 ps at ss 85 C), so t_eq passes.  The
+#                      brief's equaliser case is the layout one
+#                      (gen_lab234_layout_faults.tcl: equaliser_open).
 #   weak_precharge     the precharge pair MP_BL/MP_BLB cut to 0.42 um -- the
 #                      pair equalises but stays low (v_pch), and too slowly
+#                      at ss 85 C
 #   dead_precharge     every device removed: nothing drives the bitlines; the
 #                      online constraint stops every run early
 # Lab 3 (write driver)
@@ -21,9 +29,10 @@
 #                      wordline is open) and BL is late at ss
 # Lab 4 (column mux)
 #   weak_mux_pfet      one mux device, column 0's BL-side pass pfet MP_T0, cut
-#                      from W=2 to the minimum 0.42 um -- the mux lag row fails
-#                      (the brief's 100 mV at 1 ns still passes: see
-#                      labs/lab4_column_mux/hand-analysis.md, section 5)
+#                      from W=5 (two fingers) to one finger of the minimum
+#                      0.42 um -- the mux lag row fails (the brief's 100 mV at
+#                      1 ns still passes: see labs/lab4_column_mux/
+#                      hand-analysis.md, section 6)
 #   swapped_select     column 0's and column 1's select gates swapped inside
 #                      the cell: the mux reads the wrong column, the sense
 #                      nodes show the wrong sign, and the online constraint
@@ -61,8 +70,7 @@ mutate::sch_param [file join $d precharge.sch] MP_EQ W 0.42
 mutate::expect $d {
     lab 2
     verdict graded
-    fails {schematic {t_eq}}
-    lose_at_least {{schematic t_eq {ss_85C_1p2V}}}
+    checks_fail {lvs}
 }
 
 set d [file join $out lab2 weak_precharge]
@@ -74,6 +82,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {t_eq v_pch}}
     lose_at_least {{schematic v_pch {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}} {schematic t_eq {ss_85C_1p2V}}}
+    checks_fail {lvs}
 }
 
 set d [file join $out lab2 dead_precharge]
@@ -84,6 +93,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {t_eq v_pch}}
     aborted {schematic first_equalise}
+    checks_fail {lvs}
 }
 
 # ---- lab 3 ----------------------------------------------------------------
@@ -97,6 +107,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {t_low wr_trip}}
     lose_at_least {{schematic wr_trip {ss_m40C_1p08V ss_27C_1p08V ss_85C_1p08V}} {schematic t_low {ss_85C_1p2V}}}
+    checks_fail {lvs}
 }
 
 # ---- lab 4 ----------------------------------------------------------------
@@ -105,12 +116,13 @@ set ref [file join $labs lab4_column_mux reference]
 set d [file join $out lab4 weak_mux_pfet]
 mutate::copy_submission $ref $d
 mutate::sch_param [file join $d colmux4.sch] MP_T0 W 0.42
+mutate::sch_param [file join $d colmux4.sch] MP_T0 nf 1
 mutate::expect $d {
     lab 4
     verdict graded
     fails {schematic {t_mux}}
     lose_at_least {{schematic t_mux {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
-    checks_fail {mc_t_mux}
+    checks_fail {lvs mc_t_mux}
 }
 
 set d [file join $out lab4 swapped_select]
@@ -122,7 +134,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {v_sense t_mux}}
     aborted {schematic first_read}
-    checks_fail {mc_v_sense mc_t_mux}
+    checks_fail {lvs mc_v_sense mc_t_mux}
 }
 
 puts "lab 2, 3 and 4 cases written under $out"

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# gen_lab234_layout_faults.tcl OUTDIR -- bad layouts of labs 2 and 4, the
+# brief's two layout proof cases, generated from the committed references:
+# each case is a full copy of the reference submission folder whose layout
+# (layout/CELL.mag) is changed by a Magic script, plus an EXPECT file in the
+# format of tests/common.tcl `check_case` (verdict, fails {VIEW {ROWS}},
+# checks_fail {CHECKS}).  The geometry to change is found in the .mag file
+# itself (not from fixed coordinates), so the cases follow the layouts.
+#
+#   tclsh tests/cases/gen_lab234_layout_faults.tcl ?OUTDIR?
+#       cases go to OUTDIR/lab2/<case> and OUTDIR/lab4/<case> (OUTDIR default
+#       tests/cases/generated), next to gen_lab234_cases.tcl's.
+#
+# Lab 2 (precharge)
+#   equaliser_open   the brief's case: the equaliser MP_EQ opened in the
+#                    layout -- its gate poly is cut between the device and the
+#                    PCHB poly bar (DRC-clean: the gate keeps its 0.13 um end
+#                    cap, the cut is wider than the poly spacing).  LVS finds
+#                    a device whose gate is no net of the schematic: the
+#                    netlists do not match.  The extracted view keeps the
+#                    floating gate (parasitic capacitances and the model's
+#                    gate leakage only): the equaliser barely conducts and
+#                    t_eq fails there at tt 27 C (308 ps) and ss 85 C (the
+#                    split does not close in the pulse); ff -40 C passes.
+# Lab 4 (column mux)
+#   spacing_cut      the brief's case: column 0's metal2 SN riser widened
+#                    by 0.06 um towards the BL0 line, cutting their spacing
+#                    from 0.155 to 0.095 um (met2.2: 0.14).  Nothing is
+#                    shorted: LVS and the rule script still pass; Magic and
+#                    KLayout DRC fail.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root lib mice physical.tcl]
+source [file join $here mutate.tcl]
+set labs [file join $root labs]
+set out [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $here generated]}]
+
+proc rects {file layer} { mice::physical::mag_rects $file [list $layer] }
+proc box {x1 y1 x2 y2} { format "box values %.3fum %.3fum %.3fum %.3fum" $x1 $y1 $x2 $y2 }
+
+# Run a Magic script inside a case's layout folder (only that folder on the
+# search path: the kit's libraries hold cells of the same names).
+proc magic_edit {dir script} {
+    set f [file join $dir mice_fault.tcl]
+    mutate::spit $f "path search .\n$script\nquit -noprompt\n"
+    set r [mice::physical::run $dir 120 [list magic -dnull -noconsole -rcfile [mice::physical::magicrc] $f] [file join $dir mice_fault.log]]
+    file delete $f [file join $dir mice_fault.log]
+    if {[dict get $r status] ne "ok"} { error "magic edit in $dir failed: $r" }
+}
+
+# ---- lab 2: the equaliser opened ---------------------------------------------
+set ref [file join $labs lab2_precharge reference]
+set d [file join $out lab2 equaliser_open]
+mutate::copy_submission $ref $d
+set lay [file join $d layout]
+set mag [file join $lay precharge.mag]
+# The equaliser is the middle one of the three pfet gates (by x).
+set gates [lsort -real -index 0 [rects $mag pmoslvt]]
+if {[llength $gates] != 3} { error "expected 3 pfet gates in $mag, found [llength $gates]" }
+lassign [lindex $gates 1] gx1 gy1 gx2 gy2
+# Cut 0.30 um of its poly, 0.13 um above the gate (the end cap stays).
+set c1 [expr {$gy2 + 0.13}]; set c2 [expr {$c1 + 0.30}]
+# The cut must stay below the PCHB bar: some poly must lie above c2 at gx.
+set above 0
+foreach p [rects $mag poly] {
+    lassign $p px1 py1 px2 py2
+    if {$px1 <= $gx1 && $px2 >= $gx2 && $py1 >= $c2 - 1e-6} { set above 1 }
+}
+foreach p [rects $mag poly] {
+    lassign $p px1 py1 px2 py2
+    if {$px1 < $gx2 && $px2 > $gx1 && $py1 < $c2 && $py2 > $c2} { set above 1 }
+}
+if {!$above} { error "no poly above the equaliser's gate in $mag: the cut would not open it" }
+magic_edit $lay [join [list "load precharge" [box $gx1 $c1 $gx2 $c2] "erase poly" "save precharge"] \n]
+mutate::expect $d {
+    lab 2
+    verdict graded
+    fails {extracted {t_eq}}
+    lose_at_least {{extracted t_eq {tt_27C_1p2V ss_85C_1p2V}}}
+    checks_fail {lvs}
+}
+
+# ---- lab 4: a spacing cut ----------------------------------------------------
+set ref [file join $labs lab4_column_mux reference]
+set d [file join $out lab4 spacing_cut]
+mutate::copy_submission $ref $d
+set lay [file join $d layout]
+set mag [file join $lay colmux4.mag]
+# Column 0 is unmirrored: BL0 is the metal2 line at x = 0.485; the SN riser
+# is the nearest metal2 line to its right (0.26 wide, taller than 1 um).
+set m2 [rects $mag metal2]
+set bl {}; set riser {}
+foreach r $m2 {
+    lassign $r x1 y1 x2 y2
+    if {abs(($x1+$x2)/2.0 - 0.485) < 0.01 && $x2 - $x1 < 0.3 && ($bl eq "" || $y2 - $y1 > [lindex $bl 3] - [lindex $bl 1])} { set bl $r }
+}
+if {$bl eq ""} { error "no BL0 metal2 line at x = 0.485 in $mag" }
+set blx2 [lindex $bl 2]
+foreach r $m2 {
+    lassign $r x1 y1 x2 y2
+    if {$x1 > $blx2 && $x1 - $blx2 < 0.2 && $y2 - $y1 > 1.0 && $x2 - $x1 < 0.3} {
+        if {$riser eq "" || $x1 < [lindex $riser 0]} { set riser $r }
+    }
+}
+if {$riser eq ""} { error "no metal2 riser beside BL0 in $mag" }
+lassign $riser rx1 ry1 rx2 ry2
+set gap [expr {$rx1 - $blx2}]
+if {$gap - 0.06 >= 0.14} { error "BL0 to riser spacing [format %.3f $gap] um: a 0.06 um cut would leave it legal" }
+magic_edit $lay [join [list "load colmux4" [box [expr {$rx1 - 0.06}] [expr {$ry1 + 0.2}] $rx1 [expr {$ry2 - 0.2}]] "paint metal2" "save colmux4"] \n]
+mutate::expect $d {
+    lab 4
+    verdict graded
+    checks_fail {drc}
+}
+
+puts "lab 2 and 4 layout cases written under $out"

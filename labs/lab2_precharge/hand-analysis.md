@@ -5,9 +5,16 @@ drawn by `reference/draw.tcl`:
 
 | device | type | W/L (µm) | between |
 |---|---|---|---|
-| MP_BL  | pfet_01v8_lvt | 2.5 / 0.35 | BL – VDD (precharge) |
-| MP_BLB | pfet_01v8_lvt | 2.5 / 0.35 | BLB – VDD (precharge) |
+| MP_BL  | pfet_01v8_lvt | 3.5 / 0.35 | BL – VDD (precharge) |
+| MP_BLB | pfet_01v8_lvt | 3.5 / 0.35 | BLB – VDD (precharge) |
 | MP_EQ  | pfet_01v8_lvt | 3.0 / 0.35 | BL – BLB (equaliser) |
+
+**Revision (layout, issue 5):** the pair was 2.5 µm at the first
+milestone.  After parasitic extraction of the layout (section 8) the 2.5 µm
+pair ended its pulse at 93.4 % of VDD at ss 85 °C and lost v_pch; it is now
+3.5 µm.  Sections 3 to 5 keep their derivations, which used 2.5 µm (the
+method does not change); their simulated tables are re-measured with 3.5 µm.
+The limits are unchanged.
 
 All figures below are estimates by hand from device numbers measured once
 with ngspice 45 on the combined library (single devices, DC), then compared
@@ -76,18 +83,25 @@ conductance, 129/105); simulated:
 
 | corner | tt −40 | tt 27 | tt 85 | ss −40 | ss 27 | ss 85 | ff −40 | ff 27 | ff 85 |
 |---|---|---|---|---|---|---|---|---|---|
-| t_eq (ps) | 136 | 147 | 155 | 173 | 179 | **185** | 113 | 124 | 132 |
+| t_eq (ps), pair 2.5 µm (first milestone) | 136 | 147 | 155 | 173 | 179 | 185 | 113 | 124 | 132 |
+| t_eq (ps), pair 3.5 µm, schematic | 127 | 138 | 146 | 160 | 167 | **174** | 106 | 117 | 125 |
+| t_eq (ps), pair 3.5 µm, extracted layout | 164 | 174 | 183 | 202 | 210 | **216** | 138 | 150 | 158 |
 
 **Limit: the brief's 300 ps is confirmed at all nine points** (worst
-185 ps at ss 85 °C, 38 % margin).  No revision.
+216 ps after extraction at ss 85 °C, 28 % margin).  No revision.
 
-The bad case `weak_equaliser` (MP_EQ cut to the minimum 0.42 µm) leaves
-the equalising to the pair's difference current alone; it settles in 176–
-291 ps at eight points and does not settle within the pulse at ss 85 °C,
-so it loses t_eq there (tests/cases/gen_lab234_cases.tcl).  The reference
-is sized so that the equaliser, not the pair, does the equalising: with
-the pair at 3 µm and the equaliser at 2 µm the minimum-width equaliser
-still passed everywhere, which would make the equaliser untestable.
+The equaliser and the schematic-level bad case `weak_equaliser` (MP_EQ
+cut to the minimum 0.42 µm): with the 2.5 µm pair that case did not settle
+within the pulse at ss 85 °C and lost t_eq there.  With the 3.5 µm pair the
+layout needs, the pair's difference current alone settles the split in
+time: measured (schematic, short corners) 199 / 254 / 150 ps at tt 27 /
+ss 85 / ff −40 with the 0.42 µm equaliser, and 225 / 284 / 171 ps with no
+equaliser at all.  **t_eq can therefore no longer see a weak or missing
+equaliser at schematic level**; the case is now caught by LVS only (its
+layout still has the 3 µm equaliser).  The brief's equaliser case is the
+layout one, `equaliser_open` (tests/cases/gen_lab234_layout_faults.tcl,
+section 8): it fails LVS, and its extracted view loses t_eq at tt 27 °C
+and ss 85 °C.
 
 ## 5. Row v_pch: both bitlines within 5 % of VDD at the end of the pulse
 
@@ -117,10 +131,14 @@ its edge; the ranking of corners holds.
 
 | corner | tt −40 | tt 27 | tt 85 | ss −40 | ss 27 | ss 85 | ff −40 | ff 27 | ff 85 |
 |---|---|---|---|---|---|---|---|---|---|
-| v_pch (% VDD) | 99.6 | 99.0 | 98.3 | 98.5 | 97.5 | **96.4** | 99.9 | 99.6 | 99.2 |
+| v_pch (% VDD), pair 2.5 µm (first milestone) | 99.6 | 99.0 | 98.3 | 98.5 | 97.5 | 96.4 | 99.9 | 99.6 | 99.2 |
+| v_pch (% VDD), pair 2.5 µm, extracted layout | 98.8 | 97.8 | 96.5 | 96.7 | 95.1 | **93.4** | 99.5 | 98.9 | 98.2 |
+| v_pch (% VDD), pair 3.5 µm, schematic | 99.9 | 99.6 | 99.3 | 99.4 | 98.9 | **98.1** | 100.0 | 99.9 | 99.7 |
+| v_pch (% VDD), pair 3.5 µm, extracted layout | 99.6 | 99.0 | 98.2 | 98.5 | 97.4 | **96.1** | 99.9 | 99.6 | 99.2 |
 
 Limit 95 % at all nine points; bad case `weak_precharge` (pair cut to
-0.42 µm) ends at 58–84 % and loses v_pch at every point (and t_eq at ss).
+0.42 µm, schematic) ends at 58–84 % (short corners) and loses v_pch at
+every point (and t_eq at ss 85 °C); its layout no longer matches (LVS).
 
 ## 6. Short corner set
 
@@ -158,3 +176,64 @@ figures repeat run to run), yet a model annotated at the wrong corner (21 %
 or more away) or from the schematic instead of the layout (21 % below the
 extracted figure) fails, and so do the bad cases (precharge active high:
 the pair stays split; T_EQ doubled: +100 %).
+
+## 8. Layout (issue 5)
+
+Source: `reference/layout/gen_layout.tcl` (a Magic Tcl generator using
+`tools/magic/mdraw.tcl` and `tools/magic/mcol.tcl`; it reads the sizes from
+`reference/draw.tcl`), output `reference/layout/precharge.mag`.
+
+**Pitch.** The cell is one bitcell column wide, **3.98 µm**
+(`labs/lab5_slice/reference/PITCH.md`), by 6.72 µm (FIXED_BBOX 0 0 3.98
+6.72).  metal2 runs through the whole height exactly where the array has
+it: VSS at x = 0 and 3.98 (shared with the mirrored neighbour), **BL at
+x = 0.485, BLB at x = 3.495** (the array's bitlines land on the cell's BL/BLB
+pins), VDD at x = 1.99.  metal1 rails span the pitch: VSS (bottom, on a p+
+substrate tap) and PCHB (top), so mirrored neighbours in a row of columns
+join them.  Other geometry keeps 0.35 µm from the top and bottom edges.
+
+**Floorplan.** The three pfets share one diffusion with vertical gates
+(W along y): `[VDD] MP_BL [BL] MP_EQ [BLB] MP_BLB [VDD]`, nf = 1 each, as in
+the schematic.  The equaliser's contacts sit 0.14 µm from its gate (0.08
+elsewhere) so that the BL and BLB contact columns straddle the VDD met2
+line with room for a via1 each; a metal2 jog takes each to its bitline.  A
+poly bar above the diffusion joins the three gates, with a contact over
+each gate.  An n+ guard ring (tied to VDD) encloses the devices in the
+n-well; the VDD source columns are strapped in metal1 and joined by a metal1
+rail over the ring's bottom side to the VDD met2 line.
+
+**Checks (the grader's flow, `bin/mice grade 2 … --corners full`).**
+Magic drc(full) 0 errors, KLayout sky130A_mr.drc 0; netgen: circuits match
+uniquely, 0 property errors, 5 pins equal by name; rule script: 3 devices,
+all in their ring, lvt only, pfet L = 0.35.
+
+**Schematic against extracted (R+C), worst corner ss 85 °C:**
+
+| row | limit | schematic | extracted | margin (extracted) |
+|---|---|---|---|---|
+| t_eq | ≤ 300 ps | 174 ps | 216 ps | 28 % |
+| v_pch | ≥ 95 % | 98.1 % | 96.1 % | 1.2 % |
+
+(all nine points in sections 4 and 5.)  What the extraction adds: the
+drain junctions (the schematic netlist carries no AD/AS), about 2 fF of
+wire on each bitline (the BL/BLB metal2 through the cell, the straps and
+their coupling to VDD and PCHB) and some 100 Ω in the source, drain and
+gate connections.  Measured on the 2.5 µm pair at ss 85 °C: junctions
+alone −0.4 % of VDD (v_pch 96.8 % with the devices' AD/AS only), wire C
+−1.4 % (95.4 %, C-only netlist), R and the R+C netlist's capacitance
+−2.0 % (93.5 %).  Part of the last step is not physical: the R+C netlist
+counts each node's coupling capacitance twice (see the note below).
+
+**Note on the R+C netlist** (lib/mice/physical.tcl, reported to the lead):
+the capacitance that `extresist` distributes over a net's resistor nodes
+equals the net's total *coupling* capacitance, and `ext2spice` writes the
+coupling capacitors as well, so coupling is counted twice.  Here BL totals
+3.5 fF in the R+C netlist against 2.1 fF in the C-only one.  The figures
+above are the grader's (R+C) and so include that excess; the 3.5 µm pair
+was chosen to pass with it.
+
+**Bad layout case** (`tests/cases/gen_lab234_layout_faults.tcl`):
+`equaliser_open` cuts MP_EQ's gate poly between the device and the PCHB bar
+(DRC-clean).  Graded (short corners): DRC pass, **LVS: no match**, rules
+pass; the extracted view (floating equaliser gate) fails t_eq at tt 27 °C
+(308 ps) and ss 85 °C (does not settle in the pulse).

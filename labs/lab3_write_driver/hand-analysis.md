@@ -124,3 +124,67 @@ it leaves room for re-runs and small edits, yet a model annotated at the
 wrong corner (30 % or more away) or from the schematic (21 % away) fails,
 and so do the bad cases (data inverted: the bench cell is written the
 wrong way; T_LOW doubled: +100 %).
+
+## 7. Layout (issue 5)
+
+Source: `reference/layout/gen_layout.tcl` (a Magic Tcl generator using
+`tools/magic/mdraw.tcl` and `tools/magic/mcol.tcl`; it reads the sizes from
+`reference/draw.tcl`), output `reference/layout/write_driver.mag`.  The
+devices and sizes are the schematic's (nf = 1 each); nothing was resized.
+
+**Pitch.** The cell is one bitcell column wide, **3.98 µm**
+(`labs/lab5_slice/reference/PITCH.md`), by 9.94 µm (FIXED_BBOX).  metal2
+runs through the whole height where the array has it: VSS at x = 0 and
+3.98, **BL at x = 0.485, BLB at x = 3.495** (the array's bitlines land on the
+cell's BL/BLB pins), VDD at x = 1.99.  The WE rail (bottom) and the VDD
+rail (top) are metal1 across the pitch, so mirrored neighbours join them;
+D is a metal1 pin inside the cell (one per column).  Other geometry keeps
+0.35 µm from the top and bottom edges.
+
+**Floorplan.** All gates vertical (W along y).  One p+ ring (VSS) holds the
+pull-down chain `[BL] MN_BLE(WE) – MN_BLD(DB) [VSS] MN_BBD(D) – MN_BBE(WE)
+[BLB]`, whose series nodes nbl/nblb are shared diffusion without a contact,
+and above it the inverter's nfet `[VSS] D [DB]`, whose gate is the same
+poly line as MN_BBD's.  An n+ ring (VDD) above holds the inverter's pfet.
+The chain's VSS column is strapped in metal1 down to a metal1 rail over the
+ring's bottom side, tied to both VSS met2 lines; WE leaves the ring in
+metal2 (x = 1.2) to its rail, so that rail stays whole.  A first version
+took VSS through the ring's li (several hundred Ω of li between the stack's
+source and the VSS lines): the
+write at ss −40 °C, 1.08 V then left the written node at 0.116 V (> 10 % of
+VDD) and lost wr_trip there; with the metal1 rail the shortest resistor
+path from the stack's source to the VSS port is 56 Ω.
+
+The kit holds a cell of the same name (`sky130_sram_macros/mag/
+write_driver.mag`): the generator sets Magic's search path to its own folder
+before it creates the cell, so the kit's cell is never opened (see the
+report to the lead for the grader's side).
+
+**Checks (the grader's flow, `bin/mice grade 3 … --corners full`).**
+Magic drc(full) 0 errors, KLayout sky130A_mr.drc 0; netgen: circuits match
+uniquely, 0 property errors, 6 pins equal by name; rule script: 6 devices,
+all in their ring, lvt only, pfet L = 0.35.
+
+**Schematic against extracted (R+C), nine points:**
+
+| corner | tt −40 | tt 27 | tt 85 | ss −40 | ss 27 | ss 85 | ff −40 | ff 27 | ff 85 |
+|---|---|---|---|---|---|---|---|---|---|
+| t_low schematic (ps) | 101 | 116 | 130 | 125 | 145 | **163** | 79 | 91 | 103 |
+| t_low extracted (ps) | 127 | 146 | 163 | 157 | 179 | **200** | 102 | 117 | 131 |
+
+| ss, 1.08 V | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| wr_trip schematic (ps) | **391** | 378 | 381 |
+| wr_trip extracted (ps) | **393** | 381 | 387 |
+
+Worst corners: t_low at ss 85 °C, 163 ps schematic, 200 ps extracted (limit
+500 ps, 60 % margin); wr_trip at ss −40 °C, 1.08 V, 391 / 393 ps (limit
+500 ps, 21 % margin).  The tightest point after extraction is wr_trip's
+hold condition at ss −40 °C, 1.08 V: the node written low ends its step at
+0.093 V (schematic 0.077 V) against 0.108 V.  The R+C netlist counts each
+net's coupling capacitance twice (lab 2's hand analysis, section 8); the
+figures above are the grader's and include that excess.
+
+The schematic-level proof case `weak_write_nfet` still loses wr_trip at the
+three ss 1.08 V points and t_low at ss 85 °C (718 ps); it now also fails LVS
+(its layout keeps the 2 µm device).

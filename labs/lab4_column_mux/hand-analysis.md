@@ -6,10 +6,19 @@ transmission gates while SELc is high (SELBc low).
 
 | device (c = 0..3) | type | W/L (µm) | between, gate |
 |---|---|---|---|
-| MP_Tc | pfet_01v8_lvt | 2.0 / 0.35 | BLc – SN, SELBc |
+| MP_Tc | pfet_01v8_lvt | 5.0 / 0.35, nf = 2 | BLc – SN, SELBc |
 | MN_Tc | nfet_01v8_lvt | 0.42 / 0.15 | BLc – SN, SELc |
-| MP_Cc | pfet_01v8_lvt | 2.0 / 0.35 | BLBc – SNB, SELBc |
+| MP_Cc | pfet_01v8_lvt | 5.0 / 0.35, nf = 2 | BLBc – SNB, SELBc |
 | MN_Cc | nfet_01v8_lvt | 0.42 / 0.15 | BLBc – SNB, SELc |
+
+**Revision (layout, issue 5):** the pass pfets were 2.0 µm (nf = 1) at the
+first milestone.  After parasitic extraction (section 8) the sense nodes
+carry about twice the capacitance the schematic sees, and with 2 µm pfets
+t_mux rose to 129 ps at ss 85 °C, over its 100 ps limit.  They are now
+5.0 µm in two fingers of 2.5 µm sharing the SN/SNB drain (the schematic
+carries W = 5, nf = 2, as the layout).  Sections 2 to 4 keep their
+derivations, done with 2 µm; their simulated tables are re-measured.  The
+limits are unchanged.
 
 A read happens near VDD, where the pfet conducts and the nfet (gate at VDD,
 source and drain near VDD) is off; the pfet carries the read, the nfet only
@@ -60,7 +69,9 @@ threshold, so the low sense node trails its bitline (BL 0.31 V).
 
 | corner | tt −40 | tt 27 | tt 85 | ss −40 | ss 27 | ss 85 | ff −40 | ff 27 | ff 85 |
 |---|---|---|---|---|---|---|---|---|---|
-| v_sense (mV) | 1351 | 1249 | 1063 | 1086 | 904 | **764** | 1368 | 1265 | 1144 |
+| v_sense (mV), pfets 2 µm (first milestone) | 1351 | 1249 | 1063 | 1086 | 904 | 764 | 1368 | 1265 | 1144 |
+| v_sense (mV), pfets 5 µm nf 2, schematic | 1218 | 1014 | 790 | 754 | 672 | **612** | 1326 | 1182 | 965 |
+| v_sense (mV), pfets 5 µm nf 2, extracted | 748 | 670 | 594 | 484 | 476 | **442** | 1064 | 886 | 716 |
 
 **Limit: the brief's 100 mV at 1 ns is confirmed at all nine points**, by
 7.6× at the worst.  It is not revised: it is the brief's figure, and it
@@ -89,6 +100,10 @@ bitline takes ≈ 30 ps and the lag is ≈ 25 ps.  Simulated:
 | bitline pair to 100 mV (ps) | 66 | 70 | 78 | 88 | 93 | **100** | 54 | 60 | 66 |
 | sense nodes to 100 mV (ps) | 108 | 122 | 149 | 143 | 153 | 172 | 89 | 110 | 139 |
 | t_mux = lag (ps) | 42 | 52 | 71 | 55 | 60 | 72 | 35 | 51 | **74** |
+| t_mux (ps), pfets 5 µm nf 2, schematic | 30 | 37 | 51 | 37 | 41 | 49 | 26 | 38 | **62** |
+| t_mux (ps), pfets 5 µm nf 2, extracted | 59 | 67 | 82 | 73 | 78 | 86 | 51 | 64 | **90** |
+
+(The first three rows are the first milestone's, 2 µm pfets.)
 
 The hand estimate is about half the simulated lag, and it misses the
 temperature trend (85 °C is worst in every process, ff 85 the worst
@@ -100,8 +115,8 @@ is not a free fix for the same reason.
 
 Limit: **100 ps at every point** — the mux may add at most the bitline pair's
 own time to 100 mV at the slowest corner (100 ps at ss 85 °C), i.e. at most
-double the time to sense.  The reference passes with 26 % margin (74 ps at
-ff 85).  The limit is not between the reference and the bad case at any
+double the time to sense.  The reference passes with 10 % margin after
+extraction (90 ps at ff 85 °C; 62 ps on the schematic).  The limit is not between the reference and the bad case at any
 one point by design: it is the bitline's own figure, rounded.
 
 ## 5. Monte Carlo (mismatch)
@@ -112,52 +127,98 @@ t_mux, each needing 100 % of the samples to pass (30 of 30).  Mismatch acts
 on every lvt device of the deck: the bench cells (read current), the mux,
 the bench drivers.  Reference, seeds 1..30 (N = 30):
 
-| row | mean | σ | worst | yield |
-|---|---|---|---|---|
-| v_sense (mV) | 1220 | 21.5 | 1155 | 30/30 |
-| t_mux (ps) | 52.8 | 0.73 | 54.4 | 30/30 |
+| row | view | mean | σ | worst | yield |
+|---|---|---|---|---|---|
+| v_sense (mV) | schematic, pfets 2 µm (first milestone) | 1220 | 21.5 | 1155 | 30/30 |
+| t_mux (ps) | schematic, pfets 2 µm (first milestone) | 52.8 | 0.73 | 54.4 | 30/30 |
+| v_sense (mV) | schematic, pfets 5 µm nf 2 | 954 | 44.7 | 833 | 30/30 |
+| t_mux (ps) | schematic, pfets 5 µm nf 2 | 37.1 | 0.25 | 37.7 | 30/30 |
+| v_sense (mV) | extracted layout | 647 | 22.8 | 589 | 30/30 |
+| t_mux (ps) | extracted layout | 67.7 | 0.74 | 69.7 | 30/30 |
 
 σ of v_sense follows the cell's read current (PG and PD mismatch), as
-expected; the mux lag barely moves (its pfets are 2 µm wide and the lag is
-an RC, not a threshold race).
+expected; the mux lag barely moves (its pfets are wide and the lag is an
+RC, not a threshold race).
 
 ## 6. Bad cases
 
-- `weak_mux_pfet`: MP_T0 (column 0's BL-side pass pfet) cut from 2 µm to
-  0.42 µm.  R rises 4.8×, τ ≈ 130 ps at tt.  Simulated: t_mux 100 (tt −40,
+- `weak_mux_pfet`: MP_T0 (column 0's BL-side pass pfet) cut to one finger
+  of the minimum 0.42 µm.  First milestone (from 2 µm): t_mux 100 (tt −40,
   fails by a hair), 122 (tt 27), 161 (tt 85), 138/152/181 (ss), 111/151
-  (ff 27/85) ps — it fails t_mux at eight points and passes only at ff −40
-  (81 ps).  MC at tt_mm 27: t_mux mean 122 ps, σ 3.1 ps, worst 130 ps,
-  **yield 0/30**; v_sense still passes everywhere (≥ 760 mV): the brief's row
-  alone cannot see this fault.
+  (ff 27/85) ps — it failed t_mux at eight points and passed only at ff −40
+  (81 ps).  Now (from 5 µm, short corners): t_mux 162 (tt 27), 242 (ss 85),
+  194 (ff 85) ps; MC at tt_mm 27: t_mux mean 161 ps, σ 4.0 ps, worst 173 ps,
+  **yield 0/30**; v_sense still passes (MC worst 880 mV): the brief's row
+  alone cannot see this fault.  The case is a schematic-only change, so it
+  also fails LVS (1 property error) and its extracted view passes.
 - `swapped_select`: column 0's and 1's select gates swapped inside the cell.
   The first read shows the wrong sign; the online constraint stops every
-  run there, and both rows are lost at every point.
+  run there, and both rows are lost at every point (schematic view; the
+  layout is unchanged, so the case also fails LVS).
 
 ## 7. Short corner set
 
 v_sense is worst at ss 85 °C, t_mux at ff 85 °C (ss 85 °C within 2 ps):
-`short` = {tt 27, ss 85, ff 85}.
+`short` = {tt 27, ss 85, ff 85}.  With the 5 µm pfets this still holds on
+both views (schematic t_mux 62 ps at ff 85 against 49 at ss 85; extracted
+90 against 86).
 
-## Behavioural model and its tolerance
+## 8. Layout (issue 5)
 
-`reference/colmux4.v` passes the selected column's bitline values to SN/SNB
-a delay `T_MUX` later (no or several columns selected: the sense nodes are
-let go); `T_MUX` is written in by back-annotation from the circuit
-(`lib/mice/verilog.tcl`, `annotate`), never typed in. The grader drives it
-in Icarus with this lab's stimulus and digital renderings of the bench's
-precharge, wordline and cells from the same step keys, reads
-`extract.meas` over its events (the differentials are 0 or ±VDD there) and
-compares, at tt 27 °C with the extracted layout (the schematic while the
-lab has none): the sign of SN − SNB at TM and every event window
-(`model_function`), and t_mux within ±15 % (`model_t_mux`). v_sense is an
-analog figure (the model swings the full VDD): only its sign is compared.
+Source: `reference/layout/gen_layout.tcl` (a Magic Tcl generator using
+`tools/magic/mdraw.tcl` and `tools/magic/mcol.tcl`; it reads the sizes,
+including the pfets' nf, from `reference/draw.tcl`), output
+`reference/layout/colmux4.mag`.
 
-Measured for the annotation (run of 2026-12-16, extracted view of the
-layout with 5 um pass pfets, short corners): t_mux 67.3 ps at tt 27 °C,
-85.8 ps at ss 85 °C (+27 %), 90.0 ps at ff 85 °C (+34 %, this row's slowest
-point, section 7); the schematic gives 36.6 ps at tt, 46 % below the
-extracted figure. Why ±15 %: it leaves room for re-runs (the figures
-repeat) and small edits, yet a model annotated at another corner (27 % or
-more away) or from the schematic fails, and so do the bad cases (columns 0
-and 1 swapped: the sense nodes get the wrong sign; T_MUX doubled: +100 %).
+**Pitch.** Four bitcell columns, **4 × 3.98 = 15.92 µm** wide
+(`labs/lab5_slice/reference/PITCH.md`), 10.85 µm tall (FIXED_BBOX),
+neighbour columns mirrored in x as in the array.  The bitlines come in on
+metal2 from the top edge where the array has them: **BL0/BLB0 at x = 0.485 /
+3.495, BL1/BLB1 at 7.475 / 4.465, BL2/BLB2 at 8.445 / 11.455, BL3/BLB3 at
+15.405 / 12.425**; VDD (x = 1.99 of each column) and VSS (column edges)
+come in on metal2 from the top edge too and tie the rings.  SN and SNB are
+metal1 lines across the four columns; SELc and SELBc are metal2 pins at the
+bottom edge of column c.
+
+**Floorplan.** Per column, bottom to top: a p+ ring (VSS) with MN_T
+`[BL | SEL | SN]`; the SN line; an n+ ring (VDD) with MP_T `[BL | SELB | SN
+| SELB | BL]` and MP_C `[BLB | SELB | SNB | SELB | BLB]`; the SNB line; a p+
+ring with MN_C `[SNB | SEL | BLB]`.  Every gate is horizontal (W along x),
+so each device's drain and source are horizontal contact rows: the SN/SNB
+lines reach them with short risers (metal1 to the nfets, metal2 to the
+pfets' middle rows), and the BL rows leave to the left onto the BL line,
+the BLB rows to the right.  A first layout with vertical gates ran the SN
+and SNB straps side by side through both rings (7 fF of wire per sense
+node in the C netlist, 1.3 fF of it SN–SNB coupling); this one has 7.8 fF
+per sense node with the larger pfets, 0.03 fF of it SN–SNB.
+
+**Checks (the grader's flow, `bin/mice grade 4 … --corners full`).**
+Magic drc(full) 0 errors, KLayout sky130A_mr.drc 0; netgen: circuits match
+uniquely (the layout's two fingers of each pass pfet merge into W = 5),
+0 property errors, 20 pins equal by name; rule script: 24 devices (16
+schematic devices, the pfets as two fingers), all in their rings, lvt only,
+pfet L = 0.35.
+
+**Schematic against extracted (R+C), worst corners** (nine points in
+sections 3 and 4, MC in section 5):
+
+| row | limit | worst point | schematic | extracted | margin (extracted) |
+|---|---|---|---|---|---|
+| v_sense | ≥ 100 mV | ss 85 °C | 612 mV | 442 mV | 342 % |
+| t_mux | ≤ 100 ps | ff 85 °C | 62 ps | 90 ps | 10 % |
+| MC t_mux, tt_mm 27 °C | 30/30 ≤ 100 ps | worst sample | 37.7 ps | 69.7 ps | 30/30 |
+
+The sense nodes are what the extraction changes: their wire (the 15.92 µm
+line, risers, contact rows) and the drain junctions add to the bench's
+7.1 fF, and the R+C netlist counts each net's coupling capacitance twice
+(lab 2's hand analysis, section 8): SN totals 7.8 fF of parasitic C in the
+C-only netlist and 14.1 fF in the R+C one.  The grader uses the R+C
+netlist; the pfets were sized to pass with it.  Note also that the bench's
+3.2 fF "data line across the mux's four columns" (section 1) is drawn in
+this layout (the SN/SNB lines), so the extracted view counts it twice.
+
+**Bad layout case** (`tests/cases/gen_lab234_layout_faults.tcl`):
+`spacing_cut` widens column 0's metal2 SN riser by 0.06 µm towards the BL0
+line (spacing 0.155 → 0.095 µm, met2.2 0.14).  Graded (short corners):
+**DRC fails** (Magic 8 errors, KLayout 1), LVS and rules pass, every row
+passes on both views: it loses exactly the DRC marks.
