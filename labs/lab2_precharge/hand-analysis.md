@@ -218,17 +218,19 @@ all in their ring, lvt only, pfet L = 0.35.
 drain junctions (the schematic netlist carries no AD/AS), about 2 fF of
 wire on each bitline (the BL/BLB metal2 through the cell, the straps and
 their coupling to VDD and PCHB) and some 100 Ω in the source, drain and
-gate connections.  Measured on the 2.5 µm pair at ss 85 °C: junctions
-alone −0.4 % of VDD (v_pch 96.8 % with the devices' AD/AS only), wire C
-−1.4 % (95.4 %, C-only netlist), R and the R+C netlist's capacitance
-−2.0 % (93.5 %).  Part of the last step is not physical: the R+C netlist
-counts each node's coupling capacitance twice (see the note below).
+gate connections.  Measured on the 2.5 µm pair at ss 85 °C, v_pch: 96.4 %
+on the schematic, 96.8 % with the extracted devices alone (their AD/AS, no
+wire), 95.4 % with all wire capacitance (C-only netlist), 93.5 % with R+C.
+Part of the last step is not physical: the R+C netlist counts each node's
+coupling capacitance twice (see the note below).
 
 **Note on the R+C netlist** (lib/mice/physical.tcl, reported to the lead):
 the capacitance that `extresist` distributes over a net's resistor nodes
 equals the net's total *coupling* capacitance, and `ext2spice` writes the
-coupling capacitors as well, so coupling is counted twice.  Here BL totals
-3.5 fF in the R+C netlist against 2.1 fF in the C-only one.  The figures
+coupling capacitors as well, so coupling is counted twice.  Here (3.5 µm
+pair) BL totals 3.91 fF in the R+C netlist against 2.32 fF in the C-only one:
+0.74 fF to the substrate plus 1.59 fF of coupling, and the R+C netlist's
+extra 1.59 fF is exactly the coupling sum again.  The figures
 above are the grader's (R+C) and so include that excess; the 3.5 µm pair
 was chosen to pass with it.
 
