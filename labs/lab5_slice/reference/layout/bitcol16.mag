@@ -1,0 +1,79 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797395302
+<< checkpaint >>
+rect -1293 -1260 2089 5916
+use bitcell  r0
+timestamp 1797386726
+transform 1 0 0 0 1 216
+box -33 -61 829 325
+use bitcell  r1
+timestamp 1797386726
+transform 1 0 0 0 -1 744
+box -33 -61 829 325
+use bitcell  r2
+timestamp 1797386726
+transform 1 0 0 0 1 744
+box -33 -61 829 325
+use bitcell  r3
+timestamp 1797386726
+transform 1 0 0 0 -1 1272
+box -33 -61 829 325
+use bitcell  r4
+timestamp 1797386726
+transform 1 0 0 0 1 1272
+box -33 -61 829 325
+use bitcell  r5
+timestamp 1797386726
+transform 1 0 0 0 -1 1800
+box -33 -61 829 325
+use bitcell  r6
+timestamp 1797386726
+transform 1 0 0 0 1 1800
+box -33 -61 829 325
+use bitcell  r7
+timestamp 1797386726
+transform 1 0 0 0 -1 2328
+box -33 -61 829 325
+use bitcell  r8
+timestamp 1797386726
+transform 1 0 0 0 1 2328
+box -33 -61 829 325
+use bitcell  r9
+timestamp 1797386726
+transform 1 0 0 0 -1 2856
+box -33 -61 829 325
+use bitcell  r10
+timestamp 1797386726
+transform 1 0 0 0 1 2856
+box -33 -61 829 325
+use bitcell  r11
+timestamp 1797386726
+transform 1 0 0 0 -1 3384
+box -33 -61 829 325
+use bitcell  r12
+timestamp 1797386726
+transform 1 0 0 0 1 3384
+box -33 -61 829 325
+use bitcell  r13
+timestamp 1797386726
+transform 1 0 0 0 -1 3912
+box -33 -61 829 325
+use bitcell  r14
+timestamp 1797386726
+transform 1 0 0 0 1 3912
+box -33 -61 829 325
+use bitcell  r15
+timestamp 1797386726
+transform 1 0 0 0 -1 4440
+box -33 -61 829 325
+use array_tap  tb
+timestamp 1797395302
+transform 1 0 0 0 1 0
+box -33 0 829 216
+use array_tap  tt
+timestamp 1797395302
+transform 1 0 0 0 -1 4656
+box -33 0 829 216
+<< end >>
