@@ -22,6 +22,8 @@
 #                    gate leakage only): the equaliser barely conducts and
 #                    t_eq fails there at tt 27 C (308 ps) and ss 85 C (the
 #                    split does not close in the pulse); ff -40 C passes.
+#                    The reference's behavioural model (annotated 174 ps)
+#                    then no longer matches the circuit: model_t_eq fails.
 # Lab 4 (column mux)
 #   spacing_cut      the brief's case: column 0's metal2 SN riser widened
 #                    by 0.06 um towards the BL0 line, cutting their spacing
@@ -76,7 +78,7 @@ magic_edit $lay [join [list "load precharge" [box $gx1 $c1 $gx2 $c2] "erase poly
 mutate::expect $d {
     lab 2
     verdict graded
-    fails {extracted {t_eq}}
+    fails {extracted {t_eq} model {model_t_eq}}
     lose_at_least {{extracted t_eq {tt_27C_1p2V ss_85C_1p2V}}}
     checks_fail {lvs}
 }
