@@ -335,6 +335,15 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
     foreach f [list $lvs $pc $prc] {
         if {[file exists $f]} { fix_netlist $f $flatname $cell $ports }
     }
+    # extresist's distributed node capacitances already hold each net's
+    # coupling to other nets, which ext2spice writes again as coupling
+    # capacitors: take it out once, and check every net's total against
+    # the C-only netlist.  A netlist that still disagrees is not used.
+    set rc_note ""
+    if {[file exists $prc] && [file exists $pc]} {
+        set rc_note [undouble_coupling $prc $pc]
+        if {$rc_note ne ""} { file rename -force $prc $prc.rejected }
+    }
     set lp [spice_ports $lvs $cell]
     if {$trouble ne "" || ![file exists $lvs]} {
         if {$trouble eq ""} { set trouble "Magic extraction of $magdir/$cell.mag wrote no netlist (log $log)" }
@@ -345,7 +354,114 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
     return [dict create pass [expr {$ndev > 0}] lvs $lvs \
         pex_c [expr {[file exists $pc] ? $pc : ""}] pex_rc [expr {[file exists $prc] ? $prc : ""}] \
         ports $lp devices $ndev log $log seconds $secs \
-        message [expr {$ndev > 0 ? "extracted $ndev devices from $cell" : "no device extracted from $magdir/$cell.mag"}]]
+        message [expr {$ndev > 0 ? "extracted $ndev devices from $cell$rc_note" : "no device extracted from $magdir/$cell.mag"}]]
+}
+
+# Ground of the course's cells: the substrate is tied to VSS.
+proc mice::physical::cap_value {v} {
+    set v [string tolower $v]
+    foreach {suf m} {f 1e-15 p 1e-12 a 1e-18 n 1e-9} {
+        if {[string match *$suf $v]} { return [expr {[string range $v 0 end-1] * $m}] }
+    }
+    return [expr {double($v)}]
+}
+
+# The net a node belongs to: extresist's sub-nodes are NET.nK / NET.tK
+# (and lose the '#' Magic puts on generated net names).
+proc mice::physical::net_of {node} { string trimright [regsub {\.[nt][0-9]+$} $node {}] # }
+
+# Per-net total capacitance of a netlist (every C line, both ends).
+proc mice::physical::net_caps {text} {
+    set tot {}
+    foreach line [split $text \n] {
+        if {![string match -nocase {c*} $line] || [llength $line] != 4} continue
+        lassign $line n a b v
+        set v [cap_value $v]
+        foreach x [list $a $b] { dict set tot [net_of $x] [expr {([dict exists $tot [net_of $x]] ? [dict get $tot [net_of $x]] : 0.0) + $v}] }
+    }
+    return $tot
+}
+
+# Make each net's total capacitance in the R+C netlist PRC equal to the
+# C-only extraction PC.  extresist's distributed node capacitances (sub-node
+# to VSS) already hold the net's coupling to other nets, which ext2spice
+# also writes as coupling capacitors, so a net is counted up to twice (and
+# some nets come out short).  Each net's difference is put on its
+# distributed capacitances in proportion (the R network and every coupling
+# capacitor stay as they are), then on its lumped capacitance to VSS.  Rewrites PRC; returns "" when every net then agrees within 2 %
+# (or 0.05 fF), else a note naming the nets that do not.
+proc mice::physical::undouble_coupling {prc pc {gnd VSS}} {
+    set lines [split [string map {"\n+" " "} [slurp $prc]] \n]
+    set want [net_caps [string map {"\n+" " "} [slurp $pc]]]
+    set got [net_caps [join $lines \n]]
+    # Distributed (sub-node to ground) and lumped (net to ground) per net.
+    set dist {}; set lump {}
+    foreach line $lines {
+        if {![string match -nocase {c*} $line] || [llength $line] != 4} continue
+        lassign $line n a b v
+        foreach x [list $a $b] y [list $b $a] {
+            if {$y ne $gnd || $x eq $gnd} continue
+            set net [net_of $x]
+            set which [expr {$net ne $x ? "dist" : "lump"}]
+            dict set $which $net [expr {([dict exists [set $which] $net] ? [dict get [set $which] $net] : 0.0) + [cap_value $v]}]
+        }
+    }
+    set fd {}; set fl {}; set extra {}
+    dict for {net c} $want {
+        if {$net eq $gnd || ![dict exists $got $net]} continue
+        set delta [expr {$c - [dict get $got $net]}]
+        if {abs($delta) < 1e-21} continue
+        set d [expr {[dict exists $dist $net] ? [dict get $dist $net] : 0.0}]
+        set l [expr {[dict exists $lump $net] ? [dict get $lump $net] : 0.0}]
+        # The distributed part takes the correction first, then the lumped.
+        set nd [expr {$d > 0 ? max(0.0, $d + $delta) : 0.0}]
+        set rest [expr {$delta - ($nd - $d)}]
+        if {$d > 0} { dict set fd $net [expr {$nd / $d}] }
+        if {$rest != 0} {
+            if {$l > 0} {
+                set nl [expr {max(0.0, $l + $rest)}]
+                dict set fl $net [expr {$nl / $l}]
+            } elseif {$rest > 0} {
+                dict set extra $net $rest
+            }
+        }
+    }
+    set out {}
+    foreach line $lines {
+        if {[string match -nocase {c*} $line] && [llength $line] == 4} {
+            lassign $line n a b v
+            foreach x [list $a $b] y [list $b $a] {
+                if {$y ne $gnd || $x eq $gnd} continue
+                set net [net_of $x]
+                set f [expr {$net ne $x ? $fd : $fl}]
+                if {[dict exists $f $net]} {
+                    set line "$n $a $b [format %.6g [expr {[cap_value $v] * [dict get $f $net]}]]"
+                }
+                break
+            }
+        }
+        lappend out $line
+    }
+    # A net with no capacitance to VSS of its own gets one, at its name.
+    set i 0
+    set tail {}
+    dict for {net v} $extra { lappend tail [format "Cmice_%d %s %s %.6g" [incr i] $net $gnd $v] }
+    if {[llength $tail]} {
+        set e [lsearch -regexp $out {^\.ends}]
+        set out [linsert $out $e {*}$tail]
+    }
+    set text [join $out \n]
+    spit $prc $text
+    # The guard: every net's total C now equals the C-only extraction's.
+    set got [net_caps $text]
+    set bad {}
+    dict for {net c} $want {
+        if {$net eq $gnd} continue
+        set g [expr {[dict exists $got $net] ? [dict get $got $net] : 0.0}]
+        if {abs($g - $c) > max(0.02 * abs($c), 0.05e-15)} { lappend bad [format "%s %.3g fF (C-only %.3g fF)" $net [expr {$g * 1e15}] [expr {$c * 1e15}]] }
+    }
+    if {![llength $bad]} { return "" }
+    return "; R+C netlist rejected, its net capacitances disagree with the C-only extraction: [join [lrange $bad 0 4] {, }]"
 }
 
 # --------------------------------------------------------------------- LVS
