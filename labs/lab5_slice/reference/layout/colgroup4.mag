@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395302
+timestamp 1797396689
 << checkpaint >>
 rect 2324 5916 4944 6816
 rect -1293 5910 4944 5916
@@ -339,23 +339,23 @@ rect 2416 -6052 3156 -5996
 rect 3212 -6052 3784 -5996
 rect -60 -6074 3784 -6052
 use ctrl_buf  cbuf
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 0 0 1 -7206
 box -36 0 896 2032
 use bitcol16  col0
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 0 0 1 0
 box -33 0 829 4656
 use bitcol16  col1
-timestamp 1797395302
+timestamp 1797396689
 transform -1 0 1592 0 1 0
 box -33 0 829 4656
 use bitcol16  col2
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 1592 0 1 0
 box -33 0 829 4656
 use bitcol16  col3
-timestamp 1797395302
+timestamp 1797396689
 transform -1 0 3184 0 1 0
 box -33 0 829 4656
 use colmux4  mux

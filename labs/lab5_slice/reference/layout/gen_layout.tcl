@@ -782,6 +782,11 @@ proc draw_slice {ybt} {
         PIN $n $l [expr {$xh+$x1}] [expr {$yh+$y1}] [expr {$xh+$x2}] [expr {$yh+$y2}]
     }
     PIN VSS metal3 $x0 $ys1 [expr {$x0+1.0}] $ys2
+    # the header's drain, the supply of everything else: an internal net,
+    # named in the top cell (not a port) so that every extraction calls it
+    # VVDD
+    mdraw::box_um $x0 $yv1 $x1 $yv2
+    label VVDD c metal3
     save slice16x16
     select top cell
     set b [box values]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395303
+timestamp 1797396689
 << checkpaint >>
 rect 3111 6816 11861 7879
 rect -3967 5794 16700 6816
@@ -1326,23 +1326,23 @@ timestamp 1797387725
 transform 1 0 -4178 0 1 -5888
 box -24 0 3574 10422
 use colgroup4  xg0
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 0 0 1 0
 box -60 -7506 3804 5556
 use colgroup4  xg1
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 3784 0 1 0
 box -60 -7506 3804 5556
 use colgroup4  xg2
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 7568 0 1 0
 box -60 -7506 3804 5556
 use colgroup4  xg3
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 11352 0 1 0
 box -60 -7506 3804 5556
 use sleep_header  xhdr
-timestamp 1797395302
+timestamp 1797396689
 transform 1 0 4571 0 1 5656
 box -200 60 6030 963
 << labels >>
@@ -1412,4 +1412,5 @@ rlabel metal2 4371 6559 4423 6619 0 SLEEP
 port 32 nsew
 rlabel metal3 -2707 5096 -2507 5296 0 VSS
 port 33 nsew
+rlabel metal3 -2707 5356 -200 5556 0 VVDD
 << end >>
