@@ -163,6 +163,29 @@ v_sense is worst at ss 85 °C, t_mux at ff 85 °C (ss 85 °C within 2 ps):
 both views (schematic t_mux 62 ps at ff 85 against 49 at ss 85; extracted
 90 against 86).
 
+## Behavioural model and its tolerance
+
+`reference/colmux4.v` passes the selected column's bitline values to SN/SNB
+a delay `T_MUX` later (no or several columns selected: the sense nodes are
+let go); `T_MUX` is written in by back-annotation from the circuit
+(`lib/mice/verilog.tcl`, `annotate`), never typed in. The grader drives it
+in Icarus with this lab's stimulus and digital renderings of the bench's
+precharge, wordline and cells from the same step keys, reads
+`extract.meas` over its events (the differentials are 0 or ±VDD there) and
+compares, at tt 27 °C with the extracted layout (the schematic while the
+lab has none): the sign of SN − SNB at TM and every event window
+(`model_function`), and t_mux within ±15 % (`model_t_mux`). v_sense is an
+analog figure (the model swings the full VDD): only its sign is compared.
+
+Measured for the annotation (run of 2026-12-16, extracted view of the
+layout with 5 um pass pfets, short corners): t_mux 67.3 ps at tt 27 °C,
+85.8 ps at ss 85 °C (+27 %), 90.0 ps at ff 85 °C (+34 %, this row's slowest
+point, section 7); the schematic gives 36.6 ps at tt, 46 % below the
+extracted figure. Why ±15 %: it leaves room for re-runs (the figures
+repeat) and small edits, yet a model annotated at another corner (27 % or
+more away) or from the schematic fails, and so do the bad cases (columns 0
+and 1 swapped: the sense nodes get the wrong sign; T_MUX doubled: +100 %).
+
 ## 8. Layout (issue 5)
 
 Source: `reference/layout/gen_layout.tcl` (a Magic Tcl generator using
