@@ -34,6 +34,9 @@ proc snapshot {dir} {
     return $out
 }
 set before [snapshot $ref]
+# the wordline pfet's width as drawn (sizes.tcl); lvs_resized_only narrows it by 0.5 um
+source [file join $ref sizes.tcl]
+set wpwl [dict get $sizes row_driver wpwl]
 
 # --- schematic netlist of the reference (xschem, LVS form) into $tmp/sch,
 # run in a copy of the .sch/.sym files as the grader does
@@ -153,7 +156,7 @@ test sharp-drc {metal spacing cut: DRC fails (Magic and KLayout), LVS and rules 
 test sharp-property {layout-only resize: DRC clean, topology and pins match, property errors only} -body {
     set l [R lvs_resized_only lvs]
     list [R lvs_resized_only drc pass] [dict get $l match] [dict get $l pin_errors] [dict get $l property_errors] \
-        [string match "*WL5*w=2 vs *w=2.5" [lindex [dict get $l property_details] 0]]
+        [string match "*WL5*w=[expr {$::wpwl - 0.5}] vs *w=$::wpwl" [lindex [dict get $l property_details] 0]]
 } -result {1 1 {} 1 1}
 
 test sharp-pins {label swap: DRC clean, netlists match, 0 property errors, the two pins named} -body {

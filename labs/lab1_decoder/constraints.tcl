@@ -12,7 +12,7 @@ def {
     devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
     tstep   10p
     timeout 900
-    short   {{tt 27} {ss 85} {ff -40}}
+    short   {{tt 27} {ss 85} {ff 85}}
     layout  1
 }
 

@@ -36,7 +36,10 @@ proc edit {file old new} {
 proc append_line {file line} { mutate::spit $file "[mutate::slurp $file]\n$line\n" }
 
 set rd {[file join $d row_driver.sch]}
-set wl {name=MP_WL L=0.35 W=2.5}
+# the wordline pfet's attributes as the reference draws them (sizes.tcl)
+if {![regexp {name=MP_WL L=0.35 W=[0-9.]+} [mutate::slurp [file join $ref row_driver.sch]] wl]} {
+    error "MP_WL not found in the reference row_driver.sch"
+}
 
 # ---- code execution and SPICE injection ---------------------------------
 case tcleval_writes_file {row_driver.sch:\d+: contains 'tcleval'} "
@@ -139,8 +142,8 @@ case undefined_cell {uses symbol 'ghost.sym', which is not in the submission} {
     append_line [file join $d decoder4to16.sch] {C {ghost.sym} 0 -600 0 0 {name=x99}}
 }
 # ---- hostile layouts ----------------------------------------------------------
-case mag_use_outside {decoder4to16.mag:\d+: uses cell 'predec2to4' from '/tmp/predec2to4'} {
-    edit [file join $d layout decoder4to16.mag] "use predec2to4  xph" "use predec2to4  xph /tmp/"
+case mag_use_outside {decoder4to16.mag:\d+: uses cell 'pd_gate' from '/tmp/pd_gate'} {
+    edit [file join $d layout decoder4to16.mag] "use pd_gate  xpd0\n" "use pd_gate  xpd0 /tmp/\n"
 }
 case mag_gds_property {property GDS_FILE points outside the layout} {
     edit [file join $d layout decoder4to16.mag] "<< end >>" "<< properties >>\nstring GDS_FILE /etc/passwd\n<< end >>"
@@ -151,7 +154,7 @@ case mag_truncated {row_driver.mag: truncated Magic layout} {
     mutate::spit $f [string range $s 0 [expr {[string length $s] / 2}]]
 }
 case mag_unknown_cell {decoder4to16.mag:\d+: uses cell 'nowhere', which is not in the submission} {
-    edit [file join $d layout decoder4to16.mag] "use predec2to4  xph" "use nowhere  xph"
+    edit [file join $d layout decoder4to16.mag] "use pd_gate  xpd0\n" "use nowhere  xpd0\n"
 }
 
 # ---- broken but gradable: the rest of the grade still happens ------------

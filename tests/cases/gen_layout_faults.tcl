@@ -19,7 +19,7 @@
 #   drc_m1_spacing    a channel metal1 jog widened to 0.10 um from its neighbour
 #   lvs_device_open   row 5 wordline pfet (MP_WL) loses its drain contact
 #   lvs_net_short     metal1 bridge between two neighbouring channel jogs
-#   lvs_resized_only  row 5 MP_WL narrowed 2.5 -> 2.0 um in the layout only
+#   lvs_resized_only  row 5 MP_WL narrowed by 0.5 um in the layout only
 #   lvs_pin_swap      labels A0 and A1 swapped on the top cell
 #   rules_ring_removed the p+ guard ring around column B's nfets erased
 #   rules_ring_open   one side of that ring erased (taps remain, ring open)

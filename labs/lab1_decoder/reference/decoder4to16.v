@@ -12,11 +12,11 @@
 // (A = !AB); with an invalid address no wordline rises.
 //
 // MICE-ANNOTATION BEGIN
-// Back-annotated by MiCE (lib/mice/verilog.tcl) 2026-12-16 03:26 UTC
-// from the extracted view of reference, run folder ref1 (2026-12-16, --corners short).
+// Back-annotated by MiCE (lib/mice/verilog.tcl) 2026-12-16 07:22 UTC
+// from the extracted view of reference, run folder ann1 (2026-12-16, --corners short).
 // Delays in ps as (ff:tt:ss); iverilog -Ttyp selects tt 27 C.
-//   T_WL_RISE    574.8:742.0:940.8 from ff_m40C_1p2V:tt_27C_1p2V:ss_85C_1p2V
-//   T_WL_FALL    499.7:636.1:792.0 from ff_m40C_1p2V:tt_27C_1p2V:ss_85C_1p2V
+//   T_WL_RISE    487.1:540.1:671.7 from ff_85C_1p2V:tt_27C_1p2V:ss_85C_1p2V
+//   T_WL_FALL    486.5:547.7:674.7 from ff_85C_1p2V:tt_27C_1p2V:ss_85C_1p2V
 // MICE-ANNOTATION END
 `timescale 1ps/1fs
 module decoder4to16 (
@@ -28,8 +28,8 @@ module decoder4to16 (
     output WL12, output WL13, output WL14, output WL15,
     inout  VDD, inout VSS);
 
-    parameter real T_WL_RISE = (574.8:742.0:940.8);
-    parameter real T_WL_FALL = (499.7:636.1:792.0);
+    parameter real T_WL_RISE = (487.1:540.1:671.7);
+    parameter real T_WL_FALL = (486.5:547.7:674.7);
 
     wire [3:0] a  = {A3, A2, A1, A0};
     wire [3:0] ab = {AB3, AB2, AB1, AB0};
