@@ -95,6 +95,27 @@ test log-2 {a run that never logs done is an error with ngspice's reason} -body 
     list [dict get $r status] [dict get $r message]
 } -result {error {the transient did not converge (timestep too small)}}
 
+# ---- the test suite's ngspice cache (MICE_SIM_CACHE) ----------------------
+
+proc cache_deck {dir token r} {
+    mice::sim::prepare $dir "* cache test\nR1 a 0 $r\nV1 a 0 1\n.control\nop\necho MICE_$token ran\nlet i = -i(V1)\necho MICE_$token meas i \$&i\necho MICE_$token done\nquit\n.endc\n.end\n"
+}
+test cache-1 {a deck run before (another token) reuses its log; a changed deck runs} -body {
+    set save [expr {[info exists ::env(MICE_SIM_CACHE)] ? $::env(MICE_SIM_CACHE) : ""}]
+    set ::env(MICE_SIM_CACHE) [scratch simcache]
+    file delete -force $::env(MICE_SIM_CACHE)
+    cache_deck [scratch c1] tokA 1k
+    cache_deck [scratch c2] tokB 1k
+    cache_deck [scratch c3] tokC 2k
+    set r1 [dict get [mice::sim::run_all [dict create k [dict create dir [scratch c1] token tokA timeout 60]] 1] k]
+    set r2 [dict get [mice::sim::run_all [dict create k [dict create dir [scratch c2] token tokB timeout 60]] 1] k]
+    set r3 [dict get [mice::sim::run_all [dict create k [dict create dir [scratch c3] token tokC timeout 60]] 1] k]
+    if {$save eq ""} { unset ::env(MICE_SIM_CACHE) } else { set ::env(MICE_SIM_CACHE) $save }
+    list [dict get $r1 status] [format %.4g [dict get $r1 measures i]] \
+        [dict get $r2 status] [expr {[dict get $r2 seconds] == 0}] [format %.4g [dict get $r2 measures i]] \
+        [dict get $r3 status] [expr {[dict get $r3 seconds] > 0}] [format %.4g [dict get $r3 measures i]]
+} -result {ok 0.001 ok 1 0.001 ok 1 0.0005}
+
 # ---- the spec table -------------------------------------------------------
 
 test table-1 {a limit that differs from the brief needs a written reason} -body {

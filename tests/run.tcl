@@ -11,6 +11,14 @@ set patterns [expr {[llength $argv] ? $argv : "*"}]
 set files {}
 foreach p $patterns { lappend files {*}[glob -nocomplain -directory $here $p.test] }
 set files [lsort -unique $files]
+# One ngspice cache for the whole run (lib/mice/sim.tcl): a case that shares
+# a view with its reference (a layout fault's schematic, a schematic fault's
+# layout) reuses the reference's runs instead of repeating them.
+if {![info exists env(MICE_SIM_CACHE)]} {
+    set env(MICE_SIM_CACHE) [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mice-simcache-[pid]]
+    set own_cache 1
+}
+file mkdir $env(MICE_SIM_CACHE)
 set passed 0; set failed 0; set skipped 0
 set t0 [clock seconds]
 foreach f $files {
@@ -29,6 +37,7 @@ foreach f $files {
     }
     puts "   ([expr {[clock seconds] - $t1}] s)"
 }
+if {[info exists own_cache]} { file delete -force $env(MICE_SIM_CACHE) }
 puts "tests took [expr {[clock seconds] - $t0}] s"
 set line "$passed passed, $failed failed"
 if {$skipped} { append line ", $skipped skipped" }

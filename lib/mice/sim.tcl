@@ -75,11 +75,31 @@ proc mice::sim::prepare {dir deck} {
 #                      online {...} abort NAME message TEXT log FILE}.
 proc mice::sim::run_all {runs jobs} {
     set tasks {}
+    set done {}
+    set keys {}
+    set cache [expr {[info exists ::env(MICE_SIM_CACHE)] ? $::env(MICE_SIM_CACHE) : ""}]
     dict for {key r} $runs {
-        dict set tasks $key [dict create dir [dict get $r dir] cmd {ngspice -b deck.spice} \
-            timeout [dict get $r timeout] log [file join [dict get $r dir] ngspice.log]]
+        set dir [dict get $r dir]
+        if {$cache ne ""} {
+            set k [cache_key $dir [dict get $r token] [dict get $r timeout]]
+            dict set keys $key $k
+            if {[cache_fetch $cache $k $dir [dict get $r token] code]} {
+                dict set done $key [dict create code $code seconds 0]
+                continue
+            }
+        }
+        dict set tasks $key [dict create dir $dir cmd {ngspice -b deck.spice} \
+            timeout [dict get $r timeout] log [file join $dir ngspice.log]]
     }
-    set done [mice::util::run_parallel $tasks $jobs]
+    set ran [mice::util::run_parallel $tasks $jobs]
+    set done [dict merge $done $ran]
+    if {$cache ne ""} {
+        dict for {key d} $ran {
+            if {[dict get $d code] ni {124 137}} {
+                cache_store $cache [dict get $keys $key] [dict get $runs $key dir] [dict get $runs $key token] [dict get $d code]
+            }
+        }
+    }
     set out {}
     dict for {key r} $runs {
         set d [dict get $done $key]
@@ -88,6 +108,35 @@ proc mice::sim::run_all {runs jobs} {
         dict set out $key $res
     }
     return $out
+}
+
+# The test suite's cache of ngspice runs.  With MICE_SIM_CACHE naming a
+# folder, a run whose deck (its log token aside) and time limit were run
+# before reuses that run's log (re-tokened) and exit code instead of running
+# ngspice again: ngspice is deterministic for a given deck, and the tests
+# grade many cases that share a view with their reference.  Timeouts are not
+# kept (they depend on the load).  Grading never sets it.
+proc mice::sim::cache_key {dir token timeout} {
+    set text [string map [list $token @TOKEN@] [mice::util::slurp [file join $dir deck.spice]]]
+    lindex [exec sha256sum << "timeout $timeout\n$text"] 0
+}
+proc mice::sim::cache_fetch {cache k dir token codevar} {
+    upvar 1 $codevar code
+    set log [file join $cache $k.log]
+    set cf [file join $cache $k.code]
+    if {![file exists $log] || ![file exists $cf]} { return 0 }
+    set code [string trim [mice::util::slurp $cf]]
+    mice::util::spit [file join $dir ngspice.log] [string map [list @TOKEN@ $token] [mice::util::slurp $log]]
+    return 1
+}
+proc mice::sim::cache_store {cache k dir token code} {
+    file mkdir $cache
+    # write then rename: test files run one at a time, but a class is graded in parallel
+    set tmp [file join $cache $k.[pid].[clock microseconds]]
+    mice::util::spit $tmp.log [string map [list $token @TOKEN@] [mice::util::slurp [file join $dir ngspice.log]]]
+    mice::util::spit $tmp.code $code
+    file rename -force $tmp.log [file join $cache $k.log]
+    file rename -force $tmp.code [file join $cache $k.code]
 }
 
 # Read a run's log.  Only token lines count.
