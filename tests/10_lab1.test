@@ -11,15 +11,15 @@ test lab1-ref-1 {the reference scores full marks at nine PVT points} -body {
         [lindex [split [string trim $stdout] \n] end]
 } -result [list 0 graded 1 "marks: [dict get $rep marks total]/[dict get $rep marks total]"]
 
-test lab1-ref-2 {delay rows exist at all nine points, with the brief's 600 ps beside the limit} -body {
+test lab1-ref-2 {delay rows exist at all nine points on both views, with the brief's 600 ps beside the limit} -body {
     set pts {}
     foreach r [dict get $rep rows] {
         if {[dict get $r id] ne "t_wl_rise"} continue
-        lappend pts [dict get $r process]/[dict get $r temp_c]
+        lappend pts [dict get $r view]:[dict get $r process]/[dict get $r temp_c]
         if {[dict get $r brief_limit] != 600} { return "brief_limit [dict get $r brief_limit]" }
     }
     lsort $pts
-} -result [lsort {tt/-40 tt/27 tt/85 ss/-40 ss/27 ss/85 ff/-40 ff/27 ff/85}]
+} -result [lsort [concat {*}[lmap v {schematic extracted} {lmap p {tt/-40 tt/27 tt/85 ss/-40 ss/27 ss/85 ff/-40 ff/27 ff/85} {string cat $v: $p}}]]]
 
 test lab1-ref-3 {grading leaves the submission folder byte-identical} -body {
     expr {[tree_digest $ref] eq $before}

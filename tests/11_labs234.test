@@ -2,15 +2,11 @@
 # short corner sets (tt/27 and two extremes shown to hold each row's worst;
 # lab 3 adds its ss/1.08 V write points, lab 4 its 30-sample Monte Carlo),
 # the references at full marks (schematic and extracted layout, DRC, LVS,
-# rules) and every generated bad case held to its EXPECT file: the
-# schematic-level cases of gen_lab234_cases.tcl and the layout proof cases
-# of gen_lab234_layout_faults.tcl (lab 2 equaliser opened -> LVS, lab 4
-# spacing cut -> DRC).
+# rules).  Their generated bad cases (gen_lab234_cases.tcl and the layout
+# proof cases of gen_lab234_layout_faults.tcl: lab 2 equaliser opened ->
+# LVS, lab 4 spacing cut -> DRC) are held to their EXPECT files once, in
+# 40_proof.test.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-set out [scratch cases]
-exec [info nameofexecutable] [file join $::root tests cases gen_lab234_cases.tcl] $out
-exec [info nameofexecutable] [file join $::root tests cases gen_lab234_layout_faults.tcl] $out
 
 foreach lab {2 3 4} {
     set ref [mice::lab::dir $lab]/reference
@@ -27,12 +23,6 @@ foreach lab {2 3 4} {
     test lab$lab-ref-untouched "grading leaves the lab $lab reference untouched" -body {
         expr {[tree_digest $ref] eq $before}
     } -result 1
-    foreach c [lsort [glob -nocomplain -directory [file join $out lab$lab] -types d *]] {
-        lassign [grade $lab $c --corners short] code crep stdout
-        test lab$lab-case-[file tail $c] "lab $lab case [file tail $c] gets its verdict and loses the marks its EXPECT names" -body {
-            check_case $c $code $crep
-        } -result {}
-    }
 }
 
 cleanupTests

@@ -38,10 +38,11 @@ test lab5-ref-untouched "grading leaves the lab 5 reference untouched" -body {
 } -result 1
 
 set hv [mice::handover::views $lab $ref $rep [scratch grade reference]]
-test lab5-handover "the reference's hand-over views are written and agree (Verilog pins = symbol, model under the lab's stimulus)" -body {
+test lab5-handover "the reference's hand-over views are written and agree (Verilog pins = symbol, model under the lab's stimulus, LEF size = layout, LEF pins = symbol)" -body {
     list [dict get $hv pass] [lsort [dict keys [dict get $hv files]]] [string match "*Verilog port list = symbol pins*" [dict get $hv details]] \
-        [string match "*model reads the pattern back*" [dict get $hv details]]
-} -result {1 {datasheet verilog} 1 1}
+        [string match "*model reads the pattern back*" [dict get $hv details]] \
+        [string match "*= layout bounding box*" [dict get $hv details]] [string match "*LEF pins = symbol pins*" [dict get $hv details]]
+} -result {1 {datasheet lef verilog} 1 1 1 1}
 
 test lab5-handover-annotated "the model's delays are the measured figures (T_ACCESS typ = t_access at tt 27 C)" -body {
     set v [mice::util::slurp [dict get $hv files verilog]]

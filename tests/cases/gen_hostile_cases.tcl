@@ -116,7 +116,10 @@ case symlinked_schematic {decoder4to16.sch: not a regular file} {
 case truncated_schematic {row_driver.sch: truncated or unbalanced braces} {
     set f [file join $d row_driver.sch]
     set s [mutate::slurp $f]
-    mutate::spit $f [string range $s 0 [expr {[string length $s] / 2}]]
+    # cut inside an attribute block past the middle, as an interrupted copy would
+    set i [string first "\{name=" $s [expr {[string length $s] / 2}]]
+    if {$i < 0} { error "no attribute block in the second half of $f" }
+    mutate::spit $f [string range $s 0 [expr {$i + 5}]]
 }
 case binary_schematic {row_driver.sch: binary content} {
     set h [open [file join $d row_driver.sch] wb]
@@ -161,10 +164,13 @@ case mag_unknown_cell {decoder4to16.mag:\d+: uses cell 'nowhere', which is not i
 set d [file join $root missing_layout]
 mutate::copy_submission $ref $d
 file delete -force [file join $d layout]
+# Without a layout there is no extracted circuit to hold the behavioural
+# model against, so the model rows are lost too.
 mutate::expect $d {
     lab 1
     verdict graded
     checks_fail {drc lvs rules pex}
+    fails {model {model_function model_t_wl_rise model_t_wl_fall}}
 }
 
 puts "[llength [glob -directory $root -types d *]] hostile cases written under $root"

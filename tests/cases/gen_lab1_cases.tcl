@@ -24,7 +24,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {t_wl_rise wl_high}}
     checks_fail {lvs}
-    lose_at_least {{schematic t_wl_rise {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}}}
+    lose_at_least {{schematic t_wl_rise {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
 }
 
 set d [file join $out lab1 dead_predecoder]

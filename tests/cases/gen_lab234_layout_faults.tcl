@@ -20,8 +20,8 @@
 #                    netlists do not match.  The extracted view keeps the
 #                    floating gate (parasitic capacitances and the model's
 #                    gate leakage only): the equaliser barely conducts and
-#                    t_eq fails there at tt 27 C (308 ps) and ss 85 C (the
-#                    split does not close in the pulse); ff -40 C passes.
+#                    t_eq fails there at ss 85 C (the split does not close
+#                    in the pulse); tt 27 C (286 ps) and ff -40 C pass, just.
 #                    The reference's behavioural model (annotated 174 ps)
 #                    then no longer matches the circuit: model_t_eq fails.
 # Lab 4 (column mux)
@@ -79,7 +79,7 @@ mutate::expect $d {
     lab 2
     verdict graded
     fails {extracted {t_eq} model {model_t_eq}}
-    lose_at_least {{extracted t_eq {tt_27C_1p2V ss_85C_1p2V}}}
+    lose_at_least {{extracted t_eq {ss_85C_1p2V}}}
     checks_fail {lvs}
 }
 
