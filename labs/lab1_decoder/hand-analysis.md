@@ -13,11 +13,15 @@ Ports: `A0..A3`, `AB0..AB3` (address and its complement), `WL0..WL15`, `VDD`,
 
 | stage | gate | n (µm) | p (µm, L = 0.35) |
 |---|---|---|---|
-| 1 | predecoder NAND2 `pd_nand2` | 1.5 (two in series) | 3.0 (two in parallel) |
-| 2 | predecoder inverter `pd_inv` | 2.5 | 5.0 |
-| 3 | row NAND2 (in `row_driver`) | 0.84 (two in series) | 1.5 (two in parallel) |
-| 4 | wordline inverter `MN_WL`/`MP_WL` | 1.0 | 2.5 |
+| 1 | predecoder NAND2 `pd_nand2` | 3.0 (two in series) | 3.9 (two in parallel) |
+| 2 | predecoder inverter `pd_inv` | 4.2 | 5.7 |
+| 3 | row NAND2 (in `row_driver`) | MNA 1.55 on P; MNB 1.55 on Q, its drain (the foot F) shared by the two rows of a Q group in the same driver column | MPA 0.84 on P, MPB 2.0 on Q |
+| 4 | wordline inverter `MN_WL`/`MP_WL` | 2.1 | 4.0 |
 
+Sizes live in `reference/sizes.tcl`, read by both `draw.tcl` (schematics) and
+`layout/gen_layout.tcl` (layout). They were set on the extracted layout, not
+on the schematic (section 5b): the first sizing (stages 1-4 at 1.5/3, 2.5/5,
+0.84/1.5, 1.0/2.5) met 600 ps on the schematic but 742 ps after extraction.
 nfet L = 0.15 µm, all devices lvt.
 
 **Why the address arrives dual-rail.** The address register that feeds the
@@ -62,41 +66,41 @@ The estimate is `t = 0.69·R·C` per stage with a step input. Real edges have
 slopes, so this underestimates; the comparison below shows by how much.
 
 Select path (the new wordline rises): stage 1 falls, 2 rises, 3 falls, 4 rises.
+Loads are gates and drains only (the schematic view has no wire):
 
 | stage | R | C | t |
 |---|---|---|---|
-| 1 pd_nand2 ↓ (2 × 4.1k/1.5) | 5.5 kΩ | pd_inv gate 20 fF + drains 5 fF = 25 fF | 95 ps |
-| 2 pd_inv ↑ (14.5k/5) | 2.9 kΩ | 4 row NAND inputs × 6.2 fF + drains 5 fF = 30 fF | 60 ps |
-| 3 row NAND2 ↓ (2 × 4.1k/0.84) | 9.8 kΩ | WL inverter gate 9.6 fF + drains 3 fF = 13 fF | 88 ps |
-| 4 WL inverter ↑ (14.5k/2.5) | 5.8 kΩ | C_WL = 34 fF | 136 ps |
-| **total** | | | **379 ps** |
+| 1 pd_nand2 ↓ (2 × 4.1k/3.0) | 2.7 kΩ | pd_inv gates 25 fF + drains 7 fF = 32 fF | 60 ps |
+| 2 pd_inv ↑ (14.5k/5.7) | 2.5 kΩ | Q line: 4 × (MPB 6.5 + MNB 2.4) fF + drains 10 fF = 46 fF | 81 ps |
+| 3 row NAND2 ↓ (4.1k/1.55 + 4.1k/3.1, shared foot) | 4.0 kΩ | WL inverter gates 16 fF + drains 4.4 fF = 21 fF | 57 ps |
+| 4 WL inverter ↑ (14.5k/4.0) | 3.6 kΩ | C_WL 37 fF + drains 6 fF = 43 fF | 107 ps |
+| **total** | | | **305 ps** |
 
-Deselect path (the old wordline falls): 83 + 34 + 87 + 96 ≈ **300 ps**.
+Deselect path (a Q change: the old wordline falls): pd_nand2 ↑ through one
+3.9 µm pfet 82 ps, pd_inv ↓ 31 ps, row NAND2 ↑ through MPB 104 ps, WL
+inverter ↓ 58 ps: **275 ps**.
 
 Simulated (schematic view, worst of the 16 transitions, from the port's 50 %
-point):
+point; `bin/mice grade 1 labs/lab1_decoder/reference`, 2026-12-16):
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt −40 / 27 / 85 °C | 429 / 477 / 518 | 395 / 429 / 456 |
-| ss −40 / 27 / 85 °C | 532 / 580 / 622 | 484 / 517 / 544 |
-| ff −40 / 27 / 85 °C | 356 / 401 / 439 | 329 / 361 / 384 |
+| tt −40 / 27 / 85 °C | 357 / 391 / 420 | 390 / 422 / 446 |
+| ss −40 / 27 / 85 °C | 437 / 469 / 498 | 477 / 505 / 528 |
+| ff −40 / 27 / 85 °C | 298 / 331 / 358 | 326 / 355 / 377 |
 
-The hand estimate is 20 % (rise) and 30 % (fall) below the tt/27 °C
-simulation. That is the usual gap between a step-input RC estimate and real
-input slopes: each stage here sees an input edge about as slow as its own
-output. The ranking of the stages matches. The wordline inverter's pull-up
-and the two NAND stages dominate.
-
-**Single-rail variant, for the record.** An input inverter on each address bit
-adds a stage of about 80–100 ps. In a sizing sweep of that variant (bench
-driver and load as here), the best sizing found reached 577–580 ps at
-tt/85 °C.
+The hand estimate is 22 % (rise) and 35 % (fall) below the tt/27 °C
+simulation: the usual gap of a step-input RC estimate against real input
+slopes (each stage sees an input edge about as slow as its own output, and
+the address pins are driven by the bench's register stage, whose edge the
+decoder's own input capacitance slows). The ranking of the stages matches:
+the wordline pull-up, the predecoded line and, on the deselect path, the row
+NAND's pull-up dominate.
 
 ## 5. The delay limit: the brief's 600 ps at tt, and the corners
 
-- **tt: 600 ps, confirmed** (the brief's figure). The reference's worst is
-  518 ps (tt, 85 °C), 14 % margin. The brief states the limit at tt, and the
+- **tt: 600 ps, confirmed** (the brief's figure). At this milestone the
+  first reference's worst was 518 ps (tt, 85 °C, schematic), 14 % margin. The brief states the limit at tt, and the
   course applies it at all three tt temperatures, since a wordline is in use
   at any temperature.
 - **ss and ff: limits added, derived from the brief's figure.** The brief gives
@@ -109,15 +113,64 @@ tt/85 °C.
 
   A design that meets 600 ps at tt only because it is tuned to tt would fail
   these. The ff limit also catches a design that is fast only at ss, which is
-  rare. The reference's margins are ss 21 % (622 vs 790) and ff 9 % (439 vs
-  480 at 85 °C).
+  rare. The first reference's margins were ss 21 % (622 vs 790) and ff 9 %
+  (439 vs 480 at 85 °C), on the schematic.
 - The table prints the brief's "600 (at tt)" beside every delay limit.
 
 **The weak-PMOS proof case.** With `MP_WL` cut to 0.42 µm, stage 4 becomes
-`0.69 × 14.5k/0.42 × 34 fF ≈ 810 ps`. The path then totals about 1050 ps
-by hand; 894 ps was simulated at tt/27 °C, and the rise fails at every corner
-(854–1195 ps). The slow wordline also misses 95 % of VDD within the 1.5 ns
-cycle (section 6).
+`0.69 × 14.5k/0.42 × 43 fF ≈ 1020 ps`, and the rise fails at every corner
+(`tests/cases/gen_lab1_cases.tcl`, checked by `tests/10_lab1.test`). The
+slow wordline also misses 95 % of VDD within the 1.5 ns cycle (section 6).
+
+## 5b. After layout: the extracted view, and the ff limit not met
+
+Measured on the R+C extraction of `reference/layout` (the grader's
+`extracted` view; same bench, stimulus and `.meas`), 2026-12-16:
+
+| corner | rise (ps) | fall (ps) | limit |
+|---|---|---|---|
+| tt −40 / 27 / 85 °C | 506 / 540 / 569 | 515 / 548 / 572 | 600 |
+| ss −40 / 27 / 85 °C | 618 / 646 / 672 | 628 / 653 / 675 | 790 |
+| ff −40 / 27 / 85 °C | 425 / 459 / **487** | 433 / 464 / **486** | 480 |
+
+tt holds the brief's 600 ps with 5 % margin and ss the course's 790 ps with
+15 %, but **ff at 85 °C is 1.5 % over the course's 480 ps**: this reference
+does not score full marks yet. Extraction adds 35-38 % to the schematic
+figures: wire capacitance (the predecoded lines carry 13-17 fF of wire and
+row-input poly and metal each, the address pins 5-8 fF) and resistance that
+does not scale with the process corner (pdiff contacts are 585 Ω each in the
+kit's extraction deck, poly contacts 152 Ω, a 4 µm nfet gate about 1 kΩ end to
+end). That is why the extracted ff/tt ratio is 0.86 at 85 °C, where section 5
+assumed 0.80 (the pfet drive ratio): the ff limit was derived for a
+device-dominated delay.
+
+What was tried, each measured on the extracted netlist at ff and tt 85 °C
+(the tool: `reference/layout/pex_bench.tcl`):
+
+- A three-stage path with a NOR2 predecoder (series pfets): 601 ps at tt
+  85 °C and 517 ps at ff 85 °C, worse than this four-stage path.
+- Sizing: a coordinate search over all nine device sizes (width scaled in the
+  extracted netlist) trades the rise against the fall; the best balance
+  found is about 482/482 ps at ff 85 °C, still over.
+- Layout: predecoders moved beside the rows they serve (was below the row
+  block: 742 → 540 ps at tt 27 °C), the address rails brought to the
+  predecoder gates over the pfets so the stage's ring gap stays narrow,
+  the NAND outputs strapped in metal1, the predecoder sources strapped to
+  their rails. A wider bus-track pitch and a metal3 route for column A's
+  wordlines changed nothing measurable.
+- Bounds from what-if runs at ff 85 °C: with every resistance of the
+  extraction shorted the path would be 433/436 ps; the supply's share is
+  12-17 ps, mostly contact resistance inherent in the device widths, and the
+  predecoder's internal poly and contacts at most 9 ps.
+
+What would close it, for the course staff to decide: either a different row
+driver floorplan (stacks two rows tall, so the wide gates can be folded and
+contacted at both ends), or re-deriving the ss and ff limits from the
+measured corner ratio of the path instead of the pfet drive ratio (section
+5). The latter would be a second revision of a limit fixed at this
+milestone, which the brief does not allow without the staff; it has not been
+made. The brief's own figure, 600 ps at tt, is met at all three
+temperatures.
 
 ## 6. Wordline levels
 
@@ -157,9 +210,9 @@ level sampled by `hi_K`/`lo_K` and every delay's event window
 
 The model has one delay per edge, so it carries the worst of the 16
 transitions, the figure the rows grade. Measured on the extracted reference
-at tt 27 °C (run of 2026-12-16): rise 742 ps (the 16 transitions span
-656–742 ps), fall 636 ps (440–636 ps); the model is pessimistic for the
-other transitions, by at most 12 % on the rise and 31 % on the fall.
+at tt 27 °C (run of 2026-12-16): rise 540 ps (the 16 transitions span
+476–540 ps), fall 548 ps (384–548 ps); the model is pessimistic for the
+other transitions, by at most 12 % on the rise and 30 % on the fall.
 
 Why ±15 %:
 
@@ -167,12 +220,13 @@ Why ±15 %:
   re-runs. Icarus is deterministic and the ngspice figures repeat (0.0 %
   between two runs of the lab 3 reference); the margin is for small later
   edits of the layout that do not yet call for a re-annotation.
-- It must catch a model annotated at the wrong corner. From tt 27 °C the
-  extracted figures move to ss 85 °C by +27 % (rise, 941 ps) and +25 % (fall,
-  792 ps), and to ff −40 °C by −23 % (575 ps) and −21 % (500 ps): the nearest
-  is 21 % away, more than 15 %.
+- It must catch a model annotated at a far corner. From tt 27 °C the
+  extracted figures move to ss 85 °C by +24 % (rise, 672 ps) and +23 % (fall,
+  675 ps), and to ff −40 °C by −21 % (425 ps and 433 ps): more than 15 %.
+  It does not catch a neighbouring point: tt 85 °C (+5 %) and ff 85 °C
+  (−10 %) lie within it.
 - It must catch a model annotated from the schematic instead of the layout:
-  the extracted figures are 51 % (rise, 491 → 742 ps) and 45 % (fall,
-  440 → 636 ps) above the schematic's.
+  the extracted figures are 38 % (rise, 391 → 540 ps) and 30 % (fall,
+  422 → 548 ps) above the schematic's.
 - The bad cases of `tests/cases/gen_verilog_cases.tcl` (address bits
   swapped; both delays doubled, +100 %) fail their rows.

@@ -2,17 +2,17 @@
 
 The layout source is `reference/layout/gen_layout.tcl`, a Magic Tcl generator
 that uses the drawing helpers in `tools/magic/mdraw.tcl`. The committed `.mag`
-files (`decoder4to16`, `predec2to4`, `row_driver`) are its output. To
-regenerate them:
+files (`decoder4to16`, `pd_gate`, `row_driver`) are its output. Device sizes
+come from `reference/sizes.tcl`, which `draw.tcl` reads for the schematics
+too. To regenerate:
 
     cd labs/lab1_decoder/reference/layout
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc gen_layout.tcl
 
 The row pitch comes from `MICE_ROW_PITCH`. If that is not set, the generator
-reads the "row pitch" entry in `labs/lab5_slice/reference/PITCH.md` (currently
-**1.32 µm**, still marked provisional). If neither gives a value, it uses
-1.32 µm. If the bitcell pitch changes, rerun the generator and commit the new
-`.mag` files.
+reads the "row pitch" entry in `labs/lab5_slice/reference/PITCH.md`
+(**1.32 µm**). If neither gives a value, it uses 1.32 µm. If the bitcell
+pitch changes, rerun the generator and commit the new `.mag` files.
 
 ## Devices and style
 
@@ -38,40 +38,31 @@ reads the "row pitch" entry in `labs/lab5_slice/reference/PITCH.md` (currently
 ## Row pitch and floorplan
 
 A 1.32 µm bitcell row is too thin for one stage. The row drivers therefore sit
-in **bands of two rows (2P = 2.64 µm)**, with two driver columns sharing each
-band:
+in **bands of two rows (2P = 2.64 µm)**, eight bands, left to right:
 
-* **Column A** is mirrored in x and sits far from the array. In band k it
-  drives WL(2k).
-* **Column B** sits next to the array and drives WL(2k+1).
-* The two pfet columns face each other across a middle strip. That strip
-  carries Q0..Q3 and the two VDD rails. P0 and P2 run over A's pfets, P1 and
-  P3 over B's. A band's two rows share their Q line, since r/4 is the same for
-  2k and 2k+1, so one metal1 line joins A's Q gate to B's.
-* **WL pins** leave the right edge (the array edge) at x = 17.2..17.9 µm, one
-  per row at the row centre: y = 30.52 + (r + 0.5)·1.32 µm in the cell frame.
-  * WL(2k+1) comes from B's output strap and jogs down to its row centre.
-  * WL(2k) turns down on the far left of column A and crosses both columns in
-    metal1 at A's g0 track, which is free of metal1 across the whole band.
-    It then jogs up to its row centre.
-* **Predecoders** sit below the row block, bottom to top: `xph` (A3A2 → Q),
-  then `xpl` (A1A0 → P), each 11.6 × 11.5 µm.
-  * Their stage pitch is 2.64 µm; it is not bound to the array.
-  * Each predecoder has 12 metal2 tracks over its pfet column: t0..t3 for its
-    outputs (via placed by the parent), t4..t7 kept free for the other
-    predecoder's lines, and t8..t11 for its inputs `X1 X0 XB0 XB1`.
-  * Address pins are metal1 stubs at the left edge.
-* **Routing channel.** A routing channel (8 metal1 jogs at 0.45 µm pitch)
-  takes P0..3 from xpl's t0..t3 and Q0..3 from xph's t4..t7 (which pass
-  through xpl) to the row block's bus. A VDD strap and a VSS strap (metal1)
-  join the predecoder rails to the row-block rails.
-* **Layer use:**
-  * li: device wiring.
-  * metal1: horizontal crossings, output and supply straps.
-  * metal2: vertical bus, address lines and rails. Rails have an
-    mcon + via1 stack at g1 and g2 of every stage.
-* **Size:** `decoder4to16` is 17.99 × 52.11 µm. `row_driver` (one band) is
-  7.59 × 3.04 µm including the well overhang.
+* **Predecoder column**: one `pd_gate` per band (NAND2 + inverter, the
+  schematic's `pd_nand2` + `pd_inv`, drawn as one stack like a row). Band 2h
+  holds Q[h], beside the four rows it serves; band 2h+1 holds P[h]. The eight
+  address lines are metal2 tracks left of the column's n-ring; a rail reaches
+  its gate contact in metal1 over the pfets, so the ring gap stays narrow.
+  Pins `A0..AB3` are at the bottom of the tracks.
+* **Channel**: each predecoder output leaves its band at g3 in metal1, climbs
+  to metal3 and runs right to its bus track, where a via2 lands on it.
+* **Driver column A** (mirrored: even rows) and **driver column B** (odd
+  rows). Three metal2 bus tracks run over each driver column's ring gap:
+  the column's Q and two P lines (A: P0, P2; B: P1, P3); a gate joins its
+  line with one via1 on its metal1 crossing. The NAND feet of rows 4h and
+  4h+2 (column A) and 4h+1 and 4h+3 (column B) are joined in metal2.
+* **WL pins** leave the right edge, one per row at the bitcell's wordline
+  height. WL(2k+1) jogs down from B's output strap; WL(2k) drops in metal2
+  near the middle strip and crosses column B in metal1 at g0.
+* **Size:** `decoder4to16` is 42.5 × 23.4 µm.
+
+Earlier floorplans, measured: the first layout put the two 2-to-4
+predecoders below the row block with a routing channel; its long metal2 buses
+gave 742 ps at tt 27 °C (R+C) for the first sizing. Moving the predecoder
+stages beside the rows they serve and resizing (hand-analysis.md, section
+5b) gives 540 ps.
 
 ## Guard rings (course rule, as the rule script checks it)
 
@@ -117,62 +108,31 @@ Poly never crosses a tap, so the rings stay closed.
 * **Black boxes:** netgen's black-box messages (kit primitives excepted), plus
   any instance whose model is neither a kit device nor defined in its netlist.
 
-## Measured (this machine, reference at row pitch 1.32 µm)
+## Measured (this machine, reference at row pitch 1.32 µm, 2026-12-16)
 
-| check | result | wall time |
-|---|---|---|
-| Magic drc(full), flattened | **0 errors** | 1.6 s |
-| KLayout sky130A_mr.drc feol+beol+offgrid | **0 errors** | 5.1 s |
-| extraction (LVS + C + R+C) | 144 devices; 764 C in the C netlist, 1290 R in the R+C netlist | 0.9 s |
-| netgen LVS (two runs) | **Circuits match uniquely**, 0 property errors, 26 pins equal by name, no black box | 0.09 s |
-| rule script | 144 devices, all inside their rings, lvt only, pfet L = 0.35 | 1.2 s |
+From the physical checks of `bin/mice grade 1 labs/lab1_decoder/reference`:
+
+| check | result |
+|---|---|
+| Magic drc(full), flattened | **0 errors** |
+| KLayout sky130A_mr.drc feol+beol+offgrid | **0 errors** |
+| extraction (LVS + C + R+C) | 144 devices; 779 C in the C netlist, 1383 R in the R+C netlist |
+| netgen LVS (two runs) | **Circuits match uniquely**, 0 property errors, 26 pins equal by name, no black box |
+| rule script | 0 violations: all devices inside their rings, lvt only, pfet L = 0.35 |
 
 The schematic netlist was made with xschem from `reference/*.sch`, as the
 grader does it. Its hierarchy (predec2to4, pd_nand2, pd_inv, row_driver) is
-flattened by netgen against the flat layout netlist.
+flattened by netgen against the flat layout netlist (where the layout's
+`pd_gate` holds one pd_nand2 and one pd_inv).
 
-### Delay after extraction: the limit is not met yet
+### Delay after extraction
 
-This is my own bench, not the lead's. It uses the lead's load: 16 ×
-`bench_col` on every wordline, and `bench_drv` buffers on all eight address
-pins. A0 falls 1 → 0 with the other address bits held low, so WL0 rises and
-WL1 falls. Conditions: tt, 27 °C, 1.2 V. Delays are 50 % to 50 %.
-
-| netlist | WL0 rise | WL1 fall |
-|---|---|---|
-| xschem schematic (no junction or wire C) | 366 ps | 385 ps |
-| extracted devices only (with AD/AS/PD/PS) | 401 ps | 415 ps |
-| extracted, all C | 554 ps | 522 ps |
-| extracted, R + C | **655 ps** | 589 ps |
-
-**With R + C the rising wordline misses the 600 ps tt limit by 55 ps on this
-one transition.** I have not run the other transitions or corners.
-
-Breakdown from removing parasitics in the C-only netlist, one net class at a
-time:
-
-* the P/Q predecoded lines: 95 ps. They carry about 17.6 fF of wire each,
-  about as much as their gate load. About 5 fF of that is to VDD and 2.7 fF to
-  the neighbouring line.
-* internal nodes (predecoder NAND outputs, row `sel`): 62 ps.
-* WL wires: 33 ps.
-* address inputs: 24 ps.
-
-In the R + C netlist, the supply resistance cost 66 ps before I added the
-metal1 source straps. The R + C figure went from 690 ps to 655 ps with those
-straps and the full-width source contacts.
-
-Ways to meet the limit, each a what-if on the R + C netlist with W edited in
-place:
-
-* pd_inv at 1.5× (W 7.5/3.75): 624 ps.
-* MP_WL at 3.5 µm: 634 ps.
-* pd_nand2 at 4/2 µm: 642 ps.
-
-A layout option is to move the predecoders beside the row block instead of
-below it. That would roughly halve the metal2 bus length, saving about 40 ps by
-estimate; not yet measured. The lead owns the sizes and the table, so I have
-not changed the schematic.
+See hand-analysis.md, section 5b: the nine-point table of the extracted view,
+the corner where the course's limit is not met (ff 85 °C, 1.5 % over) and
+what was tried. `reference/layout/pex_bench.tcl VIEW OUT POINTS` runs the
+lab's bench on the schematic or on the LVS, C or R+C extraction of the
+layout and prints the worst rise and fall with the transitions that set
+them.
 
 ## Generated layout faults (tests/cases/gen_layout_faults.tcl)
 
@@ -189,7 +149,7 @@ copy of `row_driver` (`row_driver_f`).
 | drc_m1_spacing | channel jog widened to 0.10 µm from its neighbour | Magic met1.2 (8 errors), KLayout m1.2 (2) | LVS, rules pass |
 | lvs_device_open | row 5 MP_WL drain contact removed (li kept) | LVS: netlists do not match | DRC, rules pass |
 | lvs_net_short | metal1 bridge between two channel jogs | LVS: netlists do not match | DRC, rules pass |
-| lvs_resized_only | row 5 MP_WL 2.5 → 2.0 µm in the layout | LVS: 1 property error (layout device on WL5, w=2 vs 2.5) | DRC pass, topology matches, no pin error |
+| lvs_resized_only | row 5 MP_WL 0.5 µm narrower in the layout (4.0 → 3.5 µm) | LVS: 1 property error (layout device on WL5, w=3.5 vs 4) | DRC pass, topology matches, no pin error |
 | lvs_pin_swap | labels A0 and A1 swapped | LVS pin errors: "layout pin A1 sits where the schematic has A0", and the reverse | DRC pass, topology matches, 0 property errors |
 | rules_ring_removed | column B's p+ ring erased | rules: guard_ring for xrowB0..7 | DRC (LU.2) and LVS fail too |
 | rules_ring_open | top side of that ring erased | rules: guard_ring, 8 violations naming xrowB0..7 | DRC, LVS pass |

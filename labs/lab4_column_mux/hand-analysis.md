@@ -178,13 +178,16 @@ lab has none): the sign of SN − SNB at TM and every event window
 analog figure (the model swings the full VDD): only its sign is compared.
 
 Measured for the annotation (run of 2026-12-16, extracted view of the
-layout with 5 um pass pfets, short corners): t_mux 67.3 ps at tt 27 °C,
-85.8 ps at ss 85 °C (+27 %), 90.0 ps at ff 85 °C (+34 %, this row's slowest
-point, section 7); the schematic gives 36.6 ps at tt, 46 % below the
-extracted figure. Why ±15 %: it leaves room for re-runs (the figures
-repeat) and small edits, yet a model annotated at another corner (27 % or
-more away) or from the schematic fails, and so do the bad cases (columns 0
-and 1 swapped: the sense nodes get the wrong sign; T_MUX doubled: +100 %).
+layout with 5 um pass pfets, R+C with each net's coupling counted once,
+short corners): t_mux 56.5 ps at tt 27 °C, 72.5 ps at ss 85 °C (+28 %),
+81.6 ps at ff 85 °C (+44 %, this row's slowest point, section 7); the
+schematic gives 36.6 ps at tt, 35 % below the extracted figure. (The first
+annotation, 67.3 ps, was made before the extraction stopped counting
+coupling capacitance twice.) Why ±15 %: it leaves room for re-runs (the
+figures repeat) and small edits, yet a model annotated at another corner
+(28 % or more away) or from the schematic fails, and so do the bad cases
+(columns 0 and 1 swapped: the sense nodes get the wrong sign; T_MUX
+doubled: +100 %).
 
 ## 8. Layout (issue 5)
 
