@@ -156,7 +156,7 @@ test sharp-drc {metal spacing cut: DRC fails (Magic and KLayout), LVS and rules 
 test sharp-property {layout-only resize: DRC clean, topology and pins match, property errors only} -body {
     set l [R lvs_resized_only lvs]
     list [R lvs_resized_only drc pass] [dict get $l match] [dict get $l pin_errors] [dict get $l property_errors] \
-        [string match "*WL5*w=[expr {$::wpwl - 0.5}] vs *w=$::wpwl" [lindex [dict get $l property_details] 0]]
+        [string match "*WL5*w=[format %g [expr {$::wpwl - 0.5}]] vs *w=[format %g $::wpwl]" [lindex [dict get $l property_details] 0]]
 } -result {1 1 {} 1 1}
 
 test sharp-pins {label swap: DRC clean, netlists match, 0 property errors, the two pins named} -body {

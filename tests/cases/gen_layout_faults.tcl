@@ -16,9 +16,9 @@
 #
 # Cases (all mutate decoder4to16 or a per-instance copy of row_driver, so one
 # row is hit and the others stay intact):
-#   drc_m1_spacing    a channel metal1 jog widened to 0.10 um from its neighbour
+#   drc_m1_spacing    a predecoder address lead widened to 0.10 um from its neighbour
 #   lvs_device_open   row 5 wordline pfet (MP_WL) loses its drain contact
-#   lvs_net_short     metal1 bridge between two neighbouring channel jogs
+#   lvs_net_short     metal1 bridge between those two address leads
 #   lvs_resized_only  row 5 MP_WL narrowed by 0.5 um in the layout only
 #   lvs_pin_swap      labels A0 and A1 swapped on the top cell
 #   rules_ring_removed the p+ guard ring around column B's nfets erased
@@ -64,22 +64,25 @@ proc rects {file layer} { mice::physical::mag_rects $file [list $layer] }
 
 proc box {x1 y1 x2 y2} { format "box values %.3fum %.3fum %.3fum %.3fum" $x1 $y1 $x2 $y2 }
 
-# Two horizontal metal1 lines of the top cell that overlap in x by > 1 um with
-# a vertical gap between 0.25 and 0.40 um (the channel jogs): -> {lower upper}
+# Two minimum-width (0.14 um) horizontal metal1 lines of the top cell that
+# overlap in x by > 1 um with a vertical gap between 0.25 and 0.60 um: the
+# lowest such pair is the first predecoder stage's two address leads (its
+# A and B rails, two different nets) -> {lower upper}.  Thinner pieces are
+# slivers of wide straps, skipped.
 proc jog_pair {mag} {
     set r [lsort -real -index 1 [rects $mag metal1]]
     foreach a $r {
         lassign $a ax1 ay1 ax2 ay2
-        if {$ay2 - $ay1 > 0.15 || $ax2 - $ax1 < 1.5} continue
+        if {$ay2 - $ay1 > 0.15 || $ay2 - $ay1 < 0.13 || $ax2 - $ax1 < 1.5} continue
         foreach b $r {
             lassign $b bx1 by1 bx2 by2
-            if {$by2 - $by1 > 0.15} continue
+            if {$by2 - $by1 > 0.15 || $by2 - $by1 < 0.13} continue
             set gap [expr {$by1 - $ay2}]
             set ov [expr {min($ax2,$bx2) - max($ax1,$bx1)}]
-            if {$gap > 0.25 && $gap < 0.40 && $ov > 1.0} { return [list $a $b] }
+            if {$gap > 0.25 && $gap < 0.60 && $ov > 1.0} { return [list $a $b] }
         }
     }
-    error "no metal1 jog pair found in $mag"
+    error "no pair of metal1 leads found in $mag"
 }
 
 # Give instance INST its own copy of row_driver named row_driver_f.

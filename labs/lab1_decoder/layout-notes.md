@@ -146,9 +146,9 @@ copy of `row_driver` (`row_driver_f`).
 
 | case | mutation | fails (measured) | other checks |
 |---|---|---|---|
-| drc_m1_spacing | channel jog widened to 0.10 µm from its neighbour | Magic met1.2 (8 errors), KLayout m1.2 (2) | LVS, rules pass |
+| drc_m1_spacing | first predecoder stage's address lead widened to 0.10 µm from its neighbour | Magic met1.2, KLayout m1.2 | LVS, rules pass |
 | lvs_device_open | row 5 MP_WL drain contact removed (li kept) | LVS: netlists do not match | DRC, rules pass |
-| lvs_net_short | metal1 bridge between two channel jogs | LVS: netlists do not match | DRC, rules pass |
+| lvs_net_short | metal1 bridge between those two address leads | LVS: netlists do not match | DRC, rules pass |
 | lvs_resized_only | row 5 MP_WL 0.5 µm narrower in the layout (4.0 → 3.5 µm) | LVS: 1 property error (layout device on WL5, w=3.5 vs 4) | DRC pass, topology matches, no pin error |
 | lvs_pin_swap | labels A0 and A1 swapped | LVS pin errors: "layout pin A1 sits where the schematic has A0", and the reverse | DRC pass, topology matches, 0 property errors |
 | rules_ring_removed | column B's p+ ring erased | rules: guard_ring for xrowB0..7 | DRC (LU.2) and LVS fail too |
