@@ -71,7 +71,8 @@ threshold, so the low sense node trails its bitline (BL 0.31 V).
 |---|---|---|---|---|---|---|---|---|---|
 | v_sense (mV), pfets 2 µm (first milestone) | 1351 | 1249 | 1063 | 1086 | 904 | 764 | 1368 | 1265 | 1144 |
 | v_sense (mV), pfets 5 µm nf 2, schematic | 1218 | 1014 | 790 | 754 | 672 | **612** | 1326 | 1182 | 965 |
-| v_sense (mV), pfets 5 µm nf 2, extracted | 748 | 670 | 594 | 484 | 476 | **442** | 1064 | 886 | 716 |
+| v_sense (mV), pfets 5 µm nf 2, extracted (coupling counted twice) | 748 | 670 | 594 | 484 | 476 | **442** | 1064 | 886 | 716 |
+| v_sense (mV), pfets 5 µm nf 2, extracted (coupling once, 2026-12-16) | 936 | 783 | 670 | 542 | 545 | **504** | 1192 | 1020 | 818 |
 
 **Limit: the brief's 100 mV at 1 ns is confirmed at all nine points**, by
 7.6× at the worst.  It is not revised: it is the brief's figure, and it
@@ -101,7 +102,8 @@ bitline takes ≈ 30 ps and the lag is ≈ 25 ps.  Simulated:
 | sense nodes to 100 mV (ps) | 108 | 122 | 149 | 143 | 153 | 172 | 89 | 110 | 139 |
 | t_mux = lag (ps) | 42 | 52 | 71 | 55 | 60 | 72 | 35 | 51 | **74** |
 | t_mux (ps), pfets 5 µm nf 2, schematic | 30 | 37 | 51 | 37 | 41 | 49 | 26 | 38 | **62** |
-| t_mux (ps), pfets 5 µm nf 2, extracted | 59 | 67 | 82 | 73 | 78 | 86 | 51 | 64 | **90** |
+| t_mux (ps), pfets 5 µm nf 2, extracted (coupling counted twice) | 59 | 67 | 82 | 73 | 78 | 86 | 51 | 64 | **90** |
+| t_mux (ps), pfets 5 µm nf 2, extracted (coupling once, 2026-12-16) | 49 | 57 | 71 | 60 | 65 | 73 | 42 | 56 | **82** |
 
 (The first three rows are the first milestone's, 2 µm pfets.)
 
@@ -133,8 +135,10 @@ the bench drivers.  Reference, seeds 1..30 (N = 30):
 | t_mux (ps) | schematic, pfets 2 µm (first milestone) | 52.8 | 0.73 | 54.4 | 30/30 |
 | v_sense (mV) | schematic, pfets 5 µm nf 2 | 954 | 44.7 | 833 | 30/30 |
 | t_mux (ps) | schematic, pfets 5 µm nf 2 | 37.1 | 0.25 | 37.7 | 30/30 |
-| v_sense (mV) | extracted layout | 647 | 22.8 | 589 | 30/30 |
-| t_mux (ps) | extracted layout | 67.7 | 0.74 | 69.7 | 30/30 |
+| v_sense (mV) | extracted layout (coupling counted twice) | 647 | 22.8 | 589 | 30/30 |
+| t_mux (ps) | extracted layout (coupling counted twice) | 67.7 | 0.74 | 69.7 | 30/30 |
+| v_sense (mV) | extracted layout (coupling once, 2026-12-16) | 751 | 31.8 | 673 | 30/30 |
+| t_mux (ps) | extracted layout (coupling once, 2026-12-16) | 56.9 | 0.69 | 58.7 | 30/30 |
 
 σ of v_sense follows the cell's read current (PG and PD mismatch), as
 expected; the mux lag barely moves (its pfets are wide and the lag is an
@@ -230,16 +234,19 @@ sections 3 and 4, MC in section 5):
 
 | row | limit | worst point | schematic | extracted | margin (extracted) |
 |---|---|---|---|---|---|
-| v_sense | ≥ 100 mV | ss 85 °C | 612 mV | 442 mV | 342 % |
-| t_mux | ≤ 100 ps | ff 85 °C | 62 ps | 90 ps | 10 % |
-| MC t_mux, tt_mm 27 °C | 30/30 ≤ 100 ps | worst sample | 37.7 ps | 69.7 ps | 30/30 |
+| v_sense | ≥ 100 mV | ss 85 °C | 612 mV | 504 mV | 404 % |
+| t_mux | ≤ 100 ps | ff 85 °C | 62 ps | 82 ps | 18 % |
+| MC t_mux, tt_mm 27 °C | 30/30 ≤ 100 ps | worst sample | 37.7 ps | 58.7 ps | 30/30 |
 
 The sense nodes are what the extraction changes: their wire (the 15.92 µm
 line, risers, contact rows) and the drain junctions add to the bench's
-7.1 fF, and the R+C netlist counts each net's coupling capacitance twice
-(lab 2's hand analysis, section 8): SN totals 7.8 fF of parasitic C in the
-C-only netlist and 14.1 fF in the R+C one.  The grader uses the R+C
-netlist; the pfets were sized to pass with it.  Note also that the bench's
+7.1 fF.  The R+C netlist used to count each net's coupling capacitance
+twice (lab 2's hand analysis, section 8: SN totalled 7.8 fF of parasitic C
+in the C-only netlist and 14.1 fF in the R+C one); since the extraction
+makes each net's total equal to the C-only figure, the extracted rows
+above are the "coupling once" ones (measured 2026-12-16, `bin/mice grade 4
+labs/lab4_column_mux/reference`).  The pfets were sized to pass with the
+double count, so they pass with margin now.  Note also that the bench's
 3.2 fF "data line across the mux's four columns" (section 1) is drawn in
 this layout (the SN/SNB lines), so the extracted view counts it twice.
 
