@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797396689
+timestamp 1797405780
 << checkpaint >>
 rect -1293 -1260 2089 1476
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797396689
+timestamp 1797405780
 << checkpaint >>
 rect -1293 -1260 2089 5916
 use bitcell  r0
@@ -69,11 +69,11 @@ timestamp 1797386726
 transform 1 0 0 0 -1 4440
 box -33 -61 829 325
 use array_tap  tb
-timestamp 1797396689
+timestamp 1797405780
 transform 1 0 0 0 1 0
 box -33 0 829 216
 use array_tap  tt
-timestamp 1797396689
+timestamp 1797405780
 transform 1 0 0 0 -1 4656
 box -33 0 829 216
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797396689
+timestamp 1797405780
 << checkpaint >>
 rect -1286 3252 2146 3292
 rect -1296 -1226 2156 3252

@@ -44,22 +44,41 @@ cd $out
 path search .
 
 # ---------------------------------------------------------------- copies
+# Each lab's top cell and every cell it uses (its `use` lines, recursively),
+# from the lab's reference layout folder.  MICE_LAB1_LAYOUT may name another
+# folder for the decoder (to try a lab 1 layout that is not committed yet).
 set copies {
-    lab1_decoder      {decoder4to16 predec2to4 row_driver}
-    lab2_precharge    {precharge}
-    lab3_write_driver {write_driver}
-    lab4_column_mux   {colmux4}
+    lab1_decoder      decoder4to16
+    lab2_precharge    precharge
+    lab3_write_driver write_driver
+    lab4_column_mux   colmux4
 }
 set own {ctrl_buf sleep_header array_tap bitcol16 colgroup4 slice16x16}
-foreach c $own { file delete [file join $out $c.mag] }
-foreach {lab cells} $copies {
-    foreach c $cells {
-        file copy -force [file join $root labs $lab reference layout $c.mag] [file join $out $c.mag]
+# the folder holds only this script's output: start from an empty one
+foreach f [glob -nocomplain -directory $out *.mag] { file delete $f }
+proc copy_closure {src cell {from ""}} {
+    global out own
+    if {$cell in $own || $cell eq "bitcell"} { error "cell name collision: $src/$cell.mag is also a lab 5 cell" }
+    set dst [file join $out $cell.mag]
+    if {[file exists $dst]} {
+        if {[info exists ::copied_from($cell)] && $::copied_from($cell) ne $src} {
+            error "cell name collision: $cell is in $::copied_from($cell) and $src"
+        }
+        return
     }
+    set f [file join $src $cell.mag]
+    if {![file exists $f]} { error "copy: $f does not exist (used by $from)" }
+    file copy $f $dst
+    set ::copied_from($cell) $src
+    set h [open $f]; set t [read $h]; close $h
+    foreach {- c} [regexp -all -inline -line {^use (\S+)} $t] { copy_closure $src $c $cell }
 }
-foreach c {bitcell} {
-    file copy -force [file join $here .. $c.mag] [file join $out $c.mag]
+foreach {lab cell} $copies {
+    set src [file join $root labs $lab reference layout]
+    if {$lab eq "lab1_decoder" && [info exists env(MICE_LAB1_LAYOUT)]} { set src [file normalize $env(MICE_LAB1_LAYOUT)] }
+    copy_closure $src $cell
 }
+file copy -force [file join $here .. bitcell.mag] [file join $out bitcell.mag]
 
 # ---------------------------------------------------------------- helpers
 proc slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
@@ -156,11 +175,14 @@ set Hwd  [expr {[lindex [dict get [mag_ports write_driver] BL] 0 4]}]  ;# 9.94
 set Hmux [expr {[lindex [dict get [mag_ports colmux4] BL0] 0 4]}]      ;# 10.85
 set yP [expr {$yPt - $Hpch}]                ;# precharge row bottom = mux top
 set yM [expr {$yP - $Hmux}]                 ;# mux bottom
-# routing channel below the mux: line k at yM - 0.55 - 0.5 k
-#   k = 0..7 SEL0 SELB0 SEL1 SELB1 ... SELB3 (across the slice), 8 pchb_l,
-#   9 SN, 10 SNB (the group's own)
-proc ych {k} { expr {$::yM - 0.55 - 0.5*$k} }
-set yLt [expr {$yM - 6.0}]                  ;# lower row top
+# routing channel below the mux: line k at yM - 0.55 - 0.5 k.  pchb_l (the
+# group's precharge line) on top, the eight column selects across the
+# slice, then the group's data lines SN and SNB, 0.75 um apart (the
+# selects do not move during a read; SN and SNB keep away from pchb_l and
+# from each other)
+set chk {pchb_l 0 SEL0 1 SELB0 2 SEL1 3 SELB1 4 SEL2 5 SELB2 6 SEL3 7 SELB3 8 SN 9 SNB 10.5}
+proc ych {name} { expr {$::yM - 0.55 - 0.5*[dict get $::chk $name]} }
+set yLt [expr {$yM - 6.3}]                  ;# lower row top
 
 # ---- lower row x (group-local)
 set xCB 0.0                                 ;# ctrl_buf
@@ -169,8 +191,8 @@ set xPD 11.94                               ;# data-line precharge
 set xD  5.1                                 ;# D port line (metal2)
 set xSNp 10.45; set xSNBp 11.35             ;# SN / SNB port lines (metal2)
 # gap x (group-local): risers and the VVDD trunk
-set xRP [expr {$GW + 0.45}]                 ;# pchb_l riser
-set xRS [expr {$GW + 0.95}]                 ;# SN riser
+set xRS [expr {$GW + 0.45}]                 ;# SN riser
+set xRP [expr {$GW + 0.95}]                 ;# pchb_l riser (between SN and SNB)
 set xRB [expr {$GW + 1.45}]                 ;# SNB riser
 set xTV1 [expr {$GW + 2.0}]; set xTV2 [expr {$GW + 2.5}]   ;# VVDD trunk
 
@@ -492,7 +514,7 @@ proc draw_bitcol {} {
 
 # ================================================================ colgroup4
 proc draw_group {} {
-    global CW HC HT NR T GW WG PW yPt yP yM yLt Hpch Hwd Hmux CTW CTH
+    global CW HC HT NR T GW WG PW yPt yP yM yLt Hpch Hwd Hmux CTW CTH chk
     global xBL xBLB xVDD xCB xWD xPD xD xSNp xSNBp xRP xRS xRB xTV1 xTV2
     set u {}
     for {set c 0} {$c < 4} {incr c} {
@@ -551,55 +573,53 @@ proc draw_group {} {
     set ysn [expr {$yM + 2.6}]; set ysnb [expr {$yM + 8.25}]
     R metal1 [expr {$GW-0.1}] [expr {$ysn-0.1}] $xRS [expr {$ysn+0.1}]
     V1 $xRS $ysn h v
-    R metal2 [expr {$xRS-0.13}] [ych 9] [expr {$xRS+0.13}] $ysn
+    R metal2 [expr {$xRS-0.13}] [ych SN] [expr {$xRS+0.13}] $ysn
     R metal1 [expr {$GW-0.1}] [expr {$ysnb-0.1}] $xRB [expr {$ysnb+0.1}]
     V1 $xRB $ysnb h v
-    R metal2 [expr {$xRB-0.13}] [ych 10] [expr {$xRB+0.13}] $ysnb
+    R metal2 [expr {$xRB-0.13}] [ych SNB] [expr {$xRB+0.13}] $ysnb
 
     # ---- channel
     # SEL / SELB lines across the whole group pitch (they abut the next group)
     set mp [mag_ports colmux4]
-    set k 0
     foreach c {0 1 2 3} {
         foreach n [list SEL$c SELB$c] {
-            set y [ych $k]
+            set y [ych $n]
             R metal1 0 [expr {$y-0.115}] $PW [expr {$y+0.115}]
             lassign [lindex [dict get $mp $n] 0] l x1 y1 x2 y2
             set x [expr {($x1+$x2)/2.0}]
             R metal2 [expr {$x-0.13}] $y [expr {$x+0.13}] [expr {$yM+0.3}]
             V1 $x $y h v
-            incr k
         }
     }
     # the group's own lines: pchb_l (8), SN (9), SNB (10)
     set xY [expr {$xCB + 2.2}]
-    set ls [list 8 [expr {$xY-0.16}] [expr {$xRP+0.16}] \
-                 9 [expr {$xWD+$xBL-0.16}] [expr {$xRS+0.16}] \
-                10 [expr {$xWD+$xBLB-0.16}] [expr {$xRB+0.16}]]
+    set ls [list pchb_l [expr {$xY-0.16}] [expr {$xRP+0.16}] \
+                 SN [expr {$xWD+$xBL-0.16}] [expr {$xRS+0.16}] \
+                SNB [expr {$xWD+$xBLB-0.16}] [expr {$xRB+0.16}]]
     foreach {k x1 x2} $ls {
         set y [ych $k]
         R metal1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}]
     }
-    V1 $xRP [ych 8] h v
-    V1 $xRS [ych 9] h v
-    V1 $xRB [ych 10] h v
+    V1 $xRP [ych pchb_l] h v
+    V1 $xRS [ych SN] h v
+    V1 $xRB [ych SNB] h v
     # ctrl_buf Y up to pchb_l
-    R metal2 [expr {$xY-0.13}] [expr {$yLt-0.1}] [expr {$xY+0.13}] [ych 8]
-    V1 $xY [ych 8] h v
+    R metal2 [expr {$xY-0.13}] [expr {$yLt-0.1}] [expr {$xY+0.13}] [ych pchb_l]
+    V1 $xY [ych pchb_l] h v
     # write driver and data-line precharge BL (SN) / BLB (SNB) up to the lines
     foreach x0 [list $xWD $xPD] {
         set x [expr {$x0 + $xBL}]
-        R metal2 [expr {$x-0.13}] [expr {$yLt-0.1}] [expr {$x+0.13}] [ych 9]
-        V1 $x [ych 9] h v
+        R metal2 [expr {$x-0.13}] [expr {$yLt-0.1}] [expr {$x+0.13}] [ych SN]
+        V1 $x [ych SN] h v
         set x [expr {$x0 + $xBLB}]
-        R metal2 [expr {$x-0.13}] [expr {$yLt-0.1}] [expr {$x+0.13}] [ych 10]
-        V1 $x [ych 10] h v
+        R metal2 [expr {$x-0.13}] [expr {$yLt-0.1}] [expr {$x+0.13}] [ych SNB]
+        V1 $x [ych SNB] h v
     }
     # ---- lower row and the bottom buses
     set yLb [expr {$yLt - max($CTH, $Hwd)}]
     set yWE [expr {$yLb - 0.55}]
-    set yPB [expr {$yLb - 1.05}]
-    set ybt [expr {$yLb - 1.5}]
+    set yPB [expr {$yLb - 1.55}]
+    set ybt [expr {$yLb - 2.0}]
     R metal1 0 [expr {$yWE-0.115}] $PW [expr {$yWE+0.115}]
     R metal1 0 [expr {$yPB-0.115}] $PW [expr {$yPB+0.115}]
     # WE: the write driver's rail (its bottom, 0.35..0.58) down to the bus
@@ -617,10 +637,10 @@ proc draw_group {} {
     V1 $xD $yd h v
     R metal2 [expr {$xD-0.13}] $ybt [expr {$xD+0.13}] $yd
     # SN / SNB port lines down from the channel
-    R metal2 [expr {$xSNp-0.13}] $ybt [expr {$xSNp+0.13}] [ych 9]
-    V1 $xSNp [ych 9] h v
-    R metal2 [expr {$xSNBp-0.13}] $ybt [expr {$xSNBp+0.13}] [ych 10]
-    V1 $xSNBp [ych 10] h v
+    R metal2 [expr {$xSNp-0.13}] $ybt [expr {$xSNp+0.13}] [ych SN]
+    V1 $xSNp [ych SN] h v
+    R metal2 [expr {$xSNBp-0.13}] $ybt [expr {$xSNBp+0.13}] [ych SNB]
+    V1 $xSNBp [ych SNB] h v
     # ---- lower-row power straps (metal3): VVDD and VSS, via2 on the
     # cells' metal2 lines and the trunk
     set yv [expr {$yLt - 1.5}]
@@ -641,22 +661,34 @@ proc draw_group {} {
 # ================================================================ slice16x16
 proc draw_slice {ybt} {
     global CW HC HT NR T GW WG PW XA yPt yM HW HH hdr xVDD xTV1 xTV2
-    # decoder: WL pins at its right edge, one per row
+    # decoder: WL pins at its right edge, one per row, either on the
+    # bitcell's wordline (PITCH.md: 0.845 / 0.475 um above the row's bottom
+    # edge) or on the row's centre (then a metal1 jog of 0.185 um)
     set dp [mag_ports decoder4to16]
     set wl {}
     for {set r 0} {$r < $NR} {incr r} {
         lassign [lindex [dict get $dp WL$r] 0] l x1 y1 x2 y2
+        if {$l ne "metal1"} { error "decoder WL$r pin is on $l, not metal1" }
         lappend wl [list $x1 $x2 [expr {($y1+$y2)/2.0}]]
     }
-    for {set r 1} {$r < $NR} {incr r} {
-        set d [expr {[lindex $wl $r 2] - [lindex $wl [expr {$r-1}] 2]}]
-        if {abs($d - $HC) > 0.001} { error "decoder WL$r is [fmt $d] um above WL[expr {$r-1}], not the row pitch $HC" }
+    set dy ""
+    foreach mode {exact centre} {
+        set want0 [expr {$mode eq "exact" ? [wl_y 0] : $HT + $HC/2.0}]
+        set off [expr {$want0 - [lindex $wl 0 2]}]
+        set ok 1
+        for {set r 0} {$r < $NR} {incr r} {
+            set want [expr {$mode eq "exact" ? [wl_y $r] : $HT + ($r + 0.5)*$HC}]
+            if {abs([lindex $wl $r 2] + $off - $want) > 0.003} { set ok 0 }
+        }
+        if {$ok} { set dy [s $off]; set wlmode $mode; break }
     }
-    set xdr [lindex $wl 0 1]
-    # decoder placement: WL0's pin centre on row 0's centre; its right edge
-    # 1.5 um left of the n+ ring's n-well
-    set dx [s [expr {-1.52 - 1.5 - $xdr}]]
-    set dy [s [expr {$HT + $HC/2.0 - [lindex $wl 0 2]}]]
+    if {$dy eq ""} { error "decoder WL pins follow neither the bitcell's wordlines nor the row centres at pitch $HC" }
+    # its right edge (bounding box) 1.5 um left of the n+ ring's n-well
+    load decoder4to16
+    select top cell
+    set sc [cif scale out]
+    set dbb [lmap v [box values] {expr {$v*$sc}}]
+    set dx [s [expr {-1.52 - 1.5 - [lindex $dbb 2]}]]
     set u [list [list decoder4to16 xdec $dx $dy 0 0 0 0]]
     for {set g 0} {$g < 4} {incr g} {
         lappend u [list colgroup4 xg$g [expr {$g*$PW}] 0 0 0 0 0]
@@ -668,13 +700,13 @@ proc draw_slice {ybt} {
     write_uses slice16x16 $u
     load slice16x16
 
-    # ---- wordlines: decoder pin (row centre) -> bitcell wordline
+    # ---- wordlines: decoder pin -> bitcell wordline (metal1)
     set xj -2.2
     for {set r 0} {$r < $NR} {incr r} {
         lassign [lindex $wl $r] x1 x2 yc
         set yc [expr {$yc + $dy}]
         set yw [wl_y $r]
-        R metal1 [expr {$dx+$x2-0.3}] [expr {$yc-0.115}] $xj [expr {$yc+0.115}]
+        R metal1 [expr {$dx+$x2-0.1}] [expr {$yc-0.115}] $xj [expr {$yc+0.115}]
         R metal1 [expr {$xj-0.23}] [expr {$yw-0.115}] 0.05 [expr {$yw+0.115}]
         R metal1 [expr {$xj-0.23}] [expr {min($yc,$yw)-0.115}] $xj [expr {max($yc,$yw)+0.115}]
     }
@@ -711,7 +743,7 @@ proc draw_slice {ybt} {
     lassign [lindex [dict get $dp VDD] 0] l a1 b1 a2 b2
     lassign [lindex [dict get $dp VSS] 0] l c1 e1 c2 e2
     set xdv [expr {$dx + ($a1+$a2)/2.0}]; set xds [expr {$dx + ($c1+$c2)/2.0}]
-    set x0 [expr {$xdv - 0.5}]
+    set x0 [expr {min($xdv, $xds) - 0.5}]
     set x1 [expr {$XA + 1.52}]
     R metal3 $x0 $ys1 $x1 $ys2
     R metal3 $x0 $yv1 $x1 $yv2
@@ -727,10 +759,18 @@ proc draw_slice {ybt} {
         set x [expr {$g*$PW + ($xTV1+$xTV2)/2}]
         V2P $x [expr {($yv1+$yv2)/2}]
     }
-    R metal2 [expr {$xdv-0.16}] [expr {$dy+$b2-0.1}] [expr {$xdv+0.16}] $yv2
-    V2P $xdv [expr {($yv1+$yv2)/2}]
-    R metal2 [expr {$xds-0.16}] [expr {$dy+$e2-0.1}] [expr {$xds+0.16}] $ys2
-    V2P $xds [expr {($ys1+$ys2)/2}]
+    # the decoder's supply pins (metal2, or metal1 with a via1) up to the straps
+    foreach n {VDD VSS} x [list $xdv $xds] ytop [list $yv2 $ys2] y1 [list $yv1 $ys1] {
+        lassign [lindex [dict get $dp $n] 0] l a1 b1 a2 b2
+        set yp [expr {$dy + ($b1+$b2)/2.0}]
+        if {$l eq "metal1"} {
+            V1 $x $yp h v
+        } elseif {$l ne "metal2"} {
+            error "decoder $n pin on $l"
+        }
+        R metal2 [expr {$x-0.16}] [expr {$yp-0.1}] [expr {$x+0.16}] $ytop
+        V2P $x [expr {($y1+$ytop)/2}]
+    }
     # ---- header drains: metal2 drops from its VVDD rail onto the strap,
     # at every array VDD line under it
     set yhv [expr {$T + 5.0 + [dict get $hdr yvv]}]
@@ -746,7 +786,7 @@ proc draw_slice {ybt} {
     set k 0
     set names {SEL0 SELB0 SEL1 SELB1 SEL2 SELB2 SEL3 SELB3}
     foreach n $names {
-        set y [ych $k]
+        set y [ych $n]
         set x [expr {$xf + 0.5*$k}]
         R metal1 [expr {$XA-0.1}] [expr {$y-0.115}] [expr {$x+0.16}] [expr {$y+0.115}]
         V1 $x $y h v
@@ -754,8 +794,8 @@ proc draw_slice {ybt} {
         PIN $n metal2 [expr {$x-0.13}] $ybt [expr {$x+0.13}] [expr {$ybt+0.3}]
         incr k
     }
-    set yLb [expr {$ybt + 1.5}]
-    foreach n {WE PCHB} y [list [expr {$yLb-0.55}] [expr {$yLb-1.05}]] {
+    set yLb [expr {$ybt + 2.0}]
+    foreach n {WE PCHB} y [list [expr {$yLb-0.55}] [expr {$yLb-1.55}]] {
         set x [expr {$xf + 0.5*$k}]
         R metal1 [expr {$XA-0.1}] [expr {$y-0.115}] [expr {$x+0.16}] [expr {$y+0.115}]
         V1 $x $y h v
@@ -771,9 +811,20 @@ proc draw_slice {ybt} {
             PIN $n metal2 [expr {$x-0.13}] $ybt [expr {$x+0.13}] [expr {$ybt+0.3}]
         }
     }
+    # address pins: on the decoder's own pin, or, for a metal2 pin on the
+    # decoder's bottom edge, at the end of a metal2 line down to the slice's
+    # bottom edge
     foreach n {A0 A1 A2 A3 AB0 AB1 AB2 AB3} {
         lassign [lindex [dict get $dp $n] 0] l x1 y1 x2 y2
-        PIN $n $l [expr {$dx+$x1}] [expr {$dy+$y1}] [expr {$dx+$x2}] [expr {$dy+$y2}]
+        set x1 [expr {$dx+$x1}]; set x2 [expr {$dx+$x2}]
+        set y1 [expr {$dy+$y1}]; set y2 [expr {$dy+$y2}]
+        if {$l eq "metal2" && $y1 - ($dy + [lindex $dbb 1]) < 0.5} {
+            set xc [expr {($x1+$x2)/2.0}]
+            R metal2 [expr {$xc-0.13}] $ybt [expr {$xc+0.13}] [expr {$y1+0.1}]
+            PIN $n metal2 [expr {$xc-0.13}] $ybt [expr {$xc+0.13}] [expr {$ybt+0.3}]
+        } else {
+            PIN $n $l $x1 $y1 $x2 $y2
+        }
     }
     # header ports; VSS on its strap
     set hp [mag_ports sleep_header]

@@ -1,34 +1,35 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797396689
+timestamp 1797405780
 << checkpaint >>
 rect 3111 6816 11861 7879
-rect -3967 5794 16700 6816
-rect -5462 -1632 16700 5794
-rect -5462 -2792 16416 -1632
-rect -5462 -2798 16542 -2792
-rect -5462 -2892 16548 -2798
-rect -5462 -2898 16642 -2892
-rect -5462 -2992 16648 -2898
-rect -5462 -2998 16742 -2992
-rect -5462 -3092 16748 -2998
-rect -5462 -3098 16842 -3092
-rect -5462 -3192 16848 -3098
-rect -5462 -3198 16942 -3192
-rect -5462 -3292 16948 -3198
-rect -5462 -3298 17042 -3292
-rect -5462 -3392 17048 -3298
-rect -5462 -3398 17142 -3392
-rect -5462 -3492 17148 -3398
-rect -5462 -3498 17242 -3492
-rect -5462 -6024 17248 -3498
-rect -5462 -6030 17342 -6024
-rect -5462 -6124 17348 -6030
-rect -5462 -6130 17442 -6124
-rect -5462 -7148 17448 -6130
-rect -1320 -8702 17448 -7148
-rect -1320 -8766 17442 -8702
+rect -4275 5994 16700 6816
+rect -10278 -1138 16700 5994
+rect -10272 -8926 -7112 -1138
+rect -1564 -1632 16700 -1138
+rect -1320 -2892 16416 -1632
+rect -1320 -2898 16542 -2892
+rect -1320 -2992 16548 -2898
+rect -1320 -2998 16642 -2992
+rect -1320 -3092 16648 -2998
+rect -1320 -3098 16742 -3092
+rect -1320 -3192 16748 -3098
+rect -1320 -3198 16842 -3192
+rect -1320 -3292 16848 -3198
+rect -1320 -3298 16942 -3292
+rect -1320 -3392 16948 -3298
+rect -1320 -3398 17042 -3392
+rect -1320 -3492 17048 -3398
+rect -1320 -3498 17142 -3492
+rect -1320 -3592 17148 -3498
+rect -1320 -3598 17242 -3592
+rect -1320 -6084 17248 -3598
+rect -1320 -6090 17342 -6084
+rect -1320 -6284 17348 -6090
+rect -1320 -6290 17442 -6284
+rect -1320 -8862 17448 -6290
+rect -1320 -8926 17442 -8862
 << nwell >>
 rect -304 4860 15440 5028
 rect -304 -204 -136 4860
@@ -200,6 +201,8 @@ rect 13310 4918 13316 4970
 rect 13368 4918 13374 4970
 rect 14106 4918 14112 4970
 rect 14164 4918 14170 4970
+rect -839 4678 -833 4730
+rect -781 4678 -775 4730
 rect -32 4723 -26 4775
 rect 26 4723 32 4775
 rect 764 4723 770 4775
@@ -240,54 +243,24 @@ rect 13708 4723 13714 4775
 rect 13766 4723 13772 4775
 rect 14504 4723 14510 4775
 rect 14562 4723 14568 4775
-rect -664 4294 -440 4331
-rect -664 4285 10 4294
-rect -486 4248 10 4285
-rect -486 4067 10 4104
-rect -664 4058 10 4067
-rect -664 4021 -440 4058
-rect -664 3766 -440 3803
-rect -664 3757 10 3766
-rect -486 3720 10 3757
-rect -486 3539 10 3576
-rect -664 3530 10 3539
-rect -664 3493 -440 3530
-rect -664 3238 -440 3275
-rect -664 3229 10 3238
-rect -486 3192 10 3229
-rect -486 3011 10 3048
-rect -664 3002 10 3011
-rect -664 2965 -440 3002
-rect -664 2710 -440 2747
-rect -664 2701 10 2710
-rect -486 2664 10 2701
-rect -486 2483 10 2520
-rect -664 2474 10 2483
-rect -664 2437 -440 2474
-rect -664 2182 -440 2219
-rect -664 2173 10 2182
-rect -486 2136 10 2173
-rect -486 1955 10 1992
-rect -664 1946 10 1955
-rect -664 1909 -440 1946
-rect -664 1654 -440 1691
-rect -664 1645 10 1654
-rect -486 1608 10 1645
-rect -486 1427 10 1464
-rect -664 1418 10 1427
-rect -664 1381 -440 1418
-rect -664 1126 -440 1163
-rect -664 1117 10 1126
-rect -486 1080 10 1117
-rect -486 899 10 936
-rect -664 890 10 899
-rect -664 853 -440 890
-rect -664 598 -440 635
-rect -664 589 10 598
-rect -486 552 10 589
-rect -486 371 10 408
-rect -664 362 10 371
-rect -664 325 -440 362
+rect -2947 4578 -2941 4630
+rect -2889 4578 -2883 4630
+rect -624 4248 10 4294
+rect -624 4058 10 4104
+rect -624 3720 10 3766
+rect -624 3530 10 3576
+rect -624 3192 10 3238
+rect -624 3002 10 3048
+rect -624 2664 10 2710
+rect -624 2474 10 2520
+rect -624 2136 10 2182
+rect -624 1946 10 1992
+rect -624 1608 10 1654
+rect -624 1418 10 1464
+rect -624 1080 10 1126
+rect -624 890 10 936
+rect -624 552 10 598
+rect -624 362 10 408
 rect -32 -119 -26 -67
 rect 26 -119 32 -67
 rect 764 -119 770 -67
@@ -360,54 +333,46 @@ rect 13310 -314 13316 -262
 rect 13368 -314 13374 -262
 rect 14106 -314 14112 -262
 rect 14164 -314 14170 -262
-rect -4202 -1525 -4082 -1497
-rect -4202 -2053 -4082 -2025
-rect -4202 -2581 -4082 -2553
-rect -4202 -3109 -4082 -3081
-rect 15224 -4061 15230 -4058
-rect 15116 -4107 15230 -4061
-rect 15224 -4110 15230 -4107
-rect 15282 -4110 15288 -4058
-rect -4202 -4165 -4082 -4137
-rect 15324 -4161 15330 -4158
-rect 15116 -4207 15330 -4161
-rect 15324 -4210 15330 -4207
-rect 15382 -4210 15388 -4158
-rect 15424 -4261 15430 -4258
-rect 15116 -4307 15430 -4261
-rect 15424 -4310 15430 -4307
-rect 15482 -4310 15488 -4258
-rect 15524 -4361 15530 -4358
-rect 15116 -4407 15530 -4361
-rect 15524 -4410 15530 -4407
-rect 15582 -4410 15588 -4358
-rect 15624 -4461 15630 -4458
-rect 15116 -4507 15630 -4461
-rect 15624 -4510 15630 -4507
-rect 15682 -4510 15688 -4458
-rect 15724 -4561 15730 -4558
-rect 15116 -4607 15730 -4561
-rect 15724 -4610 15730 -4607
-rect 15782 -4610 15788 -4558
-rect 15824 -4661 15830 -4658
-rect -4202 -4693 -4082 -4665
-rect 15116 -4707 15830 -4661
-rect 15824 -4710 15830 -4707
-rect 15882 -4710 15888 -4658
-rect 15924 -4761 15930 -4758
-rect 15116 -4807 15930 -4761
-rect 15924 -4810 15930 -4807
-rect 15982 -4810 15988 -4758
-rect -4202 -5221 -4082 -5193
-rect -4202 -5749 -4082 -5721
-rect 16024 -7293 16030 -7290
-rect 15116 -7339 16030 -7293
-rect 16024 -7342 16030 -7339
-rect 16082 -7342 16088 -7290
-rect 16124 -7393 16130 -7390
-rect 15116 -7439 16130 -7393
-rect 16124 -7442 16130 -7439
-rect 16182 -7442 16188 -7390
+rect 15224 -4161 15230 -4158
+rect 15116 -4207 15230 -4161
+rect 15224 -4210 15230 -4207
+rect 15282 -4210 15288 -4158
+rect 15324 -4261 15330 -4258
+rect 15116 -4307 15330 -4261
+rect 15324 -4310 15330 -4307
+rect 15382 -4310 15388 -4258
+rect 15424 -4361 15430 -4358
+rect 15116 -4407 15430 -4361
+rect 15424 -4410 15430 -4407
+rect 15482 -4410 15488 -4358
+rect 15524 -4461 15530 -4458
+rect 15116 -4507 15530 -4461
+rect 15524 -4510 15530 -4507
+rect 15582 -4510 15588 -4458
+rect 15624 -4561 15630 -4558
+rect 15116 -4607 15630 -4561
+rect 15624 -4610 15630 -4607
+rect 15682 -4610 15688 -4558
+rect 15724 -4661 15730 -4658
+rect 15116 -4707 15730 -4661
+rect 15724 -4710 15730 -4707
+rect 15782 -4710 15788 -4658
+rect 15824 -4761 15830 -4758
+rect 15116 -4807 15830 -4761
+rect 15824 -4810 15830 -4807
+rect 15882 -4810 15888 -4758
+rect 15924 -4861 15930 -4858
+rect 15116 -4907 15930 -4861
+rect 15924 -4910 15930 -4907
+rect 15982 -4910 15988 -4858
+rect 16024 -7353 16030 -7350
+rect 15116 -7399 16030 -7353
+rect 16024 -7402 16030 -7399
+rect 16082 -7402 16088 -7350
+rect 16124 -7553 16130 -7550
+rect 15116 -7599 16130 -7553
+rect 16124 -7602 16130 -7599
+rect 16182 -7602 16188 -7550
 << via1 >>
 rect 4952 5750 5004 5802
 rect 5748 5750 5800 5802
@@ -496,6 +461,7 @@ rect 14112 4927 14121 4961
 rect 14121 4927 14155 4961
 rect 14155 4927 14164 4961
 rect 14112 4918 14164 4927
+rect -833 4678 -781 4730
 rect -26 4766 26 4775
 rect -26 4732 -17 4766
 rect -17 4732 17 4766
@@ -596,6 +562,7 @@ rect 14510 4732 14519 4766
 rect 14519 4732 14553 4766
 rect 14553 4732 14562 4766
 rect 14510 4723 14562 4732
+rect -2941 4578 -2889 4630
 rect -26 -76 26 -67
 rect -26 -110 -17 -76
 rect -17 -110 17 -76
@@ -776,20 +743,20 @@ rect 14112 -305 14121 -271
 rect 14121 -305 14155 -271
 rect 14155 -305 14164 -271
 rect 14112 -314 14164 -305
-rect 15230 -4110 15282 -4058
-rect 15330 -4210 15382 -4158
-rect 15430 -4310 15482 -4258
-rect 15530 -4410 15582 -4358
-rect 15630 -4510 15682 -4458
-rect 15730 -4610 15782 -4558
-rect 15830 -4710 15882 -4658
-rect 15930 -4810 15982 -4758
-rect 16030 -7342 16082 -7290
-rect 16130 -7442 16182 -7390
+rect 15230 -4210 15282 -4158
+rect 15330 -4310 15382 -4258
+rect 15430 -4410 15482 -4358
+rect 15530 -4510 15582 -4458
+rect 15630 -4610 15682 -4558
+rect 15730 -4710 15782 -4658
+rect 15830 -4810 15882 -4758
+rect 15930 -4910 15982 -4858
+rect 16030 -7402 16082 -7350
+rect 16130 -7602 16182 -7550
 << metal2 >>
 rect 4371 6559 4423 6619
 rect 4952 5802 5004 5808
-rect -2639 5534 -2575 5556
+rect -2947 5534 -2883 5556
 rect 372 5543 424 5556
 rect 1168 5543 1220 5556
 rect 1964 5543 2016 5556
@@ -812,12 +779,12 @@ rect 11724 5543 11776 5556
 rect 12520 5543 12572 5556
 rect 13316 5543 13368 5556
 rect 14112 5543 14164 5556
-rect -2639 5478 -2635 5534
-rect -2579 5478 -2575 5534
-rect -2639 5434 -2575 5478
-rect -2639 5378 -2635 5434
-rect -2579 5378 -2575 5434
-rect -2639 4514 -2575 5378
+rect -2947 5478 -2943 5534
+rect -2887 5478 -2883 5534
+rect -2947 5434 -2883 5478
+rect -2947 5378 -2943 5434
+rect -2887 5378 -2883 5434
+rect -2947 4630 -2883 5378
 rect 370 5534 426 5543
 rect 370 5434 426 5478
 rect 370 5369 426 5378
@@ -885,11 +852,14 @@ rect -779 5218 -775 5274
 rect -839 5174 -775 5218
 rect -839 5118 -835 5174
 rect -779 5118 -775 5174
-rect -839 4514 -775 5118
+rect -839 4730 -775 5118
 rect -28 5274 28 5283
 rect -28 5174 28 5218
 rect -28 5109 28 5118
+rect -839 4684 -833 4730
+rect -781 4684 -775 4730
 rect -26 4775 26 5109
+rect -833 4672 -781 4678
 rect -26 4636 26 4723
 rect 372 4970 424 5369
 rect 770 5283 822 5296
@@ -1037,6 +1007,17 @@ rect 14508 5109 14564 5118
 rect 14112 4636 14164 4918
 rect 14510 4775 14562 5109
 rect 14510 4636 14562 4723
+rect -2947 4584 -2941 4630
+rect -2889 4584 -2883 4630
+rect -2941 4572 -2889 4578
+rect -9012 -7666 -8960 142
+rect -8928 -7666 -8876 142
+rect -8844 -7666 -8792 142
+rect -8760 -7666 -8708 142
+rect -8676 -7666 -8624 142
+rect -8592 -7666 -8540 142
+rect -8508 -7666 -8456 142
+rect -8424 -7666 -8372 142
 rect -26 -67 26 -61
 rect -26 -125 26 -119
 rect 770 -67 822 -61
@@ -1109,41 +1090,41 @@ rect 13316 -262 13368 -256
 rect 13316 -320 13368 -314
 rect 14112 -262 14164 -256
 rect 14112 -320 14164 -314
-rect 15230 -4058 15282 -4052
-rect 994 -7506 1046 -7446
-rect 2064 -7506 2116 -7446
-rect 2244 -7506 2296 -7446
-rect 4778 -7506 4830 -7446
-rect 5848 -7506 5900 -7446
-rect 6028 -7506 6080 -7446
-rect 8562 -7506 8614 -7446
-rect 9632 -7506 9684 -7446
-rect 9812 -7506 9864 -7446
-rect 12346 -7506 12398 -7446
-rect 13416 -7506 13468 -7446
-rect 13596 -7506 13648 -7446
-rect 15230 -7506 15282 -4110
-rect 15330 -4158 15382 -4152
-rect 15330 -7506 15382 -4210
-rect 15430 -4258 15482 -4252
-rect 15430 -7506 15482 -4310
-rect 15530 -4358 15582 -4352
-rect 15530 -7506 15582 -4410
-rect 15630 -4458 15682 -4452
-rect 15630 -7506 15682 -4510
-rect 15730 -4558 15782 -4552
-rect 15730 -7506 15782 -4610
-rect 15830 -4658 15882 -4652
-rect 15830 -7506 15882 -4710
-rect 15930 -4758 15982 -4752
-rect 15930 -7506 15982 -4810
-rect 16030 -7290 16082 -7284
-rect 16030 -7506 16082 -7342
-rect 16130 -7390 16182 -7384
-rect 16130 -7506 16182 -7442
+rect 15230 -4158 15282 -4152
+rect 994 -7666 1046 -7606
+rect 2064 -7666 2116 -7606
+rect 2244 -7666 2296 -7606
+rect 4778 -7666 4830 -7606
+rect 5848 -7666 5900 -7606
+rect 6028 -7666 6080 -7606
+rect 8562 -7666 8614 -7606
+rect 9632 -7666 9684 -7606
+rect 9812 -7666 9864 -7606
+rect 12346 -7666 12398 -7606
+rect 13416 -7666 13468 -7606
+rect 13596 -7666 13648 -7606
+rect 15230 -7666 15282 -4210
+rect 15330 -4258 15382 -4252
+rect 15330 -7666 15382 -4310
+rect 15430 -4358 15482 -4352
+rect 15430 -7666 15482 -4410
+rect 15530 -4458 15582 -4452
+rect 15530 -7666 15582 -4510
+rect 15630 -4558 15682 -4552
+rect 15630 -7666 15682 -4610
+rect 15730 -4658 15782 -4652
+rect 15730 -7666 15782 -4710
+rect 15830 -4758 15882 -4752
+rect 15830 -7666 15882 -4810
+rect 15930 -4858 15982 -4852
+rect 15930 -7666 15982 -4910
+rect 16030 -7350 16082 -7344
+rect 16030 -7666 16082 -7402
+rect 16130 -7550 16182 -7544
+rect 16130 -7666 16182 -7602
 << via2 >>
-rect -2635 5478 -2579 5534
-rect -2635 5378 -2579 5434
+rect -2943 5478 -2887 5534
+rect -2943 5378 -2887 5434
 rect 370 5478 426 5534
 rect 370 5378 426 5434
 rect 1166 5478 1222 5534
@@ -1227,9 +1208,9 @@ rect 13712 5118 13768 5174
 rect 14508 5218 14564 5274
 rect 14508 5118 14564 5174
 << metal3 >>
-rect -2707 5534 15440 5556
-rect -2707 5478 -2635 5534
-rect -2579 5478 370 5534
+rect -3015 5534 15440 5556
+rect -3015 5478 -2943 5534
+rect -2887 5478 370 5534
 rect 426 5478 1166 5534
 rect 1222 5478 1962 5534
 rect 2018 5478 2758 5534
@@ -1250,9 +1231,9 @@ rect 12574 5478 13314 5534
 rect 13370 5478 14110 5534
 rect 14166 5478 14958 5534
 rect 15014 5478 15440 5534
-rect -2707 5434 15440 5478
-rect -2707 5378 -2635 5434
-rect -2579 5378 370 5434
+rect -3015 5434 15440 5478
+rect -3015 5378 -2943 5434
+rect -2887 5378 370 5434
 rect 426 5378 1166 5434
 rect 1222 5378 1962 5434
 rect 2018 5378 2758 5434
@@ -1273,9 +1254,9 @@ rect 12574 5378 13314 5434
 rect 13370 5378 14110 5434
 rect 14166 5378 14958 5434
 rect 15014 5378 15440 5434
-rect -2707 5356 15440 5378
-rect -2707 5274 15440 5296
-rect -2707 5218 -835 5274
+rect -3015 5356 15440 5378
+rect -3015 5274 15440 5296
+rect -3015 5218 -835 5274
 rect -779 5218 -28 5274
 rect 28 5218 768 5274
 rect 824 5218 1564 5274
@@ -1297,8 +1278,8 @@ rect 12176 5218 12916 5274
 rect 12972 5218 13712 5274
 rect 13768 5218 14508 5274
 rect 14564 5218 15440 5274
-rect -2707 5174 15440 5218
-rect -2707 5118 -835 5174
+rect -3015 5174 15440 5218
+rect -3015 5118 -835 5174
 rect -779 5118 -28 5174
 rect 28 5118 768 5174
 rect 824 5118 1564 5174
@@ -1320,97 +1301,97 @@ rect 12176 5118 12916 5174
 rect 12972 5118 13712 5174
 rect 13768 5118 14508 5174
 rect 14564 5118 15440 5174
-rect -2707 5096 15440 5118
+rect -3015 5096 15440 5118
 use decoder4to16  xdec
-timestamp 1797387725
-transform 1 0 -4178 0 1 -5888
-box -24 0 3574 10422
+timestamp 1797405613
+transform 1 0 -9106 0 1 62
+box 88 60 8502 4672
 use colgroup4  xg0
-timestamp 1797396689
+timestamp 1797405780
 transform 1 0 0 0 1 0
-box -60 -7506 3804 5556
+box -60 -7666 3804 5556
 use colgroup4  xg1
-timestamp 1797396689
+timestamp 1797405780
 transform 1 0 3784 0 1 0
-box -60 -7506 3804 5556
+box -60 -7666 3804 5556
 use colgroup4  xg2
-timestamp 1797396689
+timestamp 1797405780
 transform 1 0 7568 0 1 0
-box -60 -7506 3804 5556
+box -60 -7666 3804 5556
 use colgroup4  xg3
-timestamp 1797396689
+timestamp 1797405780
 transform 1 0 11352 0 1 0
-box -60 -7506 3804 5556
+box -60 -7666 3804 5556
 use sleep_header  xhdr
-timestamp 1797396689
+timestamp 1797405780
 transform 1 0 4571 0 1 5656
 box -200 60 6030 963
 << labels >>
-rlabel metal2 15230 -7506 15282 -7446 0 SEL0
+rlabel metal2 15230 -7666 15282 -7606 0 SEL0
 port 1 nsew
-rlabel metal2 15330 -7506 15382 -7446 0 SELB0
+rlabel metal2 15330 -7666 15382 -7606 0 SELB0
 port 2 nsew
-rlabel metal2 15430 -7506 15482 -7446 0 SEL1
+rlabel metal2 15430 -7666 15482 -7606 0 SEL1
 port 3 nsew
-rlabel metal2 15530 -7506 15582 -7446 0 SELB1
+rlabel metal2 15530 -7666 15582 -7606 0 SELB1
 port 4 nsew
-rlabel metal2 15630 -7506 15682 -7446 0 SEL2
+rlabel metal2 15630 -7666 15682 -7606 0 SEL2
 port 5 nsew
-rlabel metal2 15730 -7506 15782 -7446 0 SELB2
+rlabel metal2 15730 -7666 15782 -7606 0 SELB2
 port 6 nsew
-rlabel metal2 15830 -7506 15882 -7446 0 SEL3
+rlabel metal2 15830 -7666 15882 -7606 0 SEL3
 port 7 nsew
-rlabel metal2 15930 -7506 15982 -7446 0 SELB3
+rlabel metal2 15930 -7666 15982 -7606 0 SELB3
 port 8 nsew
-rlabel metal2 16030 -7506 16082 -7446 0 WE
+rlabel metal2 16030 -7666 16082 -7606 0 WE
 port 9 nsew
-rlabel metal2 16130 -7506 16182 -7446 0 PCHB
+rlabel metal2 16130 -7666 16182 -7606 0 PCHB
 port 10 nsew
-rlabel metal2 994 -7506 1046 -7446 0 D0
+rlabel metal2 994 -7666 1046 -7606 0 D0
 port 11 nsew
-rlabel metal2 2064 -7506 2116 -7446 0 SN0
+rlabel metal2 2064 -7666 2116 -7606 0 SN0
 port 12 nsew
-rlabel metal2 2244 -7506 2296 -7446 0 SNB0
+rlabel metal2 2244 -7666 2296 -7606 0 SNB0
 port 13 nsew
-rlabel metal2 4778 -7506 4830 -7446 0 D1
+rlabel metal2 4778 -7666 4830 -7606 0 D1
 port 14 nsew
-rlabel metal2 5848 -7506 5900 -7446 0 SN1
+rlabel metal2 5848 -7666 5900 -7606 0 SN1
 port 15 nsew
-rlabel metal2 6028 -7506 6080 -7446 0 SNB1
+rlabel metal2 6028 -7666 6080 -7606 0 SNB1
 port 16 nsew
-rlabel metal2 8562 -7506 8614 -7446 0 D2
+rlabel metal2 8562 -7666 8614 -7606 0 D2
 port 17 nsew
-rlabel metal2 9632 -7506 9684 -7446 0 SN2
+rlabel metal2 9632 -7666 9684 -7606 0 SN2
 port 18 nsew
-rlabel metal2 9812 -7506 9864 -7446 0 SNB2
+rlabel metal2 9812 -7666 9864 -7606 0 SNB2
 port 19 nsew
-rlabel metal2 12346 -7506 12398 -7446 0 D3
+rlabel metal2 12346 -7666 12398 -7606 0 D3
 port 20 nsew
-rlabel metal2 13416 -7506 13468 -7446 0 SN3
+rlabel metal2 13416 -7666 13468 -7606 0 SN3
 port 21 nsew
-rlabel metal2 13596 -7506 13648 -7446 0 SNB3
+rlabel metal2 13596 -7666 13648 -7606 0 SNB3
 port 22 nsew
-rlabel metal1 -4202 -2581 -4082 -2553 0 A0
+rlabel metal2 -8424 -7666 -8372 -7606 0 A0
 port 23 nsew
-rlabel metal1 -4202 -3109 -4082 -3081 0 A1
+rlabel metal2 -8508 -7666 -8456 -7606 0 A1
 port 24 nsew
-rlabel metal1 -4202 -5221 -4082 -5193 0 A2
+rlabel metal2 -8760 -7666 -8708 -7606 0 A2
 port 25 nsew
-rlabel metal1 -4202 -5749 -4082 -5721 0 A3
+rlabel metal2 -8844 -7666 -8792 -7606 0 A3
 port 26 nsew
-rlabel metal1 -4202 -1525 -4082 -1497 0 AB0
+rlabel metal2 -8592 -7666 -8540 -7606 0 AB0
 port 27 nsew
-rlabel metal1 -4202 -2053 -4082 -2025 0 AB1
+rlabel metal2 -8676 -7666 -8624 -7606 0 AB1
 port 28 nsew
-rlabel metal1 -4202 -4165 -4082 -4137 0 AB2
+rlabel metal2 -8928 -7666 -8876 -7606 0 AB2
 port 29 nsew
-rlabel metal1 -4202 -4693 -4082 -4665 0 AB3
+rlabel metal2 -9012 -7666 -8960 -7606 0 AB3
 port 30 nsew
 rlabel metal1 4571 6526 10565 6606 0 VDD
 port 31 nsew
 rlabel metal2 4371 6559 4423 6619 0 SLEEP
 port 32 nsew
-rlabel metal3 -2707 5096 -2507 5296 0 VSS
+rlabel metal3 -3015 5096 -2815 5296 0 VSS
 port 33 nsew
-rlabel metal3 -2707 5356 -200 5556 0 VVDD
+rlabel metal3 -3015 5356 -200 5556 0 VVDD
 << end >>
