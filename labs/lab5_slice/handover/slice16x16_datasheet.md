@@ -50,10 +50,10 @@ Over the graded points (process, temperature at 1.20 V); typ is tt 27 °C.  Limi
 
 | row | quantity | min | typ | max | unit | limit | brief | verdict |
 |---|---|---|---|---|---|---|---|---|
-| t_wake | SLEEP 50 % fall to the first valid access: the data of the first read after wake-up (cycle 2, reading back cycle 1's write) at 100 mV on every bit, with the right sign | 3.85 (ff -40 °C) | 3.97 (tt 27 °C) | 4.19 (ss 85 °C) | ns | ≤ 5.00 | 5.0 | pass (9/9) |
-| i_sleep | supply current while asleep (SLEEP high, DC equilibrium of the sleeping slice) | 0.00154 (ss -40 °C) | 3.70 (tt 27 °C) | 766 (ff 85 °C) | nA | ≤ ff 1000, ss 200, tt 200 | 200 (at tt, 27 C) | pass (9/9) |
-| pattern | 16-cycle write-and-read pattern on the corner words: smallest read differential SN - SNB with the written value's sign over 8 reads x 4 bits (a wrong bit fails the row with its cycle, address, bit and voltage) | 394 (ss 85 °C) | 844 (tt 27 °C) | 1251 (ff -40 °C) | mV | ≥ 100 | the pattern passes | pass (9/9) |
-| t_access | read access: address rail 50 % to \|SN - SNB\| = 100 mV, worst of the 7 reads after the wake-up read x 4 bits | 468 (ff -40 °C) | 622 (tt 27 °C) | 833 (ss 85 °C) | ps | ≤ ff 680, ss 990, tt 800 | lab 1's 600 ps + lab 4's sense | pass (9/9) |
+| t_wake | SLEEP 50 % fall to the first valid access: the data of the first read after wake-up (cycle 2, reading back cycle 1's write) at 100 mV on every bit, with the right sign | 3.79 (ff -40 °C) | 3.89 (tt 27 °C) | 4.07 (ss 85 °C) | ns | ≤ 5.00 | 5.0 | pass (9/9) |
+| i_sleep | supply current while asleep (SLEEP high, DC equilibrium of the sleeping slice) | 0.00154 (ss -40 °C) | 3.75 (tt 27 °C) | 773 (ff 85 °C) | nA | ≤ ff 1000, ss 200, tt 200 | 200 (at tt, 27 C) | pass (9/9) |
+| pattern | 16-cycle write-and-read pattern on the corner words: smallest read differential SN - SNB with the written value's sign over 8 reads x 4 bits (a wrong bit fails the row with its cycle, address, bit and voltage) | 474 (ss 85 °C) | 977 (tt 27 °C) | 1258 (ff -40 °C) | mV | ≥ 100 | the pattern passes | pass (9/9) |
+| t_access | read access: address rail 50 % to \|SN - SNB\| = 100 mV, worst of the 7 reads after the wake-up read x 4 bits | 400 (ff -40 °C) | 526 (tt 27 °C) | 689 (ss 85 °C) | ps | ≤ ff 680, ss 990, tt 800 | lab 1's 600 ps + lab 4's sense | pass (9/9) |
 
 ## Sleep leakage
 
@@ -61,28 +61,30 @@ Supply current with SLEEP high (the DC equilibrium of the sleeping slice), per p
 
 | process | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | 0.00654 nA | 3.70 nA | 136 nA |
-| ss | 0.00154 nA | 0.321 nA | 21.6 nA |
-| ff | 0.185 nA | 40.8 nA | 766 nA |
+| tt | 0.00654 nA | 3.75 nA | 138 nA |
+| ss | 0.00154 nA | 0.325 nA | 22.0 nA |
+| ff | 0.185 nA | 41.2 nA | 773 nA |
 
-Supply charge over the stimulus (wake-up and 16 cycles) at tt 27 °C: 22.9 pC, i.e. 1.72 pJ per cycle, wake-up included (`q_pattern`, logged by the bench).
+Supply charge over the stimulus (wake-up and 16 cycles) at tt 27 °C: 23.8 pC, i.e. 1.78 pJ per cycle, wake-up included (`q_pattern`, logged by the bench).
 
 ## Model delays (back-annotated)
 
 | parameter | ff (min) | tt (typ) | ss (max) | from row | points |
 |---|---|---|---|---|---|
-| T_ACCESS | 467.8 ps | 622.3 ps | 832.8 ps | t_access | ff_m40C_1p2V, tt_27C_1p2V, ss_85C_1p2V |
-| T_WAKE | 3848.0 ps | 3971.7 ps | 4193.8 ps | t_wake | ff_m40C_1p2V, tt_27C_1p2V, ss_85C_1p2V |
+| T_ACCESS | 400.3 ps | 526.3 ps | 689.2 ps | t_access | ff_m40C_1p2V, tt_27C_1p2V, ss_85C_1p2V |
+| T_WAKE | 3790.9 ps | 3890.4 ps | 4071.3 ps | t_wake | ff_m40C_1p2V, tt_27C_1p2V, ss_85C_1p2V |
 
 ## Area
 
-No layout yet (schematic-level hand-over); the area and the LEF follow with the layout.
+126 µm × 71.4 µm = 9002 µm² (LEF SIZE, equal to the layout's bounding box).
 
 ## Verdicts
 
 - rows (schematic): 36 of 36 pass
+- power: pass — 0 violations of the lab's netlist rules
 - hand-over: Verilog port list = symbol pins (33)
-- hand-over: model row t_wake at tt 27 C: 4.12 ns against the circuit's 3.97 (+3.79 %, within 10 %: yes)
+- hand-over: model row t_wake at tt 27 C: 4.03 ns against the circuit's 3.89 (+3.49 %, within 10 %: yes)
 - hand-over: model reads the pattern back: row pattern 1200 mV
-- hand-over: model row t_access at tt 27 C: 622 ps against the circuit's 622 (+0.00 %, within 10 %: yes)
-- hand-over: no layout: LEF not written yet
+- hand-over: model row t_access at tt 27 C: 526 ps against the circuit's 526 (+0.00 %, within 10 %: yes)
+- hand-over: LEF SIZE 126.030 x 71.425 = layout bounding box
+- hand-over: LEF pins = symbol pins
