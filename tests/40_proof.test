@@ -9,7 +9,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set out [scratch cases]
 file delete -force $out
 foreach g [lsort [glob [file join $::root tests cases gen_*.tcl]]] {
-    if {[string match *hostile* $g]} continue
+    # hostile cases: 20_hostile.test; lab 5's layout faults: 13_lab5_layout.test
+    # (lab 5 does not grade its layout yet, so the grader cannot lose them)
+    if {[string match *hostile* $g] || [string match *lab5_layout* $g]} continue
     exec [info nameofexecutable] $g $out
 }
 # Group the cases by lab: a folder per lab holding (links to) its cases.

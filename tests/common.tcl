@@ -66,6 +66,37 @@ proc check_case {dir code rep} {
         return ""
     }
     if {$code != 0} { return "exit status $code for a graded submission" }
+    # extracted_lost: the case has no extracted view to grade (no layout, or
+    # a layout that fails LVS): every extracted row is lost with that
+    # reason, every behavioural-model row too (there is no extracted circuit
+    # to hold the model against), and so are the pex check and the extracted
+    # Monte Carlo checks.  Those are then left out of the comparisons below.
+    set xlost [expr {[dict exists $e extracted_lost] && [dict get $e extracted_lost]}]
+    set skipviews {}
+    set skipchecks {}
+    if {$xlost} {
+        set skipviews {extracted model}
+        foreach r [dict get $rep rows] {
+            set v [dict get $r view]
+            if {$v ni $skipviews} continue
+            if {[dict get $r pass]} { return "[dict get $r id] ($v) passes, though the case has no extracted view" }
+            if {$v eq "extracted" && ![string match "no extracted view*" [dict get $r note]]} {
+                return "[dict get $r id] (extracted) fails with '[dict get $r note]', not for want of an extracted view"
+            }
+        }
+        dict for {name c} [dict get $rep checks] {
+            if {$name eq "pex" || [string match mc_*_extracted $name]} {
+                if {[dict get $c pass]} { return "check $name passes, though the case has no extracted view" }
+                lappend skipchecks $name
+            }
+        }
+        if {"pex" ni $skipchecks} { return "the report has no pex check" }
+    }
+    # A layout fault names the one check that must catch it (check C field
+    # F, as tests/cases/gen_layout_faults.tcl writes); its schematic is the
+    # reference's, so the schematic view must fail nothing, while the
+    # extracted view and the model may suffer, as a broken layout's do.
+    if {[dict exists $e check]} { lappend skipviews extracted model }
     # fails: {VIEW {ROW ...} ...}, exactly the rows that fail in each view
     # graded (a view not named must fail nothing).
     set views [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]]
@@ -74,15 +105,14 @@ proc check_case {dir code rep} {
         if {$v ni $views} { return "the report has no $v view, whose rows the case must fail" }
     }
     foreach v $views {
+        if {$v in $skipviews && ![dict exists $fails $v]} continue
         set want [expr {[dict exists $fails $v] ? [lsort [dict get $fails $v]] : {}}]
         set got [failed_rows $rep $v]
         if {$got ne $want} { return "$v view: failing rows {$got}, expected {$want}" }
     }
     set cfail {}
-    dict for {name c} [dict get $rep checks] { if {![dict get $c pass]} { lappend cfail $name } }
-    # A layout fault names the one check that must catch it (check C field
-    # F, as tests/cases/gen_layout_faults.tcl writes); other views and checks
-    # may suffer too, as a broken layout's extracted view does.
+    dict for {name c} [dict get $rep checks] { if {![dict get $c pass] && $name ni $skipchecks} { lappend cfail $name } }
+    # A layout fault: its named check must fail; other checks may too.
     if {[dict exists $e check]} {
         if {[dict get $e check] ni $cfail} { return "check [dict get $e check] passed; failing checks {$cfail}" }
         return ""
@@ -139,6 +169,7 @@ proc expect_words {dir} {
     if {[dict exists $e fails]} { dict for {v rows} [dict get $e fails] { lappend w "$v [join $rows {, }]" } }
     if {[dict exists $e checks_fail]} { lappend w "checks [join [dict get $e checks_fail] {, }]" }
     if {[dict exists $e check]} { lappend w "check [dict get $e check] ([dict get $e field])" }
+    if {[dict exists $e extracted_lost] && [dict get $e extracted_lost]} { lappend w "extracted view and model lost" }
     return [join $w "; "]
 }
 

@@ -64,9 +64,20 @@ proc mice::grade::run {labn subdir opts} {
     set results [simulate $lab $views $points $out [dict get $opts jobs]]
     dict set rep runs $results
 
-    # 4. Rows, per view.
+    # 4. Rows, per view.  A view the lab grades but the submission could not
+    # give (no layout, a layout that fails LVS or does not extract) keeps its
+    # rows, each lost with the reason: every submission is marked out of the
+    # same total.
     set rows {}
     foreach view [dict keys $views] { lappend rows {*}[evaluate $lab $results $points $view] }
+    set absent {}
+    if {[mice::lab::get $lab layout 0] && ![dict exists $views extracted]} {
+        set why "no extracted view: [expr {[dict exists $rep checks pex] ? [dict get $rep checks pex summary] : {no layout}}]"
+        dict set absent extracted $why
+        set fake {}
+        dict for {key p} $points { dict set fake extracted/$key [dict create status notrun message $why] }
+        lappend rows {*}[evaluate $lab $fake $points extracted]
+    }
     # The behavioural model against the circuit, from the same stimuli.
     if {[mice::verilog::has_model $lab]} {
         lappend rows {*}[mice::verilog::compare $lab $subdir $out $results]
@@ -86,6 +97,12 @@ proc mice::grade::run {labn subdir opts} {
                 dict set rep checks [expr {$view eq "schematic" ? $name : "${name}_$view"}] $c
             }
             dict set rep runs [dict merge [dict get $rep runs] [dict map {k x} [dict get $r runs] {set x}]]
+        }
+        dict for {view why} $absent {
+            foreach id [dict get $spec rows] {
+                dict set rep checks mc_${id}_$view [dict create pass 0 marks 0 marks_max 1 \
+                    summary "not run: $why" details ""]
+            }
         }
     }
     # 6. Hand-over views (LEF, annotated Verilog, datasheet) for a lab that
@@ -140,13 +157,19 @@ proc mice::grade::physical {lab subdir schnet dir} {
         summary "[llength [dict get $r violations]] violations" \
         details "[dict get $r message]\n\n[join [lmap v [lrange [dict get $r violations] 0 19] {format "- %s: %s (%s)" {*}$v}] \n]"]
 
-    # The extracted view: R+C where Magic gave it, else C only.
+    # The extracted view: R+C where Magic gave it, else C only -- and only
+    # for a layout that matches its schematic: a netlist that fails LVS is
+    # not the submission's circuit, so it has no post-layout figures to
+    # grade (the sign-off order: DRC and LVS clean, then extraction).
     set e [dict get $p extract]
     set view ""
     set net [expr {[dict get $e pex_rc] ne "" ? [dict get $e pex_rc] : [dict get $e pex_c]}]
     set summary "no extracted netlist"
     set details [dict get $e message]
-    if {[dict get $e pass] && $net ne ""} {
+    if {![dict get $l pass]} {
+        set summary "not simulated: the layout fails LVS"
+        set details "The extracted view is simulated only for a layout that passes LVS; its rows earn nothing."
+    } elseif {[dict get $e pass] && $net ne ""} {
         if {[catch {mice::submission::check_extracted $net $cell [mice::lab::get $lab devices $mice::tech::default_devices]} res]} {
             set details $res
         } else {
@@ -241,6 +264,9 @@ proc mice::grade::evaluate {lab results points view} {
                         dict set r marks [expr {$ok ? [dict get $row marks] : 0}]
                     }
                 }
+                notrun {
+                    dict set r note [dict get $res message]
+                }
                 aborted {
                     set a [dict get $res abort]
                     dict set r note "run aborted by online constraint $a: [expr {[dict exists $onl $a] ? [dict get $onl $a] : {}}]"
@@ -300,6 +326,8 @@ proc mice::grade::table_total {lab points} {
         foreach c {drc lvs rules pex} { incr t [dict get [check_marks $lab] $c] }
     }
     if {[info commands [dict get $lab ns]::netlist_rules] ne ""} { incr t [dict get [check_marks $lab] power] }
+    # Monte Carlo checks: a mark per MC row and view.
+    if {[mice::lab::get $lab mc] ne ""} { incr t [expr {[llength $views] * [llength [dict get [mice::lab::get $lab mc] rows]]}] }
     # Model rows: function plus one per compared timing row, a mark each.
     if {[mice::verilog::has_model $lab]} { incr t [expr {1 + [llength [dict get [mice::verilog::spec $lab] rows]]}] }
     return $t

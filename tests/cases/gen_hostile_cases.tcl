@@ -164,13 +164,13 @@ case mag_unknown_cell {decoder4to16.mag:\d+: uses cell 'nowhere', which is not i
 set d [file join $root missing_layout]
 mutate::copy_submission $ref $d
 file delete -force [file join $d layout]
-# Without a layout there is no extracted circuit to hold the behavioural
-# model against, so the model rows are lost too.
+# Without a layout there is no extracted view: its rows and the model rows
+# (no extracted circuit to hold the model against) are lost.
 mutate::expect $d {
     lab 1
     verdict graded
-    checks_fail {drc lvs rules pex}
-    fails {model {model_function model_t_wl_rise model_t_wl_fall}}
+    checks_fail {drc lvs rules}
+    extracted_lost 1
 }
 
 puts "[llength [glob -directory $root -types d *]] hostile cases written under $root"

@@ -24,6 +24,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {t_wl_rise wl_high}}
     checks_fail {lvs}
+    extracted_lost 1
     lose_at_least {{schematic t_wl_rise {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
 }
 
@@ -35,6 +36,7 @@ mutate::expect $d {
     verdict graded
     fails {schematic {t_wl_rise t_wl_fall wl_high wl_low}}
     checks_fail {lvs}
+    extracted_lost 1
     aborted {schematic first_wordline}
 }
 

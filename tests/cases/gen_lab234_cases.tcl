@@ -71,6 +71,7 @@ mutate::expect $d {
     lab 2
     verdict graded
     checks_fail {lvs}
+    extracted_lost 1
 }
 
 set d [file join $out lab2 weak_precharge]
@@ -83,6 +84,7 @@ mutate::expect $d {
     fails {schematic {t_eq v_pch}}
     lose_at_least {{schematic v_pch {tt_27C_1p2V ss_85C_1p2V ff_m40C_1p2V}} {schematic t_eq {ss_85C_1p2V}}}
     checks_fail {lvs}
+    extracted_lost 1
 }
 
 set d [file join $out lab2 dead_precharge]
@@ -94,6 +96,7 @@ mutate::expect $d {
     fails {schematic {t_eq v_pch}}
     aborted {schematic first_equalise}
     checks_fail {lvs}
+    extracted_lost 1
 }
 
 # ---- lab 3 ----------------------------------------------------------------
@@ -108,6 +111,7 @@ mutate::expect $d {
     fails {schematic {t_low wr_trip}}
     lose_at_least {{schematic wr_trip {ss_m40C_1p08V ss_27C_1p08V ss_85C_1p08V}} {schematic t_low {ss_85C_1p2V}}}
     checks_fail {lvs}
+    extracted_lost 1
 }
 
 # ---- lab 4 ----------------------------------------------------------------
@@ -123,6 +127,7 @@ mutate::expect $d {
     fails {schematic {t_mux}}
     lose_at_least {{schematic t_mux {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
     checks_fail {lvs mc_t_mux}
+    extracted_lost 1
 }
 
 set d [file join $out lab4 swapped_select]
@@ -135,6 +140,7 @@ mutate::expect $d {
     fails {schematic {v_sense t_mux}}
     aborted {schematic first_read}
     checks_fail {lvs mc_v_sense mc_t_mux}
+    extracted_lost 1
 }
 
 puts "lab 2, 3 and 4 cases written under $out"

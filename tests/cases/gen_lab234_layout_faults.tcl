@@ -17,13 +17,12 @@
 #                    PCHB poly bar (DRC-clean: the gate keeps its 0.13 um end
 #                    cap, the cut is wider than the poly spacing).  LVS finds
 #                    a device whose gate is no net of the schematic: the
-#                    netlists do not match.  The extracted view keeps the
-#                    floating gate (parasitic capacitances and the model's
-#                    gate leakage only): the equaliser barely conducts and
-#                    t_eq fails there at ss 85 C (the split does not close
-#                    in the pulse); tt 27 C (286 ps) and ff -40 C pass, just.
-#                    The reference's behavioural model (annotated 174 ps)
-#                    then no longer matches the circuit: model_t_eq fails.
+#                    netlists do not match.  A layout that fails LVS has no
+#                    extracted view to grade, so its extracted rows, the
+#                    model rows and the pex check are lost too.  (Simulated
+#                    anyway, the floating gate conducted enough to pass t_eq
+#                    at tt 27 C, 286 ps, and failed it at ss 85 C: figures of
+#                    a circuit that is not the submission's.)
 # Lab 4 (column mux)
 #   spacing_cut      the brief's case: column 0's metal2 SN riser widened
 #                    by 0.06 um towards the BL0 line, cutting their spacing
@@ -78,9 +77,8 @@ magic_edit $lay [join [list "load precharge" [box $gx1 $c1 $gx2 $c2] "erase poly
 mutate::expect $d {
     lab 2
     verdict graded
-    fails {extracted {t_eq} model {model_t_eq}}
-    lose_at_least {{extracted t_eq {ss_85C_1p2V}}}
     checks_fail {lvs}
+    extracted_lost 1
 }
 
 # ---- lab 4: a spacing cut ----------------------------------------------------

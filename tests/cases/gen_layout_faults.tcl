@@ -25,7 +25,8 @@
 #   rules_ring_open   one side of that ring erased (taps remain, ring open)
 #   rules_pfet_short  row 5 MP_WL drawn with L = 0.15 um       (rules pfet_lvt_length)
 #   rules_device_type row 5 MN_WL drawn as a standard-Vt nfet   (rules device_type)
-#   rules_kit_cell    a kit standard cell instantiated in the top (rules forbidden_cell)
+#   rules_kit_cell    a kit standard cell instantiated in the top (rules forbidden_cell;
+#                     the grader refuses the submission first)
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -233,6 +234,10 @@ lappend made rules_device_type
 set d [new_case rules_kit_cell "rules forbidden_cell"]
 magic_edit [file join $d layout] [join [list "load $top" "box values -10um 0um -10um 0um" \
     "getcell sky130_fd_sc_hd__inv_1 child 0 0" "save $top"] \n]
+# The grader refuses it before any check runs (a layout may use only cells
+# of its own folder); the rule script, run on its own (tests/physical.test),
+# names the kit cell too.
+spit [file join $d EXPECT] "[list lab 1 verdict rejected reason {decoder4to16.mag:[0-9]+: uses cell 'sky130_fd_sc_hd__inv_1'.*only cells of its own folder} check rules field forbidden_cell]\n"
 lappend made rules_kit_cell
 
 puts "generated [llength $made] layout fault cases in $out: [join $made {, }]"

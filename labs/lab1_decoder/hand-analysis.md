@@ -60,6 +60,14 @@ resistance, 0.125 Ω/sq × 64 µm / 0.23 µm ≈ 35 Ω, adds about 1 ps against 
 
 **C_WL ≈ 37 fF.**
 
+Checked later against the lab 5 bitcell as laid out (`bitcell.mag`, Magic
+C-only extraction, 2026-12-16): the wordline's parasitic capacitance is
+1.16 fF per cell (0.62 fF to VSS, 0.17 fF to VDD, 0.11 fF each to Q and QB,
+0.07 fF each to BL and BLB), against the 0.8 fF per column the bench uses:
+the bench's wordline is about 6 fF (13 %) lighter than the real array's.
+The bench keeps the milestone's figure; this is recorded for the course
+staff, since correcting it would slow every submission's wordline.
+
 ## 4. Delay estimate, stage by stage (tt, 27 °C)
 
 The estimate is `t = 0.69·R·C` per stage with a step input. Real edges have
