@@ -340,6 +340,7 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
     # capacitors: take it out once, and check every net's total against
     # the C-only netlist.  A netlist that still disagrees is not used.
     set rc_note ""
+    foreach f [list $pc $prc] { if {[file exists $f]} { canon_caps $f } }
     if {[file exists $prc] && [file exists $pc]} {
         set rc_note [undouble_coupling $prc $pc]
         if {$rc_note ne ""} { file rename -force $prc $prc.rejected }
@@ -369,6 +370,32 @@ proc mice::physical::cap_value {v} {
 # The net a node belongs to: extresist's sub-nodes are NET.nK / NET.tK
 # (and lose the '#' Magic puts on generated net names).
 proc mice::physical::net_of {node} { string trimright [regsub {\.[nt][0-9]+$} $node {}] # }
+
+# Magic writes the parasitic capacitors of an unchanged layout in an order
+# that varies from run to run (and numbers them in that order), with values
+# that differ in the last digits, so the netlist text would vary: sort them
+# (by their two nodes, each pair in order), number them in that order where
+# the first one stood, and keep four significant digits (farads).
+# Continuation lines are joined first.
+proc mice::physical::canon_caps {file} {
+    set lines [split [string map {"\n+" " "} [slurp $file]] \n]
+    set caps {}; set rest {}; set at -1
+    foreach line $lines {
+        if {[string match -nocase {c*} $line] && [llength $line] == 4} {
+            if {$at < 0} { set at [llength $rest] }
+            lassign $line n a b v
+            # four significant digits: Magic's own sums differ in the last
+            # ones from run to run
+            lappend caps [list {*}[lsort [list $a $b]] [format %.4g [cap_value $v]]]
+        } else {
+            lappend rest $line
+        }
+    }
+    if {$at < 0} return
+    set i -1
+    set block [lmap c [lsort -dictionary $caps] {format "C%d %s %s %s" [incr i] {*}$c}]
+    spit $file [join [linsert $rest $at {*}$block] \n]
+}
 
 # Per-net total capacitance of a netlist (every C line, both ends).
 proc mice::physical::net_caps {text} {

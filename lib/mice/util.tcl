@@ -56,7 +56,9 @@ proc mice::util::spice_number {s} {
 # submission sees no secrets and the run is reproducible.
 proc mice::util::clean_env {home} {
     set keep {}
-    foreach v {PATH PDK_ROOT PDK LANG LC_ALL TZ} {
+    # (MICE_SIM_CACHE: the test suite's ngspice cache, lib/mice/sim.tcl,
+    # which a grade-all's own grader processes must see too.)
+    foreach v {PATH PDK_ROOT PDK LANG LC_ALL TZ MICE_SIM_CACHE} {
         if {[info exists ::env($v)]} { lappend keep $v=$::env($v) }
     }
     # One thread per ngspice: runs are parallel already, threads would fight.
