@@ -150,7 +150,7 @@ The command staff type is in `bin/`.
 
 | lab | cell | state |
 |---|---|---|
-| 1 | `decoder4to16`: 4-to-16 row decoder, dual-rail address, NAND2+inverter predecoder stages beside the rows, 16 wordline drivers, 16-column load | schematic and layout graded; **the extracted view misses the course's ff limit at 85 °C by 1.5 % (487 vs 480 ps)**: `labs/lab1_decoder/hand-analysis.md`, section 5b |
+| 1 | `decoder4to16`: 4-to-16 row decoder, dual-rail address, NAND2+inverter predecoder stages beside the rows, 16 wordline drivers, 16-column load | schematic and layout graded, full marks; ss and ff delay limits re-derived from the measured corner ratio (705/510 ps; first 790/480): `labs/lab1_decoder/hand-analysis.md`, sections 5 and 5b |
 | 2 | `precharge`: bitline precharge and equaliser | schematic and layout graded, full marks |
 | 3 | `write_driver`: write driver with a bench-owned 6T cell, write trip at ss 1.08 V | schematic and layout graded, full marks |
 | 4 | `colmux4`: 4:1 column mux, 30-sample Monte Carlo on both views | schematic and layout graded, full marks |

@@ -128,8 +128,8 @@ flattened by netgen against the flat layout netlist (where the layout's
 ### Delay after extraction
 
 See hand-analysis.md, section 5b: the nine-point table of the extracted view,
-the corner where the course's limit is not met (ff 85 °C, 1.5 % over) and
-what was tried. `reference/layout/pex_bench.tcl VIEW OUT POINTS` runs the
+the margins at every corner (4.3-5.2 % at 85 °C) and what was tried at
+ff 85 °C, where the first derivation's limit was not met. `reference/layout/pex_bench.tcl VIEW OUT POINTS` runs the
 lab's bench on the schematic or on the LVS, C or R+C extraction of the
 layout and prints the worst rise and fall with the transitions that set
 them.

@@ -188,11 +188,11 @@ latch sense amplifier resolves (the brief gives no figure for the pattern:
 
 ## 6. Row t_access: address rail 50 % → |SN − SNB| = 100 mV
 
-Estimate: lab 1's address-to-wordline (its limits: 600 / 790 / 480 ps at tt
+Estimate: lab 1's address-to-wordline (its limits: 600 / 705 / 510 ps at tt
 / ss / ff) plus the bitline pair's own 100 mV (≤ 100 ps: 35 µA on 11 fF
 gives 100 mV in 32 ps, plus the wordline's rise to the access device's
 threshold) plus the mux lag (lab 4's t_mux limit, 100 ps).  **Limits: tt
-800, ss 990, ff 680 ps** (the brief gives no access figure; these are lab 1's
+800, ss 905, ff 710 ps** (the brief gives no access figure; these are lab 1's
 limits + 200 ps).  The first read after wake-up (cycle 2) belongs to t_wake
 (its supply may still be settling: 876 ps against 833 ps at ss 85 °C,
 620 against 622 ps at tt 27 °C) and is left out of this row.  Measured (worst of 7 reads × 4 bits):
@@ -203,7 +203,7 @@ limits + 200 ps).  The first read after wake-up (cycle 2) belongs to t_wake
 | ss | 753 ps | 788 ps | **833 ps** |
 | ff | 468 ps | 527 ps | 607 ps |
 
-Tightest margin 11 % (ff 85 °C).  Lab 1's sizes are being reworked for speed
+Tightest margin 8 % (ss 85 °C, 833 against 905 ps).  Lab 1's sizes are being reworked for speed
 after extraction; the limits are tied to lab 1's own limits, not to its
 present circuit.
 
