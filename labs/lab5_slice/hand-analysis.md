@@ -194,18 +194,19 @@ gives 100 mV in 32 ps, plus the wordline's rise to the access device's
 threshold) plus the mux lag (lab 4's t_mux limit, 100 ps).  **Limits: tt
 800, ss 905, ff 710 ps** (the brief gives no access figure; these are lab 1's
 limits + 200 ps).  The first read after wake-up (cycle 2) belongs to t_wake
-(its supply may still be settling: 876 ps against 833 ps at ss 85 °C,
+(its supply may still be settling; with the first decoder it took 876 ps against 833 ps at ss 85 °C,
 620 against 622 ps at tt 27 °C) and is left out of this row.  Measured (worst of 7 reads × 4 bits):
 
 | process | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | 578 ps | 622 ps | 683 ps |
-| ss | 753 ps | 788 ps | **833 ps** |
-| ff | 468 ps | 527 ps | 607 ps |
+| tt | 499 ps | 526 ps | 576 ps |
+| ss | 646 ps | 660 ps | **689 ps** |
+| ff | 400 ps | 451 ps | 526 ps |
 
-Tightest margin 8 % (ss 85 °C, 833 against 905 ps).  Lab 1's sizes are being reworked for speed
-after extraction; the limits are tied to lab 1's own limits, not to its
-present circuit.
+(Schematic view, with lab 1's redesigned decoder; `bin/mice grade 5
+labs/lab5_slice/reference --corners full`, 2026-12-16.)  Tightest margin
+14 % (tt 85 °C, 576 against 800 ps; ss 85 °C: 24 %).  The limits are tied
+to lab 1's own limits, not to its present circuit.
 
 ## 7. The header rule (the lvt-header case)
 

@@ -53,7 +53,7 @@ Over the graded points (process, temperature at 1.20 V); typ is tt 27 °C.  Limi
 | t_wake | SLEEP 50 % fall to the first valid access: the data of the first read after wake-up (cycle 2, reading back cycle 1's write) at 100 mV on every bit, with the right sign | 3.79 (ff -40 °C) | 3.89 (tt 27 °C) | 4.07 (ss 85 °C) | ns | ≤ 5.00 | 5.0 | pass (9/9) |
 | i_sleep | supply current while asleep (SLEEP high, DC equilibrium of the sleeping slice) | 0.00154 (ss -40 °C) | 3.75 (tt 27 °C) | 773 (ff 85 °C) | nA | ≤ ff 1000, ss 200, tt 200 | 200 (at tt, 27 C) | pass (9/9) |
 | pattern | 16-cycle write-and-read pattern on the corner words: smallest read differential SN - SNB with the written value's sign over 8 reads x 4 bits (a wrong bit fails the row with its cycle, address, bit and voltage) | 474 (ss 85 °C) | 977 (tt 27 °C) | 1258 (ff -40 °C) | mV | ≥ 100 | the pattern passes | pass (9/9) |
-| t_access | read access: address rail 50 % to \|SN - SNB\| = 100 mV, worst of the 7 reads after the wake-up read x 4 bits | 400 (ff -40 °C) | 526 (tt 27 °C) | 689 (ss 85 °C) | ps | ≤ ff 680, ss 990, tt 800 | lab 1's 600 ps + lab 4's sense | pass (9/9) |
+| t_access | read access: address rail 50 % to \|SN - SNB\| = 100 mV, worst of the 7 reads after the wake-up read x 4 bits | 400 (ff -40 °C) | 526 (tt 27 °C) | 689 (ss 85 °C) | ps | ≤ ff 710, ss 905, tt 800 | lab 1's 600 ps + lab 4's sense | pass (9/9) |
 
 ## Sleep leakage
 
