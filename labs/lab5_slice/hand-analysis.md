@@ -260,7 +260,11 @@ all three points by 10–38 %.  The parasitics that section 6's estimate did
 not have: each wordline carries 23 fF of wire and cell poly (the bench of
 lab 1 assumes 13 fF), each bitline 12 fF, and each data line SN/SNB 19 fF,
 more than its bitline, so the charge the selected bitline gives up is shared
-with a heavier data line through the mux.  What would fix it belongs to the
+with a heavier data line through the mux.  What-if runs at ss 85 °C (one
+net class's parasitic capacitors removed from the extracted netlist):
+without the data lines' 1031 ps, without the wordlines' 1070 ps, without the
+bitlines' 1073 ps, against 1246 ps; no one of them alone brings the row under
+905 ps.  What would fix it belongs to the
 layout, not to the limit: shorter data-line risers and port lines (they run
 the mux's height and down to the pins), a data line that does not run beside
 pchb_l and the selects, and a wider wordline metal.  Until then the slice's
