@@ -85,10 +85,10 @@ conductance, 129/105); simulated:
 |---|---|---|---|---|---|---|---|---|---|
 | t_eq (ps), pair 2.5 µm (first milestone) | 136 | 147 | 155 | 173 | 179 | 185 | 113 | 124 | 132 |
 | t_eq (ps), pair 3.5 µm, schematic | 127 | 138 | 146 | 160 | 167 | **174** | 106 | 117 | 125 |
-| t_eq (ps), pair 3.5 µm, extracted layout | 164 | 174 | 183 | 202 | 210 | **216** | 138 | 150 | 158 |
+| t_eq (ps), pair 3.5 µm, extracted layout | 152 | 163 | 171 | 188 | 195 | **202** | 129 | 140 | 148 |
 
 **Limit: the brief's 300 ps is confirmed at all nine points** (worst
-216 ps after extraction at ss 85 °C, 28 % margin).  No revision.
+202 ps after extraction at ss 85 °C, 33 % margin).  No revision.
 
 The equaliser and the schematic-level bad case `weak_equaliser` (MP_EQ
 cut to the minimum 0.42 µm): with the 2.5 µm pair that case did not settle
@@ -134,7 +134,7 @@ its edge; the ranking of corners holds.
 | v_pch (% VDD), pair 2.5 µm (first milestone) | 99.6 | 99.0 | 98.3 | 98.5 | 97.5 | 96.4 | 99.9 | 99.6 | 99.2 |
 | v_pch (% VDD), pair 2.5 µm, extracted layout | 98.8 | 97.8 | 96.5 | 96.7 | 95.1 | **93.4** | 99.5 | 98.9 | 98.2 |
 | v_pch (% VDD), pair 3.5 µm, schematic | 99.9 | 99.6 | 99.3 | 99.4 | 98.9 | **98.1** | 100.0 | 99.9 | 99.7 |
-| v_pch (% VDD), pair 3.5 µm, extracted layout | 99.6 | 99.0 | 98.2 | 98.5 | 97.4 | **96.1** | 99.9 | 99.6 | 99.2 |
+| v_pch (% VDD), pair 3.5 µm, extracted layout | 99.7 | 99.3 | 98.6 | 98.9 | 98.0 | **96.9** | 99.9 | 99.7 | 99.4 |
 
 Limit 95 % at all nine points; bad case `weak_precharge` (pair cut to
 0.42 µm, schematic) ends at 58–84 % (short corners) and loses v_pch at
@@ -168,13 +168,13 @@ schematic while the lab had none): both bitline levels at the end of each
 pulse and every event window (`model_function`), and t_eq within ±15 %
 (`model_t_eq`).
 
-Measured for the annotation (run of 2026-12-16, extracted view, short
-corners): t_eq 174 ps at tt 27 °C, 216 ps at ss 85 °C (+24 %), 138 ps at ff
-−40 °C (−21 %); the schematic gave 138 ps at tt (the extracted figure is
-26 % above it). Why ±15 %: it leaves room for re-runs and small edits (the
+Measured for the annotation (`bin/mice annotate 2 … --write`, 2026-12-16,
+extracted view after the extraction's coupling fix): t_eq 163.5 ps at tt
+27 °C, 201.7 ps at ss 85 °C (+23 %), 128.6 ps at ff −40 °C (−21 %); the
+schematic gives 138 ps at tt (15.6 % below the extracted figure). Why ±15 %: it leaves room for re-runs and small edits (the
 figures repeat run to run), yet a model annotated at the wrong corner (21 %
-or more away) or from the schematic instead of the layout (21 % below the
-extracted figure) fails, and so do the bad cases (precharge active high:
+or more away) or from the schematic instead of the layout (15.6 % below
+the extracted figure) fails, and so do the bad cases (precharge active high:
 the pair stays split; T_EQ doubled: +100 %).
 
 ## 8. Layout (issue 5)
@@ -211,8 +211,8 @@ all in their ring, lvt only, pfet L = 0.35.
 
 | row | limit | schematic | extracted | margin (extracted) |
 |---|---|---|---|---|
-| t_eq | ≤ 300 ps | 174 ps | 216 ps | 28 % |
-| v_pch | ≥ 95 % | 98.1 % | 96.1 % | 1.2 % |
+| t_eq | ≤ 300 ps | 174 ps | 202 ps | 33 % |
+| v_pch | ≥ 95 % | 98.1 % | 96.9 % | 2.0 % |
 
 (all nine points in sections 4 and 5.)  What the extraction adds: the
 drain junctions (the schematic netlist carries no AD/AS), about 2 fF of

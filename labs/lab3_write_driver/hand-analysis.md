@@ -117,11 +117,12 @@ each write and every event window (`model_function`), and t_low within
 cell's figure, so it is not compared.
 
 Measured for the annotation (run of 2026-12-16, extracted view, short
-corners): t_low 145.9 ps at tt 27 °C, 200.1 ps at ss 85 °C (+37 %),
-102.4 ps at ff −40 °C (−30 %); the schematic gives 115.7 ps at tt (the
-same to 0.01 ps in two runs), 21 % below the extracted figure. Why ±15 %:
+corners; re-annotated after the extraction's coupling fix with `bin/mice
+annotate 3 … --write`): t_low 141.1 ps at tt 27 °C, 194.2 ps at ss 85 °C
+(+38 %), 99.3 ps at ff −40 °C (−30 %); the schematic gives 115.7 ps at tt
+(the same to 0.01 ps in two runs), 18 % below the extracted figure. Why ±15 %:
 it leaves room for re-runs and small edits, yet a model annotated at the
-wrong corner (30 % or more away) or from the schematic (21 % away) fails,
+wrong corner (30 % or more away) or from the schematic (18 % away) fails,
 and so do the bad cases (data inverted: the bench cell is written the
 wrong way; T_LOW doubled: +100 %).
 
@@ -170,15 +171,15 @@ all in their ring, lvt only, pfet L = 0.35.
 | corner | tt −40 | tt 27 | tt 85 | ss −40 | ss 27 | ss 85 | ff −40 | ff 27 | ff 85 |
 |---|---|---|---|---|---|---|---|---|---|
 | t_low schematic (ps) | 101 | 116 | 130 | 125 | 145 | **163** | 79 | 91 | 103 |
-| t_low extracted (ps) | 127 | 146 | 163 | 157 | 179 | **200** | 102 | 117 | 131 |
+| t_low extracted (ps) | 123 | 141 | 157 | 152 | 174 | **194** | 99 | 113 | 127 |
 
 | ss, 1.08 V | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
 | wr_trip schematic (ps) | **391** | 378 | 381 |
-| wr_trip extracted (ps) | **393** | 381 | 387 |
+| wr_trip extracted (ps) | **393** | 381 | 386 |
 
-Worst corners: t_low at ss 85 °C, 163 ps schematic, 200 ps extracted (limit
-500 ps, 60 % margin); wr_trip at ss −40 °C, 1.08 V, 391 / 393 ps (limit
+Worst corners: t_low at ss 85 °C, 163 ps schematic, 194 ps extracted (limit
+500 ps, 61 % margin); wr_trip at ss −40 °C, 1.08 V, 391 / 393 ps (limit
 500 ps, 21 % margin).  The tightest point after extraction is wr_trip's
 hold condition at ss −40 °C, 1.08 V: the node written low ends its step at
 0.093 V (schematic 0.077 V) against 0.108 V.  The R+C netlist counts each
