@@ -7,7 +7,7 @@ CORNERS ?= full
 JOBS    ?= $(shell nproc)
 TCLSH   ?= tclsh
 
-.PHONY: grade test cases bench clean mc proof
+.PHONY: grade test test-full cases bench clean mc proof
 
 ## grade: grade SUB (default: the lab LAB reference) at CORNERS (full|short)
 grade:
@@ -16,6 +16,11 @@ grade:
 ## test: every test level, ending with "N passed, N failed"
 test:
 	$(TCLSH) tests/run.tcl
+
+## test-full: the same, with lab 1's reference graded at all nine PVT points
+## (and the check that the short corner set holds every row's worst point)
+test-full:
+	MICE_FULL=1 $(TCLSH) tests/run.tcl
 
 ## cases: write the generated bad submissions to tests/cases/generated/
 cases:

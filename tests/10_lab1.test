@@ -1,17 +1,18 @@
-# 10_lab1.test -- level 2: lab 1 graded end to end through bin/mice, with
-# ngspice: the reference at nine PVT points and the generated bad cases.
+# 10_lab1.test -- level 2: lab 1's reference graded end to end through
+# bin/mice, with ngspice, on both views.  CI grades the short corner set (the
+# brief's "short form of every bench"); `make test-full` (MICE_FULL=1) grades
+# all nine PVT points and shows that the short set holds every row's worst
+# point.  The bad cases are graded in 40_proof.test.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ref [file join $::root labs lab1_decoder reference]
 set before [tree_digest $ref]
-lassign [grade 1 $ref --corners full] code rep stdout
+set full [expr {[info exists ::env(MICE_FULL)] && $::env(MICE_FULL) eq "1"}]
+testConstraint full $full
+testConstraint short [expr {!$full}]
+lassign [grade 1 $ref --corners [expr {$full ? "full" : "short"}]] code rep stdout
 
-test lab1-ref-1 {the reference scores full marks at nine PVT points} -body {
-    list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total]}] \
-        [lindex [split [string trim $stdout] \n] end]
-} -result [list 0 graded 1 "marks: [dict get $rep marks total]/[dict get $rep marks total]"]
-
-test lab1-ref-2 {delay rows exist at all nine points on both views, with the brief's 600 ps beside the limit} -body {
+proc delay_points {rep} {
     set pts {}
     foreach r [dict get $rep rows] {
         if {[dict get $r id] ne "t_wl_rise"} continue
@@ -19,13 +20,29 @@ test lab1-ref-2 {delay rows exist at all nine points on both views, with the bri
         if {[dict get $r brief_limit] != 600} { return "brief_limit [dict get $r brief_limit]" }
     }
     lsort $pts
-} -result [lsort [concat {*}[lmap v {schematic extracted} {lmap p {tt/-40 tt/27 tt/85 ss/-40 ss/27 ss/85 ff/-40 ff/27 ff/85} {string cat $v: $p}}]]]
+}
+proc both_views {pts} {
+    lsort [concat {*}[lmap v {schematic extracted} {lmap p $pts {string cat $v: $p}}]]
+}
+
+test lab1-ref-1 {the reference scores full marks (short set; nine points under MICE_FULL=1)} -body {
+    list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total]}] \
+        [lindex [split [string trim $stdout] \n] end]
+} -result [list 0 graded 1 "marks: [dict get $rep marks total]/[dict get $rep marks total]"]
+
+test lab1-ref-2 {delay rows exist at all nine points on both views, with the brief's 600 ps beside the limit} -constraints full -body {
+    delay_points $rep
+} -result [both_views {tt/-40 tt/27 tt/85 ss/-40 ss/27 ss/85 ff/-40 ff/27 ff/85}]
+
+test lab1-ref-2s {delay rows exist at the short set's three points on both views, with the brief's 600 ps beside the limit} -constraints short -body {
+    delay_points $rep
+} -result [both_views {tt/27 ss/85 ff/85}]
 
 test lab1-ref-3 {grading leaves the submission folder byte-identical} -body {
     expr {[tree_digest $ref] eq $before}
 } -result 1
 
-test lab1-ref-4 {the short corner set holds the worst point of every row} -body {
+test lab1-ref-4 {the short corner set holds the worst point of every row} -constraints full -body {
     set lab [mice::lab::load 1]
     set short [lmap p [mice::lab::short_points $lab] {mice::tech::point_key $p}]
     set worst {}

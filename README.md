@@ -162,8 +162,10 @@ The command staff type is in `bin/`.
 
 - `01_library.test` tests the library alone: templates, netlist grammar, log
   tokens, the spec table's rules.
-- `10_lab1.test` grades the lab 1 reference at nine points and both views,
-  and shows that the short corner set holds every row's worst point.
+- `10_lab1.test` grades the lab 1 reference on both views at the short
+  corner set (the brief's short form, as CI runs it). `make test-full` grades
+  it at all nine points instead and shows that the short set holds every
+  row's worst point; those two tests count as skipped in `make test`.
 - `11_labs234.test` grades the lab 2–4 references at the short corner set,
   on both views (their bad cases are graded in `40_proof.test`).
 - `12_lab5.test` grades the lab 5 reference and its cases, and checks its
