@@ -27,6 +27,10 @@ test lab5-layout-ref "the slice's layout: Magic and KLayout DRC 0, LVS unique ma
         [dict get $r lvs pin_errors] [dict get $r lvs blackbox] [dict get $r rules pass]
 } -result {0 0 1 0 {} {} 1}
 
+test lab5-layout-rc "the slice's R+C extraction is kept: its nets agree with the C-only extraction once named alike (VVDD comes out under a sub-cell label)" -body {
+    list [expr {[dict get $r extract pex_rc] ne ""}] [string match *rejected* [dict get $r extract message]]
+} -result {1 0}
+
 foreach c [lsort [glob -directory [file join $out lab5_layout] -types d *]] {
     set name [file tail $c]
     set e [mice::util::slurp [file join $c EXPECT]]

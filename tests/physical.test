@@ -219,5 +219,18 @@ test enclosed-ring {flood fill: inside a closed ring yes, outside no, open ring 
 } -result {{1 0} 0}
 
 puts "physical.test: reference and [llength $casenames] cases checked in $wall s wall time"
+test align-names {an R+C net named after a sub-cell label takes the C-only name; devices that disagree rename nothing} -body {
+    set pc [file join $tmp an_pc.spice]; set prc [file join $tmp an_prc.spice]
+    mice::physical::spit $pc ".subckt t A Y VDD VSS\nX0 Y A VVDD VVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\nX1 VVDD S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15\nC0 VVDD VSS 2e-15\n.ends\n"
+    set rc ".subckt t A Y VDD VSS\nX0 Y.t0 A.t0 x1.VDD.t1 x1.VDD.t2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\nX1 x1.VDD.t3 S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15\nR0 x1.VDD.t1 x1.VDD.n0 5\nC0 x1.VDD.n0 VSS 2e-15\n.ends\n"
+    mice::physical::spit $prc $rc
+    set n [mice::physical::align_names $prc $pc]
+    set text [mice::physical::slurp $prc]
+    # a device that differs (w) between the two: no renaming at all
+    mice::physical::spit $prc [string map {"w=2 l=0.15" "w=3 l=0.15"} $rc]
+    set m [mice::physical::align_names $prc $pc]
+    list $n [regexp {x1\.VDD} $text] [regexp {^R0 VVDD\.t1 VVDD\.n0 5$} [lindex [regexp -all -inline -line {^R0 .*$} $text] 0]] $m [regexp {x1\.VDD} [mice::physical::slurp $prc]]
+} -result {1 0 1 0 1}
+
 cleanupTests
 if {![info exists ::env(MICE_KEEP)]} { file delete -force $tmp } else { puts "kept $tmp" }

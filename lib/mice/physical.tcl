@@ -342,6 +342,7 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
     set rc_note ""
     foreach f [list $pc $prc] { if {[file exists $f]} { canon_caps $f } }
     if {[file exists $prc] && [file exists $pc]} {
+        align_names $prc $pc
         set rc_note [undouble_coupling $prc $pc]
         if {$rc_note ne ""} { file rename -force $prc $prc.rejected }
     }
@@ -407,6 +408,64 @@ proc mice::physical::net_caps {text} {
         foreach x [list $a $b] { dict set tot [net_of $x] [expr {([dict exists $tot [net_of $x]] ? [dict get $tot [net_of $x]] : 0.0) + $v}] }
     }
     return $tot
+}
+
+# Magic may name a net differently in the R+C netlist than in the C-only one
+# (a label inside a sub-cell instead of the top label: the slice's header
+# output VVDD comes out as xdec.xpd0.VDD), and the per-net check below would
+# then refuse a good netlist.  Both are written from the same extraction, so
+# their devices come in the same order: each R+C net takes the name of the
+# C-only net at the same device terminals.  Renames only when the devices
+# agree one for one and the correspondence is one-to-one; returns the
+# number of nets renamed.
+proc mice::physical::align_names {prc pc} {
+    set devs {}
+    foreach f [list $prc $pc] {
+        set d {}
+        foreach line [split [string map {"\n+" " "} [slurp $f]] \n] {
+            if {[string match -nocase {x*} $line] && [llength $line] >= 6} { lappend d $line }
+        }
+        lappend devs $d
+    }
+    lassign $devs drc dc
+    if {[llength $drc] != [llength $dc] || [llength $dc] == 0} { return 0 }
+    set map {}; set back {}
+    foreach a $drc b $dc {
+        if {[lrange $a 5 end] ne [lrange $b 5 end]} { return 0 }
+        foreach x [lrange $a 1 4] y [lrange $b 1 4] {
+            set nx [net_of $x]; set ny [net_of $y]
+            if {[dict exists $map $nx] && [dict get $map $nx] ne $ny} { return 0 }
+            if {[dict exists $back $ny] && [dict get $back $ny] ne $nx} { return 0 }
+            dict set map $nx $ny; dict set back $ny $nx
+        }
+    }
+    set ren {}
+    dict for {k v} $map { if {$k ne $v} { dict set ren $k $v } }
+    if {![dict size $ren]} { return 0 }
+    # a new name must not be an R+C net of its own already
+    set rcnets {}
+    foreach line [split [slurp $prc] \n] {
+        if {[regexp -nocase {^[xrc]} $line]} { foreach t [lrange $line 1 end] { dict set rcnets [net_of $t] 1 } }
+    }
+    dict for {k v} $ren { if {[dict exists $rcnets $v] && ![dict exists $ren $v]} { return 0 } }
+    set out {}
+    foreach line [split [string map {"\n+" " "} [slurp $prc]] \n] {
+        if {[regexp -nocase {^([xrc])} $line -> kind]} {
+            set n [expr {[string match -nocase x $kind] ? 4 : 2}]
+            set w [split $line " "]
+            for {set i 1} {$i <= $n && $i < [llength $w]} {incr i} {
+                set t [lindex $w $i]
+                if {[regexp {^(.*?)(\.[nt][0-9]+)?$} $t -> base suf]} {
+                    set nb [string trimright $base #]
+                    if {[dict exists $ren $nb]} { lset w $i [dict get $ren $nb]$suf }
+                }
+            }
+            set line [join $w " "]
+        }
+        lappend out $line
+    }
+    spit $prc [join $out \n]
+    return [dict size $ren]
 }
 
 # Make each net's total capacitance in the R+C netlist PRC equal to the
