@@ -59,7 +59,10 @@ folder), the grader checks it in a throw-away copy:
   is caught), and no black-boxed cell.
 - **Course rules**: every device inside a guard ring of the right tap type,
   lvt devices only, pfet L ≥ 0.35 µm, no kit cells.
-- **Extraction**: R+C. Every row is then simulated again on the extracted
+- **Extraction**: R+C (Magic's `extresist`), checked net by net against a
+  C-only extraction of the same layout; an R+C netlist that disagrees is set
+  aside and the C-only one is used, and the report says which. Every row is
+  then simulated again on the extracted
   netlist and reported as the `extracted` view, beside the `schematic` figure
   -- for a layout that passes LVS only: a layout that does not match its
   schematic has no post-layout figures, so its extracted rows (and the model

@@ -243,9 +243,10 @@ course rules clean; `tests/13_lab5_layout.test`), but the lab does not yet
 grade its layout (`layout` is not set in `constraints.tcl`), because the
 extracted slice does not meet the course's t_access row.  Measured
 2026-12-16 with the grader (`layout 1` set in a scratch copy, short corner
-set; Magic's R+C extraction is refused by the grader's consistency check on
-the header's VVDD net, so the extracted view is C only; 1,956 devices, 3.3
-minutes wall for the whole grade including six slice runs):
+set; at the time the grader's consistency check refused Magic's R+C netlist,
+which named the header's VVDD net after a sub-cell label, so the extracted
+view was C only; 1,956 devices, 3.3 minutes wall for the whole grade
+including six slice runs):
 
 | row | tt 27 °C | ss 85 °C | ff 85 °C | limit |
 |---|---|---|---|---|
@@ -254,9 +255,15 @@ minutes wall for the whole grade including six slice runs):
 | pattern (mV, worst read) | 977 / 333 | 474 / **106** | 946 / 454 | ≥ 100 |
 | t_access (ps) | 526 / **888** | 689 / **1246** | 526 / **776** | 800 / 905 / 710 |
 
-The brief's rows (wake-up, sleep leakage, the pattern) pass on the extracted
-view, the pattern with 6 % margin at ss 85 °C; the course's t_access fails at
-all three points by 10–38 %.  The parasitics that section 6's estimate did
+The brief's rows (wake-up, sleep leakage, the pattern) pass on the C-only
+extracted view, the pattern with 6 % margin at ss 85 °C; the course's
+t_access fails at all three points by 10–38 %.  With the naming fixed
+(`align_names` in `lib/mice/physical.tcl`) the grader now keeps the R+C
+netlist (13,082 resistors; about 230 s a point), and on it **the pattern
+itself fails at ss 85 °C**: worst read 88 mV against 100 mV (tt 27 °C 295 mV,
+ff 85 °C 412 mV); t_access 925 / 1302 / 817 ps; t_wake 4.28 / 4.40 / 4.17 ns
+(measured 2026-12-16 with the lab's bench on the R+C netlist, tt 27 / ss 85 /
+ff 85 °C).  The parasitics that section 6's estimate did
 not have: each wordline carries 23 fF of wire and cell poly (the bench of
 lab 1 assumes 13 fF), each bitline 12 fF, and each data line SN/SNB 19 fF,
 more than its bitline, so the charge the selected bitline gives up is shared
