@@ -168,9 +168,9 @@ test sharp-open {device opened: DRC clean, LVS does not match} -body {
     list [R lvs_device_open drc pass] [R lvs_device_open lvs match]
 } -result {1 0}
 
-test sharp-short {net shorted: DRC clean, LVS does not match} -body {
-    list [R lvs_net_short drc pass] [R lvs_net_short lvs match]
-} -result {1 0}
+test sharp-short {net shorted: DRC clean, the layout still extracts (two ports shorted), LVS does not match} -body {
+    list [R lvs_net_short drc pass] [R lvs_net_short extract pass] [expr {[R lvs_net_short extract lvs] ne ""}] [R lvs_net_short lvs match]
+} -result {1 1 1 0}
 
 test sharp-ring {ring opened on one side: DRC and LVS clean, only the rule script fails and names the rows} -body {
     set v [R rules_ring_open rules violations]
@@ -181,6 +181,16 @@ test sharp-ring {ring opened on one side: DRC and LVS clean, only the rule scrip
 test ring-removed-named {ring removed: the rule script reports every row of column B} -body {
     lsort [lmap x [R rules_ring_removed rules violations] {lindex [split [lindex $x 1]] 3}]
 } -result [lsort [lmap k {0 1 2 3 4 5 6 7} {string cat xrowB$k (row_driver)}]]
+
+# Magic dies in extresist when two ports are shorted (lab 3's planted
+# short, tests/cases/gen_lab234_layout_faults.tcl): the netlists it wrote
+# before still give LVS its verdict.
+test extract-partial {an extraction that stops after the LVS netlist keeps it, and says which steps are missing} -body {
+    set lf [file join $tmp lab234]
+    exec [info nameofexecutable] [file join $here cases gen_lab234_layout_faults.tcl] $lf
+    set x [mice::physical::extract [file join $tmp partial] [file join $lf lab3 lvs_net_short layout] write_driver {}]
+    list [dict get $x pass] [expr {[dict get $x lvs] ne ""}] [dict get $x pex_rc] [string match "*stopped before the end*after the LVS netlist*" [dict get $x message]]
+} -result {1 1 {} 1}
 
 # ---------------------------------------------------- bad input, no throw
 test bad-magdir {a missing layout folder gives a verdict, not an error} -body {

@@ -332,6 +332,15 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
     set log [dict get $r log]
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     set trouble [tool_trouble $r "Magic extraction of $magdir/$cell.mag"]
+    # Magic can die in a later step (extresist on a layout whose ports are
+    # shorted together): the netlists it finished still give LVS its verdict.
+    set partial ""
+    set done [dict get $r result]
+    if {$trouble ne "" && [dict exists $done lvs] && [file exists $lvs]} {
+        foreach {k f} [list pex_c $pc pex_rc $prc] { if {![dict exists $done $k]} { file delete $f } }
+        set partial "; $trouble after the LVS netlist[expr {[dict exists $done pex_c] ? { and the C-only one} : {}}]"
+        set trouble ""
+    }
     foreach f [list $lvs $pc $prc] {
         if {[file exists $f]} { fix_netlist $f $flatname $cell $ports }
     }
@@ -356,7 +365,7 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
     return [dict create pass [expr {$ndev > 0}] lvs $lvs \
         pex_c [expr {[file exists $pc] ? $pc : ""}] pex_rc [expr {[file exists $prc] ? $prc : ""}] \
         ports $lp devices $ndev log $log seconds $secs \
-        message [expr {$ndev > 0 ? "extracted $ndev devices from $cell$rc_note" : "no device extracted from $magdir/$cell.mag"}]]
+        message [expr {$ndev > 0 ? "extracted $ndev devices from $cell$rc_note$partial" : "no device extracted from $magdir/$cell.mag"}]]
 }
 
 # Ground of the course's cells: the substrate is tied to VSS.

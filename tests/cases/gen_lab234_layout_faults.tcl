@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# gen_lab234_layout_faults.tcl OUTDIR -- bad layouts of labs 2 and 4, the
-# brief's two layout proof cases, generated from the committed references:
-# each case is a full copy of the reference submission folder whose layout
-# (layout/CELL.mag) is changed by a Magic script, plus an EXPECT file in the
+# gen_lab234_layout_faults.tcl OUTDIR -- bad layouts of labs 2, 3 and 4: the
+# brief's two layout proof cases and lab 3's planted faults, generated from
+# the committed references: each case is a full copy of the reference
+# submission folder whose layout (layout/CELL.mag) is changed by a Magic
+# script, plus an EXPECT file in the
 # format of tests/common.tcl `check_case` (verdict, fails {VIEW {ROWS}},
 # checks_fail {CHECKS}).  The geometry to change is found in the .mag file
 # itself (not from fixed coordinates), so the cases follow the layouts.
@@ -23,6 +24,17 @@
 #                    anyway, the floating gate conducted enough to pass t_eq
 #                    at tt 27 C, 286 ps, and failed it at ss 85 C: figures of
 #                    a circuit that is not the submission's.)
+# Lab 3 (write driver): the fault planter's four layout faults
+#   lvs_resized_layout  the pull-down chain's diffusion (MN_BLE, MN_BLD,
+#                    MN_BBD, MN_BBE) narrowed by 0.3 um at its top edge in the
+#                    layout only (W 2.0 -> 1.7 um; the contacts shortened with
+#                    it, keeping their enclosure): LVS property errors.
+#   lvs_device_open  the BL-side drain contact of MN_BLE removed (the
+#                    diffusion stays): the chain no longer reaches BL.
+#   lvs_net_short    a metal2 bridge between the BL and VDD lines.
+#   drc_spacing_cut  the BL line (metal2) widened by 0.11 um towards the VSS
+#                    line over 1 um, cutting their spacing from 0.225 to
+#                    0.115 um (met2.2: 0.14); nothing is shorted.
 # Lab 4 (column mux)
 #   spacing_cut      the brief's case: column 0's metal2 SN riser widened
 #                    by 0.06 um towards the BL0 line, cutting their spacing
@@ -81,6 +93,85 @@ mutate::expect $d {
     extracted_lost 1
 }
 
+# ---- lab 3: the planter's four layout faults ----------------------------------
+set ref [file join $labs lab3_write_driver reference]
+proc lab3_case {name} {
+    global ref out
+    set d [file join $out lab3 $name]
+    mutate::copy_submission $ref $d
+    return $d
+}
+set mag3 [file join $ref layout write_driver.mag]
+# The chain: the four nfet gates that share the lowest y (W along y).
+set gates [lsort -real -index 0 [rects $mag3 nmoslvt]]
+set ylo [tcl::mathfunc::min {*}[lmap g $gates {lindex $g 1}]]
+set chain [lmap g $gates {expr {abs([lindex $g 1] - $ylo) < 1e-6 ? $g : [continue]}}]
+if {[llength $chain] != 4} { error "expected 4 chain gates in $mag3, found [llength $chain]" }
+lassign [lindex $chain 0] cx1 cy1 - cy2
+set cxl [expr {$cx1 - 0.31}]; set cxr [expr {[lindex $chain end 2] + 0.31}]
+set conts [lmap c [lsort -real -index 0 [rects $mag3 ndiffc]] {expr {[lindex $c 1] < $cy2 && [lindex $c 3] > $cy1 ? $c : [continue]}}]
+if {[llength $conts] != 3} { error "expected 3 chain contacts in $mag3, found [llength $conts]" }
+# metal2: BL and VDD lines by their labels' x, VSS at x = 0
+set m2 [rects $mag3 metal2]
+# the metal2 line through x over y 6..7 um (where the faults are drawn)
+proc line_at {m2 x} {
+    foreach r $m2 { lassign $r x1 y1 x2 y2; if {$x1 <= $x && $x2 >= $x && $y1 <= 6.0 && $y2 >= 7.0} { return $r } }
+    error "no metal2 line through x = $x over y 6..7 um"
+}
+set bl [line_at $m2 0.485]; set vdd [line_at $m2 1.99]; set vss [line_at $m2 0.0]
+
+set d [lab3_case lvs_resized_layout]
+set cut 0.30
+set ytop [expr {$cy2 - $cut}]
+set script [list "load write_driver" [box $cxl $ytop $cxr $cy2] "erase ndiff" "erase nmoslvt" "erase ndiffc"]
+foreach c $conts {
+    # the contact ends 0.06 below the new diffusion edge
+    lappend script [box [lindex $c 0] [expr {$ytop - 0.06}] [lindex $c 2] $ytop] "erase ndiffc" "paint ndiff" "paint locali"
+}
+lappend script "save write_driver"
+magic_edit [file join $d layout] [join $script \n]
+mutate::expect $d {
+    lab 3
+    verdict graded
+    checks_fail {lvs}
+    extracted_lost 1
+}
+
+set d [lab3_case lvs_device_open]
+lassign [lindex $conts 0] k1 k2 k3 k4
+# (erasing the contact takes its li too: the li strip is painted back)
+magic_edit [file join $d layout] [join [list "load write_driver" [box $k1 $k2 $k3 $k4] "erase ndiffc" "paint ndiff" "paint locali" "save write_driver"] \n]
+mutate::expect $d {
+    lab 3
+    verdict graded
+    checks_fail {lvs}
+    extracted_lost 1
+}
+
+set d [lab3_case lvs_net_short]
+set yb 6.0
+foreach r $m2 {
+    lassign $r x1 y1 x2 y2
+    if {$x1 < [lindex $vdd 0] && $x2 > [lindex $bl 2] && $y1 < $yb + 0.3 && $y2 > $yb} { error "metal2 in the bridge's way: $r" }
+}
+magic_edit [file join $d layout] [join [list "load write_driver" [box [expr {[lindex $bl 2] - 0.01}] $yb [expr {[lindex $vdd 0] + 0.01}] [expr {$yb + 0.3}]] "paint metal2" "save write_driver"] \n]
+mutate::expect $d {
+    lab 3
+    verdict graded
+    checks_fail {lvs}
+    extracted_lost 1
+}
+
+set d [lab3_case drc_spacing_cut]
+set gap [expr {[lindex $bl 0] - [lindex $vss 2]}]
+if {$gap - 0.11 >= 0.14} { error "BL to VSS spacing [format %.3f $gap] um: a 0.11 um cut would leave it legal" }
+magic_edit [file join $d layout] [join [list "load write_driver" [box [expr {[lindex $bl 0] - 0.11}] 6.0 [lindex $bl 0] 7.0] "paint metal2" "save write_driver"] \n]
+mutate::expect $d {
+    lab 3
+    verdict graded
+    checks_fail {drc}
+}
+
 # ---- lab 4: a spacing cut ----------------------------------------------------
 set ref [file join $labs lab4_column_mux reference]
 set d [file join $out lab4 spacing_cut]
@@ -114,4 +205,4 @@ mutate::expect $d {
     checks_fail {drc}
 }
 
-puts "lab 2 and 4 layout cases written under $out"
+puts "lab 2, 3 and 4 layout cases written under $out"
