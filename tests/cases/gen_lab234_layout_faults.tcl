@@ -35,6 +35,15 @@
 #   drc_spacing_cut  the BL line (metal2) widened by 0.11 um towards the VSS
 #                    line over 1 um, cutting their spacing from 0.225 to
 #                    0.115 um (met2.2: 0.14); nothing is shorted.
+# Labs 2 and 4 get the planter's other faults the same way:
+#   lab 2  lvs_resized_layout (the precharge pair's diffusion narrowed by
+#          0.3 um at its top: W 3.5 -> 3.2 um, layout only), lvs_device_open
+#          (the first p+ contact removed), lvs_net_short (a BL-VDD metal2
+#          bridge), drc_spacing_cut (BL widened towards VSS: 0.115 um)
+#   lab 4  lvs_resized_layout (column 0's four pfets narrowed by 0.3 um at
+#          their right end, layout only), lvs_device_open (column 0's first
+#          p+ contact removed), lvs_net_short (a metal2 bridge from BL0 to
+#          the next metal2 line on its right)
 # Lab 4 (column mux)
 #   spacing_cut      the brief's case: column 0's metal2 SN riser widened
 #                    by 0.06 um towards the BL0 line, cutting their spacing
@@ -204,5 +213,93 @@ mutate::expect $d {
     verdict graded
     checks_fail {drc}
 }
+
+# ---- labs 2 and 4: the planter's other faults ----------------------------------
+proc plant {lab name} {
+    global labs out
+    set ref [glob -directory $labs lab${lab}_*]
+    set d [file join $out lab$lab $name]
+    mutate::copy_submission [file join $ref reference] $d
+    return $d
+}
+proc expect_lvs {d lab} { mutate::expect $d [list lab $lab verdict graded checks_fail {lvs} extracted_lost 1] }
+# Remove contact C (x1 y1 x2 y2) of TYPE, keeping its diffusion DIFF and its li.
+proc open_contact {c type diff} {
+    list [box {*}$c] "erase $type" "paint $diff" "paint locali"
+}
+# The metal2 piece through (x, y).
+proc m2_at {m2 x y} {
+    foreach r $m2 { lassign $r x1 y1 x2 y2; if {$x1 <= $x && $x2 >= $x && $y1 <= $y && $y2 >= $y} { return $r } }
+    error "no metal2 at ($x, $y)"
+}
+# A metal2 bridge from piece a to piece b (b right of a) at y..y+h; nothing
+# else may lie in its way.
+proc m2_bridge {m2 a b y h} {
+    set xa [lindex $a 2]; set xb [lindex $b 0]
+    foreach r $m2 {
+        lassign $r x1 y1 x2 y2
+        if {$x1 < $xb && $x2 > $xa && $y1 < $y + $h && $y2 > $y} { error "metal2 in the bridge's way: $r" }
+    }
+    list [box [expr {$xa - 0.01}] $y [expr {$xb + 0.01}] [expr {$y + $h}]] "paint metal2"
+}
+
+# lab 2
+set mag [file join $labs lab2_precharge reference layout precharge.mag]
+set m2 [rects $mag metal2]
+set conts [lsort -real -index 0 [rects $mag pdiffc]]
+set gates [rects $mag pmoslvt]
+set gtop [tcl::mathfunc::max {*}[lmap g $gates {lindex $g 3}]]
+set ytop [expr {$gtop - 0.30}]
+set xl [expr {[lindex $conts 0 0] - 0.06}]; set xr [expr {[lindex $conts end 2] + 0.06}]
+set script [list "load precharge" [box $xl $ytop $xr $gtop] "erase pdiff" "erase pmoslvt" "erase pdiffc"]
+foreach c $conts {
+    if {[lindex $c 3] > $ytop - 0.06} { lappend script {*}[open_contact [list [lindex $c 0] [expr {$ytop - 0.06}] [lindex $c 2] $ytop] pdiffc pdiff] }
+}
+set d [plant 2 lvs_resized_layout]
+magic_edit [file join $d layout] [join [concat $script [list "save precharge"]] \n]
+expect_lvs $d 2
+set d [plant 2 lvs_device_open]
+magic_edit [file join $d layout] [join [concat [list "load precharge"] [open_contact [lindex $conts 0] pdiffc pdiff] [list "save precharge"]] \n]
+expect_lvs $d 2
+set d [plant 2 lvs_net_short]
+magic_edit [file join $d layout] [join [concat [list "load precharge"] [m2_bridge $m2 [m2_at $m2 0.485 5.6] [m2_at $m2 1.99 5.6] 5.5 0.3] [list "save precharge"]] \n]
+expect_lvs $d 2
+set d [plant 2 drc_spacing_cut]
+set bl [m2_at $m2 0.485 5.5]; set vss [m2_at $m2 0.0 5.5]
+if {[lindex $bl 0] - [lindex $vss 2] - 0.11 >= 0.14} { error "lab 2: BL to VSS spacing would stay legal" }
+magic_edit [file join $d layout] [join [list "load precharge" [box [expr {[lindex $bl 0] - 0.11}] 5.0 [lindex $bl 0] 6.0] "paint metal2" "save precharge"] \n]
+mutate::expect $d {lab 2 verdict graded checks_fail {drc}}
+
+# lab 4: column 0 (unmirrored, its pfets start at the lowest x)
+set mag [file join $labs lab4_column_mux reference layout colmux4.mag]
+set m2 [rects $mag metal2]
+set gates [lsort -real -index 0 [rects $mag pmoslvt]]
+set gx1 [lindex $gates 0 0]
+set col0 [lmap g $gates {expr {abs([lindex $g 0] - $gx1) < 1e-6 ? $g : [continue]}}]
+set gx2 [lindex $col0 0 2]
+set conts [lmap c [rects $mag pdiffc] {expr {[lindex $c 0] > $gx1 && [lindex $c 2] < $gx2 ? $c : [continue]}}]
+set conts [lsort -real -decreasing -index 1 $conts]
+set cy1 [tcl::mathfunc::min {*}[lmap c $conts {lindex $c 1}]]
+set cy2 [tcl::mathfunc::max {*}[lmap c $conts {lindex $c 3}]]
+set xcut [expr {$gx2 - 0.30}]
+set script [list "load colmux4" [box $xcut [expr {$cy1 - 0.06}] $gx2 [expr {$cy2 + 0.06}]] "erase pdiff" "erase pmoslvt" "erase pdiffc"]
+foreach c $conts {
+    if {[lindex $c 2] > $xcut - 0.06} { lappend script {*}[open_contact [list [expr {$xcut - 0.06}] [lindex $c 1] $xcut [lindex $c 3]] pdiffc pdiff] }
+}
+set d [plant 4 lvs_resized_layout]
+magic_edit [file join $d layout] [join [concat $script [list "save colmux4"]] \n]
+expect_lvs $d 4
+set d [plant 4 lvs_device_open]
+magic_edit [file join $d layout] [join [concat [list "load colmux4"] [open_contact [lindex $conts 0] pdiffc pdiff] [list "save colmux4"]] \n]
+expect_lvs $d 4
+set d [plant 4 lvs_net_short]
+set a [m2_at $m2 0.485 3.2]
+set b {}
+foreach r $m2 {
+    lassign $r x1 y1 x2 y2
+    if {$x1 > [lindex $a 2] && $y1 <= 3.0 && $y2 >= 3.3 && ($b eq "" || $x1 < [lindex $b 0])} { set b $r }
+}
+magic_edit [file join $d layout] [join [concat [list "load colmux4"] [m2_bridge $m2 $a $b 3.0 0.3] [list "save colmux4"]] \n]
+expect_lvs $d 4
 
 puts "lab 2, 3 and 4 layout cases written under $out"
