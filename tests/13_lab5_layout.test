@@ -2,7 +2,8 @@
 # the physical flow of lib/mice/physical.tcl (Magic and KLayout DRC, netgen
 # LVS against the xschem netlist, the course rule script): the reference is
 # clean, and each generated layout fault (tests/cases/gen_lab5_layout_faults.tcl)
-# fails the check its EXPECT names.  Lab 5 does not grade its layout yet
+# fails the check its EXPECT names (lab 3's planted write-driver faults
+# included).  Lab 5 does not grade its layout yet
 # (constraints.tcl: layout 0), so these run here rather than in 40_proof.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -39,7 +40,9 @@ foreach c [lsort [glob -directory [file join $out lab5_layout] -types d *]] {
         set check [dict get $e check]; set what [dict get $e field]
         set failing [lmap k {drc lvs rules} {expr {[dict get $d $k pass] ? [continue] : $k}}]
         set hit [switch -- $what {
-            errors { expr {[dict get $d $check errors] > 0} }
+            errors - property_errors { expr {[dict get $d $check $what] > 0} }
+            match { expr {[dict get $d $check match] == 0} }
+            pin_errors { expr {[llength [dict get $d $check pin_errors]] > 0} }
             default { expr {[lsearch -index 0 [dict get $d $check violations] $what] >= 0} }
         }]
         list $failing $hit

@@ -23,6 +23,12 @@
 #                       tap rows are open strips).  Caught by the course rule
 #                       script (guard_ring).  The tap rows still tie the
 #                       substrate, so DRC and LVS still pass.
+#   lvs_resized_layout, lvs_device_open, lvs_net_short
+#                       lab 3's planted write-driver faults (narrowed chain,
+#                       BL drain contact removed, BL-VDD metal2 bridge), made
+#                       by gen_lab234_layout_faults.tcl and carried into the
+#                       slice's copy of write_driver.mag (the same cell), so
+#                       all four write drivers carry them: LVS fails.
 #   drc_array_spacing   in the array, column 0 of group 0, rows 4..7: the
 #                       bitline BL (metal2, 0.26 um) widened by 0.11 um
 #                       towards the VSS line on the column edge, cutting their
@@ -120,4 +126,18 @@ if {$gap - 0.11 >= 0.14 || $gap - 0.11 <= 0} { error "BL to VSS spacing [format 
 set y1 [expr {$y0 + $y4 + 0.2}]; set y2 [expr {$y0 + $y7 - 0.2}]
 magic_edit $lay [join [list "load $top" [box [expr {$x0 + $bx1 - 0.11}] $y1 [expr {$x0 + $bx1}] $y2] "paint metal2" "save $top"] \n]
 
+
+# lab 3's planted faults, in the slice's write drivers
+set w3 [file join [file dirname $out] lab5_from_lab3]
+file delete -force $w3
+exec [info nameofexecutable] [file join $here gen_lab234_layout_faults.tcl] $w3
+set wd [file join $ref layout write_driver.mag]
+if {[slurp $wd] ne [slurp [file join $root labs lab3_write_driver reference layout write_driver.mag]]} {
+    error "the slice's write_driver.mag is not lab 3's: the planted faults would not apply"
+}
+foreach {name field} {lvs_resized_layout property_errors lvs_device_open match lvs_net_short match} {
+    set d [new_case $name lvs $field]
+    file copy -force [file join $w3 lab3 $name layout write_driver.mag] [file join $d layout write_driver.mag]
+}
+file delete -force $w3
 puts "lab 5 layout cases written under $out"
