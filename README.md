@@ -209,10 +209,10 @@ writes them to `tests/cases/generated/`). Files taken from elsewhere go in
 `tests/fixtures/`.
 
 **CI time, measured** (`.ci/run` on a fresh clone, 2026-12-16, the course's
-8-core machine, nothing else running): **1445 s (24 min)** wall, of which
-`40_proof` 647 s, `11_labs234` 246 s, `10_lab1` 185 s, `12_lab5` 154 s,
-`13_lab5_layout` 137 s; 91.5 CPU-minutes in all, nearly all ngspice, so a
-2-core machine needs about 46 minutes, inside the brief's 60. `.ci/run`
+8-core machine, nothing else running): **1431 s (24 min)** wall, of which
+`40_proof` 748 s, `11_labs234` 205 s, `13_lab5_layout` 184 s, `12_lab5`
+119 s, `10_lab1` 97 s; 90.4 CPU-minutes in all, nearly all ngspice and Magic,
+so a 2-core machine needs about 45 minutes, inside the brief's 60. `.ci/run`
 prints each stage's time.
 
 `make bench` measures speed: the wall time of a nine-point grade against its
