@@ -102,85 +102,6 @@ mutate::expect $d {
     extracted_lost 1
 }
 
-# ---- lab 3: the planter's four layout faults ----------------------------------
-set ref [file join $labs lab3_write_driver reference]
-proc lab3_case {name} {
-    global ref out
-    set d [file join $out lab3 $name]
-    mutate::copy_submission $ref $d
-    return $d
-}
-set mag3 [file join $ref layout write_driver.mag]
-# The chain: the four nfet gates that share the lowest y (W along y).
-set gates [lsort -real -index 0 [rects $mag3 nmoslvt]]
-set ylo [tcl::mathfunc::min {*}[lmap g $gates {lindex $g 1}]]
-set chain [lmap g $gates {expr {abs([lindex $g 1] - $ylo) < 1e-6 ? $g : [continue]}}]
-if {[llength $chain] != 4} { error "expected 4 chain gates in $mag3, found [llength $chain]" }
-lassign [lindex $chain 0] cx1 cy1 - cy2
-set cxl [expr {$cx1 - 0.31}]; set cxr [expr {[lindex $chain end 2] + 0.31}]
-set conts [lmap c [lsort -real -index 0 [rects $mag3 ndiffc]] {expr {[lindex $c 1] < $cy2 && [lindex $c 3] > $cy1 ? $c : [continue]}}]
-if {[llength $conts] != 3} { error "expected 3 chain contacts in $mag3, found [llength $conts]" }
-# metal2: BL and VDD lines by their labels' x, VSS at x = 0
-set m2 [rects $mag3 metal2]
-# the metal2 line through x over y 6..7 um (where the faults are drawn)
-proc line_at {m2 x} {
-    foreach r $m2 { lassign $r x1 y1 x2 y2; if {$x1 <= $x && $x2 >= $x && $y1 <= 6.0 && $y2 >= 7.0} { return $r } }
-    error "no metal2 line through x = $x over y 6..7 um"
-}
-set bl [line_at $m2 0.485]; set vdd [line_at $m2 1.99]; set vss [line_at $m2 0.0]
-
-set d [lab3_case lvs_resized_layout]
-set cut 0.30
-set ytop [expr {$cy2 - $cut}]
-set script [list "load write_driver" [box $cxl $ytop $cxr $cy2] "erase ndiff" "erase nmoslvt" "erase ndiffc"]
-foreach c $conts {
-    # the contact ends 0.06 below the new diffusion edge
-    lappend script [box [lindex $c 0] [expr {$ytop - 0.06}] [lindex $c 2] $ytop] "erase ndiffc" "paint ndiff" "paint locali"
-}
-lappend script "save write_driver"
-magic_edit [file join $d layout] [join $script \n]
-mutate::expect $d {
-    lab 3
-    verdict graded
-    checks_fail {lvs}
-    extracted_lost 1
-}
-
-set d [lab3_case lvs_device_open]
-lassign [lindex $conts 0] k1 k2 k3 k4
-# (erasing the contact takes its li too: the li strip is painted back)
-magic_edit [file join $d layout] [join [list "load write_driver" [box $k1 $k2 $k3 $k4] "erase ndiffc" "paint ndiff" "paint locali" "save write_driver"] \n]
-mutate::expect $d {
-    lab 3
-    verdict graded
-    checks_fail {lvs}
-    extracted_lost 1
-}
-
-set d [lab3_case lvs_net_short]
-set yb 6.0
-foreach r $m2 {
-    lassign $r x1 y1 x2 y2
-    if {$x1 < [lindex $vdd 0] && $x2 > [lindex $bl 2] && $y1 < $yb + 0.3 && $y2 > $yb} { error "metal2 in the bridge's way: $r" }
-}
-magic_edit [file join $d layout] [join [list "load write_driver" [box [expr {[lindex $bl 2] - 0.01}] $yb [expr {[lindex $vdd 0] + 0.01}] [expr {$yb + 0.3}]] "paint metal2" "save write_driver"] \n]
-mutate::expect $d {
-    lab 3
-    verdict graded
-    checks_fail {lvs}
-    extracted_lost 1
-}
-
-set d [lab3_case drc_spacing_cut]
-set gap [expr {[lindex $bl 0] - [lindex $vss 2]}]
-if {$gap - 0.11 >= 0.14} { error "BL to VSS spacing [format %.3f $gap] um: a 0.11 um cut would leave it legal" }
-magic_edit [file join $d layout] [join [list "load write_driver" [box [expr {[lindex $bl 0] - 0.11}] 6.0 [lindex $bl 0] 7.0] "paint metal2" "save write_driver"] \n]
-mutate::expect $d {
-    lab 3
-    verdict graded
-    checks_fail {drc}
-}
-
 # ---- lab 4: a spacing cut ----------------------------------------------------
 set ref [file join $labs lab4_column_mux reference]
 set d [file join $out lab4 spacing_cut]
@@ -214,7 +135,7 @@ mutate::expect $d {
     checks_fail {drc}
 }
 
-# ---- labs 2 and 4: the planter's other faults ----------------------------------
+# ---- the planter's layout faults (labs 2, 3, 4) -----------------------------
 proc plant {lab name} {
     global labs out
     set ref [glob -directory $labs lab${lab}_*]
@@ -223,7 +144,12 @@ proc plant {lab name} {
     return $d
 }
 proc expect_lvs {d lab} { mutate::expect $d [list lab $lab verdict graded checks_fail {lvs} extracted_lost 1] }
-# Remove contact C (x1 y1 x2 y2) of TYPE, keeping its diffusion DIFF and its li.
+# Edit CELL in case D's layout folder: load, the Magic commands STEPS, save.
+proc edit {d cell steps} {
+    magic_edit [file join $d layout] [join [concat [list "load $cell"] $steps [list "save $cell"]] \n]
+}
+# Remove contact C (x1 y1 x2 y2) of TYPE, keeping its diffusion DIFF and its
+# li (erasing a contact takes its li too).
 proc open_contact {c type diff} {
     list [box {*}$c] "erase $type" "paint $diff" "paint locali"
 }
@@ -242,6 +168,44 @@ proc m2_bridge {m2 a b y h} {
     }
     list [box [expr {$xa - 0.01}] $y [expr {$xb + 0.01}] [expr {$y + $h}]] "paint metal2"
 }
+# The column-pitch cells (labs 2, 3): BL (metal2 at x = 0.485) widened by
+# 0.11 um towards VSS (x = 0) over y1..y2, an illegal spacing, no short.
+proc spacing_cut {d lab cell m2 y1 y2} {
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set bl [m2_at $m2 0.485 $ym]; set vss [m2_at $m2 0.0 $ym]
+    if {[lindex $bl 0] - [lindex $vss 2] - 0.11 >= 0.14} { error "lab $lab: BL to VSS spacing would stay legal" }
+    edit $d $cell [list [box [expr {[lindex $bl 0] - 0.11}] $y1 [lindex $bl 0] $y2] "paint metal2"]
+    mutate::expect $d [list lab $lab verdict graded checks_fail {drc}]
+}
+
+# lab 3
+set mag [file join $labs lab3_write_driver reference layout write_driver.mag]
+# The chain: the four nfet gates that share the lowest y (W along y).
+set gates [lsort -real -index 0 [rects $mag nmoslvt]]
+set ylo [tcl::mathfunc::min {*}[lmap g $gates {lindex $g 1}]]
+set chain [lmap g $gates {expr {abs([lindex $g 1] - $ylo) < 1e-6 ? $g : [continue]}}]
+if {[llength $chain] != 4} { error "expected 4 chain gates in $mag, found [llength $chain]" }
+lassign [lindex $chain 0] cx1 cy1 - cy2
+set cxl [expr {$cx1 - 0.31}]; set cxr [expr {[lindex $chain end 2] + 0.31}]
+set conts [lmap c [lsort -real -index 0 [rects $mag ndiffc]] {expr {[lindex $c 1] < $cy2 && [lindex $c 3] > $cy1 ? $c : [continue]}}]
+if {[llength $conts] != 3} { error "expected 3 chain contacts in $mag, found [llength $conts]" }
+set m2 [rects $mag metal2]
+set ytop [expr {$cy2 - 0.30}]
+set steps [list [box $cxl $ytop $cxr $cy2] "erase ndiff" "erase nmoslvt" "erase ndiffc"]
+foreach c $conts {
+    # the contact ends 0.06 below the new diffusion edge
+    lappend steps {*}[open_contact [list [lindex $c 0] [expr {$ytop - 0.06}] [lindex $c 2] $ytop] ndiffc ndiff]
+}
+set d [plant 3 lvs_resized_layout]
+edit $d write_driver $steps
+expect_lvs $d 3
+set d [plant 3 lvs_device_open]
+edit $d write_driver [open_contact [lindex $conts 0] ndiffc ndiff]
+expect_lvs $d 3
+set d [plant 3 lvs_net_short]
+edit $d write_driver [m2_bridge $m2 [m2_at $m2 0.485 6.5] [m2_at $m2 1.99 6.5] 6.0 0.3]
+expect_lvs $d 3
+spacing_cut [plant 3 drc_spacing_cut] 3 write_driver $m2 6.0 7.0
 
 # lab 2
 set mag [file join $labs lab2_precharge reference layout precharge.mag]
@@ -251,24 +215,20 @@ set gates [rects $mag pmoslvt]
 set gtop [tcl::mathfunc::max {*}[lmap g $gates {lindex $g 3}]]
 set ytop [expr {$gtop - 0.30}]
 set xl [expr {[lindex $conts 0 0] - 0.06}]; set xr [expr {[lindex $conts end 2] + 0.06}]
-set script [list "load precharge" [box $xl $ytop $xr $gtop] "erase pdiff" "erase pmoslvt" "erase pdiffc"]
+set steps [list [box $xl $ytop $xr $gtop] "erase pdiff" "erase pmoslvt" "erase pdiffc"]
 foreach c $conts {
-    if {[lindex $c 3] > $ytop - 0.06} { lappend script {*}[open_contact [list [lindex $c 0] [expr {$ytop - 0.06}] [lindex $c 2] $ytop] pdiffc pdiff] }
+    if {[lindex $c 3] > $ytop - 0.06} { lappend steps {*}[open_contact [list [lindex $c 0] [expr {$ytop - 0.06}] [lindex $c 2] $ytop] pdiffc pdiff] }
 }
 set d [plant 2 lvs_resized_layout]
-magic_edit [file join $d layout] [join [concat $script [list "save precharge"]] \n]
+edit $d precharge $steps
 expect_lvs $d 2
 set d [plant 2 lvs_device_open]
-magic_edit [file join $d layout] [join [concat [list "load precharge"] [open_contact [lindex $conts 0] pdiffc pdiff] [list "save precharge"]] \n]
+edit $d precharge [open_contact [lindex $conts 0] pdiffc pdiff]
 expect_lvs $d 2
 set d [plant 2 lvs_net_short]
-magic_edit [file join $d layout] [join [concat [list "load precharge"] [m2_bridge $m2 [m2_at $m2 0.485 5.6] [m2_at $m2 1.99 5.6] 5.5 0.3] [list "save precharge"]] \n]
+edit $d precharge [m2_bridge $m2 [m2_at $m2 0.485 5.6] [m2_at $m2 1.99 5.6] 5.5 0.3]
 expect_lvs $d 2
-set d [plant 2 drc_spacing_cut]
-set bl [m2_at $m2 0.485 5.5]; set vss [m2_at $m2 0.0 5.5]
-if {[lindex $bl 0] - [lindex $vss 2] - 0.11 >= 0.14} { error "lab 2: BL to VSS spacing would stay legal" }
-magic_edit [file join $d layout] [join [list "load precharge" [box [expr {[lindex $bl 0] - 0.11}] 5.0 [lindex $bl 0] 6.0] "paint metal2" "save precharge"] \n]
-mutate::expect $d {lab 2 verdict graded checks_fail {drc}}
+spacing_cut [plant 2 drc_spacing_cut] 2 precharge $m2 5.0 6.0
 
 # lab 4: column 0 (unmirrored, its pfets start at the lowest x)
 set mag [file join $labs lab4_column_mux reference layout colmux4.mag]
@@ -282,15 +242,15 @@ set conts [lsort -real -decreasing -index 1 $conts]
 set cy1 [tcl::mathfunc::min {*}[lmap c $conts {lindex $c 1}]]
 set cy2 [tcl::mathfunc::max {*}[lmap c $conts {lindex $c 3}]]
 set xcut [expr {$gx2 - 0.30}]
-set script [list "load colmux4" [box $xcut [expr {$cy1 - 0.06}] $gx2 [expr {$cy2 + 0.06}]] "erase pdiff" "erase pmoslvt" "erase pdiffc"]
+set steps [list [box $xcut [expr {$cy1 - 0.06}] $gx2 [expr {$cy2 + 0.06}]] "erase pdiff" "erase pmoslvt" "erase pdiffc"]
 foreach c $conts {
-    if {[lindex $c 2] > $xcut - 0.06} { lappend script {*}[open_contact [list [expr {$xcut - 0.06}] [lindex $c 1] $xcut [lindex $c 3]] pdiffc pdiff] }
+    if {[lindex $c 2] > $xcut - 0.06} { lappend steps {*}[open_contact [list [expr {$xcut - 0.06}] [lindex $c 1] $xcut [lindex $c 3]] pdiffc pdiff] }
 }
 set d [plant 4 lvs_resized_layout]
-magic_edit [file join $d layout] [join [concat $script [list "save colmux4"]] \n]
+edit $d colmux4 $steps
 expect_lvs $d 4
 set d [plant 4 lvs_device_open]
-magic_edit [file join $d layout] [join [concat [list "load colmux4"] [open_contact [lindex $conts 0] pdiffc pdiff] [list "save colmux4"]] \n]
+edit $d colmux4 [open_contact [lindex $conts 0] pdiffc pdiff]
 expect_lvs $d 4
 set d [plant 4 lvs_net_short]
 set a [m2_at $m2 0.485 3.2]
@@ -299,7 +259,7 @@ foreach r $m2 {
     lassign $r x1 y1 x2 y2
     if {$x1 > [lindex $a 2] && $y1 <= 3.0 && $y2 >= 3.3 && ($b eq "" || $x1 < [lindex $b 0])} { set b $r }
 }
-magic_edit [file join $d layout] [join [concat [list "load colmux4"] [m2_bridge $m2 $a $b 3.0 0.3] [list "save colmux4"]] \n]
+edit $d colmux4 [m2_bridge $m2 $a $b 3.0 0.3]
 expect_lvs $d 4
 
 puts "lab 2, 3 and 4 layout cases written under $out"
