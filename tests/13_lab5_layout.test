@@ -39,12 +39,7 @@ foreach c [lsort [glob -directory [file join $out lab5_layout] -types d *]] {
     test lab5-layout-$name "lab 5 layout fault $name fails '[dict get $e check] [dict get $e field]', and only that check" -body {
         set check [dict get $e check]; set what [dict get $e field]
         set failing [lmap k {drc lvs rules} {expr {[dict get $d $k pass] ? [continue] : $k}}]
-        set hit [switch -- $what {
-            errors - property_errors { expr {[dict get $d $check $what] > 0} }
-            match { expr {[dict get $d $check match] == 0} }
-            pin_errors { expr {[llength [dict get $d $check pin_errors]] > 0} }
-            default { expr {[lsearch -index 0 [dict get $d $check violations] $what] >= 0} }
-        }]
+        set hit [mice::physical::shows [dict get $d $check] $what]
         list $failing $hit
     } -result [list [dict get $e check] 1]
 }

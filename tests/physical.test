@@ -136,14 +136,7 @@ foreach c $casenames {
     test case-$c "$c fails '[dict get $expect check] [dict get $expect field]'" -body {
         set check [dict get $expect check]; set what [dict get $expect field]
         set d [R $c $check]
-        set v [expr {[dict exists $d $what] ? [dict get $d $what] : ""}]
-        switch -- $what {
-            errors - property_errors { set hit [expr {$v > 0}] }
-            match { set hit [expr {$v == 0}] }
-            pin_errors { set hit [expr {[llength $v] > 0}] }
-            default { set hit [expr {[lsearch -index 0 [dict get $d violations] $what] >= 0}] }
-        }
-        list [dict get $d pass] $hit
+        list [dict get $d pass] [mice::physical::shows $d $what]
     } -result {0 1}
 }
 

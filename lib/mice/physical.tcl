@@ -428,10 +428,11 @@ proc mice::physical::net_caps {text} {
 # agree one for one and the correspondence is one-to-one; returns the
 # number of nets renamed.
 proc mice::physical::align_names {prc pc} {
+    set rclines [split [string map {"\n+" " "} [slurp $prc]] \n]
     set devs {}
-    foreach f [list $prc $pc] {
+    foreach lines [list $rclines [split [string map {"\n+" " "} [slurp $pc]] \n]] {
         set d {}
-        foreach line [split [string map {"\n+" " "} [slurp $f]] \n] {
+        foreach line $lines {
             if {[string match -nocase {x*} $line] && [llength $line] >= 6} { lappend d $line }
         }
         lappend devs $d
@@ -453,12 +454,12 @@ proc mice::physical::align_names {prc pc} {
     if {![dict size $ren]} { return 0 }
     # a new name must not be an R+C net of its own already
     set rcnets {}
-    foreach line [split [slurp $prc] \n] {
+    foreach line $rclines {
         if {[regexp -nocase {^[xrc]} $line]} { foreach t [lrange $line 1 end] { dict set rcnets [net_of $t] 1 } }
     }
     dict for {k v} $ren { if {[dict exists $rcnets $v] && ![dict exists $ren $v]} { return 0 } }
     set out {}
-    foreach line [split [string map {"\n+" " "} [slurp $prc]] \n] {
+    foreach line $rclines {
         if {[regexp -nocase {^([xrc])} $line -> kind]} {
             set n [expr {[string match -nocase x $kind] ? 4 : 2}]
             set w [split $line " "]
@@ -1094,6 +1095,19 @@ foreach {name argl} {
 unset name argl call a
 
 # ---------------------------------------------------------------- all four
+# Does check result D (one of check_all's drc/lvs/rules dicts) show FIELD
+# failing: errors or property errors counted, no match, pin errors listed,
+# or else a violation of the rule named FIELD.  Used by the fault cases'
+# tests, whose EXPECT names the field that must show the fault.
+proc mice::physical::shows {d field} {
+    switch -- $field {
+        errors - property_errors { expr {[dict get $d $field] > 0} }
+        match { expr {[dict get $d match] == 0} }
+        pin_errors { expr {[llength [dict get $d pin_errors]] > 0} }
+        default { expr {[lsearch -index 0 [dict get $d violations] $field] >= 0} }
+    }
+}
+
 proc mice::physical::check_all {rundir magdir cell schspice ports {opts {}}} {
     file mkdir $rundir
     set d [dict create]
