@@ -276,3 +276,100 @@ layout, not to the limit: shorter data-line risers and port lines (they run
 the mux's height and down to the pins), a data line that does not run beside
 pchb_l and the selects, and a wider wordline metal.  Until then the slice's
 layout is signed off physically but not on its extracted figures.
+
+## 10. Where the extracted read's time goes, and why t_access cannot meet 905 ps at ss
+
+Measured 2026-12-16 (afternoon) on the grader's R+C netlist of the committed
+layout at ss 85 °C, with internal nets saved (scratch decks; the bench,
+stimulus and extraction are the grader's).  The worst read is cycle 6 (row
+0, select 3: column 3 of every group, the far end of the wordline for group
+3).  Times from the address rail's 50 % point (t = 12.73 ns):
+
+| event | time | note |
+|---|---|---|
+| predecoded lines P0/Q0 at 50 % | +0.32 ns | C-only; the slowest decoder stage, as in lab 1 |
+| row NAND output at 50 % | +0.49 ns | |
+| wordline at 50 %, driver end and far end (group 3, column 3) | +0.70 ns | equal within 10 ps: the metal1 wordline's R is not the problem |
+| wordline 10–90 % | 260 ps | |
+| \|SN − SNB\| = 100 mV | +1.31 ns | 0.61 ns after the wordline's 50 % |
+| sample (start of s3) | +1.27 ns | 87 mV on the worst bit: the pattern row fails |
+
+Three things stretch the 0.61 ns:
+
+1. **The data lines start the read unequalised.**  The internal precharge
+   line (ctrl_buf's output) follows the PCHB port by about 0.45 ns and its
+   edges take about 0.3 ns, so the precharge that should end before the
+   next wordline runs into it, and the bitlines and data lines of the
+   previous access (cycle 5 wrote row 15 with the other polarity) are left
+   33–50 mV apart with the wrong sign when the read begins.  The bits whose
+   read must overcome that are the late ones (1.31 ns against 1.18 ns for
+   the others).
+2. **The selected bitline shares its charge with the data line through the
+   mux.**  The transmission gate's pfet (its source at the precharged
+   level, gate at 0) is about 3 kΩ at ss 85 °C; SNB trails BLB by 50 mV at
+   a slope of 0.4 V/ns, about 120 ps, and the pair (bitline 12 fF of wire,
+   data line 19 fF of wire, plus 16 access-device drains, three precharge
+   pfets, the mux's 5 µm pfets, the write driver and the data-line
+   precharge) is about 55–60 fF against about 25 µA of cell current.
+3. **The wordline's ramp** (260 ps): the access device conducts from about
+   0.7 V, 80 ps after the 50 % point.
+
+What-if runs (one change at a time in the extracted netlist, same deck; the
+cycle 6 read, worst bit):
+
+| change | t_access | sample differential |
+|---|---|---|
+| none (the layout as committed) | 1306 ps | 87 mV |
+| ctrl_buf's MP1, MP2, MN2 twice as wide | 1211 ps | 118 mV |
+| every precharge device and ctrl_buf twice as wide | 1266 ps | 101 mV |
+| wordline inverters (lab 1's MP_WL, MN_WL) twice as wide | 1255 ps | 104 mV |
+| data lines' wire capacitance halved | 1170 ps | 139 mV |
+| precharge ×2, wordline inverters ×2, data-line wire halved | 1158 ps | 140 mV |
+| precharge ×2, wordline inverters ×2, **no data-line wire at all** | **1107 ps** | 171 mV |
+| ctrl_buf ×3 (both stages) | reads wrong | the precharge catches the written row's wordline |
+
+**A bound.**  In the slice the lab 1 decoder brings the wordline to 50 %
+0.70 ns after the address (its own extracted figure at ss 85 °C on lab 1's
+bench is 672 ps, against lab 1's limit of 705).  In the *schematic* view,
+which has no wire at all, the same read takes 0.24–0.27 ns from the
+wordline's 50 % to 100 mV (wordline at 50 % 0.42 ns after the address,
+100 mV at 0.66 ns).  Their sum, 0.94–0.97 ns, is over the course's 905 ps
+before any wire is added to a bitline or data line, and the best extracted
+what-if above (no data-line wire, stronger precharge and wordline drivers)
+still needs 1107 ps.  Section 6's estimate gave the read 200 ps because it
+took the bitline pair as 11 fF and left out the data line, the mux's
+transmission gate and the wordline's ramp; measured, the read after the
+wordline is 240–270 ps in the schematic and 450–610 ps extracted.  No
+layout of the bitline and data path meets t_access ≤ 905 ps at ss with lab
+1's decoder at its own limit and this bitcell; at tt (800 ps) and ff
+(710 ps) the same sum (lab 1 extracted 540 / 487 ps plus the schematic
+read) stays under the limit, so those two are layout problems.
+
+**The ctrl_buf change was tried in the whole grade and not adopted.**
+With MP1, MP2 and MN2 at twice their widths (draw.tcl and the layout
+regenerated; DRC, LVS and rules clean) the cycle 6 read improved as the
+what-if said, but (a) in the schematic view every t_access got worse by
+45–55 ps (tt 27 °C 526 → 571 ps, ss 85 °C 689 → 735, ff 85 °C 526 → 582)
+and the pattern's worst read fell (977 → 887 mV at tt), and (b) on the
+extracted view at ss 85 °C the first write after wake-up lost two bits
+(cycle 2 read 1 where 0 was written, SN − SNB = +0.125 V), so the pattern
+and t_wake rows failed there.  The sharper precharge edge draws the charge
+of 200 fF of precharge gates per group, four groups at once, through the
+sleep header just as the next address is decoded: the virtual supply sags
+and the decoder slows; the faster start of the precharge eats into the
+written row's wordline fall.  Equalising the data lines needs the
+precharge pulse placed between the written row's wordline fall and the
+next wordline's rise with margin at every corner, and a virtual supply
+that can deliver the precharge's charge (decoupling on VVDD or a wider
+header, which the ff sleep-leakage row limits): design work, not a sizing
+knob.
+
+**So the layout stays ungraded** (issue 6 is blocked on this): the brief's
+rows need the precharge timing above, which is reachable; the course's
+t_access at ss is not reachable with the present lab 1 decoder and
+bitcell, and its limit is the course's own row, fixed at the first
+milestone.  What would unblock it is a decision by the course staff:
+either revise t_access at ss from a measured derivation (the bound above:
+lab 1's ss limit plus the measured read path), or ask for a faster
+decoder than lab 1's limit requires (a lab 5 decoder of its own) together
+with the precharge and data-line work.
