@@ -353,11 +353,14 @@ what-if said, but (a) in the schematic view every t_access got worse by
 and the pattern's worst read fell (977 → 887 mV at tt), and (b) on the
 extracted view at ss 85 °C the first write after wake-up lost two bits
 (cycle 2 read 1 where 0 was written, SN − SNB = +0.125 V), so the pattern
-and t_wake rows failed there.  The sharper precharge edge draws the charge
-of 200 fF of precharge gates per group, four groups at once, through the
-sleep header just as the next address is decoded: the virtual supply sags
-and the decoder slows; the faster start of the precharge eats into the
-written row's wordline fall.  Equalising the data lines needs the
+and t_wake rows failed there.  The likely cause, not yet measured on the
+resized buffer: the sharper edge draws the charge of about 200 fF of
+precharge gates per group, four groups at once, through the sleep header
+just as the next address is decoded (with the committed buffer the virtual
+supply already sags from 1.185 to 1.10 V there, C-only, ss 85 °C), so the
+decoder slows; and the earlier start of the precharge eats into the written
+row's wordline fall, which the what-if (cycle 6 only, writes of cycles 3
+and 5) did not exercise at wake-up, when VVDD is still settling.  Equalising the data lines needs the
 precharge pulse placed between the written row's wordline fall and the
 next wordline's rise with margin at every corner, and a virtual supply
 that can deliver the precharge's charge (decoupling on VVDD or a wider
