@@ -331,15 +331,15 @@ cycle 6 read, worst bit):
 **A bound.**  In the slice the lab 1 decoder brings the wordline to 50 %
 0.70 ns after the address (its own extracted figure at ss 85 °C on lab 1's
 bench is 672 ps, against lab 1's limit of 705).  In the *schematic* view,
-which has no wire at all, the same read takes 0.24–0.27 ns from the
+which has no wire at all, the same read takes 0.24 ns from the
 wordline's 50 % to 100 mV (wordline at 50 % 0.42 ns after the address,
-100 mV at 0.66 ns).  Their sum, 0.94–0.97 ns, is over the course's 905 ps
+100 mV at 0.66 ns).  Their sum, 0.94 ns, is over the course's 905 ps
 before any wire is added to a bitline or data line, and the best extracted
 what-if above (no data-line wire, stronger precharge and wordline drivers)
 still needs 1107 ps.  Section 6's estimate gave the read 200 ps because it
 took the bitline pair as 11 fF and left out the data line, the mux's
 transmission gate and the wordline's ramp; measured, the read after the
-wordline is 240–270 ps in the schematic and 450–610 ps extracted.  No
+wordline is 240 ps in the schematic and 450–610 ps extracted.  No
 layout of the bitline and data path meets t_access ≤ 905 ps at ss with lab
 1's decoder at its own limit and this bitcell; at tt (800 ps) and ff
 (710 ps) the same sum (lab 1 extracted 540 / 487 ps plus the schematic
