@@ -367,6 +367,17 @@ that can deliver the precharge's charge (decoupling on VVDD or a wider
 header, which the ff sleep-leakage row limits): design work, not a sizing
 knob.
 
+A stronger data-line precharge alone (the `pchd` cell's three pfets
+scaled in the extracted netlist, ss 85 °C, reads of cycles 2 and 6): ×2
+leaves 13 mV of residual and gives 113 mV at the cycle 6 sample with the
+wake-up read right; ×3 leaves 9 mV but loses two bits of the first write
+after wake-up again (cycle 2 reads +0.132 V where 0 was written).  The
+first write after wake-up is the fragile access: the internal precharge is
+still on for about 0.45 ns after PCHB and WE rise together at s0, so the
+write driver starts against it, on a virtual supply still settling from
+the wake-up.  The reference's precharge timing has no margin to trade in
+either direction, so none of these was adopted.
+
 **So the layout stays ungraded** (issue 6 is blocked on this): the brief's
 rows need the precharge timing above, which is reachable; the course's
 t_access at ss is not reachable with the present lab 1 decoder and
