@@ -1071,6 +1071,104 @@ proc mice::physical::rules_impl {rundir magdir cell {opts {}}} {
     return [dict create pass $pass violations $v devices [llength $devs] log $log seconds $secs message $msg]
 }
 
+# ------------------------------------------------------- the tests' cache
+# With MICE_SIM_CACHE naming a folder (the test suite's ngspice cache,
+# lib/mice/sim.tcl; grading never sets it), the slow steps -- Magic DRC with
+# its GDS, KLayout DRC, extraction -- keep their results in its phys/
+# folder, keyed by what they read: the step, this file's own text, the cell,
+# the ports, and the bytes of every .mag the step stages (KLayout: the key
+# of the DRC step that wrote its GDS).  A second layout with the same bytes
+# (a reference graded again, a schematic-only case's unchanged layout) gets
+# the stored result and files, with the run folder and the layout folder
+# named in them replaced by its own.  The tools are deterministic for the
+# same input (extraction is made so by canon_caps); LVS and the rules are
+# cheap and always run.
+namespace eval mice::physical {
+    variable cached_steps {drc {drc} klayout_drc {klayout} extract {extract}}
+    variable gds_keys {}
+    variable self_text [slurp [info script]]
+}
+
+proc mice::physical::cache_dir {} {
+    if {![info exists ::env(MICE_SIM_CACHE)] || $::env(MICE_SIM_CACHE) eq ""} { return "" }
+    file join $::env(MICE_SIM_CACHE) phys
+}
+
+# The key of one step's inputs, or "" when they cannot be keyed.
+proc mice::physical::cache_key {name argv} {
+    variable self_text
+    variable gds_keys
+    set text "$name\n[string length $self_text]:$self_text\n"
+    switch -- $name {
+        drc - extract {
+            lassign $argv rundir magdir cell ports
+            if {![file isdirectory $magdir]} { return "" }
+            append text "cell $cell\nports $ports\n"
+            foreach f [lsort [glob -nocomplain -directory $magdir -types f *.mag]] {
+                set b [slurp $f]
+                append text "[file tail $f] [string length $b]\n$b\n"
+            }
+        }
+        klayout_drc {
+            lassign $argv rundir gds cell
+            set g [file normalize $gds]
+            if {![dict exists $gds_keys $g]} { return "" }
+            append text "cell $cell\ngds [dict get $gds_keys $g]\n"
+        }
+        default { return "" }
+    }
+    lindex [exec sha256sum << $text] 0
+}
+
+# Run step NAME (drc, klayout_drc or extract) with ARGV, through the cache.
+proc mice::physical::cache_run {name argv} {
+    variable cached_steps
+    variable gds_keys
+    set cache [cache_dir]
+    if {$cache eq "" || ![dict exists $cached_steps $name]} { return [${name}_impl {*}$argv] }
+    set key [cache_key $name $argv]
+    if {$key eq ""} { return [${name}_impl {*}$argv] }
+    set rundir [lindex $argv 0]
+    set nrundir [file normalize $rundir]
+    set from [lindex $argv 1]
+    set cell [lindex $argv 2]
+    set entry [file join $cache $key]
+    # What the step leaves in RUNDIR: its folder and the files named after the cell.
+    set outs [dict get $cached_steps $name]
+    if {$name ne "klayout_drc"} {
+        foreach x {gds lvs.spice pex_c.spice pex_rc.spice pex_rc.spice.rejected} { lappend outs $cell.$x }
+    }
+    if {[file exists [file join $entry result]]} {
+        file mkdir $nrundir
+        foreach o $outs {
+            set src [file join $entry files $o]
+            if {![file exists $src]} continue
+            file delete -force [file join $nrundir $o]
+            file copy -force $src [file join $nrundir $o]
+        }
+        set r [string map [list @RUNDIR@ $nrundir @FROM@ [file normalize $from]] [slurp [file join $entry result]]]
+        dict set r cached 1
+    } else {
+        set r [${name}_impl {*}$argv]
+        set tmp [file join $cache tmp.[pid].[clock microseconds]]
+        file mkdir [file join $tmp files]
+        foreach o $outs {
+            if {[file exists [file join $nrundir $o]]} { file copy [file join $nrundir $o] [file join $tmp files $o] }
+        }
+        # Only absolute paths are replaced (a relative name could match any text).
+        set map [list $nrundir @RUNDIR@]
+        foreach {p w} [list $rundir @RUNDIR@ $from @FROM@ [file normalize $from] @FROM@] {
+            if {[string match /?* $p] && $p ne $nrundir} { lappend map $p $w }
+        }
+        spit [file join $tmp result] [string map $map $r]
+        if {[catch {file rename $tmp $entry}]} { file delete -force $tmp }
+    }
+    if {$name eq "drc" && [dict exists $r gds] && [dict get $r gds] ne ""} {
+        dict set gds_keys [file normalize [dict get $r gds]] $key
+    }
+    return $r
+}
+
 # Public entry points: the *_impl bodies behind a catch, so an unexpected
 # input (a malformed file, a tool's odd output) still gives a verdict.
 foreach {name argl} {
@@ -1083,7 +1181,7 @@ foreach {name argl} {
     set call [list]
     foreach a $argl { lappend call "\$[lindex $a 0]" }
     proc mice::physical::$name $argl [string map [list @N@ $name @CALL@ [join $call]] {
-        if {[catch {@N@_impl @CALL@} r opts]} {
+        if {[catch {cache_run @N@ [list @CALL@]} r opts]} {
             return [dict create pass 0 message "internal error in mice::physical::@N@: $r" \
                 errors -1 violations [list [list tool $r {}]] match 0 property_errors -1 \
                 pin_errors {} blackbox {} lvs {} pex_c {} pex_rc {} ports {} log {} seconds 0 \

@@ -193,7 +193,11 @@ The command staff type is in `bin/`.
 `tests/run.tcl` gives the whole run one ngspice cache (`MICE_SIM_CACHE`): a
 deck that was simulated before, its log token aside, reuses that log, so a
 case that shares a view with its reference does not repeat the reference's
-runs. Grading itself never caches.
+runs. The same folder keeps the slow physical steps (Magic DRC with its
+GDS, KLayout DRC, extraction), keyed by the bytes of the layout they read,
+so a reference graded again or a schematic-only case's unchanged layout
+reuses them (`lib/mice/physical.tcl`, `cache_run`). Grading itself never
+caches.
 
 Planted layout faults (the brief's CI fault planting): for labs 1 to 4, a key
 device narrowed in the layout only (LVS property errors), a drain contact
