@@ -5,39 +5,89 @@
 # a test file that dies before reporting.
 #
 #   tclsh tests/run.tcl [PATTERN ...]     e.g. tclsh tests/run.tcl 1*
+#
+# Test files run side by side, MICE_TEST_JOBS at a time (default: a third
+# of the cores, at least one): most of a file's time is spent waiting on
+# one slow ngspice, Magic or KLayout run while the other cores idle.  The
+# files write only their own scratch folders; the shared caches below are
+# written by rename, so a file never reads a half-written entry.  Each
+# file's output is printed whole when it ends.  Higher levels run first:
+# they are the long ones (40_proof grades every case of every lab).
 
 set here [file dirname [file normalize [info script]]]
 set patterns [expr {[llength $argv] ? $argv : "*"}]
 set files {}
 foreach p $patterns { lappend files {*}[glob -nocomplain -directory $here $p.test] }
-set files [lsort -unique $files]
+set files [lsort -decreasing -unique $files]
 # One ngspice cache for the whole run (lib/mice/sim.tcl): a case that shares
 # a view with its reference (a layout fault's schematic, a schematic fault's
-# layout) reuses the reference's runs instead of repeating them.
+# layout) reuses the reference's runs instead of repeating them.  Its phys/
+# folder keeps the slow physical steps the same way (lib/mice/physical.tcl).
 if {![info exists env(MICE_SIM_CACHE)]} {
     set env(MICE_SIM_CACHE) [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mice-simcache-[pid]]
     set own_cache 1
 }
 file mkdir $env(MICE_SIM_CACHE)
+
+if {[info exists env(MICE_TEST_JOBS)] && [string is integer -strict $env(MICE_TEST_JOBS)] && $env(MICE_TEST_JOBS) > 0} {
+    set jobs $env(MICE_TEST_JOBS)
+} else {
+    if {[catch {exec nproc} n]} { set n 2 }
+    set jobs [expr {max(1, ($n + 2) / 3)}]
+}
+
 set passed 0; set failed 0; set skipped 0
 set t0 [clock seconds]
-foreach f $files {
-    set t1 [clock seconds]
-    puts "== [file tail $f]"
-    flush stdout
-    set out ""
+set queue $files
+set running 0
+set times {}
+
+proc start_next {} {
+    global queue running
+    if {![llength $queue]} return
+    set queue [lassign $queue f]
     set chan [open |[list [info nameofexecutable] $f 2>@1] r]
-    while {[gets $chan line] >= 0} { puts $line; flush stdout; append out $line\n }
+    fconfigure $chan -blocking 0 -buffering line
+    set ::out($f) ""
+    set ::began($f) [clock seconds]
+    fileevent $chan readable [list on_output $chan $f]
+    incr running
+}
+
+proc on_output {chan f} {
+    append ::out($f) [read $chan]
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
     set died [catch {close $chan}]
-    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
+    finish $f
+    incr ::running -1
+    start_next
+    if {$::running == 0} { set ::all_done 1 }
+}
+
+proc finish {f} {
+    global passed failed skipped times
+    set secs [expr {[clock seconds] - $::began($f)}]
+    puts "== [file tail $f]"
+    puts -nonewline $::out($f)
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $::out($f) -> t p s fl]} {
         incr passed $p; incr skipped $s; incr failed $fl
     } else {
         puts "!! [file tail $f] ended without a tcltest summary"
         incr failed
     }
-    puts "   ([expr {[clock seconds] - $t1}] s)"
+    puts "   ($secs s)"
+    flush stdout
+    lappend times [file tail $f] $secs
 }
+
+puts "running [llength $files] test files, $jobs at a time"
+flush stdout
+for {set i 0} {$i < $jobs} {incr i} { start_next }
+if {$running > 0} { vwait all_done }
+
 if {[info exists own_cache]} { file delete -force $env(MICE_SIM_CACHE) }
+puts "time per file: [join [lmap {f s} $times {format "%s %d s" [file rootname $f] $s}] {, }]"
 puts "tests took [expr {[clock seconds] - $t0}] s"
 set line "$passed passed, $failed failed"
 if {$skipped} { append line ", $skipped skipped" }

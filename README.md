@@ -161,7 +161,10 @@ The command staff type is in `bin/`.
 
 ## Tests
 
-`make test` runs `tests/run.tcl`. The tests are tcltest files numbered by level:
+`make test` runs `tests/run.tcl`. The tests are tcltest files numbered by
+level; they run side by side, `MICE_TEST_JOBS` at a time (default a third of
+the cores), highest level first, each file's output printed whole when it
+ends, with the time of each file on the line before the total:
 
 - `01_library.test` tests the library alone: templates, netlist grammar, log
   tokens, the spec table's rules.
