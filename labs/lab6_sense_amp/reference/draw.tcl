@@ -10,8 +10,10 @@
 # the gates, so it loads them with gate capacitance only and never writes
 # back onto the bitlines.
 #   SAE low   reset: MP_RA/MP_RB pull the latch nodes la/lb to VDD and
-#             MP_RXA/MP_RXB the input pair's drains xa/xb; the tail is off;
-#             the output inverters hold DOUT = DOUTB = 0
+#             MP_RXA/MP_RXB the input pair's drains xa/xb; MP_EQ shorts la
+#             to lb, so no difference of the last decision survives into
+#             the next (hand-analysis.md, section 8); the tail is off; the
+#             output inverters hold DOUT = DOUTB = 0
 #   SAE high  MN_TAIL sinks current through the input pair; the side whose
 #             gate is higher (SN > SNB: side a) discharges xa, then la,
 #             faster; the cross-coupled pair MN_LA/MN_LB, MP_LA/MP_LB
@@ -22,6 +24,7 @@
 #   MP_LA/MP_LB      la/lb lb/la  VDD         latch pfets
 #   MP_RA/MP_RB      la/lb SAE    VDD         reset of the latch nodes
 #   MP_RXA/MP_RXB    xa/xb SAE    VDD         reset of the input drains
+#   MP_EQ            la    SAE    lb          equaliser of the latch nodes
 #   MP_OA/MN_OA      DOUT  la                 output inverter (DOUTB from lb)
 
 set here [file dirname [file normalize [info script]]]
@@ -32,19 +35,20 @@ set P pfet_01v8_lvt
 set Ln 0.15
 set Lp 0.35
 # Sizes (um): W is the total width, nf its fingers (the layout's).
-set Wtail 3.0
-set nftail 2
+set Wtail 6.0
+set nftail 4
 set Win 6.0
 set Lin 0.35
 set nfin 4
 set Wln 3.0
 set nfln 2
 set Wlp 1.0
-set Wr 1.0
-set Wrx 0.5
-set Wop 3.0
+set Wr 2.0
+set Wrx 1.0
+set Wop 4.0
 set nfop 2
 set Won 0.5
+set Weq 2.0
 
 set ports {SN SNB SAE DOUT DOUTB VDD VSS}
 set dirs  {in in in out out inout inout}
@@ -61,6 +65,7 @@ foreach s {A B} x {-300 300} in {SN SNB} xd {xa xb} l {la lb} lo {lb la} out {DO
         [xdraw::mos $P MP_O$s   [expr {$x * 2}] -150 $out $l VDD VDD $Wop $Lp $nfop] \
         [xdraw::mos $N MN_O$s   [expr {$x * 2}]    0 $out $l VSS VSS $Won $Ln]
 }
+lappend body [xdraw::mos $P MP_EQ 0 -300 la SAE lb VDD $Weq $Lp]
 xdraw::write [file join $here sense_amp.sch] [join $body \n]
 set f [open [file join $here sense_amp.sym] w]
 puts -nonewline $f [xdraw::symbol sense_amp $ports $dirs]
