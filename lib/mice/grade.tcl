@@ -55,7 +55,8 @@ proc mice::grade::run {labn subdir opts} {
     if {[mice::lab::get $lab layout 0]} {
         set checks [physical $lab $subdir $netpath [file join $out phys]]
         lassign $checks checks extracted
-        dict set rep checks $checks
+        # merged: the lab's netlist-rule check (power) is already there
+        dict set rep checks [dict merge [dict get $rep checks] $checks]
         if {$extracted ne ""} { dict set views extracted $extracted }
     }
 

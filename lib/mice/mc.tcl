@@ -72,13 +72,17 @@ proc mice::mc::deck {lab spec dut_spice dut_ports token first last} {
     set i [string first "\n.control\n" $d]
     if {$i < 0} { error "bench deck has no .control block" }
     set head [string range $d 0 $i]
+    # A lab that fixes its ordinary decks' mismatch realization with
+    # ".option seed=N" (lab 8) would pin every sample to it: ngspice applies
+    # the option again at each mc_source.  Here setseed K draws the sample.
+    regsub -all -line -nocase {^\.options?\s+seed\s*=\s*\S+\s*$} $head {* (.option seed: left out, each sample draws its own with setseed)} head
 
     set stim [dict get $lab stimulus]
     set vars [mice::stim::globals $stim [dict get $p vdd]]
     set meas [mice::sim::meas_lines [mice::stim::expand [dict get $lab extract] $stim $vars]]
     set saves [mice::bench::saves [lmap m $meas {dict get $m line}]]
     set tstep [mice::lab::get $lab tstep 2p]
-    set tstop [format %.6g [mice::stim::tstop $stim]]
+    set tstop [mice::stim::tfmt [mice::stim::tstop $stim]]
     set missing $mice::sim::missing
 
     set c ".control\nset noaskquit\nset numdgt=7\n"

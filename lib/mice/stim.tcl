@@ -9,12 +9,37 @@
 #   driver  optional bench subcircuit (in bias.spice) between each source
 #           and its port, so a port sees a real gate's edge, not an ideal one
 #   tstop   optional end of simulation (default: one period after the last step)
+# A step may carry "periods N" (a whole number >= 1, default 1): it lasts N
+# periods, so a long quiet interval (lab 8's retention hold) is one step.
 
 namespace eval mice::stim {}
 
 # Time at which step K's source edge starts (K >= 1).
 proc mice::stim::step_time {stim k} {
-    expr {[dict get $stim start] + ($k - 1) * [dict get $stim period]}
+    expr {[dict get $stim start] + [periods_before $stim $k] * [dict get $stim period]}
+}
+
+# Periods from step 1's start to step K's: K - 1 unless steps carry "periods".
+# A time for a deck or a testbench: ten significant digits, so a 0.5 ns
+# step keeps its place in a stimulus hundreds of microseconds long (lab 8).
+# Times of a few digits print as before.
+proc mice::stim::tfmt {t} { format %.10g $t }
+
+proc mice::stim::periods_before {stim k} {
+    set n [expr {$k - 1}]
+    set steps [dict get $stim steps]
+    for {set i 1} {$i < $k && $i < [llength $steps]} {incr i} {
+        set s [lindex $steps $i]
+        if {[dict exists $s periods]} { incr n [expr {[step_periods $s] - 1}] }
+    }
+    return $n
+}
+
+proc mice::stim::step_periods {s} {
+    if {![dict exists $s periods]} { return 1 }
+    set p [dict get $s periods]
+    if {![string is integer -strict $p] || $p < 1} { error "stimulus: a step's periods must be a whole number >= 1 (got '$p')" }
+    return $p
 }
 
 proc mice::stim::tstop {stim} {
@@ -63,7 +88,7 @@ proc mice::stim::spice {stim vdd} {
         lappend pts 0 [expr {$prev * $vdd}]
         foreach change [lrange $w 1 end] {
             lassign $change t v
-            lappend pts [format %.6g $t] [expr {$prev * $vdd}] [format %.6g [expr {$t + $edge}]] [expr {$v * $vdd}]
+            lappend pts [tfmt $t] [expr {$prev * $vdd}] [tfmt [expr {$t + $edge}]] [expr {$v * $vdd}]
             set prev $v
         }
         append out "Vstim_$p $node 0 PWL([join $pts { }])\n"
@@ -107,9 +132,9 @@ proc mice::stim::expand_block {lines iVar stim vars depth} {
             for {set k 1} {$k < [llength $steps]} {incr k} {
                 set sv [dict merge $vars [dict remove [lindex $steps $k] drive]]
                 dict set sv K $k
-                dict set sv TS [format %.6g [step_time $stim $k]]
-                dict set sv T [format %.6g [expr {[step_time $stim $k] + [dict get $stim edge] / 2.0}]]
-                dict set sv TE [format %.6g [expr {[step_time $stim $k] + [dict get $stim period]}]]
+                dict set sv TS [tfmt [step_time $stim $k]]
+                dict set sv T [tfmt [expr {[step_time $stim $k] + [dict get $stim edge] / 2.0}]]
+                dict set sv TE [tfmt [expr {[step_time $stim $k] + [step_periods [lindex $steps $k]] * [dict get $stim period]}]]
                 set j 0
                 lappend out {*}[expand_block $body j $stim $sv [expr {$depth + 1}]]
             }

@@ -22,7 +22,8 @@ proc mice::util::spit {file text} {
 proc mice::util::unit_scale {unit} {
     set scales {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12
                 V 1 mV 1e-3 uV 1e-6 A 1 mA 1e-3 uA 1e-6 nA 1e-9 pA 1e-12
-                F 1 pF 1e-12 fF 1e-15 J 1 pJ 1e-12 fJ 1e-15 % 1 - 1 runs 1}
+                F 1 pF 1e-12 fF 1e-15 J 1 pJ 1e-12 fJ 1e-15 W 1 uW 1e-6 nW 1e-9 pW 1e-12
+                % 1 - 1 runs 1}
     if {![dict exists $scales $unit]} { error "unknown unit '$unit'" }
     return [dict get $scales $unit]
 }

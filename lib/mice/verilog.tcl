@@ -228,7 +228,7 @@ proc mice::verilog::check_submission {lab subdir} {
 
 # ---- the testbench ---------------------------------------------------------
 
-proc mice::verilog::vtime {t} { format %.6g $t }
+proc mice::verilog::vtime {t} { mice::stim::tfmt $t }
 
 # Every logic signal the bench logs: the contract's ports (but supplies)
 # and the lab's bench nets.
@@ -491,7 +491,15 @@ proc mice::verilog::meas_signals {m} {
 proc mice::verilog::lab_measures {lab vdd} {
     set stim [dict get $lab stimulus]
     set text [mice::stim::expand [dict get $lab extract] $stim [mice::stim::globals $stim $vdd]]
-    lmap m [mice::sim::meas_lines $text] { parse_meas [dict get $m line] }
+    lmap m [mice::sim::meas_lines $text] {
+        # A measure over a supply current (AVG/INTEG of i(...): lab 8's power
+        # and energy) has no digital counterpart: listed as not modelled.
+        if {[regexp -nocase {^meas\s+tran\s+\S+\s+(AVG|INTEG)\s+i\(} [dict get $m line]]} {
+            dict create name [dict get $m name] kind current
+        } else {
+            parse_meas [dict get $m line]
+        }
+    }
 }
 
 # Measures of the model: dict name -> value (SI) or "missing", for every
@@ -504,6 +512,7 @@ proc mice::verilog::model_measures {lab spec W vdd} {
     set period [dict get $lab stimulus period]
     foreach m [lab_measures $lab $vdd] {
         set n [dict get $m name]
+        if {[dict get $m kind] eq "current"} { lappend unmodelled $n; continue }
         set ok 1
         foreach s [meas_signals $m] {
             set s2 [lsearch -inline -nocase -exact $known $s]
@@ -657,7 +666,11 @@ proc mice::verilog::compare {lab subdir out results} {
             dict set r measured [llength $bad]
             set ok [expr {[llength $bad] == 0}]
             set note "$nsamp samples compared"
-            if {[llength $unmodelled]} { append note "; not modelled (bench nets the model's bench lacks): [join $unmodelled {, }]" }
+            if {[llength $unmodelled]} {
+                # a long list (lab 8's staircase and supply currents) is counted, its first names kept
+                set un [expr {[llength $unmodelled] > 8 ? "[llength $unmodelled] measures: [join [lrange $unmodelled 0 5] {, }], ..." : [join $unmodelled {, }]}]
+                append note "; not modelled (bench nets the model's bench lacks, or supply currents): $un"
+            }
             if {!$ok} { append note "; [join [lrange $bad 0 4] {; }][expr {[llength $bad] > 5 ? "; ..." : ""}]" }
         } else {
             set rid [string range [dict get $r id] 6 end]

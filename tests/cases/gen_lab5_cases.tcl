@@ -34,34 +34,6 @@ set root [file normalize [file join $here .. ..]]
 set out [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : [file join $here generated]}]
 set ref [file join $root labs lab5_slice reference]
 
-# Set PARAM=VALUE in the element block of instance INST in FILE.  xschem
-# writes an element's attributes on one line or, as the course bitcell does,
-# one per line up to the closing brace; both are handled.  Fails unless the
-# instance is found once and the parameter changed.
-proc block_param {file inst param value} {
-    set text [mutate::slurp $file]
-    set re [string map [list INST $inst] {(?n)^C \{[^\}]*\} [^\{]*\{name=INST[\s\}]}]
-    if {[regexp -all $re $text] != 1} { error "block_param: instance $inst found [regexp -all $re $text] times in $file" }
-    regexp -indices $re $text m
-    set start [lindex $m 0]
-    # The block ends at the brace closing the attribute list.
-    set open [string first "\{name=" $text $start]
-    set end [string first "\}" $text $open]
-    set block [string range $text $start $end]
-    set new [regsub "(\[\\s\{\])$param=\[^\\s\}\]+" $block "\\1$param=$value"]
-    if {$new eq $block} { error "block_param: $inst in $file has no $param" }
-    mutate::spit $file [string replace $text $start $end $new]
-}
-
-# Swap the symbol (and model) of instance INST in FILE.
-proc block_symbol {file inst oldsym newsym} {
-    set text [mutate::slurp $file]
-    set re [string map [list OLD $oldsym INST $inst] {(?n)^C \{OLD\}([^\{]*\{name=INST[\s\}])}]
-    set n [regsub -all $re $text "C {$newsym}\\1" text]
-    if {$n != 1} { error "block_symbol: $oldsym $inst found $n times in $file" }
-    mutate::spit $file $text
-}
-
 # Does the grader run the lab's power rule as a check yet?
 proc power_check_wired {} {
     global root
@@ -72,7 +44,7 @@ proc power_check_wired {} {
 # ---- strong_pullup ----------------------------------------------------------
 set d [file join $out lab5 strong_pullup]
 mutate::copy_submission $ref $d
-foreach m {M5 M6} { block_param [file join $d bitcell.sch] $m W 4 }
+foreach m {M5 M6} { mutate::block_param [file join $d bitcell.sch] $m W 4 }
 mutate::expect $d {
     lab 5
     verdict graded
@@ -85,9 +57,9 @@ mutate::expect $d {
 set d [file join $out lab5 header_lvt]
 mutate::copy_submission $ref $d
 set f [file join $d sleep_header.sch]
-block_symbol $f MP_HDR sky130_fd_pr/pfet_01v8.sym sky130_fd_pr/pfet_01v8_lvt.sym
-block_param $f MP_HDR model pfet_01v8_lvt
-block_param $f MP_HDR L 0.35
+mutate::block_symbol $f MP_HDR sky130_fd_pr/pfet_01v8.sym sky130_fd_pr/pfet_01v8_lvt.sym
+mutate::block_param $f MP_HDR model pfet_01v8_lvt
+mutate::block_param $f MP_HDR L 0.35
 set e {
     lab 5
     verdict graded

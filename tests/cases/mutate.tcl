@@ -69,3 +69,40 @@ proc mutate::sym_delete_pin {file pin} {
     if {[llength $lines] - [llength $keep] < 1} { error "mutate: no pin $pin in $file" }
     spit $file [join $keep \n]
 }
+
+# Set PARAM=VALUE in the element block of instance INST in FILE.  xschem
+# writes an element's attributes on one line or, as the course bitcell does,
+# one per line up to the closing brace; both are handled.  Fails unless the
+# instance is found once and the parameter changed.
+proc mutate::block_param {file inst param value} {
+    set text [slurp $file]
+    set re [string map [list INST $inst] {(?n)^C \{[^\}]*\} [^\{]*\{name=INST[\s\}]}]
+    if {[regexp -all $re $text] != 1} { error "block_param: instance $inst found [regexp -all $re $text] times in $file" }
+    regexp -indices $re $text m
+    set start [lindex $m 0]
+    # The block ends at the brace closing the attribute list.
+    set open [string first "\{name=" $text $start]
+    set end [string first "\}" $text $open]
+    set block [string range $text $start $end]
+    set new [regsub "(\[\\s\{\])$param=\[^\\s\}\]+" $block "\\1$param=$value"]
+    if {$new eq $block} { error "block_param: $inst in $file has no $param" }
+    spit $file [string replace $text $start $end $new]
+}
+
+# Swap the symbol (and model) of instance INST in FILE.
+proc mutate::block_symbol {file inst oldsym newsym} {
+    set text [slurp $file]
+    set re [string map [list OLD $oldsym INST $inst] {(?n)^C \{OLD\}([^\{]*\{name=INST[\s\}])}]
+    set n [regsub -all $re $text "C {$newsym}\\1" text]
+    if {$n != 1} { error "block_symbol: $oldsym $inst found $n times in $file" }
+    spit $file $text
+}
+
+# Move the net label (lab_pin) at X Y in FILE from net OLD to NEW: the way to
+# rewire one pin of a generated schematic, whose labels sit on the pins.
+proc mutate::sch_relabel {file x y old new} {
+    set re [string map [list X $x Y $y OLD $old] {(?n)^(C \{devices/lab_pin.sym\} X Y 0 0 \{[^\}]*lab=)OLD\}$}]
+    set s [slurp $file]
+    if {[regsub -all $re $s "\\1$new\}" s] != 1} { error "mutate: no single $old label at ($x, $y) in $file" }
+    spit $file $s
+}
