@@ -7,7 +7,7 @@ CORNERS ?= full
 JOBS    ?= $(shell nproc)
 TCLSH   ?= tclsh
 
-.PHONY: grade test test-full cases bench clean mc proof
+.PHONY: grade test test-full cases bench clean mc proof liberty
 
 ## grade: grade SUB (default: the lab LAB reference) at CORNERS (full|short)
 grade:
@@ -42,3 +42,9 @@ mc:
 ## proof: every generated bad case graded against its EXPECT, references at full marks, with a summary table
 proof:
 	$(TCLSH) tests/run.tcl 40_proof
+
+## liberty: lab 5's Liberty view with the full tables (3 slews, finer write sweeps) at tt/ss/ff,
+## for SUB (default the lab 5 reference); WRITE=1 copies the reference's .lib files to labs/lab5_slice/handover/
+liberty: LAB = 5
+liberty:
+	$(TCLSH) lib/mice/liberty.tcl $(LAB) $(SUB) --plan full --jobs $(JOBS) $(if $(WRITE),--write)

@@ -6,10 +6,16 @@
 #   grade report (rows, runs) --annotate--> OUT/handover/CELL.v
 #                             --tabulate--> OUT/handover/CELL_datasheet.md
 #   layout (CELL.mag)         --Magic lef write--> OUT/handover/CELL.lef
+#   the graded netlist        --characterised (lib/mice/liberty.tcl)-->
+#                                OUT/handover/CELL.lib (tt 27 C), CELL_<point>.lib
 #   checks: Verilog port list = symbol pins; LEF SIZE = layout bounding box;
 #           LEF pins = symbol pins; the model, driven in Icarus by the lab's
 #           own stimulus (stimuli.tcl), reads the pattern back and reproduces
-#           the annotated figures through the lab's own offline procedures.
+#           the annotated figures through the lab's own offline procedures;
+#           each Liberty file is read by OpenSTA and Yosys, its pins equal the
+#           symbol's, the model's and the LEF's, its arcs are all there, its
+#           access table and sleep leakage agree with the graded t_access and
+#           i_sleep rows, and its figures are the characterisation's.
 #
 # The lab says what to annotate and how to describe its pins in a section of
 # its constraints.tcl:
@@ -39,6 +45,9 @@
 #       if {$hv ne ""} { dict set rep checks handover $hv }
 #   }
 # and "handover" in mice.tcl's list of parts.
+
+# The Liberty view's characterisation and checks.
+if {[info commands mice::liberty::view] eq ""} { source [file join [file dirname [file normalize [info script]]] liberty.tcl] }
 
 namespace eval mice::handover {
     # |model / circuit - 1| allowed, in %: the model's inputs switch at the
@@ -609,6 +618,22 @@ proc mice::handover::views {lab subdir rep out} {
                 lappend notes "LEF pins = symbol pins"
             }
         }
+        # The Liberty view: characterised from the graded netlist, written
+        # per PVT point, each file checked (lib/mice/liberty.tcl).
+        set lpins [dict create symbol $sp "Verilog model" $vp]
+        set area ""
+        if {$li ne "" && [dict get $li pass]} {
+            dict set lpins LEF [dict get $li pins]
+            set area [expr {[lindex [dict get $li size] 0] * [lindex [dict get $li size] 1]}]
+        }
+        if {[catch {mice::liberty::view $lab $subdir $rep $out $view $lpins $area} lv]} {
+            set ok 0
+            lappend notes "Liberty not written: $lv"
+        } else {
+            if {![dict get $lv pass]} { set ok 0 }
+            set files [dict merge $files [dict get $lv files]]
+            lappend notes {*}[dict get $lv notes]
+        }
         set ds [datasheet $lab $subdir $rep $view $vals $used $li $notes]
         set dfile [file join $dir ${cell}_datasheet.md]
         mice::util::spit $dfile $ds
@@ -645,14 +670,18 @@ proc mice::handover::main {argv} {
     if {[dict get $opts write] && $sub ne $ref} { puts stderr "--write is for the lab's own reference ($ref)"; return 1 }
     set rep [mice::grade::run $labn $sub $opts]
     foreach l [mice::report::table_lines $rep] { puts $l }
-    set hv [views $lab $sub $rep [dict get $opts out]]
+    # The grade wrote the views already (grade.tcl's hook): writing them again
+    # would repeat the Liberty characterisation.
+    set hv [expr {[dict exists $rep checks handover] ? [dict get $rep checks handover] : [views $lab $sub $rep [dict get $opts out]]}]
     if {$hv eq ""} { puts stderr "no hand-over views: the submission does not pass"; return 2 }
     puts "hand-over: [dict get $hv summary]\n[dict get $hv details]"
     if {[dict get $opts write]} {
         set dest [file join [mice::lab::dir $labn] handover]
         file mkdir $dest
         dict for {k f} [dict get $hv files] {
-            if {$k eq "lef"} continue
+            # The LEF is not committed; the committed Liberty files are the
+            # full tables of `make liberty WRITE=1`, not this run's short ones.
+            if {$k eq "lef" || [string match liberty* $k]} continue
             file copy -force $f [file join $dest [file tail $f]]
             puts "written: [file join $dest [file tail $f]]"
         }

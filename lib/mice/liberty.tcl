@@ -38,11 +38,14 @@
 #
 # API
 #   mice::liberty::characterise LAB DUT_SPICE PORTS OUT PLAN JOBS
-#       -> dict point-key -> measured figures (see reduce)
-#   mice::liberty::write_lib CELL PORTS DIRS CHAR POINT AREA -> Liberty text
-#   mice::liberty::check LIBFILE EXPECT -> list of {name pass detail}
-#   mice::liberty::view LAB SUBDIR REP OUT ?PLAN? ?JOBS?
-#       -> {pass notes files} for the hand-over check (handover.tcl)
+#       -> dict point-key -> {point P char C} (reduce's figures) or
+#          {point P error TEXT}
+#   mice::liberty::write_lib CELL PORTS DIRS C POINT AREA SOURCE -> text
+#   mice::liberty::check LIBFILE EXPECT ?ONLY? -> list of {name pass detail}
+#   mice::liberty::view LAB SUBDIR REP OUT VIEW PINS AREA ?JOBS?
+#       -> {pass notes files chars} for the hand-over (handover.tcl's hook;
+#          the plan is mice::liberty::grade_plan, short unless the command
+#          line says full)
 #   tclsh lib/mice/liberty.tcl LAB SUBDIR [--plan short|full] [--jobs N]
 #       [--out DIR] [--write]   grade (short corners), characterise, write,
 #       check; --write copies the .lib files to labs/labN_*/handover/
@@ -56,11 +59,11 @@ namespace eval mice::liberty {
     #   rounds   write-trial rounds per stage and deck: a round tries one
     #            offset of each sweep, writing a 0 and a 1 (d: D setup and
     #            D hold; we: WE setup)
-    #   stages   sweeps: the first spans the sweep, each next one divides
-    #            the span the trials left open (rounds + 1 parts)
+    #   stages   sweeps: each stage divides a span in rounds + 1 parts, the
+    #            first the sweep's, each next one the bracket left open
     variable plans {
         short { slews {30e-12 300e-12}           rounds {d 3 we 3} stages 3 }
-        full  { slews {30e-12 100e-12 300e-12}   rounds {d 5 we 5} stages 3 }
+        full  { slews {30e-12 100e-12 300e-12}   rounds {d 4 we 4} stages 3 }
     }
     # One output load per group (F, on SN and SNB alike): the four groups
     # are the one colgroup4, so a read loads them differently and measures
@@ -78,10 +81,10 @@ namespace eval mice::liberty {
     variable read_hold_long 3.5e-9
     variable read_hold_short 1.2e-9
     variable settle 0.2e-9
-    # Write sweeps: the first stage spans these (top = the lab's own cycle,
-    # where a graded submission writes); the second divides the bracket the
-    # first found.  Offsets are of the constrained pin's 50 % point before
-    # (setup) or after (hold) the reference's.
+    # Write sweeps: the span the first stage divides (from D 100 ps before
+    # WE, or WE with the address, down to offsets no write survives).
+    # Offsets are of the constrained pin's 50 % point before (setup) or
+    # after (hold) the reference's.
     variable sweeps {
         d_setup  {top 100e-12  bottom -1000e-12}
         d_hold   {top 1500e-12 bottom 0}
@@ -89,9 +92,10 @@ namespace eval mice::liberty {
     }
     # |file / grade - 1| allowed (%): the access table looked up at the grade
     # bench's measured slew and load against the grade's t_access (what
-    # differs: the bench driver's edge is not a ramp, the select and PCHB
-    # move with the address in the grade, corner rows; hand-analysis.md
-    # section 11), and the sleep leakage against i_sleep (the same DC state).
+    # differs: the bench driver's edge is not a ramp, the grade's row is the
+    # worst of 28 bit reads on the corner rows, some right after a write;
+    # hand-analysis.md section 11: measured 2.6-4.1 %), and the sleep
+    # leakage against i_sleep (the same DC state: measured 0.00 %).
     variable tol_access 8.0
     variable tol_leak 2.0
     # |file / measured - 1| allowed (%) for a figure written from a
@@ -278,7 +282,8 @@ proc mice::liberty::cyc_read {sVar row col data ramp hold long {extra {}}} {
 # ---- the decks ---------------------------------------------------------------
 
 # One deck: the DUT's netlist as graded, ideal sources on every input pin
-# (Vpin_P: the pin's own current gives its charge), a load capacitor on
+# (Vpin_P: the pin's own current gives its charge, integrated on node q_P
+# when the sequence asks for charges), a load capacitor on
 # every data line (group g: LOADS g), SN - SNB and |SN - SNB| of each pair,
 # and the slice's own supply VDD (i(VDD) is the slice's alone).  Bench
 # elements: sources, capacitors and the two behavioural difference sources,
@@ -293,6 +298,13 @@ proc mice::liberty::deck {point dut cell ports loads s token tstep} {
     set tl [dict get $s tl]
     set ins [dict keys $tl]
     foreach p $ins { append d "Vpin_$p $p 0 [tl_pwl $tl $p $vdd]\n" }
+    # Each pin's charge, integrated by the circuit itself: a copy of the
+    # source's current into a 1 pF capacitor (1 V per pC; 1 TOhm gives the
+    # node its DC path).  The solver keeps this integral to its own
+    # accuracy; an INTEG over the saved points of a 50 ps edge does not.
+    if {[dict exists $s charges]} {
+        foreach p $ins { append d "Fq_$p q_$p 0 Vpin_$p 1\nCq_$p q_$p 0 1p\nRq_$p q_$p 0 1e12\n" }
+    }
     foreach g {0 1 2 3} c $loads {
         append d "Cload_sn$g SN$g 0 [format %.6g $c]\nCload_snb$g SNB$g 0 [format %.6g $c]\n"
         append d "Bbench_sd$g bench_sd$g 0 V=v(SN$g)-v(SNB$g)\nBbench_ad$g bench_ad$g 0 V=abs(v(SN$g)-v(SNB$g))\n"
@@ -351,6 +363,7 @@ proc mice::liberty::read_seq {ports slews} {
     tl_set tl SLEEP [expr {$t + 1e-9}] 1 $edge
     dict set s tl $tl
     dict set s tstop [expr {$t + 1e-9 + $edge + $settle + 0.05e-9}]
+    dict set s charges 1
     # Sleep leakage: the DC equilibrium of the sleeping slice (t = 0 on).
     variable wake_at
     meas s ".meas tran i_sleep AVG i(VDD) FROM=0 TO=[format %.6g [expr {$wake_at - $edge}]]"
@@ -365,7 +378,9 @@ proc mice::liberty::read_seq {ports slews} {
             }
             if {$e eq ""} { error "pin $p has no $dir in the read deck" }
             lassign $e t0 ramp
-            meas s ".meas tran q_[string tolower $p]_$dir INTEG i(Vpin_$p) FROM=[format %.6g $t0] TO=[format %.6g [expr {$t0 + $ramp + $settle}]]"
+            set q [string tolower $p]
+            meas s ".meas tran q_${q}_${dir}_a FIND v(q_$p) AT=[format %.6g $t0]"
+            meas s ".meas tran q_${q}_${dir}_b FIND v(q_$p) AT=[format %.6g [expr {$t0 + $ramp + $settle}]]"
         }
     }
     return $s
@@ -376,39 +391,35 @@ proc mice::liberty::read_seq {ports slews} {
 # address as in the lab's cycle) or we (word row 10 select 2: WE rising
 # OFFSETS before the rails fall, D settled before).  OFFSETS: per round,
 # one offset per trial slot (d: s0 s1 h2 h3; we: the same offset for bits
-# 0,2 and 1,3).  The word is written A, then 5, A, 5, ...: every round
-# writes a 1 on bits 0 and 2 and a 0 on bits 1 and 3 or the other way, so
-# each sweep tries both of D's polarities in every round.  A trial that
-# fails leaves its bit's chain (the next target is then already there),
-# which the reduction knows.
+# 0,2 and 1,3).  A round: a reset write of A in the lab's own cycle (every
+# trial starts from the other value), the trial write of 5 (bits 0 and 2
+# write a 1, bits 1 and 3 a 0), a read-back.
 proc mice::liberty::write_seq {ports kind offsets} {
     variable edge
     set s [seq_new $ports]
     lassign [expr {$kind eq "d" ? {5 1} : {10 2}}] row col
-    set val 10
-    cyc_write s $row $col $val
+    set reset 10
+    set trial 5
     set k 0
     foreach off $offsets {
         incr k
-        set new [expr {$val ^ 15}]
+        cyc_write s $row $col $reset
         set t0 [dict get $s t]
         set tl [dict get $s tl]
         if {$kind eq "d"} {
             lassign $off s0 s1 h2 h3
-            foreach b {0 1} o [list $s0 $s1] { tl_set tl D$b [expr {$t0 - $o}] [expr {($new >> $b) & 1}] $edge }
+            foreach b {0 1} o [list $s0 $s1] { tl_set tl D$b [expr {$t0 - $o}] [expr {($trial >> $b) & 1}] $edge }
             foreach b {2 3} h [list $h2 $h3] {
-                tl_set tl D$b [expr {$t0 - 0.3e-9}] [expr {($new >> $b) & 1}] $edge
-                tl_set tl D$b [expr {$t0 + $h}] [expr {($val >> $b) & 1}] $edge
+                tl_set tl D$b [expr {$t0 - 0.3e-9}] [expr {($trial >> $b) & 1}] $edge
+                tl_set tl D$b [expr {$t0 + $h}] [expr {($reset >> $b) & 1}] $edge
             }
             dict set s tl $tl
-            cyc_write s $row $col $new "" {0 1 2 3}
+            cyc_write s $row $col $trial "" {0 1 2 3}
         } else {
-            dict set s tl $tl
-            cyc_write s $row $col $new [expr {$t0 + 1e-9 - [lindex $off 0]}]
+            cyc_write s $row $col $trial [expr {$t0 + 1e-9 - [lindex $off 0]}]
         }
         cyc_readback s $row $col rb$k
-        dict lappend s trials [dict create k $k target $new offsets $off]
-        set val $new
+        dict lappend s trials [dict create k $k target $trial offsets $off]
     }
     dict set s tstop [dict get $s t]
     return $s
@@ -456,54 +467,63 @@ proc mice::liberty::spread {top bottom n} {
 }
 proc mice::liberty::iota {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }
 
-# The offsets of one stage of a sweep, N decreasing: stage 1 from the
-# sweep's top to its bottom (both included), a later stage evenly strictly
-# inside the span {low high} the trials so far left open.
+# The offsets of one stage of a sweep, N decreasing, evenly strictly
+# inside a span {low high}: stage 1's is the sweep's {bottom top}, a later
+# stage's the bracket the trials so far left open.
 proc mice::liberty::sweep_offsets {name n {span ""}} {
     variable sweeps
-    if {$span eq ""} {
-        return [spread [dict get $sweeps $name top] [dict get $sweeps $name bottom] $n]
-    }
+    if {$span eq ""} { set span [list [dict get $sweeps $name bottom] [dict get $sweeps $name top]] }
     lassign $span lo hi
     set step [expr {($hi - $lo) / double($n + 1)}]
     lmap i [iota $n] {expr {$hi - ($i + 1) * $step}}
 }
 
 # Offsets of a write deck, per round: d {setup setup hold hold} (bits 0 and
-# 1 try the D setup, 2 and 3 the D hold), we {WE WE} (bits 0,2 and 1,3).
-# The two slots of a sweep share each offset and write opposite values, so
-# every round tries one offset with both of D's polarities.  SPANS: the
-# spans later stages divide (sweep -> {low high}).
+# 1 try the D setup, 2 and 3 the D hold; bits 0 and 2 write a 1, 1 and 3 a
+# 0), we {WE WE} (bits 0,2 and 1,3).  SPANS (later stages): sweep ->
+# polarity -> {low high}; a D slot takes its offset from its polarity's
+# span, WE (one pin for both) from the two spans' union.
 proc mice::liberty::write_offsets {kind rounds spans} {
     if {$kind eq "we"} {
-        return [lmap o [sweep_offsets we_setup $rounds [dict_or $spans we_setup]] {list $o $o}]
+        set u ""
+        if {[dict exists $spans we_setup]} {
+            set sp [dict values [dict get $spans we_setup]]
+            set u [list [tcl::mathfunc::min {*}[lmap x $sp {lindex $x 0}]] [tcl::mathfunc::max {*}[lmap x $sp {lindex $x 1}]]]
+        }
+        return [lmap o [sweep_offsets we_setup $rounds $u] {list $o $o}]
     }
-    lmap a [sweep_offsets d_setup $rounds [dict_or $spans d_setup]] b [sweep_offsets d_hold $rounds [dict_or $spans d_hold]] {list $a $a $b $b}
+    set off {}
+    foreach name {d_setup d_hold} {
+        foreach p {1 0} {
+            dict set off $name $p [sweep_offsets $name $rounds [expr {[dict exists $spans $name $p] ? [dict get $spans $name $p] : ""}]]
+        }
+    }
+    lmap r [iota $rounds] {
+        list [lindex [dict get $off d_setup 1] $r] [lindex [dict get $off d_setup 0] $r] \
+             [lindex [dict get $off d_hold 1] $r] [lindex [dict get $off d_hold 0] $r]
+    }
 }
+
 proc mice::liberty::dict_or {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : ""} }
 
 # Pass/fail of every trial from a write deck's measures: per sweep, the
-# valid trials {offset pass polarity} (polarity: the value written, 1 for a
-# rising D; a slot's chain ends at its first failure: the next target is
-# then what the cell already holds).
+# trials {offset pass polarity} (polarity: the value written, 1 for a
+# rising D).  A trial passes when the read-back shows its target with at
+# least the sense amplifier's 100 mV on each of its bits.
 proc mice::liberty::trial_results {kind s M} {
     variable sense
     set out {}
     set slots [expr {$kind eq "d" ? {{d_setup 0} {d_setup 1} {d_hold 2} {d_hold 3}} : {{we_setup {0 2}} {we_setup {1 3}}}}]
-    set alive {}
     foreach tr [dict get $s trials] {
         set k [dict get $tr k]
         set target [dict get $tr target]
         foreach slot $slots off [dict get $tr offsets] {
             lassign $slot name bitsin
-            if {[dict exists $alive $slot] && ![dict get $alive $slot]} continue
             set ok 1
             foreach b $bitsin {
                 set v [mice::measure::value $M rb${k}_$b]
-                set want [expr {($target >> $b) & 1}]
-                if {($want ? $v : -$v) < $sense} { set ok 0 }
+                if {([expr {($target >> $b) & 1}] ? $v : -$v) < $sense} { set ok 0 }
             }
-            dict set alive $slot $ok
             dict lappend out $name [list $off $ok [expr {($target >> [lindex $bitsin 0]) & 1}]]
         }
     }
@@ -511,9 +531,11 @@ proc mice::liberty::trial_results {kind s M} {
 }
 
 # Per polarity (1: writing a 1, D rising; 0: writing a 0), the bracket
-# {largest failing offset, smallest passing offset} of a sweep's trials; an
-# error when a polarity never passed or when a pass lies below a failure
-# (not a threshold).  No failure: {"" smallest passing}, a bound.
+# {largest failing offset, smallest passing offset above it, passes below
+# it} of a sweep's trials.  A pass below a failure is not a threshold's
+# behaviour: the bracket keeps above the failure (the conservative side)
+# and counts it.  An error when a polarity never passed above its failures.
+# No failure: {"" smallest passing 0}, a bound.
 proc mice::liberty::bracket {name trials} {
     set out {}
     foreach pol {1 0} {
@@ -522,30 +544,28 @@ proc mice::liberty::bracket {name trials} {
             if {[lindex $t 2] != $pol} continue
             if {[lindex $t 1]} { lappend pass [lindex $t 0] } else { lappend fail [lindex $t 0] }
         }
-        set what "$name, writing a $pol"
-        if {![llength $pass]} { error "$what: no trial write succeeded (offsets [join [lmap x $fail {format %.0f [expr {$x * 1e12}]}] {, }] ps)" }
-        set p [tcl::mathfunc::min {*}$pass]
         set f [expr {[llength $fail] ? [tcl::mathfunc::max {*}$fail] : ""}]
-        if {$f ne "" && $f > $p} { error "$what: not a threshold: a write failed at [format %.0f [expr {$f * 1e12}]] ps but succeeded at [format %.0f [expr {$p * 1e12}]] ps" }
-        dict set out $pol [list $f $p]
+        set above [expr {$f eq "" ? $pass : [lmap x $pass {expr {$x > $f ? $x : [continue]}}]}]
+        if {![llength $above]} {
+            error "$name, writing a $pol: no trial write succeeded above the failures (failed at [join [lmap x [lsort -real $fail] {format %.0f [expr {$x * 1e12}]}] {, }] ps)"
+        }
+        dict set out $pol [list $f [tcl::mathfunc::min {*}$above] [expr {[llength $pass] - [llength $above]}]]
     }
     return $out
 }
 
-# The span stage 2 divides: from the lowest failure (the sweep's bottom for
-# a polarity that never failed) to the highest smallest-pass.  "" when no
-# polarity failed (nothing to refine: the bounds stand).
-proc mice::liberty::span {name br} {
+# The spans the next stage divides, per polarity: {largest failure (the
+# sweep's bottom if none), smallest pass}; "" when neither polarity failed
+# (nothing to refine: the bounds stand).
+proc mice::liberty::spans {name br} {
     variable sweeps
-    set lo {}; set hi {}; set failed 0
+    set out {}; set failed 0
     dict for {pol b} $br {
         lassign $b f p
         if {$f ne ""} { set failed 1 }
-        lappend lo [expr {$f eq "" ? [dict get $sweeps $name bottom] : $f}]
-        lappend hi $p
+        dict set out $pol [list [expr {$f eq "" ? [dict get $sweeps $name bottom] : $f}] $p]
     }
-    if {!$failed} { return "" }
-    list [tcl::mathfunc::min {*}$lo] [tcl::mathfunc::max {*}$hi]
+    expr {$failed ? $out : ""}
 }
 
 # ---- characterisation ------------------------------------------------------------
@@ -591,22 +611,20 @@ proc mice::liberty::characterise {lab dut ports out planname jobs {only {}}} {
                     # The probe needs the address rail's capacitance.
                     set M [dict get [need_ok $res $key/read] measures]
                     set vdd [dict get $p vdd]
-                    dict set batch $key/probe [dict create probe [tcl::mathfunc::max {*}[lmap r {a0 ab0} {expr {-[mice::measure::value $M q_${r}_rise] / $vdd}}]]]
+                    dict set batch $key/probe [dict create probe [tcl::mathfunc::max {*}[lmap r {a0 ab0} {expr {([mice::measure::value $M q_${r}_rise_b] - [mice::measure::value $M q_${r}_rise_a]) * 1e-12 / $vdd}}]]]
                 }
                 set tr [sweep_trials $seqs $res $key]
                 foreach kind {d we} {
                     set spans {}
                     foreach name [expr {$kind eq "d" ? {d_setup d_hold} : {we_setup}}] {
-                        set sp [span $name [bracket $name [dict get $tr $name]]]
+                        set sp [spans $name [bracket $name [dict get $tr $name]]]
                         if {$sp ne ""} { dict set spans $name $sp }
                     }
-                    # A sweep that failed nowhere keeps its bound; a d deck
-                    # whose other sweep is refined tries it over again.
-                    if {![dict size $spans]} continue
-                    foreach name [expr {$kind eq "d" ? {d_setup d_hold} : {we_setup}}] {
-                        if {![dict exists $spans $name]} { dict set spans $name [list [dict get $mice::liberty::sweeps $name bottom] [dict get $mice::liberty::sweeps $name top]] }
+                    # A sweep that failed nowhere keeps its bound (a d deck
+                    # whose other sweep is refined tries it over again).
+                    if {[dict size $spans]} {
+                        dict set batch $key/$kind$stage [write_seq $ins $kind [write_offsets $kind [dict get $rounds $kind] $spans]]
                     }
-                    dict set batch $key/$kind$stage [write_seq $ins $kind [write_offsets $kind [dict get $rounds $kind] $spans]]
                 }
             } err]} {
                 dict set errors $key $err
@@ -720,11 +738,12 @@ proc mice::liberty::reduce {p seqs res key slews} {
             dict set c $t $kind [lmap g {0 1 2 3} {dict get $c $t $kind $g}]
         }
     }
-    # Pin capacitances: the charge each pin's own source gave it.
-    foreach n [dict keys $M q_*] {
-        regexp {^q_(.*)_(rise|fall)$} $n -> pin dir
-        set q [mice::measure::value $M $n]
-        set cap [expr {($dir eq "rise" ? -$q : $q) / $vdd}]
+    # Pin capacitances: the charge each pin's own source gave it (its
+    # integrator node: 1 V per pC, rising on a rise).
+    foreach n [dict keys $M q_*_a] {
+        regexp {^q_(.*)_(rise|fall)_a$} $n -> pin dir
+        set q [expr {([mice::measure::value $M q_${pin}_${dir}_b] - [mice::measure::value $M $n]) * 1e-12}]
+        set cap [expr {($dir eq "rise" ? $q : -$q) / $vdd}]
         set P [lsearch -inline -nocase [dict keys [dict get $s tl]] $pin]
         if {$cap <= 0} { error "pin $P: a $dir drew [format %.3g $q] C from its source (no capacitance)" }
         dict set c cap $P $dir $cap
@@ -819,14 +838,15 @@ proc mice::liberty::write_lib {cell ports dirs c point area source} {
     append L " * by D while WE is high, and only the precharge pulls a line back up: D is sampled\n"
     append L " * by WE.  In the lab's write cycle (address, select and WE together, the rails\n"
     append L " * falling 1 ns later, every data line loaded with the table's largest load), a\n"
-    append L " * write is tried at a sweep of offsets and read back (>= $mv mV of the right sign);\n"
+    append L " * write is tried at a sweep of offsets, each after a write of the other value,\n"
+    append L " * and read back (>= $mv mV of the right sign), the sweep narrowed in stages;\n"
     append L " * each figure is the smallest offset that wrote, per value written (offsets of\n"
     append L " * 50 % points; the largest that failed beside it):\n"
     foreach {n what} {d_setup "D setup to WE's rise (non_seq_setup_rising)" d_hold "D hold after WE's rise (non_seq_hold_rising)" we_setup "WE's rise before the rails fall (non_seq_setup_falling; the worse value)"} {
         append L " *   $what:\n"
         foreach pol {1 0} {
-            lassign [dict get $con $n bracket $pol] f p
-            append L " *     writing a $pol: [ps $p] ps wrote, [expr {$f eq {} ? {none tried failed (a bound)} : "[ps $f] ps did not"}]\n"
+            lassign [dict get $con $n bracket $pol] f p below
+            append L " *     writing a $pol: [ps $p] ps wrote, [expr {$f eq {} ? {none tried failed (a bound)} : "[ps $f] ps did not"}][expr {$below ? " ($below below it wrote: not a clean threshold)" : ""}]\n"
         }
     }
     append L " * WE's fall and PCHB carry no check: the write is done once WE's setup is met;\n"
@@ -1005,21 +1025,22 @@ namespace eval mice::liberty {
     variable reader_s 60
 }
 
-# OpenSTA reads FILE: every line it prints, and (when GRADE's slew and load
-# are given) the delay it interpolates from each output's access table
-# there.  Returns {ok 0|1 output TEXT pins {NAME DIR ...} arcs {...}
-# delays {PIN s ...}}.
+# OpenSTA reads FILE: its pins and arcs as report_lib_cell lists them and,
+# when the grade bench's SLEW and LOAD are given, the delay it interpolates
+# from each output's access table there (a design instantiating the cell,
+# the rails driven, the data lines loaded).  Errors and warnings while
+# reading fail the read; those of the lookup only the lookup.  Returns
+# {ok 0|1 why TEXT pins {NAME DIR ...} arcs {...} delays {PIN s ...}
+#  dcalc_why TEXT}.
 proc mice::liberty::sta_read {file cell ports dirs dir {slew ""} {load ""}} {
     variable reader_s
     file mkdir $dir
     set token [mice::util::random_token]
-    set ins {}; set outs {}
-    foreach p $ports d $dirs {
-        if {$p in {VDD VSS}} continue
-        if {$d eq "in"} { lappend ins $p } else { lappend outs $p }
-    }
-    set v "module mice_top ([join [concat $ins $outs] {, }]);\n  input [join $ins {, }];\n  output [join $outs {, }];\n"
-    append v "  $cell u1 ([join [lmap p [concat $ins $outs] {format .%s(%s) $p $p}] {, }]);\nendmodule\n"
+    set rails {A0 A1 A2 A3 AB0 AB1 AB2 AB3}
+    set outs {}
+    foreach p $ports d $dirs { if {$d eq "out"} { lappend outs $p } }
+    set v "module mice_top ([join [concat $rails $outs] {, }]);\n  input [join $rails {, }];\n  output [join $outs {, }];\n"
+    append v "  $cell u1 ([join [lmap p [concat $rails $outs] {format .%s(%s) $p $p}] {, }]);\nendmodule\n"
     mice::util::spit [file join $dir top.v] $v
     set s "read_liberty [list [file normalize $file]]\n"
     append s "set c \[get_lib_cells -quiet */$cell\]\n"
@@ -1032,19 +1053,25 @@ proc mice::liberty::sta_read {file cell ports dirs dir {slew ""} {load ""}} {
         append s "set_input_transition [format %.6g [expr {$slew * 1e9}]] \[all_inputs\]\n"
         append s "set_load [format %.6g [expr {$load * 1e12}]] \[all_outputs\]\n"
         foreach o $outs {
-            append s "puts \"MICE_$token dcalc $o\"\nreport_dcalc -from u1/AB0 -to u1/$o -digits 6\n"
+            append s "puts \"MICE_$token dcalc $o\"\nif {\[catch {report_dcalc -from u1/AB0 -to u1/$o -digits 6} e\]} { puts \"Error: \$e\" }\n"
         }
     }
     append s "puts \"MICE_$token done\"\nexit\n"
     mice::util::spit [file join $dir read.tcl] $s
     set r [mice::util::run $dir $reader_s [list sta -no_init -exit read.tcl] [file join $dir sta.log]]
     set text [dict get $r output]
-    set res [dict create ok 0 output $text pins {} arcs {} delays {}]
-    set msgs [regexp -all -inline -line {^(?:Error|Warning)[^\n]*} $text]
-    if {[dict get $r status] ne "ok" || [llength $msgs] || ![string match "*MICE_$token done*" $text] || [string match "*MICE_$token nocell*" $text]} {
-        set why [expr {[llength $msgs] ? [join [lrange $msgs 0 2] "; "] : ([string match "*MICE_$token nocell*" $text] ? "no cell $cell in the library" : "OpenSTA stopped: [string range [string trim $text] end-300 end]")}]
-        dict set res why $why
+    set res [dict create ok 0 output $text pins {} arcs {} delays {} why "" dcalc_why ""]
+    set cut [string first "MICE_$token endcell" $text]
+    set head [expr {$cut < 0 ? $text : [string range $text 0 $cut]}]
+    set msgs [regexp -all -inline -line {^(?:Error|Warning)[^\n]*} $head]
+    if {$cut < 0 || [llength $msgs]} {
+        dict set res why [expr {[llength $msgs] ? [join [lrange $msgs 0 2] "; "] : ([string match "*MICE_$token nocell*" $text] ? "no cell $cell in the library" : "OpenSTA stopped: [string range [string trim $text] end-300 end]")}]
         return $res
+    }
+    set tail [string range $text $cut end]
+    set later [regexp -all -inline -line {^(?:Error|Warning)[^\n]*} $tail]
+    if {[llength $later] || ![string match "*MICE_$token done*" $tail] || [dict get $r status] ne "ok"} {
+        dict set res dcalc_why [expr {[llength $later] ? [join [lrange $later 0 2] "; "] : "OpenSTA stopped in the lookup"}]
     }
     # report_lib_cell: " NAME DIR ..." pin lines, then "Timing arcs", then
     # " FROM -> TO" / "  ROLE" / "  E -> E" groups.
@@ -1067,7 +1094,7 @@ proc mice::liberty::sta_read {file cell ports dirs dir {slew ""} {load ""}} {
     }
     dict set res arcs $arcs
     # One section per output: its name, then the cell delay OpenSTA looked up.
-    foreach sec [lrange [split [string map [list "MICE_$token dcalc " \x01] $text] \x01] 1 end] {
+    foreach sec [lrange [split [string map [list "MICE_$token dcalc " \x01] $tail] \x01] 1 end] {
         if {[regexp {^(\S+)} $sec -> o] && [regexp {\nDelay = ([-0-9.e]+)} $sec -> d]} {
             dict set res delays $o [expr {$d * 1e-9}]
         }
@@ -1191,7 +1218,7 @@ proc mice::liberty::check {file expect {only {}}} {
     if {![dict exists $grade t_access] || ![llength $probe]} {
         lappend out [list access_vs_grade 0 "not checked: no graded t_access or no probe of the grade bench at this point"]
     } elseif {![dict get $sta ok] || [dict size [dict get $sta delays]] != [llength $outs]} {
-        lappend out [list access_vs_grade 0 "not checked: OpenSTA gave [dict size [dict get $sta delays]] of [llength $outs] access delays"]
+        lappend out [list access_vs_grade 0 "not checked: OpenSTA gave [dict size [dict get $sta delays]] of [llength $outs] access delays[expr {[dict get $sta dcalc_why] ne {} ? " ([dict get $sta dcalc_why])" : ""}]"]
     } else {
         set d [tcl::mathfunc::max {*}[dict values [dict get $sta delays]]]
         set g [dict get $grade t_access]
@@ -1304,6 +1331,55 @@ proc mice::liberty::check {file expect {only {}}} {
     return $out
 }
 
+# ---- the test suite's shared characterisation ------------------------------------
+# With MICE_SIM_CACHE set (tests/run.tcl sets it for one run of the suite;
+# grading never does), a characterisation of the same netlist, bench, plan
+# and liberty.tcl is made once: the test files that grade the lab 5
+# reference side by side (12_lab5, 16_liberty, 40_proof) would each run the
+# same decks at the same time, before any of them reached the ngspice cache.
+# The first takes a lock (a file created exclusively) and stores its result;
+# the others wait for it (or, should the lock go stale, characterise
+# themselves).
+namespace eval mice::liberty {
+    variable shared_wait_s 3600
+    variable source_file [file normalize [info script]]
+}
+proc mice::liberty::shared_characterise {lab dut ports out planname jobs} {
+    variable shared_wait_s
+    if {![info exists ::env(MICE_SIM_CACHE)] || $::env(MICE_SIM_CACHE) eq ""} {
+        return [characterise $lab $dut $ports $out $planname $jobs]
+    }
+    set dir [file join $::env(MICE_SIM_CACHE) liberty]
+    file mkdir $dir
+    variable source_file
+    set src [mice::util::slurp $source_file]
+    set parts [list $src $planname $dut $mice::tech::spice_lib [dict get $lab bias] [mice::lab::short_points $lab]]
+    foreach f {stimuli.tcl constraints.tcl} { lappend parts [mice::util::slurp [file join [dict get $lab dir] $f]] }
+    set key [lindex [exec sha256sum << [join $parts \x00]] 0]
+    set result [file join $dir $key.dict]
+    set lock [file join $dir $key.lock]
+    set t0 [clock seconds]
+    while {![file exists $result]} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} ch]} {
+            puts $ch [pid]
+            close $ch
+            try {
+                set c [characterise $lab $dut $ports $out $planname $jobs]
+                mice::util::spit $result.[pid] $c
+                file rename -force $result.[pid] $result
+                return $c
+            } finally {
+                file delete -force $lock
+            }
+        }
+        if {[clock seconds] - $t0 > $shared_wait_s} {
+            return [characterise $lab $dut $ports $out $planname $jobs]
+        }
+        after 5000
+    }
+    mice::util::slurp $result
+}
+
 # ---- the hand-over view ------------------------------------------------------------
 
 # The plan the grade's hand-over uses (liberty.tcl's command line sets full).
@@ -1344,7 +1420,7 @@ proc mice::liberty::view {lab subdir rep out view expected_pins area {jobs ""}} 
     if {![dict exists $rep runs $view/$tkey log]} { error "no graded $view run at tt 27 C to take the netlist from" }
     set dut [dut_from_deck [file join [file dirname [dict get $rep runs $view/$tkey log]] deck.spice]]
     set work [file join $out handover liberty_runs]
-    set chars [characterise $lab $dut $ports $work $grade_plan $jobs]
+    set chars [shared_characterise $lab $dut $ports $work $grade_plan $jobs]
     # Kept with the runs, so the files can be checked again (tests).
     mice::util::spit [file join $work characterisation.dict] $chars
     set notes {}

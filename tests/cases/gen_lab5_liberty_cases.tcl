@@ -17,7 +17,8 @@
 #   pin_missing      pin D2 removed                    pins (and the readers'
 #                                                      pin lists, its arcs, its
 #                                                      figures)
-#   pin_renamed      SNB3 renamed SNB4                 pins
+#   pin_renamed      SNB3 renamed SNB4                 pins (and no access to
+#                                                      SNB3 to look up)
 #   arc_missing      SN0's precharge arc removed       arcs
 #   table_malformed  a row of SN's access table one    reader_opensta
 #                    value short
@@ -73,7 +74,7 @@ set cases {}
 dict set cases pin_missing [list [edit $text {\n    pin \(D2\) \{\n.*?\n    \}\n} "\n"] \
     pins {reader_yosys pins arcs figures} "pin D2 removed"]
 dict set cases pin_renamed [list [edit $text {pin \(SNB3\)} {pin (SNB4)}] \
-    pins {reader_yosys pins arcs} "SNB3 renamed SNB4"]
+    pins {reader_yosys pins arcs access_vs_grade} "SNB3 renamed SNB4 (so OpenSTA finds no access arc to SNB3 either)"]
 dict set cases arc_missing [list [edit $text {(\n    pin \(SN0\) \{\n.*?)\n      timing \(\) \{\n        related_pin : "PCHB";.*?\n      \}\n} "\\1\n"] \
     arcs {arcs} "SN0's precharge arc (PCHB -> SN0) removed"]
 dict set cases table_malformed [list [edit $text {(cell_fall \([^)]*\) \{\n          values \( \\\n            "[^"]*), [-0-9.]+"} {\1"}] \
@@ -94,10 +95,13 @@ regexp {timing_type : non_seq_setup_rising;\n        rise_constraint \(scalar\) 
 if {abs($sv) < 0.001} { error "D's setup is [set sv] ns: doubling it would change nothing" }
 dict set cases setup_2x [list [scale_groups $text {timing_type : non_seq_setup_rising;} 2.0] \
     figures {figures} "D's setup to WE doubled ($sv ns -> [format %.5f [expr {2 * $sv}]] ns)"]
-set a0 [edit $text {(pin \(A0\) \{\n[^\}]*?capacitance : )([0-9.]+)(;\n\s*rise_capacitance : )([0-9.]+)(;\n\s*fall_capacitance : )([0-9.]+)} \
-    {\1@C1@\3@C2@\5@C3@}]
-regexp {pin \(A0\) \{\n[^\}]*?capacitance : ([0-9.]+);\n\s*rise_capacitance : ([0-9.]+);\n\s*fall_capacitance : ([0-9.]+)} $text -> c1 c2 c3
-dict set cases cap_2x [list [string map [list @C1@ [format %.7f [expr {2 * $c1}]] @C2@ [format %.7f [expr {2 * $c2}]] @C3@ [format %.7f [expr {2 * $c3}]]] $a0] \
+# cap_2x: the three capacitances of pin A0 (its block, up to its closing brace).
+set a [string first "    pin (A0) \{" $text]
+set b [string first "\n    \}\n" $text $a]
+if {$a < 0 || $b < 0} { error "no pin A0 block" }
+set block [string range $text $a $b]
+if {[regsub -all {((?:rise_|fall_)?capacitance) : ([0-9.]+);} $block {\1 : [format %.7f [expr {2 * \2}]];} block] != 3} { error "pin A0 has not three capacitances" }
+dict set cases cap_2x [list "[string range $text 0 [expr {$a - 1}]][subst -nobackslashes -novariables $block][string range $text [expr {$b + 1}] end]" \
     figures {figures} "A0's capacitances doubled"]
 
 set dest [file join $outdir lab5_liberty lib]

@@ -387,3 +387,274 @@ either revise t_access at ss from a measured derivation (the bound above:
 lab 1's ss limit plus the measured read path), or ask for a faster
 decoder than lab 1's limit requires (a lab 5 decoder of its own) together
 with the precharge and data-line work.
+
+## 11. The Liberty view: what its tables mean and how they are measured
+
+`lib/mice/liberty.tcl` writes the slice's Liberty view at the lab's three
+short points: `handover/slice16x16.lib` (tt 27 °C),
+`slice16x16_ss_85C_1p2V.lib` and `slice16x16_ff_85C_1p2V.lib`.  These are the
+points every grade measures t_access and i_sleep at, so each file is held to
+the grade at its own point.  Every figure in them comes from ngspice runs of
+the graded netlist.  The netlist is taken from the graded deck, which is the
+schematic view today and will be the extracted one once the layout is
+graded.
+
+The views are written in two ways:
+
+- The grade writes them with the other hand-over views when the submission
+  passes, with short tables.
+- `make liberty WRITE=1` writes the committed reference files, with full
+  tables.
+
+Each file's header comment repeats the points of this section.
+
+**What the tables mean for an asynchronous cell.**
+
+- **The timing reference is the address.**  There is no clock.  An access
+  starts when the dual-rail address rails rise (a row opens) and ends when
+  they fall (the wordline closes).  Between accesses every rail is low.  All
+  rails of an address move together, so each rail's arc is the one measured
+  from their common 50 % point.  The brief's "clock-to-output" is the access
+  arc, rail → SN/SNB.  It is written as `combinational`, `negative_unate`
+  (a rail rises, a data line falls), with `cell_fall` and `fall_transition`.
+- **SN/SNB are an analog differential, not logic.**  The arc's delay runs
+  from the rail's 50 % to |SN − SNB| = 100 mV.  That is lab 4's sense-node
+  figure and the lab's own t_access measure.  The line that falls is the one
+  of the 0 read.
+  - `output_threshold_pct_*` is 91.667 % (VDD − 100 mV).  This names the
+    point single-ended with the partner line at VDD.  In fact the partner
+    floats 50–130 mV above VDD once the precharge lets go (coupling, seen in
+    the ss 85 °C waveforms), so the tables hold the differential time, not a
+    single-ended crossing.
+  - `fall_transition` is the falling line's 80 → 20 % with the wordline held
+    3.5 ns (a full swing), at the first slew, per load (a load-only table).
+    The lab's own 1 ns wordline never takes a line that far at ss.
+- **The access is measured in the lab's read cycle.**  Select and PCHB rise
+  with the rails, with the same transition (`index_1`, 20–80 %, linear
+  ramps from ideal sources).  A select and precharge release settled
+  earlier only make the access faster.  The first try, with them settled
+  0.25 ns ahead, gave 463–515 ps at tt 27 °C and 30 ps, against 474–533 ps
+  in the cycle.
+- **The load axis.**  `index_2` is a capacitor on each data line.  The four
+  groups are one `colgroup4`, so one read loads group g with the g-th load
+  (1, 4, 10, 25 fF) and measures all four.  The SN table is written for SN0..3
+  and the SNB table for SNB0..3.  The reads are of row 0, selects 0 and 3,
+  data 5 and A, each from data lines precharged to VDD.  The lab's 0.5 ns
+  after a write leaves the low line short of VDD at ss 85 °C, and the first
+  try's 80 → 20 % came out 1–2.6 ns there, non-monotonic in load; so the read
+  deck precharges 1.5 ns after its two writes.
+- **Precharge.**  `PCHB → SN/SNB` (`cell_rise`, load-only) is PCHB's 50 % fall
+  to the low line back at VDD − 100 mV after that full swing.  This is the
+  worst case: a write leaves a line at 0 V too.
+- **Writes: D is sampled by WE.**  The write driver only pulls down the data
+  line of the 0 written, picked by D while WE is high, and only the
+  precharge pulls a line back up.  In exploration, a D changed with WE high
+  left both data lines low, and the cell kept whatever it had when the
+  wordline opened: changing D 300 ps before the rails fell did no harm once
+  the cell had flipped.  The constraints are therefore:
+  - D's setup and hold to WE's rise (`non_seq_setup_rising`,
+    `non_seq_hold_rising`, related pin WE);
+  - WE's setup to the rails' fall, the end of the wordline
+    (`non_seq_setup_falling`, related pins the eight rails).
+
+  Each is measured in the lab's write cycle: address, select and WE
+  together, the rails falling 1 ns later, every data line loaded with 25 fF
+  (the slowest write the table covers).  A round is a reset write of the
+  other value in the lab's cycle, the trial write, and a read-back, which
+  passes with ≥ 100 mV of the right sign.  Bits 0 and 2 write a 1 and bits 1
+  and 3 a 0, so every round tries both of D's polarities.  Three stages each
+  divide the span still open into rounds + 1 parts.  The figure is the
+  smallest offset that wrote (the conservative end), per value written for
+  D and the worse of the two for WE.  The bracket's failing end is printed
+  beside it in the header.
+
+  Two earlier schemes were dropped because their figures were not
+  conservative:
+  - a chain with no reset, where each trial writes the complement of the
+    last.  A failed trial leaves the next one nothing to do.  With offsets
+    decreasing, a bit that failed once never tried the other polarity again:
+    at ss 85 °C D's falling setup stayed bracketed between −450 and −259 ps
+    after three stages;
+  - one sweep for both polarities.  The two differ by up to 60 ps (ss 85 °C
+    D hold: 576 against 636 ps).
+- **Not in the file:**
+  - arcs from SEL/SELB (the select moves with the address in the cycle the
+    table is measured in);
+  - checks on WE's fall and PCHB (the write is done once WE's setup is met;
+    PCHB is high during an access and low between accesses: the datasheet's
+    cycle);
+  - the wake-up (t_wake: the datasheet);
+  - internal (switching) power (the datasheet gives the energy per cycle).
+
+**Derived figures, and how.**
+
+- `index_1` is 0.6 × the ideal ramp's 0–100 % time (a linear ramp's 20–80 %).
+- `capacitance` is the charge each input's own source gave it over its edge
+  and 200 ps after, divided by VDD.  It is taken on a rise and a fall the
+  cycle makes, and `capacitance` is the larger.  The charge is integrated by
+  the circuit itself, as a copy of the source's current into a 1 pF node.
+  An INTEG over the saved points of a 50 ps edge was not accurate: the same
+  pin came out 22.6 and 20.4 fF in two decks that differ only in where the
+  edge falls in time.
+- `leakage_power` is the supply current × VDD.
+  - SLEEP high: the sleeping slice's DC equilibrium, the lab's own i_sleep
+    state.
+  - SLEEP low: awake and idle (address and WE low, PCHB low), averaged over
+    1 ns from 3 ns after the last edge.  The nanosecond before agrees within
+    0.5 % (tt) and 1.5 % (ss), so the current has settled.
+
+  `cell_leakage_power` is the larger, the awake figure.
+- The check's "grade bench" slew and load come from a probe deck.  The lab's
+  `bench_drv` drives a capacitor equal to the rail's measured capacitance,
+  which gives the rail's 20–80 % in the grade.  The lab's `bench_sa` draws a
+  charge when its node steps 100 mV below VDD, which gives its load.
+
+**Measured (full tables, `make liberty WRITE=1`, 2026-12-16, schematic view).**
+
+Access, |SN − SNB| = 100 mV after the rail's 50 %, in ps.  The SN table is
+shown; rows are the rail's transition, columns the load per data line
+(1 / 4 / 10 / 25 fF):
+
+| point | 30 ps | 100 ps | 300 ps |
+|---|---|---|---|
+| tt 27 °C | 474 / 488 / 493 / 533 | 507 / 512 / 526 / 557 | 605 / 608 / 624 / 653 |
+| ss 85 °C | 633 / 644 / 658 / 705 | 666 / 672 / 691 / 733 | 758 / 770 / 785 / 833 |
+| ff 85 °C | 468 / 495 / 506 / 534 | 494 / 521 / 529 / 560 | 577 / 601 / 611 / 640 |
+
+The SNB table is within 10 ps of it, except at ff 85 °C.  There
+reading a 1 (SNB falling) is 20–25 ps faster at 4–25 fF, as the grade's own
+t_access reads show (507 against 525 ps for the two polarities).
+
+Precharge and transitions at 1 / 4 / 10 / 25 fF (mean of SN and SNB, which agree within 35 ps):
+
+| point | PCHB → line back at VDD − 100 mV | precharge 20→80 % | read 80→20 % (wordline held) |
+|---|---|---|---|
+| tt 27 °C | 588 / 598 / 617 / 666 ps | 143 / 148 / 160 / 190 ps | 568 / 628 / 748 / 1049 ps |
+| ss 85 °C | 693 / 705 / 728 / 784 ps | 167 / 173 / 185 / 224 ps | 934 / 1026 / 1212 / 1678 ps |
+| ff 85 °C | 573 / 581 / 596 / 641 ps | 164 / 166 / 175 / 197 ps | 539 / 589 / 689 / 938 ps |
+
+Pin capacitances, larger of rise and fall, in fF (tt 27 / ss 85 / ff 85 °C):
+
+| pins | capacitance | what they drive |
+|---|---|---|
+| A0..3, AB0..3 | 21.5–23.2 / 21.5–23.0 / 24.9–26.5 | predecoder NAND2 inputs |
+| SEL0..3 | 2.3–2.5 / 2.2–2.7 / 2.3–2.6 | the mux's nfets (W 0.42 µm), four groups |
+| SELB0..3 | 62–82 / 64–81 / 77–95 | the mux's pfets (W 5 µm, L 0.35 µm), four groups |
+| D0..3 | 6.4–6.8 / 6.3–6.5 / 7.0–7.5 | write drivers |
+| WE | 14.3 / 14.3 / 14.6 | write drivers' enables |
+| PCHB | 40.4 / 40.5 / 47.9 | four ctrl_buf inputs |
+| SLEEP | 111.6 / 115.0 / 125.5 | the 120 µm header's gate |
+
+Rise and fall agree within a few fF, except on SELB0 and SELB3.  There they
+differ by up to 20 fF (ss 85 °C: 45 against 64 fF, 81 against 60).  Their
+edges are the ones inside the two preload writes, where the selected
+column's lines swing under the pfet's gate; this is not analysed further.
+
+Leakage: asleep 4.50 / 26.4 / 928 nW (= i_sleep × 1.2 V, the grade's 3.75 /
+22.0 / 773 nA); awake and idle 1.13 / 1.43 / 110 µW.  At ff 85 °C the awake
+array leaks 92 µA, about 120 times the header-gated figure: that is what the
+sleep header is for.
+
+Write constraints, smallest offset that wrote (the largest that failed in
+brackets), ps:
+
+| point | D setup to WE ↑, writing 1 / 0 | D hold after WE ↑, 1 / 0 | WE ↑ before the rails ↓, 1 / 0 |
+|---|---|---|---|
+| tt 27 °C | −472 (−481) / −454 (−463) | 564 (552) / 600 (588) | 199 (189) / 199 (189) |
+| ss 85 °C | −437 (−446) / −402 (−410) | 576 (564) / 636 (624) | 324 (314) / 334 (324) |
+| ff 85 °C | −516 (−525) / −542 (−551) | 624 (612) / 612 (600) | 168 (158) / 168 (158) |
+
+Read as the cell behaves, D must be steady from 0.40–0.54 ns after WE rises
+until 0.56–0.64 ns after it: the window in which the wordline opens and the
+written cell flips.  D may change while WE is already high, as long as that
+happens before the wordline opens.  WE must rise 0.17–0.34 ns before the
+rails fall.  The lab's cycle (D and WE with the address, the rails falling
+1 ns later, D held through the write) leaves margins of 0.40–0.54 ns on D's
+setup and 0.67 ns on WE's at ss 85 °C.
+
+**The checks, and their tolerances.**
+
+- OpenSTA 3.1.0 (`read_liberty`, `report_lib_cell`) and Yosys 0.69
+  (`read_liberty -lib`, its black box written back) read every file.  A
+  warning counts as a refusal: OpenSTA only warns on a table row of the
+  wrong length.
+- The pins OpenSTA lists (33, VDD and VSS as power and ground) equal the
+  symbol's, the written Verilog model's and the LEF's, by name and
+  direction.
+- Every arc is there: eight rails → eight data lines, PCHB → eight data
+  lines, D setup and hold to WE, WE setup to each rail.  That is 88 in all.
+- **access_vs_grade:** OpenSTA interpolates the file's access tables at the
+  grade bench's own rail transition and load, and its worst data line is
+  held to the grade's t_access at the same point within 8 %.
+  - Measured, full tables: −4.1 % (tt 27 °C, 505 against 526 ps), −2.7 %
+    (ss 85 °C, 671 against 689 ps), −2.9 % (ff 85 °C, 510 against 526 ps).
+  - Measured, the grade's short tables: −3.3 % / −2.2 % / −2.6 %.
+  - The grade's rails come from a real gate, whose edge has a slow tail above
+    50 %, where the decoder's NAND gates switch.  The table's ramps are
+    linear, with the same 20–80 %.  At tt 27 °C the grade's 28 bit reads all
+    lie within 521–526 ps, so the difference is the edge, not a worse read.
+  - Linear interpolation between 30 and 300 ps overestimates the measured
+    100 ps point by 0–8 ps (up to 1.5 %), because the delay is concave in
+    the slew.  The same table point measured in the short and the full read
+    deck agrees within 6 ps.
+  - 8 % is about twice the largest disagreement.  A table off by 2×, or a
+    time unit wrong, is far outside it (the bad cases).
+- **leakage_vs_grade:** the sleep leakage against the grade's i_sleep ×
+  VDD, within 2 %.  It is the same DC state, and measured 0.00 %.
+- **figures:** every figure read back from the file (tables, indices,
+  capacitances, leakage, constraints) equals the characterisation's
+  measurement within 0.5 %, the printing's rounding.  This is 268 figures
+  with the full tables and 235 with the short ones.
+- `tests/cases/gen_lab5_liberty_cases.tcl` writes ten bad files, and
+  `tests/16_liberty.test` shows each refused by the check named beside it.
+  The faults are:
+  - a pin missing or renamed (pins);
+  - the precharge arc of SN0 missing (arcs);
+  - a table row one value short (OpenSTA);
+  - the closing brace gone (both readers);
+  - the access tables doubled, or `time_unit` 1ps (access_vs_grade);
+  - the sleep leakage doubled (leakage_vs_grade);
+  - D's setup or A0's capacitances doubled (figures).
+
+**What is not exact.**
+
+- At ff 85 °C the two words read differ by about 20 ps: reading select 0 is
+  slower than select 3.  Each column's 15 unselected cells leak onto its
+  bitlines, and the two columns hold different wake-up data.  Because the
+  load axis takes its four points from the four groups, which read one word
+  or the other per polarity, the ff tables are not monotonic in load by up
+  to 20 ps.  A worst-case background (every other cell of the column
+  holding the opposite value) would need 15 more writes per column, and is
+  not measured.
+- `fall_transition` and the precharge arc are load-only tables, taken at
+  the first slew.
+- The write constraints are scalars.  They are measured with D, WE and the
+  rails all switching with 30 ps transitions (50 ps ramps).  A table over
+  the related and constrained pins' transitions would need a sweep per pair
+  of transitions; none is measured, and none is written.
+
+**Cost.**
+
+- The short plan (the grade's) simulates 443 ns of the slice per run of
+  three points: per point a 28 ns read deck and three stages of two 20 ns
+  write decks, plus a probe of a few transistors.  That is 4.3 times the
+  short grade's 104 ns.
+  - Measured user time is about 2.1 s of ngspice per simulated ns (a 33 ns
+    read deck 61 s, a 26 ns write deck 59 s), so about 15 CPU-minutes.
+  - With 8 cores free this would be three batches of 45–60 s decks, about 3
+    minutes of wall time (estimated from the user times; not measured on an
+    idle machine).
+- In `make test`, the files that grade the lab 5 reference (12_lab5,
+  16_liberty, 40_proof) share one characterisation.  The first takes a lock
+  in the suite's cache and the others wait for its result, so CI pays for it
+  once.
+- `16_liberty.test` adds 16 file checks (the three written files, the three
+  committed ones, the ten bad ones), each an OpenSTA and a Yosys run of a
+  second or two.
+- Measured on this shared machine (load 20–40 from other work), with
+  `tests/run.tcl 01_library 12_lab5 16_liberty 30_verilog` three at a time:
+  16_liberty took 935 s and 12_lab5 1094 s.  These are wall times under that
+  load, not the idle machine's.
+- The full plan (`make liberty`: 3 slews, four rounds × three stages) is
+  561 ns, about 20 CPU-minutes.  It took 19 minutes of wall time with
+  `--jobs 4` on the shared machine (load 30), grade included.
