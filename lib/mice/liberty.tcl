@@ -1375,6 +1375,12 @@ proc mice::liberty::shared_characterise {lab dut ports out planname jobs} {
         if {[clock seconds] - $t0 > $shared_wait_s} {
             return [characterise $lab $dut $ports $out $planname $jobs]
         }
+        # A lock whose owner has died (a test file stopped) is stale.
+        if {![catch {mice::util::slurp $lock} owner] && [string is integer -strict [string trim $owner]] &&
+            [catch {exec kill -0 [string trim $owner]}]} {
+            file delete -force $lock
+            continue
+        }
         after 5000
     }
     mice::util::slurp $result
