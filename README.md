@@ -146,6 +146,8 @@ Shared code is in `lib/mice/`:
 | `sim.tcl` | parallel ngspice, online aborts, log parsing |
 | `grade.tcl` | rows and marks |
 | `report.tcl` | the reports |
+| `handover.tcl` | hand-over views: annotated Verilog, datasheet, LEF, with cross-checks |
+| `liberty.tcl` | Liberty view: characterisation, writer, checks |
 
 The command staff type is in `bin/`.
 
@@ -158,6 +160,32 @@ The command staff type is in `bin/`.
 | 3 | `write_driver`: write driver with a bench-owned 6T cell, write trip at ss 1.08 V | schematic and layout graded, full marks |
 | 4 | `colmux4`: 4:1 column mux, 30-sample Monte Carlo on both views | schematic and layout graded, full marks |
 | 5 | `slice16x16`: 16×16 slice on the course bitcell, sleep header | schematic graded, full marks, hand-over views; the whole slice is laid out (DRC, LVS, rules clean) but not yet graded on its layout |
+
+## Liberty view (lab 5)
+
+When a lab 5 submission passes, the grade also writes its Liberty view in
+`OUT/handover/`: `slice16x16.lib` (tt 27 °C), `slice16x16_ss_85C_1p2V.lib`
+and `slice16x16_ff_85C_1p2V.lib`, characterised with ngspice from the graded
+netlist by `lib/mice/liberty.tcl`. The slice has no clock, so the address is
+the timing reference: the access arc runs from an address rail to
+|SN − SNB| = 100 mV (the sense amplifier's need), over input slew ×
+data-line load; a precharge arc runs from PCHB to the data lines; D has a
+setup and hold to WE's rise, and WE a setup to the address's fall. The file
+also carries pin capacitances and sleep and awake leakage.
+
+Each file is read by OpenSTA and by Yosys; its pins must equal the
+symbol's, the Verilog model's and the LEF's; its access table, looked up by
+OpenSTA at the grade bench's slew and load, must be within 8 % of the
+grade's t_access, its sleep leakage within 2 % of i_sleep × VDD, and every
+figure in it must equal its measurement. The report's hand-over check lists
+the seven verdicts per file. `make liberty [SUB=...] [WRITE=1]`
+characterises with the full tables (3 slews); `WRITE=1` rewrites the
+reference's committed files in `labs/lab5_slice/handover/`.
+`labs/lab5_slice/hand-analysis.md` section 11 says what the tables mean for
+this asynchronous cell and gives the measured figures. Not modelled: arcs
+from SEL/SELB, checks on WE's fall and on PCHB, internal power, the
+wake-up (in the datasheet); write constraints are single values at one
+input slew; schematic view only while the lab 5 layout is not graded.
 
 ## Tests
 
@@ -179,6 +207,9 @@ ends, with the time of each file on the line before the total:
 - `13_lab5_layout.test` runs the physical flow on the lab 5 slice's layout
   and its generated layout faults (the grader does not grade lab 5's layout
   yet).
+- `16_liberty.test` checks the lab 5 reference's Liberty files (written
+  by the grade and committed) and ten generated bad Liberty files
+  (`tests/cases/gen_lab5_liberty_cases.tcl`), each refused by its check.
 - `20_hostile.test` covers 35 broken and hostile submissions, graded as a
   class:
   - each gets a verdict that names the file and the cause;
