@@ -133,4 +133,38 @@ test table-2 {every lab loads, and every row keeps the brief's figure or says th
     set bad
 } -result {}
 
+# ---- Monte Carlo figures (mc.tcl: statistics over the samples) -------------
+
+namespace eval ::mice::labs::mcfig { proc vos {M} { dict get $M vos } }
+set mclab [dict create number 0 ns ::mice::labs::mcfig rows {{id r measure vos}}]
+set mcfig {measure vos unit mV stat {abs($mean) + 4 * $sigma} bound max limit 50 quantity q}
+
+test mc-figure-1 {a figure is its expression over the samples' mean and sigma, in its unit} -body {
+    set samples {1 {vos 0.010} 2 {vos 0.020} 3 {vos 0.030}}
+    set f [mice::mc::figure $mclab $mcfig $samples 1 3]
+    list [format %.4g [dict get $f mean]] [format %.4g [dict get $f sigma]] [format %.4g [dict get $f value]] [dict get $f pass]
+} -result {20 10 60 0}
+
+test mc-figure-2 {a sample without a value leaves the figure unformed and failed, naming the seed} -setup {
+    namespace eval ::mice::labs::mcfig { proc vos_strict {M} { mice::measure::value $M vos } }
+} -body {
+    set f [mice::mc::figure $mclab [dict replace $mcfig measure vos_strict] {1 {vos 0.001} 2 {vos missing} 4 {vos 0.002}} 1 3]
+    list [dict get $f value] [dict get $f pass] [lsort [dict get $f notes]]
+} -result {{} 0 {{seed 2: measure vos could not be taken} {seed 3: not simulated}}}
+
+test mc-figure-3 {the spec refuses a figure without its limit, or with a procedure the lab lacks} -body {
+    set lab [dict merge $mclab {def {mc {process tt rows r}}}]
+    list [catch {mice::mc::spec $lab [list figures [list f [dict remove $mcfig limit]]]} e1] $e1 \
+        [catch {mice::mc::spec $lab [list figures [list f [dict replace $mcfig measure nope]]]} e2] $e2
+} -result {1 {mc figure f: missing 'limit'} 1 {mc figure f: no offline procedure 'nope'}}
+
+test mc-figure-4 {figures are checks of their own, after the rows, with one mark each} -body {
+    set lab [dict merge $mclab {def {mc {process tt rows r}}}]
+    set spec [mice::mc::spec $lab [list figures [list f $mcfig]]]
+    set res [dict create spec $spec seeds {1 3} n 3 point [mice::tech::point tt_mm 27] stats {} \
+        figures [dict create f [mice::mc::figure $mclab $mcfig {1 {vos 0.001} 2 {vos 0.002} 3 {vos 0.003}} 1 3]]]
+    set c [dict get [mice::mc::checks $res] mc_f]
+    list [mice::mc::check_ids $spec] [dict get $c pass] [dict get $c marks_max] [string match {6.00 mV (limit <= 50.0; abs($mean) + 4 * $sigma, mean 2.00 * 1.00 mV);*N = 3} [dict get $c summary]]
+} -result {{r f} 1 1 1}
+
 cleanupTests

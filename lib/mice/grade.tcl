@@ -100,7 +100,7 @@ proc mice::grade::run {labn subdir opts} {
             dict set rep runs [dict merge [dict get $rep runs] [dict map {k x} [dict get $r runs] {set x}]]
         }
         dict for {view why} $absent {
-            foreach id [dict get $spec rows] {
+            foreach id [mice::mc::check_ids $spec] {
                 dict set rep checks mc_${id}_$view [dict create pass 0 marks 0 marks_max 1 \
                     summary "not run: $why" details ""]
             }
@@ -328,7 +328,7 @@ proc mice::grade::table_total {lab points} {
     }
     if {[info commands [dict get $lab ns]::netlist_rules] ne ""} { incr t [dict get [check_marks $lab] power] }
     # Monte Carlo checks: a mark per MC row and view.
-    if {[mice::lab::get $lab mc] ne ""} { incr t [expr {[llength $views] * [llength [dict get [mice::lab::get $lab mc] rows]]}] }
+    if {[mice::lab::get $lab mc] ne ""} { incr t [expr {[llength $views] * [llength [mice::mc::check_ids [mice::lab::get $lab mc]]]}] }
     # Model rows: function plus one per compared timing row, a mark each.
     if {[mice::verilog::has_model $lab]} { incr t [expr {1 + [llength [dict get [mice::verilog::spec $lab] rows]]}] }
     return $t

@@ -14,6 +14,13 @@
 #   chunk    (optional) at most this many samples per ngspice process when
 #            the run is split over jobs (default: all in one process)
 #   timeout_per_sample  seconds (default 60)
+#   figures  (optional) statistics over the samples, each graded once:
+#            ID {measure PROC unit U stat EXPR bound max|min limit L
+#                quantity TEXT ?reason TEXT?}
+#            PROC is one of the lab's offline procedures, evaluated on every
+#            sample (as a row's measure is); EXPR a Tcl expression over
+#            $mean and $sigma of its values in U (e.g. {abs($mean) + 4 *
+#            $sigma}).  A figure needs every sample's value.
 #
 # Sample K is the bench's transient after "setseed K; mc_source": ngspice
 # re-draws every AGAUSS of the kit's mismatch parameters from seed K, so a
@@ -27,6 +34,7 @@
 #                                            one deck running seeds FIRST..LAST
 #   mice::mc::run   LAB SPEC VIEW OUT JOBS   -> result dict (see below)
 #                   VIEW is {spice TEXT ports LIST}, as grade.tcl builds it
+#   mice::mc::check_ids SPEC                 -> the ids the checks carry (rows, figures)
 #   mice::mc::checks RESULT                  -> dict of report checks
 #                   (name -> {summary pass marks marks_max details}), the
 #                   shape report.tcl prints under "Checks"
@@ -34,7 +42,8 @@
 #
 # Result dict: spec, seeds {first last}, n, runs (sim results), samples
 # (seed -> measures dict), stats (row id -> {n ok fail mean sigma worst
-# limit bound unit yield_pct pass values}).
+# limit bound unit yield_pct pass values}), figures (figure id -> {value
+# mean sigma n limit bound unit pass notes}).
 #
 # Command line (the target of "make mc"):
 #   tclsh lib/mice/mc.tcl LAB SUBMISSION_DIR [--n N] [--first K] [--jobs J] [--out DIR]
@@ -56,7 +65,25 @@ proc mice::mc::spec {lab {overrides {}}} {
     foreach id [dict get $s rows] {
         if {$id ni $ids} { error "mc spec names row '$id', which the lab does not define" }
     }
+    if {[dict exists $s figures]} {
+        dict for {id f} [dict get $s figures] {
+            foreach k {measure unit stat bound limit quantity} {
+                if {![dict exists $f $k]} { error "mc figure $id: missing '$k'" }
+            }
+            if {[dict get $f bound] ni {max min}} { error "mc figure $id: bound must be max or min" }
+            if {[info commands [dict get $lab ns]::[dict get $f measure]] eq ""} {
+                error "mc figure $id: no offline procedure '[dict get $f measure]'"
+            }
+            if {$id in [dict get $s rows]} { error "mc figure $id has the id of a row" }
+            mice::util::unit_scale [dict get $f unit]
+        }
+    }
     return $s
+}
+
+# The ids of the checks a run reports (mc_ID): its rows, then its figures.
+proc mice::mc::check_ids {spec} {
+    concat [dict get $spec rows] [expr {[dict exists $spec figures] ? [dict keys [dict get $spec figures]] : {}}]
 }
 
 proc mice::mc::point {spec} {
@@ -145,7 +172,47 @@ proc mice::mc::run {lab spec view out jobs} {
     foreach id [dict get $spec rows] {
         dict set result stats $id [row_stats $lab $spec $id $samples $first $n]
     }
+    dict set result figures {}
+    if {[dict exists $spec figures]} {
+        dict for {id f} [dict get $spec figures] {
+            dict set result figures $id [figure $lab $f $samples $first $n]
+        }
+    }
     return $result
+}
+
+# One figure over the samples: the lab's procedure on each sample, then
+# STAT over the values' mean and sigma.  A sample without a value leaves
+# the figure unformed (and failed), with the reason.
+proc mice::mc::figure {lab f samples first n} {
+    set ns [dict get $lab ns]
+    set scale [mice::util::unit_scale [dict get $f unit]]
+    set xs {}; set notes {}
+    for {set s $first} {$s < $first + $n} {incr s} {
+        if {![dict exists $samples $s]} { lappend notes "seed $s: not simulated"; continue }
+        if {[catch {${ns}::[dict get $f measure] [dict get $samples $s]} v] || ![string is double -strict $v]} {
+            lappend notes "seed $s: $v"; continue
+        }
+        lappend xs [expr {$v / $scale}]
+    }
+    set out [dict create quantity [dict get $f quantity] n $n limit [dict get $f limit] bound [dict get $f bound] \
+        unit [dict get $f unit] stat [dict get $f stat] value "" mean "" sigma "" pass 0 notes $notes]
+    set k [llength $xs]
+    if {$k < 2 || [llength $notes]} {
+        if {![llength $notes]} { dict set out notes [list "fewer than two samples"] }
+        return $out
+    }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double($k)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $mean) ** 2}] }
+    set sigma [expr {sqrt($ss / ($k - 1))}]
+    set value [expr [dict get $f stat]]
+    set lim [dict get $f limit]
+    dict set out mean $mean
+    dict set out sigma $sigma
+    dict set out value $value
+    dict set out pass [expr {[dict get $f bound] eq "max" ? $value <= $lim : $value >= $lim}]
+    return $out
 }
 
 # Statistics of one row over the samples.  A sample that ngspice did not
@@ -205,6 +272,18 @@ proc mice::mc::checks {result} {
         dict set out mc_$id [dict create summary $summary pass [dict get $st pass] \
             marks [expr {[dict get $st pass] ? 1 : 0}] marks_max 1 details $details]
     }
+    dict for {id fg} [expr {[dict exists $result figures] ? [dict get $result figures] : {}}] {
+        set b [expr {[dict get $fg bound] eq "max" ? "<=" : ">="}]
+        set u [dict get $fg unit]
+        if {[dict get $fg value] eq ""} {
+            set summary "not formed: [lindex [dict get $fg notes] 0]; [label $result]"
+        } else {
+            set summary [format "%s %s (limit %s %s; %s, mean %s σ %s %s); %s" [$f [dict get $fg value]] $u $b \
+                [$f [dict get $fg limit]] [dict get $fg stat] [$f [dict get $fg mean]] [$f [dict get $fg sigma]] $u [label $result]]
+        }
+        dict set out mc_$id [dict create summary $summary pass [dict get $fg pass] \
+            marks [expr {[dict get $fg pass] ? 1 : 0}] marks_max 1 details [join [lrange [dict get $fg notes] 0 9] \n]]
+    }
     return $out
 }
 
@@ -215,6 +294,19 @@ proc mice::mc::markdown {result} {
     dict for {id st} [dict get $result stats] {
         set b [expr {[dict get $st bound] eq "max" ? "<=" : ">="}]
         append md "| $id | [dict get $st n] | [dict get $st ok] | [dict get $st fail] | [$f [dict get $st yield_pct]] % | [$f [dict get $st mean]] | [$f [dict get $st sigma]] | [$f [dict get $st worst]] | $b [$f [dict get $st limit]] | [dict get $st unit] |\n"
+    }
+    if {[dict exists $result figures] && [dict size [dict get $result figures]]} {
+        append md "\n| figure | over the samples | value | limit | mean | σ | unit | pass |\n|---|---|---|---|---|---|---|---|\n"
+        dict for {id fg} [dict get $result figures] {
+            set b [expr {[dict get $fg bound] eq "max" ? "<=" : ">="}]
+            append md "| $id | `[dict get $fg stat]` | [$f [dict get $fg value]] | $b [$f [dict get $fg limit]] | [$f [dict get $fg mean]] | [$f [dict get $fg sigma]] | [dict get $fg unit] | [expr {[dict get $fg pass] ? {pass} : {FAIL}}] |\n"
+        }
+        dict for {id fg} [dict get $result figures] {
+            if {[llength [dict get $fg notes]]} {
+                append md "\n## $id: samples without a value\n\n"
+                foreach n [lrange [dict get $fg notes] 0 19] { append md "- $n\n" }
+            }
+        }
     }
     dict for {id st} [dict get $result stats] {
         if {[llength [dict get $st notes]]} {
@@ -269,6 +361,7 @@ proc mice::mc::main {argv} {
     puts "report: [file join $out mc.md]"
     set allpass 1
     dict for {id st} [dict get $result stats] { if {![dict get $st pass]} { set allpass 0 } }
+    dict for {id fg} [dict get $result figures] { if {![dict get $fg pass]} { set allpass 0 } }
     exit [expr {$allpass ? 0 : 3}]
 }
 
