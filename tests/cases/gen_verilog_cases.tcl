@@ -35,6 +35,11 @@
 #                               sense nodes get the wrong sign (model_function,
 #                               model_t_mux)
 #          model_slow_2x        T_MUX doubled (model_t_mux)
+#   lab 6  model_swapped_outputs  the decision routed to the other output:
+#                               DOUTB rises where DOUT must (model_function,
+#                               model_t_resolve)
+#          model_slow_2x        T_RES doubled (model_t_resolve alone; the
+#                               output still rises within its sense step)
 set here [file dirname [file normalize [info script]]]
 source [file join $here mutate.tcl]
 set labs [file normalize [file join $here .. .. labs]]
@@ -120,3 +125,14 @@ mutate::expect [file dirname $v] {lab 4 verdict graded fails {model {model_funct
 set v [model_case 4 model_slow_2x colmux4]
 scale_delays $v 2
 mutate::expect [file dirname $v] {lab 4 verdict graded fails {model {model_t_mux}}}
+
+# ---- lab 6 ---------------------------------------------------------------
+set v [model_case 6 model_swapped_outputs sense_amp]
+vsub $v {q = 1'b1; qb = 1'b0;} {q = 1'b@; qb = 1'b1;}
+vsub $v {q = 1'b0; qb = 1'b1;} {q = 1'b1; qb = 1'b0;}
+vsub $v {q = 1'b@; qb = 1'b1;} {q = 1'b0; qb = 1'b1;}
+mutate::expect [file dirname $v] {lab 6 verdict graded fails {model {model_function model_t_resolve}}}
+
+set v [model_case 6 model_slow_2x sense_amp]
+scale_delays $v 2
+mutate::expect [file dirname $v] {lab 6 verdict graded fails {model {model_t_resolve}}}

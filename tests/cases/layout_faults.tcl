@@ -1,5 +1,6 @@
 # layout_faults.tcl -- the fault planter's helpers, shared by the layout-fault
-# generators (gen_lab234_layout_faults.tcl, gen_lab8_layout_faults.tcl):
+# generators (gen_lab234_layout_faults.tcl, gen_lab8_layout_faults.tcl,
+# gen_lab6_cases.tcl):
 # find geometry in a .mag file, edit a case's layout with a Magic script,
 # and the planted faults the labs share (a layout-only resize, a contact
 # removed, a metal2 bridge, a metal2 spacing cut).  Sourced, not run; the
