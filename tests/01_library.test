@@ -167,4 +167,16 @@ test mc-figure-4 {figures are checks of their own, after the rows, with one mark
     list [mice::mc::check_ids $spec] [dict get $c pass] [dict get $c marks_max] [string match {6.00 mV (limit <= 50.0; abs($mean) + 4 * $sigma, mean 2.00 * 1.00 mV);*N = 3} [dict get $c summary]]
 } -result {{r f} 1 1 1}
 
+test jobs-1 {the default number of tool runs at a time: MICE_JOBS when it is a positive whole number, else the cores} -body {
+    set save [expr {[info exists ::env(MICE_JOBS)] ? $::env(MICE_JOBS) : ""}]
+    set out {}
+    foreach v {3 0 x ""} {
+        if {$v eq ""} { unset -nocomplain ::env(MICE_JOBS) } else { set ::env(MICE_JOBS) $v }
+        lappend out [mice::util::jobs]
+    }
+    if {$save eq ""} { unset -nocomplain ::env(MICE_JOBS) } else { set ::env(MICE_JOBS) $save }
+    set cores [expr {[catch {exec nproc} n] ? 2 : $n}]
+    expr {$out eq [list 3 $cores $cores $cores]}
+} -result 1
+
 cleanupTests

@@ -11,7 +11,7 @@ package require json
 set ::scratch [file join $::root runs tests [file rootname [file tail $::argv0]]]
 proc scratch {args} { file join $::scratch {*}$args }
 
-proc nproc {} { if {[catch {exec nproc} n]} { return 2 }; return $n }
+proc nproc {} { mice::util::jobs }
 
 # Generate a lab's cases (once per test file) and return their folder.
 proc cases {lab} {

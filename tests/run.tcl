@@ -35,6 +35,13 @@ if {[info exists env(MICE_TEST_JOBS)] && [string is integer -strict $env(MICE_TE
     if {[catch {exec nproc} n]} { set n 2 }
     set jobs [expr {max(1, ($n + 2) / 3)}]
 }
+# Each file's own parallel runs (grades, grade-all classes) share the cores
+# with the files beside it: a run that waits for a core is a run whose time
+# limit (a lab's per-run timeout) is eaten by others' work.
+if {![info exists env(MICE_JOBS)]} {
+    if {[catch {exec nproc} n]} { set n 2 }
+    set env(MICE_JOBS) [expr {max(1, ($n + $jobs - 1) / $jobs)}]
+}
 
 set passed 0; set failed 0; set skipped 0
 set t0 [clock seconds]
@@ -81,7 +88,7 @@ proc finish {f} {
     lappend times [file tail $f] $secs
 }
 
-puts "running [llength $files] test files, $jobs at a time"
+puts "running [llength $files] test files, $jobs at a time, $env(MICE_JOBS) tool runs each"
 flush stdout
 for {set i 0} {$i < $jobs} {incr i} { start_next }
 if {$running > 0} { vwait all_done }

@@ -652,7 +652,7 @@ proc mice::handover::main {argv} {
     set usage "usage: tclsh lib/mice/handover.tcl LAB SUBMISSION_DIR \[--corners short|full\] \[--jobs N\] \[--out DIR\] \[--write\]"
     if {[llength $argv] < 2} { puts stderr $usage; return 1 }
     set argv [lassign $argv labn sub]
-    set opts [dict create corners short jobs [expr {[catch {exec nproc} n] ? 2 : $n}] out "" write 0]
+    set opts [dict create corners short jobs [mice::util::jobs] out "" write 0]
     while {[llength $argv]} {
         set argv [lassign $argv k]
         switch -- $k {

@@ -1421,7 +1421,7 @@ proc mice::liberty::view {lab subdir rep out view expected_pins area {jobs ""}} 
     set cell [mice::lab::get $lab cell]
     set ports [mice::lab::get $lab ports]
     set dirs [mice::handover::port_dirs $subdir $cell $ports]
-    if {$jobs eq ""} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
+    if {$jobs eq ""} { set jobs [mice::util::jobs] }
     set tkey [mice::tech::point_key [mice::tech::point tt 27]]
     if {![dict exists $rep runs $view/$tkey log]} { error "no graded $view run at tt 27 C to take the netlist from" }
     set dut [dut_from_deck [file join [file dirname [dict get $rep runs $view/$tkey log]] deck.spice]]

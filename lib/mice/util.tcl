@@ -57,9 +57,10 @@ proc mice::util::spice_number {s} {
 # submission sees no secrets and the run is reproducible.
 proc mice::util::clean_env {home} {
     set keep {}
-    # (MICE_SIM_CACHE: the test suite's ngspice cache, lib/mice/sim.tcl,
-    # which a grade-all's own grader processes must see too.)
-    foreach v {PATH PDK_ROOT PDK LANG LC_ALL TZ MICE_SIM_CACHE} {
+    # (MICE_SIM_CACHE: the test suite's ngspice cache, lib/mice/sim.tcl, and
+    # MICE_JOBS, its share of the cores, mice::util::jobs: a grade-all's own
+    # grader processes must see them too.)
+    foreach v {PATH PDK_ROOT PDK LANG LC_ALL TZ MICE_SIM_CACHE MICE_JOBS} {
         if {[info exists ::env($v)]} { lappend keep $v=$::env($v) }
     }
     # One thread per ngspice: runs are parallel already, threads would fight.
@@ -92,6 +93,17 @@ proc mice::util::copy_files {files dest} {
 }
 
 proc mice::util::now_ms {} { clock milliseconds }
+
+# How many tool runs at a time by default: MICE_JOBS when set (tests/run.tcl
+# sets it so that test files running side by side share the cores instead
+# of each taking all of them), else the number of cores.
+proc mice::util::jobs {} {
+    if {[info exists ::env(MICE_JOBS)] && [string is integer -strict $::env(MICE_JOBS)] && $::env(MICE_JOBS) > 0} {
+        return $::env(MICE_JOBS)
+    }
+    if {[catch {exec nproc} n]} { return 2 }
+    return $n
+}
 
 proc mice::util::random_token {} {
     set t ""
