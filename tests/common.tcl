@@ -24,7 +24,7 @@ proc cases {lab} {
 
 # Grade through the command staff type; returns {exit code, report dict from JSON, stdout}.
 proc grade {lab sub args} {
-    set out [scratch grade [file tail $sub]]
+    set out [scratch grade lab$lab [file tail $sub]]
     set code 0
     if {[catch {exec [info nameofexecutable] [file join $::root bin mice] grade $lab $sub --out $out {*}$args 2>@1} stdout opts]} {
         set code [lindex [dict get $opts -errorcode] 2]
