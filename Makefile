@@ -41,7 +41,7 @@ mc:
 
 ## proof: every generated bad case graded against its EXPECT, references at full marks, with a summary table
 proof:
-	$(TCLSH) tests/run.tcl 40_proof
+	$(TCLSH) tests/run.tcl "4*_proof*"
 
 ## liberty: lab 5's Liberty view with the full tables (3 slews, finer write sweeps) at tt/ss/ff,
 ## for SUB (default the lab 5 reference); WRITE=1 copies the reference's .lib files to labs/lab5_slice/handover/

@@ -2,7 +2,7 @@
 # bin/mice, with ngspice, on both views.  CI grades the short corner set (the
 # brief's "short form of every bench"); `make test-full` (MICE_FULL=1) grades
 # all nine PVT points and shows that the short set holds every row's worst
-# point.  The bad cases are graded in 40_proof.test.
+# point.  The bad cases are graded in the proof files (tests/4N_proof_labN.test, tests/proof.tcl).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ref [file join $::root labs lab1_decoder reference]

@@ -5,7 +5,7 @@
 # rules).  Their generated bad cases (gen_lab234_cases.tcl and the layout
 # proof cases of gen_lab234_layout_faults.tcl: lab 2 equaliser opened ->
 # LVS, lab 4 spacing cut -> DRC) are held to their EXPECT files once, in
-# 40_proof.test.
+# the proof files (tests/4N_proof_labN.test, tests/proof.tcl).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 foreach lab {2 3 4} {

@@ -4,7 +4,7 @@
 # clean, and each generated layout fault (tests/cases/gen_lab5_layout_faults.tcl)
 # fails the check its EXPECT names (lab 3's planted write-driver faults
 # included).  Lab 5 does not grade its layout yet
-# (constraints.tcl: layout 0), so these run here rather than in 40_proof.
+# (constraints.tcl: layout 0), so these run here rather than in the proof files (tests/proof.tcl).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set out [scratch cases]

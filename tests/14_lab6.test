@@ -6,7 +6,7 @@
 # Carlo rows and figures (sigma of the offset, |mean| + 4 sigma against the
 # swing).  Its generated bad cases (gen_lab6_cases.tcl: schematic faults and
 # the layout fault planter's set) are held to their EXPECT files in
-# 40_proof.test.
+# 46_proof_lab6.test (tests/proof.tcl).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ref [file join [mice::lab::dir 6] reference]

@@ -1,66 +1,16 @@
-# 40_proof.test -- the brief's proof: every generated bad submission loses
-# the marks named beside it (its EXPECT file), and every reference scores
-# full marks.  Cases come from every tests/cases/gen_*.tcl except the
-# hostile class (20_hostile.test); each lab's cases are graded as a class
-# with grade-all at the short corner set.  Prints the summary table:
-# case, what it must lose, marks lost, verdict.
+# 40_proof.test -- the brief's proof is graded one lab per file
+# (tests/4N_proof_labN.test, tests/proof.tcl), so that tests/run.tcl runs
+# the labs side by side.  This file checks that no lab's cases are left out:
+# every lab that the generators write bad cases for has its proof file.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] proof.tcl]
 
-set out [scratch cases]
-file delete -force $out
-foreach g [lsort [glob [file join $::root tests cases gen_*.tcl]]] {
-    # hostile cases: 20_hostile.test; lab 5's layout faults: 13_lab5_layout.test
-    # (lab 5 does not grade its layout yet, so the grader cannot lose them)
-    if {[string match *hostile* $g] || [string match *lab5_layout* $g]} continue
-    exec [info nameofexecutable] $g $out
-}
-# Group the cases by lab: a folder per lab holding (links to) its cases.
-set bylab {}
-foreach e [lsort [glob -nocomplain [file join $out * * EXPECT]]] {
-    set c [file dirname $e]
-    dict lappend bylab [dict get [mice::util::slurp $e] lab] $c
-}
-set table {}
-foreach lab [lsort -integer [dict keys $bylab]] {
-    set ref [file join [mice::lab::dir $lab] reference]
-    lassign [grade $lab $ref --corners short] code refrep stdout
-    test proof-ref-$lab "the lab $lab reference scores full marks" -body {
-        list $code [dict get $refrep verdict] [expr {[dict get $refrep marks earned] == [dict get $refrep marks total]}]
-    } -result {0 graded 1}
-    lappend table [list "lab $lab reference" "nothing" "[expr {[dict get $refrep marks total] - [dict get $refrep marks earned]}] of [dict get $refrep marks total]" \
-        [expr {[dict get $refrep marks earned] == [dict get $refrep marks total] ? "full marks" : "FAIL"}]]
-    set class [scratch class lab$lab]
-    file delete -force $class
-    file mkdir $class
-    foreach c [dict get $bylab $lab] {
-        file link -symbolic [file join $class [file tail [file dirname $c]].[file tail $c]] $c
+set bylab [proof_cases]
+test proof-coverage "every lab with generated bad cases has its proof file (tests/4N_proof_labN.test)" -body {
+    set missing {}
+    foreach lab [lsort -integer [dict keys $bylab]] {
+        if {![llength [glob -nocomplain [file join $::root tests 4*_proof_lab$lab.test]]]} { lappend missing $lab }
     }
-    set ro [scratch roster lab$lab]
-    exec [info nameofexecutable] [file join $::root bin mice] grade-all $lab $class --corners short --out $ro
-    foreach c [lsort [glob -directory $class *]] {
-        set name [file tail $c]
-        set rep [json::json2dict [mice::util::slurp [file join $ro roster-lab$lab $name report.json]]]
-        set code [expr {[dict get $rep verdict] eq "rejected" ? 2 : 0}]
-        set why [check_case $c $code $rep]
-        lassign [lost_words $rep $refrep] n words
-        lappend table [list $name [expect_words $c] "$n: $words" [expr {$why eq "" ? "caught" : "MISSED"}]]
-        test proof-$name "case $name loses what its EXPECT names" -body { set why } -result {}
-        # An online abort must stop the run before the full transient.
-        set e [mice::util::slurp [file join $c EXPECT]]
-        if {[dict exists $e aborted]} {
-            test proof-$name-early "case $name: every [lindex [dict get $e aborted] 0] run stopped before the full transient" -body {
-                set logs [glob [file join $ro roster-lab$lab $name sim [lindex [dict get $e aborted] 0] * ngspice.log]]
-                set ran 0
-                foreach l $logs { if {[regexp {MICE_\w+ ran} [mice::util::slurp $l]]} { incr ran } }
-                list [expr {[llength $logs] > 0}] $ran
-            } -result {1 0}
-        }
-    }
-}
-
-puts "\nProof summary (short corners):"
-puts [format "%-38s %-50s %-50s %s" case "must lose" "marks lost" verdict]
-foreach r $table {
-    puts [format "%-38s %-50s %-50s %s" {*}[lmap x $r {expr {[string length $x] > 50 ? "[string range $x 0 46]..." : $x}}]]
-}
+    list [expr {[dict size $bylab] > 0}] $missing
+} -result {1 {}}
 cleanupTests

@@ -12,7 +12,7 @@
 # files write only their own scratch folders; the shared caches below are
 # written by rename, so a file never reads a half-written entry.  Each
 # file's output is printed whole when it ends.  Higher levels run first:
-# they are the long ones (40_proof grades every case of every lab).
+# they are the long ones (the 4N_proof_labN files grade every case of a lab).
 
 set here [file dirname [file normalize [info script]]]
 set patterns [expr {[llength $argv] ? $argv : "*"}]

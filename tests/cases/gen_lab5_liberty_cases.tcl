@@ -7,7 +7,7 @@
 #
 # These are Liberty files, not submissions: they are written one level
 # deeper than the submission cases (OUTDIR/lab5_liberty/lib/CASE/), where
-# tests/40_proof.test, which grades the submissions at OUTDIR/*/*/EXPECT,
+# tests/proof.tcl, which grades the submissions at OUTDIR/*/*/EXPECT,
 # does not look.  Each CASE folder holds slice16x16.lib and an EXPECT dict:
 #   check   the check that must refuse it
 #   fails   exactly the checks that fail (a check that could not run

@@ -7,7 +7,7 @@
 # check_case reads; the comparison rows are in view "model":
 #   fails {model {ROW ...}}   exactly the model rows that fail
 # No new EXPECT key is needed.  Hostile models (refused before compiling)
-# are built by tests/30_verilog.test itself: tests/40_proof.test grades
+# are built by tests/30_verilog.test itself: tests/proof.tcl grades
 # every gen_*.tcl case but the hostile class, and a refused model is a
 # rejected submission only once grade.tcl calls check_submission.
 #

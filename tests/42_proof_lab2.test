@@ -1,0 +1,6 @@
+# 42_proof_lab2.test -- the brief's proof for lab 2 (tests/proof.tcl):
+# every generated bad case loses what its EXPECT names, the reference
+# scores full marks, and the lab's summary table is printed.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] proof.tcl]
+proof_lab 2

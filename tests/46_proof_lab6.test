@@ -1,0 +1,6 @@
+# 46_proof_lab6.test -- the brief's proof for lab 6 (tests/proof.tcl):
+# every generated bad case loses what its EXPECT names, the reference
+# scores full marks, and the lab's summary table is printed.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] proof.tcl]
+proof_lab 6

@@ -201,7 +201,7 @@ ends, with the time of each file on the line before the total:
   it at all nine points instead and shows that the short set holds every
   row's worst point; those two tests count as skipped in `make test`.
 - `11_labs234.test` grades the lab 2–4 references at the short corner set,
-  on both views (their bad cases are graded in `40_proof.test`).
+  on both views (their bad cases are graded in the proof files).
 - `12_lab5.test` grades the lab 5 reference and its cases, and checks its
   hand-over views (Verilog, LEF, datasheet) against each other.
 - `13_lab5_layout.test` runs the physical flow on the lab 5 slice's layout
@@ -216,9 +216,12 @@ ends, with the time of each file on the line before the total:
   - no payload runs;
   - no submission or repository file changes;
   - a second grading gives the same marks.
-- `40_proof.test` (`make proof`) is the brief's proof. Every generated bad
-  case is graded against its `EXPECT`, every reference must score full marks,
-  and a summary table follows: case, what it must lose, marks lost, verdict.
+- `4N_proof_labN.test` (`make proof` runs them all) is the brief's proof,
+  one file per lab (`tests/proof.tcl`), so the labs are graded side by side.
+  Every generated bad case of the lab is graded against its `EXPECT`, the
+  reference must score full marks, and a summary table follows: case, what
+  it must lose, marks lost, verdict. `40_proof.test` checks that every lab
+  the generators write cases for has its proof file.
 - `30_verilog.test` covers the behavioural models in Icarus against the
   circuits, and the bad models.
 - `physical.test` covers the physical flow on the lab 1 layout and its
@@ -236,7 +239,7 @@ caches.
 Planted layout faults (the brief's CI fault planting): for labs 1 to 4, a key
 device narrowed in the layout only (LVS property errors), a drain contact
 removed (LVS), two nets bridged in metal (LVS) and a metal spacing cut (DRC),
-each caught by its own check in `40_proof` (`tests/cases/gen_layout_faults.tcl`,
+each caught by its own check in the proof files (`tests/cases/gen_layout_faults.tcl`,
 `gen_lab234_layout_faults.tcl`); lab 5, whose layout is not graded yet, has a
 ring removal, a spacing cut in the array and lab 3's three LVS faults in its
 write drivers, each caught by its own check in `13_lab5_layout`.
