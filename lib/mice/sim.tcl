@@ -65,7 +65,7 @@ proc mice::sim::meas_lines {text} {
 proc mice::sim::prepare {dir deck} {
     file delete -force $dir
     file mkdir $dir
-    file copy -force $mice::tech::spinit [file join $dir .spiceinit]
+    mice::tech::write_spiceinit $dir
     mice::util::spit [file join $dir deck.spice] $deck
     return [file join $dir deck.spice]
 }

@@ -64,3 +64,17 @@ proc mice::tech::device_info {model} {
     if {[dict exists $devices $model]} { return [dict get $devices $model] }
     return {}
 }
+
+# A run folder's .spiceinit: the kit's spinit, plus one thread per ngspice.
+# ngspice ignores OMP_NUM_THREADS and otherwise keeps two threads busy per
+# run (BSIM4's parallel loads), which doubles the CPU a run takes from the
+# others: runs are already parallel, one per job.
+proc mice::tech::write_spiceinit {dir} {
+    variable spinit
+    set f [open $spinit r]; set text [read $f]; close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts -nonewline $f $text
+    puts $f "* MiCE: one thread per run (the runs themselves go in parallel)"
+    puts $f "set num_threads=1"
+    close $f
+}
