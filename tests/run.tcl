@@ -43,7 +43,7 @@ if {![info exists env(MICE_JOBS)]} {
     set env(MICE_JOBS) [expr {max(1, ($n + $jobs - 1) / $jobs)}]
 }
 
-set passed 0; set failed 0; set skipped 0
+set passed 0; set failed 0; set skipped 0; set cpu_total 0
 set t0 [clock seconds]
 set queue $files
 set running 0
@@ -53,7 +53,11 @@ proc start_next {} {
     global queue running
     if {![llength $queue]} return
     set queue [lassign $queue f]
-    set chan [open |[list [info nameofexecutable] $f 2>@1] r]
+    # /usr/bin/time, where installed, adds the file's CPU time (its tool
+    # runs included) to the per-file line: what a 2-core machine pays.
+    set cmd [list [info nameofexecutable] $f]
+    if {[file executable /usr/bin/time]} { set cmd [list /usr/bin/time -f "MICE_CPU %U %S" {*}$cmd] }
+    set chan [open |[concat $cmd [list 2>@1]] r]
     fconfigure $chan -blocking 0 -buffering line
     set ::out($f) ""
     set ::began($f) [clock seconds]
@@ -76,16 +80,21 @@ proc finish {f} {
     global passed failed skipped times
     set secs [expr {[clock seconds] - $::began($f)}]
     puts "== [file tail $f]"
-    puts -nonewline $::out($f)
+    puts -nonewline [regsub -all -line {^MICE_CPU .*\n} $::out($f) ""]
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $::out($f) -> t p s fl]} {
         incr passed $p; incr skipped $s; incr failed $fl
     } else {
         puts "!! [file tail $f] ended without a tcltest summary"
         incr failed
     }
-    puts "   ($secs s)"
+    set cpu ""
+    if {[regexp {MICE_CPU ([0-9.]+) ([0-9.]+)} $::out($f) -> u sy]} {
+        set cpu [expr {round($u + $sy)}]
+        set ::cpu_total [expr {$::cpu_total + $u + $sy}]
+    }
+    puts "   ($secs s[expr {$cpu ne {} ? ", $cpu s CPU" : {}}])"
     flush stdout
-    lappend times [file tail $f] $secs
+    lappend times [file tail $f] "$secs s[expr {$cpu ne {} ? " ($cpu s CPU)" : {}}]"
 }
 
 puts "running [llength $files] test files, $jobs at a time, $env(MICE_JOBS) tool runs each"
@@ -94,8 +103,8 @@ for {set i 0} {$i < $jobs} {incr i} { start_next }
 if {$running > 0} { vwait all_done }
 
 if {[info exists own_cache]} { file delete -force $env(MICE_SIM_CACHE) }
-puts "time per file: [join [lmap {f s} $times {format "%s %d s" [file rootname $f] $s}] {, }]"
-puts "tests took [expr {[clock seconds] - $t0}] s"
+puts "time per file: [join [lmap {f s} $times {format "%s %s" [file rootname $f] $s}] {, }]"
+puts "tests took [expr {[clock seconds] - $t0}] s[expr {$cpu_total > 0 ? [format {, %.1f CPU-minutes} [expr {$cpu_total / 60.0}]] : {}}]"
 set line "$passed passed, $failed failed"
 if {$skipped} { append line ", $skipped skipped" }
 puts $line
