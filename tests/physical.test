@@ -235,6 +235,20 @@ test align-names {an R+C net named after a sub-cell label takes the C-only name;
     list $n [regexp {x1\.VDD} $text] [regexp {^R0 VVDD\.t1 VVDD\.n0 5$} [lindex [regexp -all -inline -line {^R0 .*$} $text] 0]] $m [regexp {x1\.VDD} [mice::physical::slurp $prc]]
 } -result {1 0 1 0 1}
 
+# A fill or dummy shape: Magic marks its capacitors '$ **FLOATING'.  The
+# comment goes (every reader sees a plain C line) and the floating net, and
+# only it, gets one leak to VSS; nets joined by resistors count as one.
+test floating-net {an inline comment is dropped, and each group of nodes joined to no device or port gets one tie to VSS} -body {
+    set f [file join $tmp fl.spice]
+    mice::physical::spit $f ".subckt mice_flat A Y VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nC0 m2_1# VSS 3.1e-17 \$ **FLOATING\nC1 Y m2_1# 2e-17 ; coupling\nR0 m3_2#.n0 m3_2#.n1 4\nC2 m3_2#.n1 A 1e-17\nR1 Y Y.n1 2\nC3 Y.n1 VSS 1e-16\n.ends\n"
+    mice::physical::fix_netlist $f mice_flat t {A Y VSS}
+    set n [mice::physical::tie_floating $f]
+    set text [mice::physical::slurp $f]
+    list $n [regexp {FLOATING|;} $text] [regexp -line {^C0 m2_1# VSS 3.1e-17$} $text] \
+        [regexp -all -line {^Rmice_float\d+ (m2_1#|m3_2#\.n[01]) VSS 1e12$} $text] \
+        [regexp {Rmice_float\d+ Y} $text] [mice::physical::tie_floating $f]
+} -result {2 0 1 2 0 0}
+
 # --- the test suite's cache of the slow steps (MICE_SIM_CACHE/phys): a
 # copy of a layout gets the stored DRC, KLayout and extraction results with
 # its own run folder in them; a changed byte misses.  Lab 2's small layout.

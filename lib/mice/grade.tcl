@@ -172,7 +172,10 @@ proc mice::grade::physical {lab subdir schnet dir} {
         set details "The extracted view is simulated only for a layout that passes LVS; its rows earn nothing."
     } elseif {[dict get $e pass] && $net ne ""} {
         if {[catch {mice::submission::check_extracted $net $cell [mice::lab::get $lab devices $mice::tech::default_devices]} res]} {
-            set details $res
+            # Magic wrote it from a layout that passed DRC and LVS: a line the
+            # grader cannot read is the grader's failure, said as such.
+            set summary "grader error: the grader could not read Magic's extracted netlist"
+            set details "The layout passed DRC and LVS, but the grader could not read the netlist Magic extracted from it (a fault of the grader, not of the submission; tell the course staff): $res"
         } else {
             lassign $res eports text
             set view [dict create spice "* extracted from the layout ([file tail $net])\n$text\n" ports $eports]

@@ -275,11 +275,18 @@ proc mice::physical::spice_ports {file cell} {
 }
 
 # Rename the flat cell to CELL in a netlist and optionally reorder its ports.
+# A SPICE inline comment (' $ ...' or ' ; ...': Magic marks the capacitors
+# of a net connected to nothing, such as a fill or dummy shape, with
+# '$ **FLOATING') is dropped, so every reader after this one sees a plain
+# element line.
 proc mice::physical::fix_netlist {file flat cell ports} {
     set text [slurp $file]
     set text [string map {"\n+" " "} $text]
     set out {}
     foreach line [split $text \n] {
+        if {![string match {\**} [string trimleft $line]]} {
+            set line [string trimright [regsub {\s[$;].*$} $line ""]]
+        }
         if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $flat} {
             set lp [lrange $line 2 end]
             if {[llength $ports] && [lsort $ports] eq [lsort $lp]} { set lp $ports }
@@ -355,6 +362,15 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
         set rc_note [undouble_coupling $prc $pc]
         if {$rc_note ne ""} { file rename -force $prc $prc.rejected }
     }
+    # A net connected to nothing (a fill or dummy shape) has no DC path, and
+    # ngspice's operating point fails on it (singular matrix): each such
+    # net keeps its capacitances and gets a 1 TOhm leak to VSS.
+    foreach f [list $pc $prc] {
+        if {[file exists $f]} {
+            set nf [tie_floating $f]
+            if {$nf && $f eq $pc} { append rc_note "; $nf floating net[expr {$nf > 1 ? {s} : {}}] (connected to nothing) held at VSS by 1 TOhm for the operating point" }
+        }
+    }
     set lp [spice_ports $lvs $cell]
     if {$trouble ne "" || ![file exists $lvs]} {
         if {$trouble eq ""} { set trouble "Magic extraction of $magdir/$cell.mag wrote no netlist (log $log)" }
@@ -366,6 +382,59 @@ proc mice::physical::extract_impl {rundir magdir cell {ports {}}} {
         pex_c [expr {[file exists $pc] ? $pc : ""}] pex_rc [expr {[file exists $prc] ? $prc : ""}] \
         ports $lp devices $ndev log $log seconds $secs \
         message [expr {$ndev > 0 ? "extracted $ndev devices from $cell$rc_note$partial" : "no device extracted from $magdir/$cell.mag"}]]
+}
+
+# Give every group of nodes that touches no device terminal and no port
+# (joined by the netlist's resistors; capacitors join nothing at DC) one
+# 1 TOhm resistor to VSS: a floating shape's charge is undefined, and
+# without a DC path ngspice cannot find the operating point.  The leak
+# (1 pA per volt) and its time constant (seconds, against fF) leave every
+# transient and leakage figure as it is.  Rewrites FILE; returns the number
+# of groups tied.
+proc mice::physical::tie_floating {file {gnd VSS}} {
+    set lines [split [string map {"\n+" " "} [slurp $file]] \n]
+    set anchored {}
+    set nodes {}
+    set joins {}
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $w 0]] {
+            .subckt { foreach p [lrange $w 2 end] { if {[string first = $p] < 0} { dict set anchored $p 1 } } }
+            x* { foreach t [lrange $w 1 4] { dict set anchored $t 1 } }
+            r* { if {[llength $w] >= 3} { lappend joins [lrange $w 1 2] } }
+            c* { if {[llength $w] >= 3} { foreach t [lrange $w 1 2] { dict set nodes $t 1 } } }
+        }
+    }
+    # union-find over the resistors
+    set root {}
+    foreach j $joins {
+        lassign $j a b
+        foreach t $j { dict set nodes $t 1; if {![dict exists $root $t]} { dict set root $t $t } }
+        set ra [uf_find root $a]; set rb [uf_find root $b]
+        if {$ra ne $rb} { dict set root $ra $rb }
+    }
+    set good {}
+    dict for {t -} $anchored { dict set good [uf_find root $t] 1 }
+    dict set good [uf_find root $gnd] 1
+    set tie {}
+    foreach t [lsort -dictionary [dict keys $nodes]] {
+        set r [uf_find root $t]
+        if {[dict exists $good $r]} continue
+        dict set good $r 1
+        lappend tie $t
+    }
+    if {![llength $tie]} { return 0 }
+    set i 0
+    set add [lmap t $tie { format "Rmice_float%d %s %s 1e12" [incr i] $t $gnd }]
+    set e [lsearch -regexp $lines {^\.ends}]
+    spit $file [join [linsert $lines $e {*}$add] \n]
+    return [llength $tie]
+}
+
+proc mice::physical::uf_find {rv x} {
+    upvar 1 $rv r
+    while {[dict exists $r $x] && [dict get $r $x] ne $x} { set x [dict get $r $x] }
+    return $x
 }
 
 # Ground of the course's cells: the substrate is tied to VSS.
