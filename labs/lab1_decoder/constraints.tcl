@@ -52,7 +52,7 @@ row t_wl_fall {
 }
 
 row wl_high {
-    quantity "selected wordline level at the end of its cycle, lowest of 16"
+    quantity "selected wordline level at the end of its cycle, lowest of 16 cycles"
     measure  lowest_high
     unit     %
     bound    min
@@ -64,7 +64,7 @@ row wl_high {
 }
 
 row wl_low {
-    quantity "deselected wordline level at the end of the cycle, highest of 16"
+    quantity "deselected wordline level at the end of each cycle, highest of the 15 deselected wordlines over 16 cycles"
     measure  highest_low
     unit     %
     bound    max
@@ -80,8 +80,22 @@ row wl_low {
 proc worst_rise {M} { worst $M tr_* }
 proc worst_fall {M} { worst $M tf_* }
 # Levels as a percentage of the point's supply (VDD is logged by the bench).
-proc lowest_high {M} { expr {100.0 * [best $M hi_*] / [value $M vdd_level]} }
-proc highest_low {M} { expr {100.0 * [worst $M lo_*] / [value $M vdd_level]} }
+# lv_K_W is wordline W at the end of step K, whose address is the K-th of
+# the stimulus sequence (stimuli.tcl): that wordline is the selected one,
+# every other is deselected.
+proc levels {M selected} {
+    variable sequence
+    set out {}
+    for {set k 1} {$k < [llength $sequence]} {incr k} {
+        set sel [lindex $sequence $k]
+        for {set w 0} {$w < 16} {incr w} {
+            if {($w == $sel) == $selected} { lappend out [value $M lv_${k}_$w] }
+        }
+    }
+    return $out
+}
+proc lowest_high {M} { expr {100.0 * [tcl::mathfunc::min {*}[levels $M 1]] / [value $M vdd_level]} }
+proc highest_low {M} { expr {100.0 * [tcl::mathfunc::max {*}[levels $M 0]] / [value $M vdd_level]} }
 
 # ---- model: the behavioural Verilog comparison (lib/mice/verilog.tcl) ----
 # reference/decoder4to16.v, driven by this lab's stimulus in Icarus; its

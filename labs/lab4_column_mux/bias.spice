@@ -51,21 +51,35 @@ XP2 blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 ad=0.725 as=0
 XP3 bl pchb blb vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
-* Four columns.  Row 0 is a real cell on the bench wordline, holding
-* Q = 0, 1, 0, 1 in columns 0..3; rows 1-15 are access devices with their
-* wordlines off, storing 0 on the BL side (rows 1-7) or the BLB side (8-15).
+* Four columns.  Rows 0-3 are real cells, row r on the bench wordline
+* bench_wl<r>, read in the step that selects column r (stimuli.tcl).  Row r
+* holds the selected column's value alone, every other column the opposite
+* (Q by row, columns 0..3: 0111, 0100, 1101, 0001), so a read of column r
+* through any other column shows the wrong sign: a mux that passes the
+* wrong column loses the differential whichever column it is.  Rows 4-15
+* are access devices with their wordlines off, storing 0 on the BL side
+* (rows 4-9) or the BLB side (rows 10-15).
 *@for C 0 3
-Xbench_cell@{C} bench_wl BL@{C} BLB@{C} bench_q@{C} bench_qb@{C} VDD VSS bench_cell6t
-*@for R 1 7
+*@for R 0 3
+Xbench_cell@{R}_@{C} bench_wl@{R} BL@{C} BLB@{C} bench_q@{R}_@{C} bench_qb@{R}_@{C} VDD VSS bench_cell6t
+*@end
+*@for R 4 9
 Xrow@{C}_@{R} VSS BL@{C} BLB@{C} VSS VDD VSS bench_row
 *@end
-*@for R 8 15
+*@for R 10 15
 Xrow@{C}_@{R} VSS BL@{C} BLB@{C} VDD VSS VSS bench_row
 *@end
 Xbench_pch@{C} bench_pchb BL@{C} BLB@{C} VDD bench_pch
 *@end
-.ic v(bench_q0)=0 v(bench_qb0)=@{VDD} v(bench_q1)=@{VDD} v(bench_qb1)=0
-.ic v(bench_q2)=0 v(bench_qb2)=@{VDD} v(bench_q3)=@{VDD} v(bench_qb3)=0
+* Q by row r and column c (storage node q on the BL side):
+.ic v(bench_q0_0)=0 v(bench_qb0_0)=@{VDD} v(bench_q0_1)=@{VDD} v(bench_qb0_1)=0
+.ic v(bench_q0_2)=@{VDD} v(bench_qb0_2)=0 v(bench_q0_3)=@{VDD} v(bench_qb0_3)=0
+.ic v(bench_q1_0)=0 v(bench_qb1_0)=@{VDD} v(bench_q1_1)=@{VDD} v(bench_qb1_1)=0
+.ic v(bench_q1_2)=0 v(bench_qb1_2)=@{VDD} v(bench_q1_3)=0 v(bench_qb1_3)=@{VDD}
+.ic v(bench_q2_0)=@{VDD} v(bench_qb2_0)=0 v(bench_q2_1)=@{VDD} v(bench_qb2_1)=0
+.ic v(bench_q2_2)=0 v(bench_qb2_2)=@{VDD} v(bench_q2_3)=@{VDD} v(bench_qb2_3)=0
+.ic v(bench_q3_0)=0 v(bench_qb3_0)=@{VDD} v(bench_q3_1)=0 v(bench_qb3_1)=@{VDD}
+.ic v(bench_q3_2)=0 v(bench_qb3_2)=@{VDD} v(bench_q3_3)=@{VDD} v(bench_qb3_3)=0
 
 * The sense nodes' load: a latch sense amplifier's input pair (nfet lvt
 * W=1 L=0.15 gates, the drains' diffusion of a write path W=2) and the data
@@ -84,13 +98,13 @@ XP3 sn pchb snb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 
 .ends
 Xbench_sn SN SNB bench_pchb VDD VSS bench_sn
 
-* The bench's wordline: a 100 ps ramp (the edge of lab 1's reference
-* driver, hand-analysis.md section 1), up from 0.35 to 0.90 of each step.
-Vbench_wl bench_wl 0 PWL(0 0
+* The bench's wordlines: a 100 ps ramp (the edge of lab 1's reference
+* driver, hand-analysis.md section 1), up from 0.35 to 0.90 of the step
+* that reads row COL (each row is read once, so each wordline has one
+* source).
 *@foreach step
-+ @{TWL0} 0 @{TWL1} @{VDD} @{TWLF0} @{VDD} @{TWLF1} 0
+Vbench_wl@{K} bench_wl@{COL} 0 PWL(0 0 @{TWL0} 0 @{TWL1} @{VDD} @{TWLF0} @{VDD} @{TWLF1} 0)
 *@end
-+ )
 * The bench's precharge: off (high) from 0.30 to 0.95 of each step.
 Vbench_pchb bench_pchb 0 PWL(0 0
 *@foreach step

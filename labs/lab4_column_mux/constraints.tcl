@@ -79,9 +79,10 @@ proc worst_lag {M} {
 # ---- model: the behavioural Verilog comparison (lib/mice/verilog.tcl) ----
 # reference/colmux4.v, driven by this lab's stimulus in Icarus; its
 # measures are extract.meas read over the model's events, with the digital
-# renderings below of bias.spice's bench precharge and wordline (from the
-# same step keys) and cells (Q = 0 1 0 1: the side holding 0 pulls its
-# bitline low while the wordline is open), and of the bench nets bench_sd,
+# renderings below of bias.spice's bench precharge and wordlines (from the
+# same step keys) and cells (rows 0-3, Q by row 0111 0100 1101 0001: the
+# side holding 0 pulls its bitline low while its row's wordline is open),
+# and of the bench nets bench_sd,
 # bench_bdC (differentials: functional threshold 0 V).  Compared at tt 27 C
 # with the extracted layout (the schematic while the lab has none): t_mux
 # within the tolerance (hand-analysis.md, section "Behavioural model"),
@@ -92,17 +93,17 @@ variable model {
     tolerance 15
     annotate  {T_MUX t_mux}
     keep      {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SN SNB}
-    nets      {bench_wl bench_pchb}
+    nets      {bench_wl0 bench_wl1 bench_wl2 bench_wl3 bench_pchb}
     signals   {bench_sd {$SN - $SNB} bench_bd0 {$BL0 - $BLB0} bench_bd1 {$BL1 - $BLB1}
                bench_bd2 {$BL2 - $BLB2} bench_bd3 {$BL3 - $BLB3}}
     ref       {bench_sd 0 bench_bd0 0 bench_bd1 0 bench_bd2 0 bench_bd3 0}
     bench {
-  reg bench_wl = 1'b0, bench_pchb = 1'b0;
+  reg bench_wl0 = 1'b0, bench_wl1 = 1'b0, bench_wl2 = 1'b0, bench_wl3 = 1'b0, bench_pchb = 1'b0;
 *@foreach step
   initial begin
     mice_at(@{TPOFF} + 0.5 * @{EDGE}); bench_pchb = 1'b1;
-    mice_at(@{TWL}); bench_wl = 1'b1;
-    mice_at(0.5 * (@{TWLF0} + @{TWLF1})); bench_wl = 1'b0;
+    mice_at(@{TWL}); bench_wl@{COL} = 1'b1;
+    mice_at(0.5 * (@{TWLF0} + @{TWLF1})); bench_wl@{COL} = 1'b0;
     mice_at(@{TPON} + 0.5 * @{EDGE}); bench_pchb = 1'b0;
   end
 *@end
@@ -112,9 +113,14 @@ variable model {
 *@end
   assign (highz0, pull1) SN  = bench_pchb ? 1'b0 : 1'b1;
   assign (highz0, pull1) SNB = bench_pchb ? 1'b0 : 1'b1;
-  assign (pull0, highz1) BL0  = bench_wl ? 1'b0 : 1'b1;
-  assign (pull0, highz1) BLB1 = bench_wl ? 1'b0 : 1'b1;
-  assign (pull0, highz1) BL2  = bench_wl ? 1'b0 : 1'b1;
-  assign (pull0, highz1) BLB3 = bench_wl ? 1'b0 : 1'b1;
+  // row r's cells: BLc low where Q = 0, BLBc low where Q = 1
+  assign (pull0, highz1) BL0  = (bench_wl0 | bench_wl1 | bench_wl3) ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BLB0 = bench_wl2 ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BL1  = bench_wl3 ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BLB1 = (bench_wl0 | bench_wl1 | bench_wl2) ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BL2  = (bench_wl1 | bench_wl2 | bench_wl3) ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BLB2 = bench_wl0 ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BL3  = bench_wl1 ? 1'b0 : 1'b1;
+  assign (pull0, highz1) BLB3 = (bench_wl0 | bench_wl2 | bench_wl3) ? 1'b0 : 1'b1;
     }
 }

@@ -19,10 +19,14 @@
 # (precharge off/on), TWL (50 % of the rise), TM (TWL + 1 ns), SIGN (p when
 # the selected cell holds Q = 1 so SN stays high and SNB falls, n otherwise).
 #
-# Bench cells hold Q = 0, 1, 0, 1 in columns 0..3 (bias.spice), and the
-# sequence 0 1 2 3 makes the expected sign change on every step, so a mux
+# Step K reads column COL through the bench cell of row COL, on its own
+# wordline bench_wlCOL (bias.spice).  That row holds column COL's value
+# alone, every other column the opposite, so a read of COL through any
+# other column has the wrong sign; and the values read, Q = 0, 1, 0, 1 for
+# the sequence 0 1 2 3, change the expected sign on every step, so a mux
 # that passes the wrong column, or keeps the last one, loses the
-# differential.  S100 is the 100 mV threshold with the expected sign.
+# differential.  Each column is read once (each bench wordline has one
+# source).  S100 is the 100 mV threshold with the expected sign.
 
 set period 2.0e-9
 set start 0.5e-9

@@ -7,7 +7,7 @@ namespace eval mice {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {tech util measure lab stim submission sim bench report grade physical mc verilog handover} {
+foreach part {tech util measure lab stim submission sim bench report grade physical mc verilog handover unmet} {
     set f [file join $mice::libdir $part.tcl]
     if {[file exists $f]} { source $f }
 }

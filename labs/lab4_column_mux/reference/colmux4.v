@@ -12,10 +12,10 @@
 // 1.2 V.
 //
 // MICE-ANNOTATION BEGIN
-// Back-annotated by MiCE (lib/mice/verilog.tcl) 2026-12-16 08:25 UTC
-// from the extracted view of reference, run folder ann4 (2026-12-16, --corners short).
+// Back-annotated by MiCE (lib/mice/verilog.tcl) 2026-12-17 04:17 UTC
+// from the extracted view of reference, run folder annotate (2026-12-17, --corners short).
 // Delays in ps as (ff:tt:ss); iverilog -Ttyp selects tt 27 C.
-//   T_MUX        81.6:56.5:72.5 from ff_85C_1p2V:tt_27C_1p2V:ss_85C_1p2V
+//   T_MUX        120.4:69.8:90.3 from ff_85C_1p2V:tt_27C_1p2V:ss_85C_1p2V
 // MICE-ANNOTATION END
 `timescale 1ps/1fs
 module colmux4 (
@@ -25,7 +25,7 @@ module colmux4 (
     inout BLB0, inout BLB1, inout BLB2, inout BLB3,
     inout SN, inout SNB, inout VDD, inout VSS);
 
-    parameter real T_MUX = (81.6:56.5:72.5);
+    parameter real T_MUX = (120.4:69.8:90.3);
 
     wire s0 = SEL0 & ~SELB0, s1 = SEL1 & ~SELB1, s2 = SEL2 & ~SELB2, s3 = SEL3 & ~SELB3;
     wire one = ({s3, s2, s1, s0} == 4'b0001) || ({s3, s2, s1, s0} == 4'b0010) ||

@@ -207,7 +207,11 @@ What was tried, each measured on the extracted netlist at ff and tt 85 °C
   is the course's.
 - **Deselected wordline ≤ 5 % of VDD.** At 60 mV of gate voltage, a deselected
   row's access devices leak orders of magnitude below the read current. A
-  decoder that leaves a row half-selected fails this row. The reference
+  decoder that leaves a row half-selected fails this row. Every one of the
+  15 deselected wordlines is sampled at the end of every cycle (`lv_K_W`
+  in `extract.meas`), not only the one just deselected: a decoder that
+  raises a second wordline with the addressed one (a row driver on the
+  wrong predecode line) fails the row wherever it does. The reference
   reaches 99.9 % and 0.06 % at its worst corners.
 
 ## 7. Stimulus and measurement
@@ -230,7 +234,7 @@ rails disagree) with one delay per wordline edge, `T_WL_RISE` and
 in Icarus with this lab's stimulus (`stimuli.tcl`, the 16-step address
 sequence, each port changing at its source's 50 % point), reads
 `extract.meas` over its events and compares, at tt 27 °C: every wordline
-level sampled by `hi_K`/`lo_K` and every delay's event window
+level sampled by `lv_K_W` (all 16 wordlines at the end of every cycle) and every delay's event window
 (`model_function`, no mismatch allowed), and the two delay rows within
 ±15 % of the extracted circuit's (`model_t_wl_rise`, `model_t_wl_fall`).
 

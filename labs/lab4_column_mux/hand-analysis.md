@@ -28,9 +28,14 @@ mux in the slice).  Both polarities are ports, as lab 1's A/AB are.
 ## 1. The bench
 
 - Four columns of lab 2's bitline (16 rows, 0.3 fF of metal2 per row and
-  side); row 0 of every column is a real 6T cell owned by the bench (lab 5
-  sizes), all four on one bench wordline, holding Q = 0, 1, 0, 1.  Rows
-  1–15 are access devices with their wordlines off.
+  side); rows 0–3 of every column are real 6T cells owned by the bench
+  (lab 5 sizes), row r on its own bench wordline, read in the step that
+  selects column r.  Row r holds column r's value alone and every other
+  column the opposite (Q by row, columns 0..3: 0111, 0100, 1101, 0001), so
+  a read through any wrong column has the wrong sign.  (Until 2026-12-17
+  one row held Q = 0, 1, 0, 1 on one wordline: a mux with columns 0 and 2
+  swapped read the same signs and kept its marks.)  Rows 4–15 are access
+  devices with their wordlines off.
 - Each column has the bench's precharge (lab 2's reference sizes); the
   sense nodes have their own (W=1) and a load: a latch sense amplifier's
   nfet input pair (W=1 L=0.15 gates), the drains of a write path (W=2) and
@@ -43,9 +48,9 @@ mux in the slice).  Both polarities are ports, as lab 1's A/AB are.
   0.3 of the step; the wordline ramps 0 → VDD in 100 ps from 0.35 of the
   step (lab 1's reference driver gives the wordline a similar edge); its
   50 % point is the time origin; the sense nodes are read 1 ns later.  The
-  four reads select columns 0, 1, 2, 3 in turn, so the expected sign
-  changes on every read and a mux that passes the wrong column, or keeps the
-  last one, shows the wrong sign.
+  four reads select columns 0, 1, 2, 3 in turn and read Q = 0, 1, 0, 1,
+  so the expected sign changes on every read, and a mux that passes the
+  wrong column, or keeps the last one, shows the wrong sign.
 - When the bench precharge lets go, the channel charge and overlap of its
   5.5 µm of pfet per line lift the floating bitlines 0.2–0.3 V above VDD
   (the same for every submission; the rows measure differences).
@@ -255,3 +260,38 @@ this layout (the SN/SNB lines), so the extracted view counts it twice.
 line (spacing 0.155 → 0.095 µm, met2.2 0.14).  Graded (short corners):
 **DRC fails** (Magic 8 errors, KLayout 1), LVS and rules pass, every row
 passes on both views: it loses exactly the DRC marks.
+
+## 9. The one-hot bench (2026-12-17) and the t_mux miss
+
+Until this date the bench's four cells sat in one row on one wordline and
+held Q = 0, 1, 0, 1: a mux with columns 0 and 2 swapped (shared case
+`c-colswap`) read the same signs and kept every v_sense mark.  The bench
+now has a real cell in rows 0–3 of every column, row r on its own
+wordline, read when column r is selected, holding column r's value alone
+(section 1): a read through any wrong column, of the 255 ways a mux can
+map four selects to columns other than the right one, shows the wrong
+sign (checked by enumeration), and `c-colswap` loses v_sense at every
+point (the online constraint stops its first read).
+
+That pattern is also the worst case for the mux's own coupling: while
+column r is read, the other three columns swing the opposite bitline,
+and each couples into the sense node of the other polarity through its
+off pass pfets' drain-source capacitance (5 µm pfets, section 4).  The
+lag grows, most at ff 85 °C where the bitlines fall fastest (short
+corners, `bin/mice grade 4 labs/lab4_column_mux/reference`):
+
+| t_mux (ps) | tt 27 | ss 85 | ff 85 |
+|---|---|---|---|
+| schematic, old bench (0101 on one row) | 38 | 49 | 62 |
+| schematic, one-hot bench | 40.8 | 56.0 | 85.7 |
+| extracted, old bench | 57 | 73 | 82 |
+| extracted, one-hot bench | 69.8 | 90.3 | **120** |
+
+The extracted reference now misses t_mux at ff 85 °C by 20 ps.  The limit
+was fixed at the first milestone and stays; the miss stands on the unmet
+list (`UNMET.tcl`) until the mux meets it.  v_sense keeps a wide margin
+(461 mV extracted at ss 85 °C).  Directions for the fix (not yet tried):
+narrower pass pfets with the nfet sized to carry the lag's tail, or the
+off columns' coupling cut by routing (the SN/SNB risers away from the
+unselected bitlines).  T_MUX was re-annotated from the one-hot bench's
+extracted view (120.4:69.8:90.3 ps).
