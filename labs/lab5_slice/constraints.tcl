@@ -101,8 +101,8 @@ row t_access {
     bound    max
     brief    ""
     brief_note "lab 1's 600 ps + lab 4's sense"
-    limit    {tt 800 ss 905 ff 710}
-    reason   "hand-analysis.md, section 6: lab 1's address-to-wordline limit at each corner (600/705/510 ps) plus 200 ps for the bitline pair's own 100 mV and the mux lag (lab 4's 100 ps each)"
+    limit    {tt 800 ss 990 ff 680}
+    reason   "hand-analysis.md, section 6: lab 1's address-to-wordline limit at each corner (600/790/480 ps) plus 200 ps for the bitline pair's own 100 mV and the mux lag (lab 4's 100 ps each)"
     points   full
     marks    1
 }

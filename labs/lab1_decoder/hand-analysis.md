@@ -117,29 +117,33 @@ NAND's pull-up dominate.
   limits scale the brief's 600 ps by how much slower or faster the
   reference path gets there: **limit = 600 ps × t(corner) / t(tt)**, at
   85 °C, the temperature that binds at every corner.
-  - *First derivation (withdrawn):* both paths are set by pfet pull-ups
-    (stages 2 and 4) in series with nfet pull-downs, and the drive ratios to
-    tt are nearly equal for both devices (ss 0.76–0.79, ff 1.25–1.26), so
-    the delay was taken to scale by the pfet drive ratio: ss 600 / 0.76 =
-    790 ps, ff 600 / 1.25 = 480 ps.
-  - *Measured:* the delay does not scale by the drive ratio. The path's
-    ratio to tt at 85 °C is **ss 1.18, ff 0.85**, in the schematic view
-    (rise 498/420 and 358/420, fall 528/446 and 377/446, section 4) and in
-    the extracted view alike (rise 672/569 and 487/569, fall 675/572 and
-    486/572, section 5b). The first reference already showed it (439 vs 518
-    ps at ff and tt, 85 °C: 0.85). Drive current is not the whole delay:
-    each stage's input edge is itself a corner-dependent fraction of the
-    delay, the short-channel nfets are velocity-saturated, and in the
-    extracted view a third of the delay is wire, whose R does not follow the
-    process corner. The pfet drive ratio therefore overstated the spread: it
-    made ss 10 % too lax and ff 6 % too strict.
-  - **Limits: ss 600 × 1.18 = 708 → 705 ps, ff 600 × 0.85 = 510 ps**
-    (rounded down to 5 ps). The reference then keeps about the same margin
-    at every corner (section 5b: 5 % at tt, 4.3 % at ss, 4.5 % at ff, all at
-    85 °C, extracted), which is what the brief's 600 ps at tt asks of it.
-    A design that meets 600 ps at tt only because it is tuned to tt, or
-    whose layout adds wire that the fast corner cannot speed up, loses the
-    ff row.
+  - **Limits fixed at the first milestone: ss 790 ps, ff 480 ps.** Both
+    paths are set by pfet pull-ups (stages 2 and 4) in series with nfet
+    pull-downs, and the drive ratios to tt are nearly equal for both
+    devices (ss 0.76–0.79, ff 1.25–1.26), so the delay was taken to scale
+    by the pfet drive ratio: ss 600 / 0.76 = 790 ps, ff 600 / 1.25 = 480 ps.
+    This is the one revision the brief allows (a limit added or changed at
+    the first milestone, from hand analysis, the brief's figure printed
+    beside it); the table holds these figures and will not change again.
+  - *Measured afterwards:* the delay does not scale by the drive ratio. The
+    path's ratio to tt at 85 °C is **ss 1.18, ff 0.85**, in the schematic
+    view (rise 498/420 and 358/420, fall 528/446 and 377/446, section 4)
+    and in the extracted view alike (rise 672/569 and 487/569, fall
+    675/572 and 486/572, section 5b). Drive current is not the whole
+    delay: each stage's input edge is itself a corner-dependent fraction of
+    the delay, the short-channel nfets are velocity-saturated, and in the
+    extracted view a third of the delay is wire, whose R does not follow
+    the process corner. By that measure the first derivation is 10 % lax
+    at ss and 6 % strict at ff.
+  - *Withdrawn second revision.* On 2026-12-16 the ss and ff limits were
+    re-derived from that measured ratio (ss 705, ff 510 ps), after the
+    extracted reference had missed ff by 1.5 %. That was a second revision
+    of limits already fixed, made from the reference's own later
+    measurement, which the brief does not allow; it was undone on
+    2026-12-17 (issue 30). The table is back at ss 790 / ff 480 ps, and the
+    extracted reference's ff miss (487 / 486 ps against 480 at ff 85 °C)
+    stands on the unmet list (`UNMET.tcl`) until a decoder meets it. The
+    measured ratio is kept here as analysis for the staff, not as a limit.
 - The table prints the brief's "600 (at tt)" beside every delay limit.
 
 **The weak-PMOS proof case.** With `MP_WL` cut to 0.42 µm, stage 4 becomes
@@ -155,14 +159,17 @@ Measured on the R+C extraction of `reference/layout` (the grader's
 | corner | rise (ps) | fall (ps) | limit |
 |---|---|---|---|
 | tt −40 / 27 / 85 °C | 506 / 540 / 569 | 515 / 548 / 572 | 600 |
-| ss −40 / 27 / 85 °C | 618 / 646 / 672 | 628 / 653 / 675 | 705 |
-| ff −40 / 27 / 85 °C | 425 / 459 / 487 | 433 / 464 / 486 | 510 |
+| ss −40 / 27 / 85 °C | 618 / 646 / 672 | 628 / 653 / 675 | 790 |
+| ff −40 / 27 / 85 °C | 425 / 459 / 487 | 433 / 464 / 486 | **480** |
 
-Margins at 85 °C, the worst temperature: tt 5.2 % (572 vs 600), ss 4.3 %
-(675 vs 705), ff 4.5 % (487 vs 510). With the first derivation's ff limit
-(480 ps, section 5) the ff row failed by 1.5 %; the work below went into
-closing that gap in the circuit before the limit's derivation was checked
-against the measured corner ratio and corrected (section 5).
+Margins at 85 °C, the worst temperature: tt 5.2 % (572 vs 600), ss 15 %
+(675 vs 790); **ff misses by 1.5 %** (487 vs 480; at ff 27 °C 464 ps
+passes, at ff −40 °C 433 ps). The work below went into closing that gap
+in the circuit; none of it closed it, and the ff 85 °C rows stand on the
+unmet list (`UNMET.tcl`) with their best figures. The attempts recorded
+here (a NOR2 predecoder, a coordinate search over the sizes, the layout
+moves, gates contacted at both ends) are the record the guide asks for
+before a row may stand at a release.
 
 Extraction adds 35-38 % to the schematic figures: wire capacitance (the predecoded lines carry 13-17 fF of wire and
 row-input poly and metal each, the address pins 5-8 fF) and resistance that

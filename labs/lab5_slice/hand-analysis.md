@@ -188,12 +188,16 @@ latch sense amplifier resolves (the brief gives no figure for the pattern:
 
 ## 6. Row t_access: address rail 50 % → |SN − SNB| = 100 mV
 
-Estimate: lab 1's address-to-wordline (its limits: 600 / 705 / 510 ps at tt
+Estimate: lab 1's address-to-wordline (its limits: 600 / 790 / 480 ps at tt
 / ss / ff) plus the bitline pair's own 100 mV (≤ 100 ps: 35 µA on 11 fF
 gives 100 mV in 32 ps, plus the wordline's rise to the access device's
 threshold) plus the mux lag (lab 4's t_mux limit, 100 ps).  **Limits: tt
-800, ss 905, ff 710 ps** (the brief gives no access figure; these are lab 1's
-limits + 200 ps).  The first read after wake-up (cycle 2) belongs to t_wake
+800, ss 990, ff 680 ps** (the brief gives no access figure; these are lab 1's
+limits + 200 ps, fixed at the first milestone).  (On 2026-12-16 they were
+moved to ss 905 / ff 710 with lab 1's second revision; that revision was
+withdrawn on 2026-12-17 and these are the limits again: lab 1's hand
+analysis, section 5.  Sections 9 and 10 below were written against 905 /
+710 ps and say so.)  The first read after wake-up (cycle 2) belongs to t_wake
 (its supply may still be settling; with the first decoder it took 876 ps against 833 ps at ss 85 °C,
 620 against 622 ps at tt 27 °C) and is left out of this row.  Measured (worst of 7 reads × 4 bits):
 
@@ -253,7 +257,7 @@ including six slice runs):
 | t_wake (ns), schematic / extracted | 3.89 / 4.25 | 4.07 / 4.42 | 3.88 / 4.13 | 5 |
 | i_sleep (nA) | 3.75 / 3.8 | 22.0 / 20.4 | 773 / 809 | 200 / 200 / 1000 |
 | pattern (mV, worst read) | 977 / 333 | 474 / **106** | 946 / 454 | ≥ 100 |
-| t_access (ps) | 526 / **888** | 689 / **1246** | 526 / **776** | 800 / 905 / 710 |
+| t_access (ps) | 526 / **888** | 689 / **1246** | 526 / **776** | 800 / 990 / 680 (then 905 / 710) |
 
 The brief's rows (wake-up, sleep leakage, the pattern) pass on the C-only
 extracted view, the pattern with 6 % margin at ss 85 °C; the course's
@@ -278,6 +282,10 @@ pchb_l and the selects, and a wider wordline metal.  Until then the slice's
 layout is signed off physically but not on its extracted figures.
 
 ## 10. Where the extracted read's time goes, and why t_access cannot meet 905 ps at ss
+
+(Written against the withdrawn ss limit of 905 ps.  Against the table's
+990 ps the bound below, 0.94 ns, leaves 50 ps for the wire; the best
+what-if, 1107 ps, still misses by 12 %.)
 
 Measured 2026-12-16 (afternoon) on the grader's R+C netlist of the committed
 layout at ss 85 °C, with internal nets saved (scratch decks; the bench,
