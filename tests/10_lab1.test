@@ -25,10 +25,9 @@ proc both_views {pts} {
     lsort [concat {*}[lmap v {schematic extracted} {lmap p $pts {string cat $v: $p}}]]
 }
 
-test lab1-ref-1 {the reference scores full marks (short set; nine points under MICE_FULL=1)} -body {
-    list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total]}] \
-        [lindex [split [string trim $stdout] \n] end]
-} -result [list 0 graded 1 "marks: [dict get $rep marks total]/[dict get $rep marks total]"]
+test lab1-ref-1 {the reference scores full marks but for the unmet list's figures, which it misses exactly (short set; nine points under MICE_FULL=1)} -body {
+    list $code [reference_vs_unmet 1 $rep] [regexp {^marks: \d+/\d+$} [lindex [split [string trim $stdout] \n] end]]
+} -result {0 {} 1}
 
 test lab1-ref-2 {delay rows exist at all nine points on both views, with the brief's 600 ps beside the limit} -constraints full -body {
     delay_points $rep

@@ -12,9 +12,9 @@ foreach lab {2 3 4} {
     set ref [mice::lab::dir $lab]/reference
     set before [tree_digest $ref]
     lassign [grade $lab $ref --corners short] code rep stdout
-    test lab$lab-ref "the lab $lab reference scores full marks" -body {
-        list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total] && [dict get $rep marks total] > 0}]
-    } -result {0 graded 1}
+    test lab$lab-ref "the lab $lab reference scores full marks but for the unmet list's figures, which it misses exactly" -body {
+        list $code [reference_vs_unmet $lab $rep]
+    } -result {0 {}}
     test lab$lab-ref-layout "the lab $lab reference is graded on its layout too: DRC, LVS, rules and the extracted view pass" -body {
         set views [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]]
         list [expr {"schematic" in $views}] [expr {"extracted" in $views}] \

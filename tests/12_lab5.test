@@ -1,9 +1,12 @@
 # 12_lab5.test -- level 2: lab 5 (the 16x16 slice behind its sleep header)
 # graded end to end at its short corner set (tt 27 C, ss 85 C, ff 85 C: the
 # full run in labs/lab5_slice/hand-analysis.md shows every row's worst point
-# among them): the reference at full marks with its hand-over views written
-# and agreeing, its copied lab 1-4 cells up to date, and each generated bad
-# case held to its EXPECT file (tests/cases/gen_lab5_cases.tcl).
+# among them), on its schematic and on its extracted layout: the reference
+# at full marks but for the extracted figures the unmet list names (so the
+# grade hands nothing over), the hand-over views written and agreeing from
+# its schematic view (schematic_only, tests/common.tcl), its copied lab 1-4
+# cells up to date, and each generated bad case held to its EXPECT file
+# (tests/cases/gen_lab5_cases.tcl).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set out [scratch cases]
@@ -26,18 +29,25 @@ test lab5-power-rule-ref "the reference satisfies the power rule (only the stand
 # measures) feeds the hand-over views.
 set before [tree_digest $ref]
 set rep [mice::grade::run 5 $ref [dict create corners short jobs [nproc] out [scratch grade reference]]]
-set earned 0; set total 0
-foreach r [dict get $rep rows] { incr earned [dict get $r marks]; incr total [dict get $r marks_max] }
-test lab5-ref "the lab 5 reference scores full marks" -body {
-    list [dict get $rep verdict] [expr {$earned == $total && $total > 0}] \
-        [lsort -unique [lmap r [dict get $rep rows] {dict get $r id}]]
-} -result {graded 1 {i_sleep pattern t_access t_wake}}
+test lab5-ref "the lab 5 reference scores full marks but for the unmet list's figures, which it misses exactly" -body {
+    list [reference_vs_unmet 5 $rep] [lsort -unique [lmap r [dict get $rep rows] {dict get $r id}]] \
+        [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]]
+} -result {{} {i_sleep pattern t_access t_wake} {extracted schematic}}
+
+test lab5-ref-layout "the slice is graded on its layout: DRC, LVS, rules and the extraction pass" -body {
+    lmap c {drc lvs rules pex} {expr {[dict get $rep checks $c pass] ? 1 : 0}}
+} -result {1 1 1 1}
+
+test lab5-ref-no-handover "the grade hands nothing over for a block that misses rows (the reference, on its extracted view)" -body {
+    dict exists $rep checks handover
+} -result 0
 
 test lab5-ref-untouched "grading leaves the lab 5 reference untouched" -body {
     expr {[tree_digest $ref] eq $before}
 } -result 1
 
-set hv [mice::handover::views $lab $ref $rep [scratch grade reference]]
+set srep [schematic_only $rep]
+set hv [mice::handover::views $lab $ref $srep [scratch grade reference]]
 test lab5-handover "the reference's hand-over views are written and agree (Verilog pins = symbol, model under the lab's stimulus, LEF size = layout, LEF pins = symbol)" -body {
     list [dict get $hv pass] [lsort [dict keys [dict get $hv files]]] [string match "*Verilog port list = symbol pins*" [dict get $hv details]] \
         [string match "*model reads the pattern back*" [dict get $hv details]] \
@@ -48,14 +58,14 @@ test lab5-handover-annotated "the model's delays are the measured figures (T_ACC
     set v [mice::util::slurp [dict get $hv files verilog]]
     regexp {parameter real T_ACCESS = \(([0-9.]+):([0-9.]+):([0-9.]+)\);} $v -> a b c
     set t ""
-    foreach r [dict get $rep rows] {
+    foreach r [dict get $srep rows] {
         if {[dict get $r id] eq "t_access" && [dict get $r process] eq "tt"} { set t [dict get $r measured] }
     }
     expr {abs($b - $t) < 0.1 && $a <= $b && $b <= $c}
 } -result 1
 
 test lab5-handover-refused "a submission that fails a row gets no hand-over views" -body {
-    set bad $rep
+    set bad $srep
     set rows [dict get $bad rows]
     lset rows 0 [dict replace [lindex $rows 0] pass 0]
     dict set bad rows $rows

@@ -3,8 +3,14 @@
 # LVS against the xschem netlist, the course rule script): the reference is
 # clean, and each generated layout fault (tests/cases/gen_lab5_layout_faults.tcl)
 # fails the check its EXPECT names (lab 3's planted write-driver faults
-# included).  Lab 5 does not grade its layout yet
-# (constraints.tcl: layout 0), so these run here rather than in the proof files (tests/proof.tcl).
+# included).  Lab 5 grades its layout (12_lab5 and 45_proof_lab5 grade the
+# reference and its schematic faults on it), but these layout faults are
+# checked here through the physical flow only, not graded whole: two of
+# them keep LVS, and a whole grade would re-simulate each one's extracted
+# slice at three points (about 20 CPU-minutes a case), which CI's 60
+# minutes on two cores cannot hold.  The grade turns a failing check into
+# lost marks by the same code for every lab (the proof files grade labs
+# 1 to 4's layout faults whole).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set out [scratch cases]

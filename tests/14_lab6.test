@@ -13,9 +13,9 @@ set ref [file join [mice::lab::dir 6] reference]
 set before [tree_digest $ref]
 lassign [grade 6 $ref --corners short] code rep stdout
 
-test lab6-ref "the lab 6 reference scores full marks" -body {
-    list $code [dict get $rep verdict] [expr {[dict get $rep marks earned] == [dict get $rep marks total] && [dict get $rep marks total] > 0}]
-} -result {0 graded 1}
+test lab6-ref "the lab 6 reference scores full marks but for the unmet list's figures, which it misses exactly" -body {
+    list $code [reference_vs_unmet 6 $rep]
+} -result {0 {}}
 
 test lab6-ref-layout "the lab 6 reference is graded on its layout too: DRC, LVS, rules and the extracted view pass" -body {
     set views [lsort -unique [lmap r [dict get $rep rows] {dict get $r view}]]

@@ -20,7 +20,11 @@ set cell [mice::lab::get $lab cell]
 set ports [mice::lab::get $lab ports]
 set out [scratch grade reference]
 set rep [mice::grade::run 5 $ref [dict create corners short jobs [nproc] out $out]]
-set hv [expr {[dict exists $rep checks handover] ? [dict get $rep checks handover] : {pass 0 files {} details {}}}]
+# The reference misses extracted rows (UNMET.tcl): its views are built from
+# its schematic view, as 12_lab5.test does (schematic_only).
+set srep [schematic_only $rep]
+set hv [mice::handover::views $lab $ref $srep $out]
+if {$hv eq ""} { set hv {pass 0 files {} details {}} }
 set files [dict filter [dict get $hv files] key liberty*]
 set chars [mice::util::slurp [file join $out handover liberty_runs characterisation.dict]]
 set points [lmap p [mice::lab::short_points $lab] {mice::tech::point_key $p}]
@@ -76,6 +80,87 @@ foreach key $points {
         lmap x $res {expr {[lindex $x 1] ? [continue] : $x}}
     } -result {}
 }
+
+# ---- known answers: each constraint under the edge it constrains --------
+# A write trial's pass or fail is made up here from the D edge the trial's
+# own stimulus gives (read off its timeline, not from the characterisation's
+# "writing a 1/0" label): D rising at the setup point needs 300 ps, falling
+# 100 ps; D rising at the hold point (after WE) needs 700 ps, falling 200
+# ps; WE 250 ps before the rails fall.  The constraints go through the
+# library's own reduction and writer into a Liberty file, and OpenSTA, which
+# applies rise_constraint to a rising constrained pin, must report each
+# check at its own edge: a swapped edge shows as the other figure.
+proc known_answer_lib {c} {
+    global cell ports lab ref
+    set need {setup,rise 300e-12 setup,fall 100e-12 hold,rise 700e-12 hold,fall 200e-12 we 250e-12}
+    set all {}
+    foreach kind {d we} {
+        set offsets [expr {$kind eq "d" ? [lmap r {0 1 2 3 4 5 6 7 8} {set o [expr {50e-12 + $r * 100e-12}]; list $o $o $o $o}] \
+                                         : [lmap r {0 1 2 3 4 5} {set o [expr {50e-12 + $r * 100e-12}]; list $o $o}]}]
+        set s [mice::liberty::write_seq $ports $kind $offsets]
+        set tl [dict get $s tl]
+        set M {}
+        foreach tr [dict get $s trials] {
+            set k [dict get $tr k]
+            set target [dict get $tr target]
+            # the trial's WE rise (50 %) and the edge of each D bit around it
+            set we [lindex [lmap e [mice::liberty::tl_edges $tl WE] {expr {[lindex $e 3] == 1 ? [lindex $e 0] + [lindex $e 1] / 2.0 : [continue]}}] [expr {$k * 2 - 1}]]
+            foreach b {0 1 2 3} off [expr {$kind eq "d" ? [dict get $tr offsets] : [concat [dict get $tr offsets] [dict get $tr offsets]]}] {
+                if {$kind eq "d"} {
+                    set check [expr {$b < 2 ? "setup" : "hold"}]
+                    set at [expr {$check eq "setup" ? $we - $off : $we + $off}]
+                    set dir ""
+                    foreach e [mice::liberty::tl_edges $tl D$b] {
+                        if {abs([lindex $e 0] + [lindex $e 1] / 2.0 - $at) < 1e-13} { set dir [expr {[lindex $e 3] > [lindex $e 2] ? "rise" : "fall"}] }
+                    }
+                    if {$dir eq ""} { error "no D$b edge at the trial's [format %.4g $at] s" }
+                    set ok [expr {$off >= [dict get $need $check,$dir] - 1e-15}]
+                } else {
+                    set ok [expr {$off >= [dict get $need we] - 1e-15}]
+                }
+                dict set M rb${k}_$b [expr {$ok ? (($target >> $b) & 1 ? 0.5 : -0.5) : 0.0}]
+            }
+        }
+        dict for {name trials} [mice::liberty::trial_results $kind $s $M] { dict lappend all $name {*}$trials }
+    }
+    dict set c constraints [mice::liberty::constraints_of $all]
+    set p [mice::tech::point tt 27]
+    set f [scratch known known.lib]
+    mice::util::spit $f [mice::liberty::write_lib $cell $ports [mice::handover::port_dirs $ref $cell $ports] $c $p "" "known answers"]
+    return $f
+}
+
+# OpenSTA's check figure for each arc WE ^ -> D0 E (hold and setup) and AB0 v -> WE ^.
+proc sta_checks {lib} {
+    set d [scratch known sta]
+    file mkdir $d
+    mice::util::spit [file join $d top.v] "module t (AB0, WE, D0);\n  input AB0, WE, D0;\n  slice16x16 u1 (.AB0(AB0), .WE(WE), .D0(D0));\nendmodule\n"
+    mice::util::spit [file join $d r.tcl] "read_liberty [list $lib]\nread_verilog top.v\nlink_design t\nreport_dcalc -from u1/WE -to u1/D0 -digits 4\nreport_dcalc -from u1/AB0 -to u1/WE -digits 4\nexit\n"
+    set r [mice::util::run $d 120 [list sta -no_init -exit r.tcl] [file join $d sta.log]]
+    set out {}
+    set type ""
+    # sections part at dotted lines; an arc of the same type as the one
+    # before it has no "Arc type" line of its own
+    foreach sec [split [regsub -all {\.{10,}} [dict get $r output] \x01] \x01] {
+        regexp {Arc type: non-sequential (setup|hold)} $sec -> type
+        if {[regexp {\n(\S+ [v^]) -> (\S+ [v^])\n} $sec -> from to] && [regexp {Check = ([-0-9.]+)} $sec -> v]} {
+            dict set out "$type $from -> $to" $v
+        }
+    }
+    return $out
+}
+
+test liberty-known-edges "known answers through the reduction, the writer and OpenSTA: each setup and hold figure under the edge of D it constrains, WE's setup at its rise" -body {
+    set f [known_answer_lib [dict get $chars [lindex $points 0] char]]
+    set got [sta_checks $f]
+    # each threshold is found within the sweep's 100 ps step
+    lmap {arc want} {
+        {setup WE ^ -> D0 ^} 0.35 {setup WE ^ -> D0 v} 0.15 {hold WE ^ -> D0 ^} 0.75 {hold WE ^ -> D0 v} 0.25 {setup AB0 v -> WE ^} 0.25
+    } {
+        set v [expr {[dict exists $got $arc] ? [dict get $got $arc] : "none"}]
+        expr {[string is double -strict $v] && abs($v - $want) <= 0.051 ? "ok" : "$arc: OpenSTA $v ns, the trials' answer about $want ns"}
+    }
+} -result {ok ok ok ok ok}
 
 # The bad files, from today's good tt file.
 set tkey [lindex $points 0]

@@ -33,14 +33,25 @@ proc grade {lab sub args} {
     return [list $code $rep $stdout]
 }
 
-# Rows that failed in VIEW, as a sorted unique list of ids.
-proc failed_rows {rep {view ""}} {
+# Rows that failed in VIEW, as a sorted unique list of ids; with UNMET (the
+# loaded unmet list), only failures at points the list does not name.
+proc failed_rows {rep {view ""} {unmet ""}} {
     set out {}
     foreach r [dict get $rep rows] {
         if {$view ne "" && [dict get $r view] ne $view} continue
+        if {$unmet ne "" && [mice::unmet::lists_row $unmet [dict get $rep lab] $r]} continue
         if {![dict get $r pass]} { lappend out [dict get $r id] }
     }
     return [lsort -unique $out]
+}
+
+# The graded reference REP of LAB against the unmet list: "" when the
+# reference fails exactly what the list names for it (at the points
+# graded), else every discrepancy, one per line.
+proc reference_vs_unmet {lab rep} {
+    if {[dict get $rep verdict] ne "graded"} { return "the lab $lab reference was not graded: [dict get $rep message]" }
+    if {[dict get $rep marks total] <= 0} { return "the lab $lab reference has no marks to earn" }
+    join [mice::unmet::compare [mice::unmet::load] $lab $rep] \n
 }
 
 # Checksums of every file under DIR, to prove a submission is untouched.
@@ -104,14 +115,24 @@ proc check_case {dir code rep} {
     foreach v [dict keys $fails] {
         if {$v ni $views} { return "the report has no $v view, whose rows the case must fail" }
     }
+    # The lab's reference misses what the unmet list names (UNMET.tcl): a
+    # case may fail those rows at those points or not, beyond what its
+    # EXPECT names; every other failure must be named, and every name fail.
+    set unmet [mice::unmet::load]
+    set lab [dict get $rep lab]
     foreach v $views {
         if {$v in $skipviews && ![dict exists $fails $v]} continue
         set want [expr {[dict exists $fails $v] ? [lsort [dict get $fails $v]] : {}}]
         set got [failed_rows $rep $v]
-        if {$got ne $want} { return "$v view: failing rows {$got}, expected {$want}" }
+        set strict [failed_rows $rep $v $unmet]
+        set extra [lmap id $strict {expr {$id in $want ? [continue] : $id}}]
+        set missing [lmap id $want {expr {$id in $got ? [continue] : $id}}]
+        if {[llength $extra] || [llength $missing]} { return "$v view: failing rows {$got}, expected {$want}" }
     }
     set cfail {}
-    dict for {name c} [dict get $rep checks] { if {![dict get $c pass] && $name ni $skipchecks} { lappend cfail $name } }
+    dict for {name c} [dict get $rep checks] {
+        if {![dict get $c pass] && $name ni $skipchecks && !([mice::unmet::lists_check $unmet $lab $name] && $name ni [expr {[dict exists $e checks_fail] ? [dict get $e checks_fail] : {}}])} { lappend cfail $name }
+    }
     # A layout fault: its named check must fail; other checks may too.
     if {[dict exists $e check]} {
         if {[dict get $e check] ni $cfail} { return "check [dict get $e check] passed; failing checks {$cfail}" }
@@ -186,4 +207,16 @@ proc lost_words {rep ref} {
     dict for {name x} [dict get $rep checks] { if {![dict get $x pass]} { lappend c $name } }
     if {[llength $c]} { lappend w "checks [join $c {, }]" }
     return [list $lost [join $w "; "]]
+}
+
+# The report REP as a lab without a layout would have it: its schematic
+# rows and runs only.  The hand-over tests build lab 5's views from it:
+# the slice's extracted view misses rows (UNMET.tcl), so the grade hands
+# nothing over, and characterising the extracted slice for the Liberty view
+# is the staff's `make liberty WRITE=1` (hours of CPU, not CI's minutes).
+proc schematic_only {rep} {
+    dict set rep rows [lmap r [dict get $rep rows] {expr {[dict get $r view] eq "schematic" ? $r : [continue]}}]
+    dict set rep runs [dict filter [dict get $rep runs] key schematic/*]
+    dict set rep checks [dict filter [dict get $rep checks] script {k c} {expr {![string match mc_*_extracted $k]}}]
+    return $rep
 }

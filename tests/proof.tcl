@@ -1,11 +1,12 @@
 # proof.tcl -- the brief's proof, one lab at a time: every generated bad
 # submission of the lab loses the marks named beside it (its EXPECT file),
-# and the lab's reference scores full marks.  Sourced by the per-lab proof
+# and the lab's reference scores full marks but for the figures the unmet
+# list (UNMET.tcl) names for it, which it must miss exactly.  Sourced by the per-lab proof
 # files (tests/4N_proof_labN.test: `proof_lab N`), which tests/run.tcl runs
 # side by side; tests/40_proof.test checks that every lab with generated
 # cases has one.  Cases come from every tests/cases/gen_*.tcl except the
 # hostile class (20_hostile.test) and lab 5's layout faults
-# (13_lab5_layout.test: lab 5 does not grade its layout yet); each lab's
+# (13_lab5_layout.test checks them through the physical flow only); each lab's
 # cases are graded as a class with grade-all at the short corner set.
 # Prints the lab's summary table: case, what it must lose, marks lost,
 # verdict.
@@ -35,11 +36,13 @@ proc proof_lab {lab} {
     set table {}
     set ref [file join [mice::lab::dir $lab] reference]
     lassign [grade $lab $ref --corners short] code refrep stdout
-    test proof-ref-$lab "the lab $lab reference scores full marks" -body {
-        list $code [dict get $refrep verdict] [expr {[dict get $refrep marks earned] == [dict get $refrep marks total]}]
-    } -result {0 graded 1}
-    lappend table [list "lab $lab reference" "nothing" "[expr {[dict get $refrep marks total] - [dict get $refrep marks earned]}] of [dict get $refrep marks total]" \
-        [expr {[dict get $refrep marks earned] == [dict get $refrep marks total] ? "full marks" : "FAIL"}]]
+    set refwhy [reference_vs_unmet $lab $refrep]
+    test proof-ref-$lab "the lab $lab reference scores full marks but for what the unmet list names" -body {
+        list $code $refwhy
+    } -result {0 {}}
+    set nunmet [llength [dict get [mice::unmet::of_lab [mice::unmet::load] $lab] figures]]
+    lappend table [list "lab $lab reference" [expr {$nunmet ? "the unmet list's $nunmet" : "nothing"}] "[expr {[dict get $refrep marks total] - [dict get $refrep marks earned]}] of [dict get $refrep marks total]" \
+        [expr {$refwhy eq "" ? ([dict get $refrep marks earned] == [dict get $refrep marks total] ? "full marks" : "= unmet list") : "FAIL"}]]
     set class [scratch class lab$lab]
     file delete -force $class
     file mkdir $class

@@ -44,6 +44,7 @@ def {
     timeout 900
     short   {{tt 27} {ss 85} {ff 85}}
     handover 1
+    layout  1
 }
 
 # Online: bit 0's data lines must split by 100 mV twice by the end of

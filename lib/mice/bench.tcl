@@ -30,7 +30,8 @@ proc mice::bench::deck {lab point dut_spice dut_ports token} {
     }
     set saves [saves [concat [lmap m $meas {dict get $m line}] [lmap o $online {dict get $o line}]]]
     set tstep [mice::lab::get $lab tstep 2p]
-    append d [mice::sim::control $token $tstep [mice::stim::tfmt [mice::stim::tstop $stim]] $online $meas $saves]
+    append d [mice::sim::control $token $tstep [mice::stim::tfmt [mice::stim::tstop $stim]] $online $meas $saves \
+        [mice::lab::get $lab budget ""]]
     append d ".end\n"
     return [dict create deck $d meas [lmap m $meas {dict get $m name}]]
 }

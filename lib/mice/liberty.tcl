@@ -689,6 +689,33 @@ proc mice::liberty::run_decks {seqs points dut cell ports out jobs {lab ""}} {
     mice::sim::run_all $runs $jobs
 }
 
+# Which written value's figure goes under which edge of the constrained
+# pin.  Liberty (and OpenSTA) apply rise_constraint to a rising constrained
+# pin and fall_constraint to a falling one.  A setup constrains the edge by
+# which D arrives at the value written (writing a 1: D rises); a hold, the
+# edge by which D leaves it after WE (writing a 1: D falls back to the
+# reset write's 0).  WE's setup is one rising edge for both values.
+namespace eval mice::liberty {
+    variable written_for_edge {d_setup {rise 1 fall 0} d_hold {rise 0 fall 1} we_setup {rise 1 fall 0}}
+}
+
+# The constraints from every trial of the write sweeps (sweep -> {offset
+# pass written-value} ...): per written value the bracket, the smallest
+# offset that wrote (conservative: the threshold lies between the
+# bracket's ends), put under its edge; value is the worse of the two.
+proc mice::liberty::constraints_of {all} {
+    variable written_for_edge
+    set out {}
+    foreach name {d_setup d_hold we_setup} {
+        set br [bracket $name [dict get $all $name]]
+        set d [dict create bracket $br trials [dict get $all $name] \
+            value [tcl::mathfunc::max {*}[lmap b [dict values $br] {lindex $b 1}]]]
+        foreach e {rise fall} { dict set d $e [lindex [dict get $br [dict get $written_for_edge $name $e]] 1] }
+        dict set out $name $d
+    }
+    return $out
+}
+
 # The figures of one point from its runs.  Times in s, capacitances in F,
 # power in W.  Returns a dict:
 #   slews, loads             the tables' indices
@@ -756,15 +783,7 @@ proc mice::liberty::reduce {p seqs res key slews} {
     }
     dict set c leak [dict create sleep [expr {-[mice::measure::value $M i_sleep] * $vdd}] active [expr {$b * $vdd}] active_early [expr {$a * $vdd}]]
     # Write constraints: every stage's trials together.
-    set all [sweep_trials $seqs $res $key]
-    # Per polarity the smallest offset that wrote (conservative: the
-    # threshold lies between the bracket's ends).
-    foreach name {d_setup d_hold we_setup} {
-        set br [bracket $name [dict get $all $name]]
-        dict set c constraints $name [dict create bracket $br trials [dict get $all $name] \
-            value [tcl::mathfunc::max {*}[lmap b [dict values $br] {lindex $b 1}]] \
-            rise [lindex [dict get $br 1] 1] fall [lindex [dict get $br 0] 1]]
-    }
+    dict set c constraints [constraints_of [sweep_trials $seqs $res $key]]
     # The grade bench's slew and load.
     set PM [dict get [need_ok $res $key/probe] measures]
     set ql [mice::measure::value $PM q_sa]
@@ -842,11 +861,14 @@ proc mice::liberty::write_lib {cell ports dirs c point area source} {
     append L " * and read back (>= $mv mV of the right sign), the sweep narrowed in stages;\n"
     append L " * each figure is the smallest offset that wrote, per value written (offsets of\n"
     append L " * 50 % points; the largest that failed beside it):\n"
+    variable written_for_edge
     foreach {n what} {d_setup "D setup to WE's rise (non_seq_setup_rising)" d_hold "D hold after WE's rise (non_seq_hold_rising)" we_setup "WE's rise before the rails fall (non_seq_setup_falling; the worse value)"} {
         append L " *   $what:\n"
         foreach pol {1 0} {
             lassign [dict get $con $n bracket $pol] f p below
-            append L " *     writing a $pol: [ps $p] ps wrote, [expr {$f eq {} ? {none tried failed (a bound)} : "[ps $f] ps did not"}][expr {$below ? " ($below below it wrote: not a clean threshold)" : ""}]\n"
+            set e [expr {[dict get $written_for_edge $n rise] == $pol ? "rise" : "fall"}]
+            set where [expr {$n eq "we_setup" ? "" : " -> ${e}_constraint (D [expr {$e eq {rise} ? {rises} : {falls}}] [expr {$n eq {d_hold} ? {after WE, leaving the value} : {to the value}}])"}]
+            append L " *     writing a $pol: [ps $p] ps wrote, [expr {$f eq {} ? {none tried failed (a bound)} : "[ps $f] ps did not"}][expr {$below ? " ($below below it wrote: not a clean threshold)" : ""}]$where\n"
         }
     }
     append L " * WE's fall and PCHB carry no check: the write is done once WE's setup is met;\n"

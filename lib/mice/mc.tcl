@@ -119,8 +119,16 @@ proc mice::mc::deck {lab spec dut_spice dut_ports token first last} {
     append c "setseed \$&mc_seed\nmc_source\n"
     # mc_source reloads the circuit: the save list goes with it.
     if {[llength $saves]} { append c "save [join $saves]\n" }
+    # The lab's budget of time points, per sample (lib/mice/sim.tcl): a
+    # sample that spends it is logged and its measures are missing.
+    set budget [mice::lab::get $lab budget ""]
+    if {$budget ne ""} { append c "stop after $budget\n" }
     append c "tran $tstep $tstop\n"
     append c "echo MICE_$token sample \$&mc_seed\n"
+    if {$budget ne ""} {
+        append c "let mice_tend = time\[length(time)-1\]\n"
+        append c "if mice_tend < [format %.10g [expr {$tstop * (1.0 - 1e-9)}]]\n  echo MICE_$token mcbudget \$&mc_seed\nend\ndelete all\n"
+    }
     foreach m $meas {
         set n [dict get $m name]
         append c "let $n = $missing\n[dict get $m line]\necho MICE_$token mc \$&mc_seed $n \$&$n\n"

@@ -12,10 +12,18 @@ namespace eval mice::sim {
 
 # The .control block: online constraints at their pilot times, then the full
 # transient, then every extraction line, echoed with the token.
-proc mice::sim::control {token tstep tstop online meas saves} {
+#
+# BUDGET (time points, "" for none) bounds the run by count, not by the
+# clock: ngspice's `stop after BUDGET` pauses the transient at its
+# BUDGET-th time point, and a transient that has not reached its end by
+# then is stopped with "budget" (a circuit that forces tiny steps, or one
+# that never settles, is refused the same way on any machine, however
+# busy).  Every run logs the time points it took ("points N").
+proc mice::sim::control {token tstep tstop online meas saves {budget ""}} {
     variable missing
     set c ".control\nset noaskquit\nset numdgt=7\n"
     if {[llength $saves]} { append c "save [join $saves]\n" }
+    if {$budget ne ""} { append c "stop after $budget\n" }
     set first 1
     set groups {}
     foreach o $online { dict lappend groups [dict get $o at] $o }
@@ -23,6 +31,9 @@ proc mice::sim::control {token tstep tstop online meas saves} {
         append c "stop when time > $at\n"
         append c [expr {$first ? "tran $tstep $tstop\n" : "resume\n"}]
         set first 0
+        # The budget's pause comes before the pilot time: no online verdict
+        # on a run cut short.
+        if {$budget ne ""} { append c [budget_check $token "length(time) >= $budget"] }
         foreach o [dict get $groups $at] {
             set n [dict get $o measname]
             append c "let $n = $missing\n[dict get $o line]\n"
@@ -31,9 +42,17 @@ proc mice::sim::control {token tstep tstop online meas saves} {
             if {[dict get $o abort_when] ne "missing"} { append cond " | ([dict get $o abort_when])" }
             append c "if $cond\n  echo MICE_$token abort [dict get $o name]\n  quit\nend\n"
         }
+        # (delete all: save lines are numbered among the breakpoints; the
+        # budget, an absolute count of time points, is set again)
         append c "delete all\n"
+        if {$budget ne ""} { append c "stop after $budget\n" }
     }
     append c [expr {$first ? "tran $tstep $tstop\n" : "resume\n"}]
+    append c "let mice_points = length(time)\necho MICE_$token points \$&mice_points\n"
+    if {$budget ne ""} {
+        append c "let mice_tend = time\[length(time)-1\]\n"
+        append c [budget_check $token "mice_tend < [format %.10g [expr {$tstop * (1.0 - 1e-9)}]]"]
+    }
     append c "echo MICE_$token ran\n"
     foreach m $meas {
         set n [dict get $m name]
@@ -41,6 +60,10 @@ proc mice::sim::control {token tstep tstop online meas saves} {
     }
     append c "echo MICE_$token done\nquit\n.endc\n"
     return $c
+}
+
+proc mice::sim::budget_check {token cond} {
+    return "if $cond\n  echo MICE_$token budget\n  quit\nend\n"
 }
 
 # Turn ".meas tran NAME ..." lines into control-block "meas" commands.
@@ -144,7 +167,7 @@ proc mice::sim::parse_log {logfile token code} {
     variable missing
     set text [mice::util::slurp $logfile]
     set res [dict create measures {} online {} log $logfile abort "" message ""]
-    set ran 0; set finished 0
+    set ran 0; set finished 0; set budget 0
     foreach line [split $text \n] {
         if {![string match "MICE_$token *" $line]} continue
         set w [lrange [split [string trim $line]] 1 end]
@@ -155,15 +178,20 @@ proc mice::sim::parse_log {logfile token code} {
                 dict set res [expr {[lindex $w 0] eq "meas" ? "measures" : "online"}] [lindex $w 1] $v
             }
             abort { dict set res abort [lindex $w 1] }
+            budget { set budget 1 }
+            points { dict set res points [lindex $w 1] }
             ran { set ran 1 }
             done { set finished 1 }
         }
     }
     if {[dict get $res abort] ne ""} {
         dict set res status aborted
+    } elseif {$budget} {
+        dict set res status budget
+        dict set res message "the transient used its budget of time points before its end (a circuit that forces tiny time steps, or that never settles)"
     } elseif {$code == 124 || $code == 137} {
         dict set res status timeout
-        dict set res message "ngspice exceeded its time limit"
+        dict set res message "ngspice hung: it ran past the watchdog (a wall-clock guard far beyond any run's need, not a grading limit)"
     } elseif {$finished} {
         dict set res status ok
     } else {

@@ -28,7 +28,6 @@ namespace eval mice::unmet {
 
 # The list: {figures {...} checks {...} unbuilt {...}}, each a list of dicts.
 proc mice::unmet::load {{file ""}} {
-    variable file
     if {$file eq ""} { set file $mice::unmet::file }
     set i [interp create -safe]
     set out [dict create figures {} checks {} unbuilt {}]
