@@ -116,6 +116,28 @@ test cache-1 {a deck run before (another token) reuses its log; a changed deck r
         [dict get $r3 status] [expr {[dict get $r3 seconds] > 0}] [format %.4g [dict get $r3 measures i]]
 } -result {ok 0.001 ok 1 0.001 ok 1 0.0005}
 
+# ---- the budget of time points (no verdict by the clock) ------------------
+
+# An RC step response, 10 ns at most 10 ps a step: about 1000 points.
+proc budget_deck {dir token budget online} {
+    set o [expr {$online ? [list [dict create at 3e-9 name mid measname on_mid abort_when missing line "meas tran on_mid WHEN v(b)=0.5 RISE=1"]] : {}}]
+    set m [list [dict create name vb line "meas tran vb FIND v(b) AT=9e-9"]]
+    mice::sim::prepare $dir "* budget test\nV1 a 0 PULSE(0 1 0.1n 10p 10p 2n 4n)\nR1 a b 1k\nC1 b 0 1p\n[mice::sim::control $token 10p 1e-8 $o $m {v(b)} $budget].end\n"
+}
+test budget-1 {a transient that needs more time points than its budget stops with status budget, before or after an online pilot time; with room it runs and logs its points} -body {
+    set out {}
+    foreach {tag budget online} {a 300 0 b 300 1 c 600 1 d 5000 1 e 5000 0} {
+        budget_deck [scratch b$tag] tok$tag $budget $online
+        set r [dict get [mice::sim::run_all [dict create k [dict create dir [scratch b$tag] token tok$tag timeout 60]] 1] k]
+        lappend out [dict get $r status] [expr {[dict exists $r points] && [dict get $r points] > 900}]
+    }
+    set out
+} -result {budget 0 budget 0 budget 0 ok 1 ok 1}
+
+test budget-2 {the default budget is ten times the points of the maximum step, plus a thousand; a lab may set its own} -body {
+    list [mice::sim::budget {} 10p 2.4575e-08] [mice::sim::budget {def {budget 777}} 10p 1e-9]
+} -result {25580 777}
+
 # ---- the spec table -------------------------------------------------------
 
 test table-1 {a limit that differs from the brief needs a written reason} -body {

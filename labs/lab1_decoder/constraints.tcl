@@ -11,7 +11,6 @@ def {
              VDD VSS}
     devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
     tstep   10p
-    timeout 900
     short   {{tt 27} {ss 85} {ff 85}}
     layout  1
 }

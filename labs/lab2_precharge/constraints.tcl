@@ -12,7 +12,6 @@ def {
     ports   {PCHB BL BLB VDD VSS}
     devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
     tstep   10p
-    timeout 120
     short   {{tt 27} {ss 85} {ff -40}}
     layout  1
 }

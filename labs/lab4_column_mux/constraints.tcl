@@ -13,7 +13,6 @@ def {
              BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SN SNB VDD VSS}
     devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
     tstep   10p
-    timeout 180
     short   {{tt 27} {ss 85} {ff 85}}
     mc      {process tt temp 27 first 1 n 30 rows {v_sense t_mux} yield 100}
     layout  1

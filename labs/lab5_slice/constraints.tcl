@@ -41,7 +41,6 @@ def {
              D0 D1 D2 D3 WE PCHB SLEEP SN0 SN1 SN2 SN3 SNB0 SNB1 SNB2 SNB3 VDD VSS}
     devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8}
     tstep   50p
-    timeout 900
     short   {{tt 27} {ss 85} {ff 85}}
     handover 1
     layout  1

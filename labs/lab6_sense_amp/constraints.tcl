@@ -17,10 +17,9 @@ def {
     ports   {SN SNB SAE DOUT DOUTB VDD VSS}
     devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
     tstep   20p
-    timeout 300
     short   {{tt 27} {ss 85} {ff -40}}
     layout  1
-    mc      {process tt temp 27 first 1 n 30 rows {t_resolve v_read memory} yield 100 chunk 5 timeout_per_sample 300
+    mc      {process tt temp 27 first 1 n 30 rows {t_resolve v_read memory} yield 100 chunk 5
              figures {
                  vos_sigma {measure offset unit mV stat {$sigma} bound max limit 10
                      quantity "σ of the input-referred offset over the samples"

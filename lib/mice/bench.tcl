@@ -30,8 +30,9 @@ proc mice::bench::deck {lab point dut_spice dut_ports token} {
     }
     set saves [saves [concat [lmap m $meas {dict get $m line}] [lmap o $online {dict get $o line}]]]
     set tstep [mice::lab::get $lab tstep 2p]
-    append d [mice::sim::control $token $tstep [mice::stim::tfmt [mice::stim::tstop $stim]] $online $meas $saves \
-        [mice::lab::get $lab budget ""]]
+    set tstop [mice::stim::tstop $stim]
+    append d [mice::sim::control $token $tstep [mice::stim::tfmt $tstop] $online $meas $saves \
+        [mice::sim::budget $lab $tstep $tstop]]
     append d ".end\n"
     return [dict create deck $d meas [lmap m $meas {dict get $m name}]]
 }

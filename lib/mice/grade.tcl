@@ -228,7 +228,7 @@ proc mice::grade::simulate {lab views points out jobs} {
             set dir [file join $out sim $view $key]
             mice::sim::prepare $dir [dict get $d deck]
             dict set runs $view/$key [dict create dir $dir token $token \
-                timeout [mice::lab::get $lab timeout 300]]
+                timeout $mice::sim::watchdog_s]
         }
     }
     return [mice::sim::run_all $runs $jobs]

@@ -60,8 +60,9 @@ namespace eval mice::handover {
     # different input pins (SLEEP to a read's data) differs by the drivers'
     # skew (SLEEP's heavy pin: ~0.3 ns of 4 ns).
     variable tolerance 10.0
-    variable iverilog_s 30
-    variable vvp_s 60
+    # watchdogs against a hung tool, not limits
+    variable iverilog_s 600
+    variable vvp_s 600
 }
 
 # ---- the lab's section and the report's figures --------------------------

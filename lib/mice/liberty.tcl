@@ -101,7 +101,8 @@ namespace eval mice::liberty {
     # |file / measured - 1| allowed (%) for a figure written from a
     # measurement: the rounding of the printed digits.
     variable tol_written 0.5
-    variable timeout 900
+    # (a watchdog: each deck is bounded by its budget of time points)
+    variable timeout 7200
 }
 
 # ---- a timeline of ideal ramps on the input pins ---------------------------
@@ -312,7 +313,8 @@ proc mice::liberty::deck {point dut cell ports loads s token tstep} {
     append d "Xdut [join $ports] $cell\n\n"
     set meas [mice::sim::meas_lines [join [dict get $s meas] \n]]
     set saves [mice::bench::saves [lmap m $meas {dict get $m line}]]
-    append d [mice::sim::control $token $tstep [format %.6g [dict get $s tstop]] {} $meas $saves]
+    append d [mice::sim::control $token $tstep [format %.6g [dict get $s tstop]] {} $meas $saves \
+        [mice::sim::budget {} $tstep [dict get $s tstop]]]
     append d ".end\n"
     return $d
 }
@@ -454,7 +456,8 @@ proc mice::liberty::probe_deck {lab point cpin token} {
         ".meas tran p_lo WHEN v(pin)=[expr {$vdd * $slew_lo / 100.0}] RISE=1" \
         ".meas tran p_hi WHEN v(pin)=[expr {$vdd * $slew_hi / 100.0}] RISE=1" \
         ".meas tran q_sa INTEG i(Vsn) FROM=2.9n TO=3.5n"] \n]]
-    append d [mice::sim::control $token 2p 4n {} $meas [mice::bench::saves [lmap m $meas {dict get $m line}]]]
+    append d [mice::sim::control $token 2p 4n {} $meas [mice::bench::saves [lmap m $meas {dict get $m line}]] \
+        [mice::sim::budget {} 2p 4e-9]]
     append d ".end\n"
 }
 
@@ -1044,7 +1047,7 @@ proc mice::liberty::units {lib} {
 # ---- the checks ----------------------------------------------------------------------
 
 namespace eval mice::liberty {
-    variable reader_s 60
+    variable reader_s 600
 }
 
 # OpenSTA reads FILE: its pins and arcs as report_lib_cell lists them and,

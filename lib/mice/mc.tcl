@@ -53,7 +53,7 @@ namespace eval mice::mc {}
 proc mice::mc::spec {lab {overrides {}}} {
     set s [mice::lab::get $lab mc]
     if {$s eq ""} { error "lab [dict get $lab number] defines no Monte Carlo (def mc {...})" }
-    set s [dict merge {temp 27 vdd "" first 1 n 30 yield 100 chunk 0 timeout_per_sample 60} $s $overrides]
+    set s [dict merge {temp 27 vdd "" first 1 n 30 yield 100 chunk 0} $s $overrides]
     foreach k {process rows} {
         if {![dict exists $s $k]} { error "lab [dict get $lab number]: mc spec has no '$k'" }
     }
@@ -121,7 +121,7 @@ proc mice::mc::deck {lab spec dut_spice dut_ports token first last} {
     if {[llength $saves]} { append c "save [join $saves]\n" }
     # The lab's budget of time points, per sample (lib/mice/sim.tcl): a
     # sample that spends it is logged and its measures are missing.
-    set budget [mice::lab::get $lab budget ""]
+    set budget [mice::sim::budget $lab $tstep $tstop]
     if {$budget ne ""} { append c "stop after $budget\n" }
     append c "tran $tstep $tstop\n"
     append c "echo MICE_$token sample \$&mc_seed\n"
@@ -160,7 +160,7 @@ proc mice::mc::run {lab spec view out jobs} {
         set dir [file join $out mc seeds_${a}_$b]
         mice::sim::prepare $dir [deck $lab $spec [dict get $view spice] [dict get $view ports] $token $a $b]
         dict set runs $a-$b [dict create dir $dir token $token \
-            timeout [expr {int(10 + ($b - $a + 1) * [dict get $spec timeout_per_sample])}]]
+            timeout [expr {$mice::sim::watchdog_s + ($b - $a + 1) * 600}]]
         dict set tokens $a-$b $token
     }
     set res [mice::sim::run_all $runs $jobs]

@@ -46,7 +46,7 @@
 #       All of the above in order -> dict drc klayout extract lvs rules
 #       (each the dict of its step).
 #
-# Limits: mice::physical::limit (dict magic/netgen/klayout seconds).
+# Watchdogs: mice::physical::limit (dict magic/netgen/klayout seconds).
 # Files in RUNDIR: CELL.gds, CELL.lvs.spice, CELL.pex_c.spice,
 # CELL.pex_rc.spice, and folders drc/ klayout/ extract/ lvs/ rules/ with the
 # staged .mag copies, scripts and logs.
@@ -61,8 +61,11 @@ package require Tcl 8.6
 
 namespace eval mice::physical {
     variable pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A]
-    # seconds per tool run
-    variable limit [dict create magic 300 netgen 300 klayout 900]
+    # seconds per tool run: watchdogs against a hung tool, far beyond any
+    # run's need (the 16x16 slice takes about a minute in all); what a run
+    # may do is bounded by its input, every file at most 2 MB
+    # (submission.tcl's max_file_bytes)
+    variable limit [dict create magic 3600 netgen 3600 klayout 3600]
     variable lvt_models {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
     variable forbid {sky130_fd_sc_* sky130_fd_bd_sram* sky130_sram_* sky130_fd_io* sky130_ef_*}
     variable flatname mice_flat

@@ -8,6 +8,23 @@
 
 namespace eval mice::sim {
     variable missing 1e99
+    # A run is bounded by its budget of time points (control, below), so
+    # its verdict never depends on the clock.  The wall-clock limit left
+    # is a watchdog against a hung ngspice (an operating point that never
+    # returns), set far beyond any run's need on a loaded two-core machine
+    # (the slowest, lab 5's extracted slice, takes minutes).
+    variable watchdog_s 7200
+}
+
+# The default budget of time points of a transient: ten times the points
+# its maximum step (TSTEP) alone would take, plus a thousand for the
+# breakpoints.  The references take 1.0 to 1.2 times the first term (the
+# step is held at TSTEP); a circuit that forces far smaller steps spends
+# the budget.  A lab may set its own (def budget N).
+proc mice::sim::budget {lab tstep tstop} {
+    set b [mice::lab::get $lab budget ""]
+    if {$b ne ""} { return $b }
+    expr {10 * int(ceil(double($tstop) / [mice::util::spice_number $tstep])) + 1000}
 }
 
 # The .control block: online constraints at their pilot times, then the full
@@ -93,7 +110,8 @@ proc mice::sim::prepare {dir deck} {
     return [file join $dir deck.spice]
 }
 
-# Run several prepared folders in parallel.  RUNS: dict key -> {dir D timeout S token T}.
+# Run several prepared folders in parallel.  RUNS: dict key -> {dir D timeout S token T}
+# (TIMEOUT: a watchdog of at least watchdog_s seconds; the budget bounds the run).
 # Returns dict key -> {status ok|aborted|timeout|error seconds S measures {...}
 #                      online {...} abort NAME message TEXT log FILE}.
 proc mice::sim::run_all {runs jobs} {
@@ -112,7 +130,7 @@ proc mice::sim::run_all {runs jobs} {
             }
         }
         dict set tasks $key [dict create dir $dir cmd {ngspice -b deck.spice} \
-            timeout [dict get $r timeout] log [file join $dir ngspice.log]]
+            timeout [expr {max([dict get $r timeout], $mice::sim::watchdog_s)}] log [file join $dir ngspice.log]]
     }
     set ran [mice::util::run_parallel $tasks $jobs]
     set done [dict merge $done $ran]

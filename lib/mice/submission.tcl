@@ -181,9 +181,11 @@ proc mice::submission::netlist {files cell work} {
     mice::util::copy_files [lsearch -all -inline -regexp $files {\.(sch|sym)$}] $src
     set cmd [list xschem -n -s -q -x --rcfile $mice::tech::xschemrc \
         --tcl "set top_subckt 1; set lvs_netlist 1" -o $out $cell.sch]
-    set r [mice::util::run $src 60 $cmd [file join $work xschem.log]]
+    # (600 s: a watchdog against a hung xschem; the input is bounded by
+    # bytes, max_file_bytes, and netlisting takes about a second)
+    set r [mice::util::run $src 600 $cmd [file join $work xschem.log]]
     set net [file join $out $cell.spice]
-    if {[dict get $r status] eq "timeout"} { reject $cell.sch "" "xschem did not finish netlisting within 60 s" }
+    if {[dict get $r status] eq "timeout"} { reject $cell.sch "" "xschem hung: no netlist after the 600 s watchdog" }
     if {![file exists $net] || [file size $net] == 0} {
         reject $cell.sch "" "does not netlist (xschem: [string range [string trim [dict get $r output]] 0 300])"
     }

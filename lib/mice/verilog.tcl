@@ -55,8 +55,11 @@ namespace eval mice::verilog {
         package class bind import export force release defparam
         macromodule extern checker}
     variable max_bytes 200000
-    variable compile_s 30
-    variable run_s 60
+    # Watchdogs against a hung tool (a model looping at zero delay), far
+    # beyond any model's need; what a model may do is bounded by bytes: its
+    # source (max_bytes), its log (max_log_bytes) and its memory.
+    variable compile_s 600
+    variable run_s 600
     variable max_log_bytes 50000000
     variable max_mem_bytes 2000000000
     variable missing 1e99
@@ -341,7 +344,7 @@ proc mice::verilog::simulate {lab spec vfile mports dir} {
     }
     close $f
     if {[dict get $r status] eq "timeout"} {
-        return [dict create status timeout message "vvp exceeded its time limit of $run_s s" events $events]
+        return [dict create status timeout message "the model's simulation hung: no end of the stimulus after the $run_s s watchdog (a loop at zero delay?)" events $events]
     }
     if {!$ended} {
         return [dict create status error message "the model's simulation ended before the stimulus did (vvp: [string range [string trim [dict get $r output]] 0 200])" events $events]
