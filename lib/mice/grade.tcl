@@ -263,7 +263,7 @@ proc mice::grade::evaluate {lab results points view} {
                     } else {
                         set m [expr {$v / $scale}]
                         dict set r measured $m
-                        set ok [expr {[dict get $row bound] eq "max" ? $m <= $limit : $m >= $limit}]
+                        set ok [mice::util::meets $m [dict get $row bound] $limit]
                         dict set r pass $ok
                         dict set r marks [expr {$ok ? [dict get $row marks] : 0}]
                     }

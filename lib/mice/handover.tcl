@@ -598,7 +598,7 @@ proc mice::handover::views {lab subdir rep out {force 0}} {
                 if {[catch {$proc $C} cv]} { lappend notes "circuit row $rid at tt 27 C: $cv"; set ok 0; continue }
                 set dev [expr {100.0 * ($mv / $cv - 1.0)}]
                 set s [mice::util::unit_scale [dict get $row unit]]
-                set pass [expr {abs($dev) <= $tolerance}]
+                set pass [mice::util::meets [expr {abs($dev)}] max $tolerance]
                 if {!$pass} { set ok 0 }
                 lappend notes [format "model row %s at tt 27 C: %s %s against the circuit's %s (%+.2f %%, within %.0f %%: %s)" $rid \
                     [fmt [expr {$mv / $s}]] [dict get $row unit] [fmt [expr {$cv / $s}]] $dev $tolerance [expr {$pass ? "yes" : "NO"}]]

@@ -1248,7 +1248,7 @@ proc mice::liberty::check {file expect {only {}}} {
         set d [tcl::mathfunc::max {*}[dict values [dict get $sta delays]]]
         set g [dict get $grade t_access]
         set dev [expr {100.0 * ($d / $g - 1.0)}]
-        set ok [expr {abs($dev) <= $tol_access}]
+        set ok [mice::util::meets [expr {abs($dev)}] max $tol_access]
         lappend out [list access_vs_grade $ok [format "OpenSTA's access at the grade bench's rail transition %s ps and load %s fF: %s ps (worst data line) against the grade's t_access %s ps (%+.1f %%, within %.0f %%: %s)" \
             [ps [dict get $probe slew]] [format %.2f [expr {[dict get $probe load] * 1e15}]] [ps $d] [ps $g] $dev $tol_access [expr {$ok ? "yes" : "NO"}]]]
     }
@@ -1277,7 +1277,7 @@ proc mice::liberty::check {file expect {only {}}} {
         set g [expr {[dict get $grade i_sleep] * $vdd}]
         set f [dict get $leak SLEEP]
         set dev [expr {100.0 * ($f / $g - 1.0)}]
-        set ok [expr {abs($dev) <= $tol_leak}]
+        set ok [mice::util::meets [expr {abs($dev)}] max $tol_leak]
         lappend out [list leakage_vs_grade $ok [format "sleep leakage %s nW against the grade's i_sleep x VDD %s nW (%+.2f %%, within %.0f %%: %s)" [nw $f] [nw $g] $dev $tol_leak [expr {$ok ? "yes" : "NO"}]]]
     }
     # 7. Every figure against the measurement it was written from.

@@ -219,7 +219,7 @@ proc mice::mc::figure {lab f samples first n} {
     dict set out mean $mean
     dict set out sigma $sigma
     dict set out value $value
-    dict set out pass [expr {[dict get $f bound] eq "max" ? $value <= $lim : $value >= $lim}]
+    dict set out pass [mice::util::meets $value [dict get $f bound] $lim]
     return $out
 }
 
@@ -239,7 +239,7 @@ proc mice::mc::row_stats {lab spec id samples first n} {
         }
         set m [expr {$v / $scale}]
         dict set vals $s $m
-        if {$limit eq "" || ($bound eq "max" ? $m <= $limit : $m >= $limit)} { incr ok } else { incr fail }
+        if {$limit eq "" || [mice::util::meets $m $bound $limit]} { incr ok } else { incr fail }
     }
     set xs [dict values $vals]
     set k [llength $xs]

@@ -172,3 +172,12 @@ proc mice::util::par_read {key pipe} {
     incr par(active) -1
     par_start
 }
+
+# Does M meet LIMIT with BOUND (max: M <= LIMIT, min: M >= LIMIT)?  Equal
+# within one part in 10^9 counts as met: a figure logged exactly at its
+# limit in SI units (5e-10 s) comes out a hair past it once scaled to the
+# row's unit (500.00000000000006 ps).
+proc mice::util::meets {m bound limit} {
+    set eps [expr {1e-9 * max(abs($limit), 1e-30)}]
+    expr {$bound eq "max" ? $m <= $limit + $eps : $m >= $limit - $eps}
+}

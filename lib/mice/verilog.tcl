@@ -692,7 +692,7 @@ proc mice::verilog::compare {lab subdir out results} {
                 dict set r measured [expr {abs($dev)}]
                 dict set r model_value [expr {$mval / $scale}]
                 dict set r circuit_value [expr {$cval / $scale}]
-                set ok [expr {abs($dev) <= $tol}]
+                set ok [mice::util::meets [expr {abs($dev)}] max $tol]
                 set note [format "model %s %s, %s circuit %s %s (%+.1f %%)" [mice::util::fmt [expr {$mval / $scale}]] \
                     [dict get $rd unit] $cview [mice::util::fmt [expr {$cval / $scale}]] [dict get $rd unit] $dev]
             }
