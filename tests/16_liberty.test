@@ -1,6 +1,6 @@
 # 16_liberty.test -- level 2: lab 5's Liberty view (lib/mice/liberty.tcl).
-# The lab 5 reference is graded at its short corner set, which writes the
-# hand-over views, the Liberty files among them (tt 27 C, ss 85 C, ff 85 C:
+# The lab 5 reference is graded at its short corner set and its hand-over
+# views are written, the Liberty files among them (tt 27 C, ss 85 C, ff 85 C:
 # the short plan).  Each file must be read by OpenSTA and Yosys, carry the
 # pins of the symbol, the Verilog model and the LEF, every arc, the
 # characterisation's figures, and agree with the grade's t_access and
@@ -8,10 +8,14 @@
 # the good one (tests/cases/gen_lab5_liberty_cases.tcl) must be refused by
 # the check its EXPECT names, and fail exactly the checks it lists.
 #
-# CI cost: the grade's three runs are the ones 12_lab5.test made (the suite
-# shares one ngspice cache), and so are the characterisation's 15 decks
-# (12_lab5's grade writes the same views); run alone, this file grades and
-# characterises: about 4 minutes on the course's 8 cores.
+# The files this run writes are characterised on the reference's schematic
+# view (schematic_only, tests/common.tcl: the slice's extracted view misses
+# rows, so the grade hands nothing over); the committed files are the
+# extracted view's (`make liberty WRITE=1`), checked against the grade.
+#
+# CI cost: the grade's runs are the ones 12_lab5.test made (the suite
+# shares one ngspice cache), and so is the characterisation (shared by
+# lock with 12_lab5's hand-over).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set lab [mice::lab::load 5]
@@ -42,7 +46,7 @@ test liberty-report "the report's hand-over details say what was checked in each
 
 # The expectation a check is held to, from the graded report and the
 # characterisation the hand-over kept.
-proc expect_at {key} {
+proc expect_at {key {view schematic}} {
     global lab ref cell ports rep chars out
     set p [dict get $chars $key point]
     set dirs [mice::handover::port_dirs $ref $cell $ports]
@@ -52,7 +56,7 @@ proc expect_at {key} {
     set pins [dict create symbol [mice::submission::xschem_pins [file join $ref $cell.sym]] "Verilog model" $vp LEF $lp]
     set grade {}
     foreach id {t_access i_sleep} {
-        set g [mice::liberty::graded $rep schematic $id $p]
+        set g [mice::liberty::graded $rep $view $id $p]
         if {$g ne ""} { dict set grade $id $g }
     }
     dict create cell $cell ports $ports dirs $dirs point $p pins $pins \
@@ -68,15 +72,25 @@ foreach key $points {
 }
 
 # The committed reference view (labs/lab5_slice/handover/, written by
-# `make liberty` with the full tables) must still be the circuit's: read by
-# both readers, with every pin and arc, and its access table at the grade
-# bench's slew and load within tolerance of today's t_access.  (Its figures
-# are the full plan's, not this short run's.)
+# `make liberty WRITE=1` with the full tables, from the view its header
+# names: the extracted layout, as IP is handed over) must still be the
+# circuit's: read by both readers, with every pin and arc, and its access
+# table at the grade bench's slew and load within tolerance of today's
+# t_access on that view.  (Its figures are the full plan's, not this short
+# run's.)
+proc committed_view {f} {
+    if {[regexp {\((schematic|extracted) view} [mice::util::slurp $f] -> v]} { return $v }
+    return "none named"
+}
+test liberty-committed-view "the committed Liberty files are characterised on the extracted view" -body {
+    lmap f [lsort [glob -directory [file join [mice::lab::dir 5] handover] *.lib]] {committed_view $f}
+} -result {extracted extracted extracted}
+
 foreach key $points {
     set p [dict get $chars $key point]
     set f [file join [mice::lab::dir 5] handover [mice::liberty::lib_file $cell $p]]
     test liberty-committed-$key "the committed $key Liberty file still describes the reference (readers, pins, arcs, t_access, i_sleep)" -body {
-        set res [mice::liberty::check $f [expect_at $key] {reader_opensta reader_yosys pins arcs access_vs_grade leakage_vs_grade}]
+        set res [mice::liberty::check $f [expect_at $key [committed_view $f]] {reader_opensta reader_yosys pins arcs access_vs_grade leakage_vs_grade}]
         lmap x $res {expr {[lindex $x 1] ? [continue] : $x}}
     } -result {}
 }

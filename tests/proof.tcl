@@ -46,8 +46,49 @@ proc proof_lab {lab} {
     set class [scratch class lab$lab]
     file delete -force $class
     file mkdir $class
+    # A planted layout fault (EXPECT: check C field F) goes through the
+    # grader's physical step only, the code a grade runs on it: DRC, LVS,
+    # rules and extraction.  Graded whole, each one that keeps LVS would
+    # re-simulate its extracted view at every point, minutes of ngspice that
+    # prove nothing of the fault (the grade turns a failing check into lost
+    # marks by the same code for every case: tests/03_gates.test).
+    # A layout fault: a graded case whose only change is its layout (a
+    # refused one goes through the grade).
+    set layout_faults {}
     foreach c [dict get $bylab $lab] {
+        set e [mice::util::slurp [file join $c EXPECT]]
+        if {[dict get $e verdict] eq "graded" && [layout_only $c $ref]} { lappend layout_faults $c; continue }
         file link -symbolic [file join $class [file tail [file dirname $c]].[file tail $c]] $c
+    }
+    set L [mice::lab::load $lab]
+    set cell [mice::lab::get $L cell]
+    foreach c $layout_faults {
+        set name [file tail [file dirname $c]].[file tail $c]
+        set e [mice::util::slurp [file join $c EXPECT]]
+        set why ""
+        if {[catch {
+            lassign [mice::grade::read_submission $L $c [scratch phys $name sub]] net parsed
+            set d [mice::physical::check_all [scratch phys $name run] [mice::submission::layout_dir $c $cell] $cell $net \
+                [mice::lab::get $L ports] [dict create allowed [mice::lab::get $L devices $mice::tech::default_devices]]]
+            set failing [lmap k {drc lvs rules} {expr {[dict get $d $k pass] ? [continue] : $k}}]
+            if {[dict exists $e check]} {
+                # the named check must show the fault; others may fail too
+                if {[dict get $e check] ni $failing || ![mice::physical::shows [dict get $d [dict get $e check]] [dict get $e field]]} {
+                    set why "check [dict get $e check] does not show [dict get $e field]; failing checks {$failing}"
+                }
+            } else {
+                # exactly the physical checks its EXPECT names fail
+                set want [lsort [lmap k [expr {[dict exists $e checks_fail] ? [dict get $e checks_fail] : {}}] {expr {$k in {drc lvs rules} ? $k : [continue]}}]]
+                if {[lsort $failing] ne $want} { set why "failing physical checks {$failing}, expected {$want}" }
+            }
+        } err]} { set why "not checked: $err" }
+        lappend table [list $name [expect_words $c] "physical step: [expr {$why eq {} ? "[join $failing {, }] fail" : $why}]" [expr {$why eq "" ? "caught" : "MISSED"}]]
+        test proof-$name "layout fault $name fails what its EXPECT names in the grader's physical step" -body { set why } -result {}
+    }
+    if {![llength [glob -nocomplain -directory $class *]]} {
+        print_table $lab $table
+        cleanupTests
+        return
     }
     set ro [scratch roster lab$lab]
     exec [info nameofexecutable] [file join $::root bin mice] grade-all $lab $class --corners short --out $ro
@@ -70,10 +111,36 @@ proc proof_lab {lab} {
             } -result {1 0}
         }
     }
+    print_table $lab $table
+    cleanupTests
+}
+
+# Is case C a change of the reference REF's layout alone: its schematics,
+# symbols and behavioural model the reference's byte for byte, and some
+# .mag file different?
+proc layout_only {c ref} {
+    set a [files_of $c]; set b [files_of $ref]
+    set other [lmap f $a {expr {[regexp {\.(sch|sym|v)$} $f] ? $f : [continue]}}]
+    if {$other ne [lmap f $b {expr {[regexp {\.(sch|sym|v)$} $f] ? $f : [continue]}}]} { return 0 }
+    foreach f $other { if {[mice::util::slurp [file join $c $f]] ne [mice::util::slurp [file join $ref $f]]} { return 0 } }
+    foreach f $a {
+        if {![string match *.mag $f]} continue
+        if {![file exists [file join $ref $f]] || [mice::util::slurp [file join $c $f]] ne [mice::util::slurp [file join $ref $f]]} { return 1 }
+    }
+    return 0
+}
+proc files_of {dir {pre ""}} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir *]] {
+        if {[file isdirectory $f]} { lappend out {*}[files_of $f $pre[file tail $f]/] } else { lappend out $pre[file tail $f] }
+    }
+    return $out
+}
+
+proc print_table {lab table} {
     puts "\nProof summary, lab $lab (short corners):"
     puts [format "%-38s %-50s %-50s %s" case "must lose" "marks lost" verdict]
     foreach r $table {
         puts [format "%-38s %-50s %-50s %s" {*}[lmap x $r {expr {[string length $x] > 50 ? "[string range $x 0 46]..." : $x}}]]
     }
-    cleanupTests
 }
