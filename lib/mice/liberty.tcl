@@ -1511,7 +1511,10 @@ proc mice::liberty::main {argv} {
     set ref [file normalize [file join [mice::lab::dir $labn] reference]]
     if {$write && $sub ne $ref} { puts stderr "--write is for the lab's own reference ($ref)"; return 1 }
     if {$out eq ""} { set out [file join [mice::grade::default_out $labn $sub] liberty_run] }
-    set code [mice::handover::main [list $labn $sub --corners short --out $out {*}$rest]]
+    # --write: the reference's hand-over, written even where the reference
+    # misses rows (marked not signed off); handover.tcl copies the model and
+    # the datasheet, the .lib files are copied below.
+    set code [mice::handover::main [list $labn $sub --corners short --out $out {*}$rest {*}[expr {$write ? {--write} : {}}]]]
     set libs [glob -nocomplain -directory [file join $out handover] *.lib]
     if {$code == 0 && $write} {
         set dest [file join [mice::lab::dir $labn] handover]
