@@ -28,6 +28,7 @@ bin/mice grade-all LAB DIR_OF_SUBMISSIONS [--corners ...] [--jobs N] [--out DIR]
 bin/mice table [LAB ...]          # the specification tables, the brief's figure beside each limit
 make mc LAB=4 N=1000              # more Monte Carlo samples than the 30 of every grade
 make proof                        # every generated bad case against its EXPECT, with a summary table
+bin/mice unmet                    # the unmet list: figures the references miss, parts not built
 ```
 
 A submission folder holds the lab's cell under its fixed name, both schematic
@@ -43,11 +44,17 @@ files:
 - schematic and symbol agree on their pins;
 - no Tcl, foreign symbol or injected SPICE is present.
 
-It then netlists a throw-away copy with xschem, under a time limit and a
-reduced environment, and checks the netlist against a grammar. The grammar
-enforces lab devices only, pfet lvt L ≥ 0.35 µm, and no sources, passives or
-directives. Next it checks the lab's port contract by name. Finally it
-rewrites the netlist itself for simulation.
+It then netlists a throw-away copy with xschem, in a reduced environment,
+and checks the netlist against a grammar. The grammar enforces lab devices
+only, pfet lvt L ≥ 0.35 µm, and no sources, passives or directives. Next it
+checks the lab's port contract by name. Finally it rewrites the netlist
+itself for simulation. **What the course grades** of each device: W, L, nf
+and m as drawn, with the diffusion areas and perimeters (ad, as, pd, ps)
+the kit's symbols give for W and nf; the symbols' source and drain squares
+(nrd, nrs) are not carried. The schematic view is therefore a little faster
+than the kit's own netlist of the same schematic (about 4 % on lab 1's
+delay: 391 against 408 ps at tt 27 °C); the extracted view has no nrd/nrs
+either (Magic writes the drawn diffusion).
 
 If the lab has a layout (`CELL.mag` in the submission or its `layout/`
 folder), the grader checks it in a throw-away copy:
@@ -61,7 +68,12 @@ folder), the grader checks it in a throw-away copy:
   lvt devices only, pfet L ≥ 0.35 µm, no kit cells.
 - **Extraction**: R+C (Magic's `extresist`), checked net by net against a
   C-only extraction of the same layout; an R+C netlist that disagrees is set
-  aside and the C-only one is used, and the report says which. Every row is
+  aside and the C-only one is used, and the report says which. A net
+  connected to nothing (a fill or dummy shape, which Magic marks
+  `$ **FLOATING`) keeps its capacitances and gets a 1 TΩ leak to VSS so
+  that ngspice finds an operating point (a simulation artefact of the
+  extracted view, said in the report); a netlist the grader cannot read
+  after a passing DRC and LVS is reported as the grader's error. Every row is
   then simulated again on the extracted
   netlist and reported as the `extracted` view, beside the `schematic` figure
   -- for a layout that passes LVS only: a layout that does not match its
@@ -69,8 +81,17 @@ folder), the grader checks it in a throw-away copy:
   rows, which are held against the extracted circuit) are lost with that
   reason. Every submission is marked out of the same total.
 
-Each PVT point of each view is one ngspice process in its own run folder. The
-points run in parallel (`--jobs`, default `nproc`), each under a time limit.
+Each PVT point of each view is one ngspice process in its own run folder,
+with one thread (`set num_threads=1` in the folder's `.spiceinit`: ngspice
+ignores `OMP_NUM_THREADS`). The points run in parallel (`--jobs`, default
+`nproc`). **No verdict depends on the clock:** each transient has a budget
+of time points (ngspice's `stop after N`: ten times the points its maximum
+step alone takes, plus a thousand; the references take 1.0–1.2 times the
+first term), and a run that spends it is stopped and reported as such;
+every input file is bounded in bytes (2 MB). Wall-clock limits remain only
+as watchdogs against a hung tool, far beyond any run's need on a loaded
+two-core machine (ngspice 2 h, Magic, netgen and KLayout 1 h, xschem,
+Icarus, OpenSTA and Yosys 10 min, a `grade-all` grader a day).
 A lab that matters for matching (lab 4) adds a Monte Carlo check: fixed seeds
 1…30 on the kit's `tt_mm` corner, all samples in one ngspice process. It
 reports yield, mean, σ and worst, with the seeds and N. Everything goes to
@@ -94,8 +115,11 @@ Exit status:
 - 1: a usage or internal error.
 
 `--corners full` grades {tt, ss, ff} × {−40, 27, 85} °C at 1.2 V.
-`--corners short` grades tt/27 °C plus the lab's two extremes. The tests show,
-from a full run, that those extremes contain every row's worst case.
+`--corners short` grades tt/27 °C plus the lab's two extremes (each lab's
+`short` in its `constraints.tcl`; lab 3 adds its ss 1.08 V write points).
+For lab 1, `make test-full` grades all nine points and shows that the short
+set holds every row's worst point; for the other labs the hand analyses
+give the full runs that chose their extremes.
 
 ## Reading the report
 
@@ -107,13 +131,19 @@ Each row is one quantity at one PVT point. It gives:
 
 A limit that differs from the brief's carries a written reason in the lab's
 `hand-analysis.md`. The loader refuses a table row whose limit differs from
-the brief without a reason.
+the brief without a reason. The tables were fixed at the first milestone:
+`labs/milestone-limits.tcl` records every row as fixed then (at most one
+revision per row, from the brief's figure, at that milestone), and
+`tests/02_tables.test` holds every table to that record and to the brief's
+own figures, corners and supply, read from the brief's text. A figure that
+misses its limit goes on the unmet list, never into the table.
 
 A note under a row says why it could not be measured. The possible reasons:
 
 - an online constraint stopped the run (for example, a decoder whose first
   wordline never rises is stopped after one cycle);
-- the run timed out or did not converge;
+- the run spent its budget of time points, did not converge, or (a hung
+  tool) ran into its watchdog;
 - a measure was missing.
 
 The last line is `marks: EARNED/TOTAL`, and the time line gives the wall time
@@ -155,23 +185,61 @@ The command staff type is in `bin/`.
 
 | lab | cell | state |
 |---|---|---|
-| 1 | `decoder4to16`: 4-to-16 row decoder, dual-rail address, NAND2+inverter predecoder stages beside the rows, 16 wordline drivers, 16-column load | schematic and layout graded, full marks; ss and ff delay limits re-derived from the measured corner ratio (705/510 ps; first 790/480): `labs/lab1_decoder/hand-analysis.md`, sections 5 and 5b |
+| 1 | `decoder4to16`: 4-to-16 row decoder, dual-rail address, NAND2+inverter predecoder stages beside the rows, 16 wordline drivers, 16-column load | schematic and layout graded; every wordline is checked at the end of every cycle. Limits as fixed at the first milestone (600 ps at tt, ss 790, ff 480); the extracted reference misses ff 85 °C (487/486 ps against 480): on the unmet list. `labs/lab1_decoder/hand-analysis.md`, sections 5 and 5b |
 | 2 | `precharge`: bitline precharge and equaliser | schematic and layout graded, full marks |
 | 3 | `write_driver`: write driver with a bench-owned 6T cell, write trip at ss 1.08 V | schematic and layout graded, full marks |
-| 4 | `colmux4`: 4:1 column mux, 30-sample Monte Carlo on both views | schematic and layout graded, full marks |
-| 5 | `slice16x16`: 16×16 slice on the course bitcell, sleep header | schematic graded, full marks, hand-over views; the whole slice is laid out (DRC, LVS, rules clean) but not yet graded on its layout |
+| 4 | `colmux4`: 4:1 column mux, 30-sample Monte Carlo on both views | schematic and layout graded; the bench's cells hold each read column's value alone, so a mux reading a wrong column loses v_sense. That pattern is also the mux's worst coupling case: the extracted reference's t_mux at ff 85 °C is 120 ps against 100, on the unmet list (hand analysis, section 9) |
+| 5 | `slice16x16`: 16×16 slice on the course bitcell, sleep header | schematic and layout graded (DRC, LVS, rules, extracted re-simulation). The schematic meets every row; the extracted slice misses t_access at tt 27, ss 85 and ff 85 °C and the brief's write-and-read pattern at ss 85 °C (88 mV against 100): on the unmet list, not signed off (hand analysis, sections 9 and 10). Hand-over views: see below |
+| 6 | `sense_amp`: latch-type sense amplifier (next term's lab, built early) | schematic and layout graded, Monte Carlo on both views |
+| 7, 8 | replica timing, duty cycle with retention (next term) | reference circuits and layouts only, no bench: on the unmet list |
 
-## Liberty view (lab 5)
+## The unmet list
 
-When a lab 5 submission passes, the grade also writes its Liberty view in
-`OUT/handover/`: `slice16x16.lib` (tt 27 °C), `slice16x16_ss_85C_1p2V.lib`
-and `slice16x16_ff_85C_1p2V.lib`, characterised with ngspice from the graded
-netlist by `lib/mice/liberty.tcl`. The slice has no clock, so the address is
-the timing reference: the access arc runs from an address rail to
+`UNMET.tcl` is the one list of everything not yet met or built: every
+figure a lab reference misses (lab, row, view, PVT point, the figure it
+reaches, the limit) and every part of the brief not built yet (a lab
+without its bench, a view a lab does not grade, a proof fault without its
+case). `bin/mice unmet` prints it; `.ci/run` prints it before and after the
+tests. It is held to the truth both ways: a reference that fails a row or
+check not on the list fails CI, and so does a listed figure that now
+passes or whose best figure is no longer the measured one
+(`tests/proof.tcl` and the `1N` tests, through `reference_vs_unmet`); a
+part of the brief that is missing and not listed, or listed and built,
+fails `tests/05_unmet.test`. A generated bad case may fail a listed row
+beside what its `EXPECT` names. No release is cut while the list holds an
+item; a figure may stand at a release only with its analysis and three
+recorded attempts in the lab's hand analysis, and it stays printed with its
+best figure.
+
+## Hand-over views and the Liberty view (lab 5)
+
+When a lab 5 submission passes every row and check, the grade writes its
+hand-over views in `OUT/handover/` from its circuit view (the extracted
+layout where the lab grades it, as IP is handed over; each view's header
+says which): the behavioural Verilog model with back-annotated delays, the
+datasheet, the LEF and the Liberty view. A submission that misses a row
+gets none. Staff write the reference's views with
+`tclsh lib/mice/handover.tcl 5 labs/lab5_slice/reference --write` (or
+`make liberty WRITE=1`, which also characterises the Liberty tables), which
+writes them even though the reference misses rows today: the datasheet then
+opens with "Not signed off" and the rows it misses. The committed views in
+`labs/lab5_slice/handover/` are those, from the extracted view.
+
+The Liberty view: `slice16x16.lib` (tt 27 °C),
+`slice16x16_ss_85C_1p2V.lib` and `slice16x16_ff_85C_1p2V.lib`,
+characterised with ngspice from the graded netlist by
+`lib/mice/liberty.tcl`. The slice has no clock, so the address is the
+timing reference: the access arc runs from an address rail to
 |SN − SNB| = 100 mV (the sense amplifier's need), over input slew ×
-data-line load; a precharge arc runs from PCHB to the data lines; D has a
-setup and hold to WE's rise, and WE a setup to the address's fall. The file
-also carries pin capacitances and sleep and awake leakage.
+data-line load, as a negative-unate `cell_fall` with its `fall_transition`;
+a precharge arc runs from PCHB's fall to the data lines (`cell_rise`,
+`rise_transition`); D has a setup and a hold to WE's rise, and WE a setup
+to the address's fall. Each write constraint goes under the edge of D it
+constrains, as Liberty and OpenSTA read it: a setup under the edge by
+which D arrives at the value written (writing a 1: `rise_constraint`), a
+hold under the edge by which D leaves it after WE (writing a 1: D falls
+back, `fall_constraint`). The file also carries pin capacitances and sleep
+and awake leakage.
 
 Each file is read by OpenSTA and by Yosys; its pins must equal the
 symbol's, the Verilog model's and the LEF's; its access table, looked up by
@@ -180,12 +248,18 @@ grade's t_access, its sleep leakage within 2 % of i_sleep × VDD, and every
 figure in it must equal its measurement. The report's hand-over check lists
 the seven verdicts per file. `make liberty [SUB=...] [WRITE=1]`
 characterises with the full tables (3 slews); `WRITE=1` rewrites the
-reference's committed files in `labs/lab5_slice/handover/`.
-`labs/lab5_slice/hand-analysis.md` section 11 says what the tables mean for
-this asynchronous cell and gives the measured figures. Not modelled: arcs
-from SEL/SELB, checks on WE's fall and on PCHB, internal power, the
-wake-up (in the datasheet); write constraints are single values at one
-input slew; schematic view only while the lab 5 layout is not graded.
+reference's committed files. `labs/lab5_slice/hand-analysis.md` section 11
+says what the tables mean for this asynchronous cell. In CI the hand-over
+machinery (model, datasheet, LEF, Liberty with the short plan) runs on the
+reference's *schematic* view (`schematic_only` in `tests/common.tcl`): the
+extracted slice's characterisation takes hours of CPU, and the committed
+extracted-view files are checked instead against the grade's extracted
+rows. A known-answer test (`16_liberty`, `liberty-known-edges`) puts trials
+whose pass or fail follows each trial's own D edge through the reduction,
+the writer and OpenSTA, and requires each setup and hold figure at its own
+edge. Not modelled: arcs from SEL/SELB, checks on WE's fall and on PCHB,
+internal power, the wake-up (in the datasheet); write constraints are
+single values at one input slew.
 
 ## Tests
 
