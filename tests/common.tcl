@@ -35,11 +35,12 @@ proc grade {lab sub args} {
 
 # Rows that failed in VIEW, as a sorted unique list of ids; with UNMET (the
 # loaded unmet list), only failures at points the list does not name.
-proc failed_rows {rep {view ""} {unmet ""}} {
+proc failed_rows {rep {view ""} {unmet ""} {lab ""}} {
     set out {}
+    if {$lab eq "" && [dict exists $rep lab]} { set lab [dict get $rep lab] }
     foreach r [dict get $rep rows] {
         if {$view ne "" && [dict get $r view] ne $view} continue
-        if {$unmet ne "" && [mice::unmet::lists_row $unmet [dict get $rep lab] $r]} continue
+        if {$unmet ne "" && [mice::unmet::lists_row $unmet $lab $r]} continue
         if {![dict get $r pass]} { lappend out [dict get $r id] }
     }
     return [lsort -unique $out]
@@ -119,12 +120,12 @@ proc check_case {dir code rep} {
     # case may fail those rows at those points or not, beyond what its
     # EXPECT names; every other failure must be named, and every name fail.
     set unmet [mice::unmet::load]
-    set lab [dict get $rep lab]
+    set lab [expr {[dict exists $rep lab] ? [dict get $rep lab] : [dict get $e lab]}]
     foreach v $views {
         if {$v in $skipviews && ![dict exists $fails $v]} continue
         set want [expr {[dict exists $fails $v] ? [lsort [dict get $fails $v]] : {}}]
         set got [failed_rows $rep $v]
-        set strict [failed_rows $rep $v $unmet]
+        set strict [failed_rows $rep $v $unmet $lab]
         set extra [lmap id $strict {expr {$id in $want ? [continue] : $id}}]
         set missing [lmap id $want {expr {$id in $got ? [continue] : $id}}]
         if {[llength $extra] || [llength $missing]} { return "$v view: failing rows {$got}, expected {$want}" }
