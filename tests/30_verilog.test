@@ -214,7 +214,7 @@ test verilog-no-model "a submission without a model fails every comparison row, 
     lsort -unique [lmap r $rows {list [dict get $r pass] [dict get $r note]}]
 } -result {{0 {no behavioural model: the submission has no write_driver.v}}}
 
-test verilog-endless "a model that never lets time advance is stopped by the time limit" -body {
+test verilog-endless "a model that never lets time advance is stopped by the watchdog, and the report says it hung" -body {
     set d [scratch endless]
     file delete -force $d
     file copy $ref $d
@@ -224,7 +224,7 @@ test verilog-endless "a model that never lets time advance is stopped by the tim
     set rows [mice::verilog::compare $lab $d [scratch endless-run] $lab_results(3)]
     set mice::verilog::run_s $keep
     lsort -unique [lmap r $rows {list [dict get $r pass] [dict get $r note]}]
-} -result {{0 {model not simulated: vvp exceeded its time limit of 5 s}}}
+} -result {{0 {model not simulated: the model's simulation hung: no end of the stimulus after the 5 s watchdog (a loop at zero delay?)}}}
 
 test verilog-link "a model that is a link is refused" -constraints unix -body {
     set d [scratch link]
