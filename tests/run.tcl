@@ -7,7 +7,7 @@
 #   tclsh tests/run.tcl [PATTERN ...]     e.g. tclsh tests/run.tcl 1*
 #
 # Test files run side by side, MICE_TEST_JOBS at a time (default: a third
-# of the cores, at least one): most of a file's time is spent waiting on
+# of the cores, at least two where there are two): most of a file's time is spent waiting on
 # one slow ngspice, Magic or KLayout run while the other cores idle.  The
 # files write only their own scratch folders; the shared caches below are
 # written by rename, so a file never reads a half-written entry.  Each
@@ -32,12 +32,13 @@ file mkdir $env(MICE_SIM_CACHE)
 if {[info exists env(MICE_TEST_JOBS)] && [string is integer -strict $env(MICE_TEST_JOBS)] && $env(MICE_TEST_JOBS) > 0} {
     set jobs $env(MICE_TEST_JOBS)
 } else {
+    # A third of the cores, and two on a small machine: one file's serial
+    # stretches (xschem, Magic, Tcl) leave a core idle that the other uses.
     if {[catch {exec nproc} n]} { set n 2 }
-    set jobs [expr {max(1, ($n + 2) / 3)}]
+    set jobs [expr {max(min(2, $n), ($n + 2) / 3)}]
 }
 # Each file's own parallel runs (grades, grade-all classes) share the cores
-# with the files beside it: a run that waits for a core is a run whose time
-# limit (a lab's per-run timeout) is eaten by others' work.
+# with the files beside it (on two cores: one run each).
 if {![info exists env(MICE_JOBS)]} {
     if {[catch {exec nproc} n]} { set n 2 }
     set env(MICE_JOBS) [expr {max(1, ($n + $jobs - 1) / $jobs)}]
