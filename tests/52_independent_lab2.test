@@ -9,26 +9,28 @@
 # views agree within 0.002 % on every row and point, since the two decks
 # are the same circuit at the same 10 ps step (the lab's tstep).  What
 # limits the comparison is the grader's own resolution: its log keeps six
-# digits (0.01 ps of an absolute time near 2 ns, two of them per t_eq) and
-# the report rounds t_eq to 0.01 ps, at most 0.015 % of a 106 ps t_eq.
+# digits, 0.01 ps steps of the two absolute times (1-3 ns) a t_eq is the
+# difference of: up to 0.01 ps, 0.01 % of a 106 ps t_eq.
 #   t_eq   0.02 %  (measured at most 0.002 %)
 #   v_pch  0.01 %  (measured at most 0.0003 %; six digits of 1.2 V)
 # A corner or temperature not applied moves both rows by far more (the
 # sensitivity test: ss 85 C run at 27 C).  The bench is symmetric by
 # design (one split each way, the same load on both bitlines): the two
-# splits' t_eq differ by at most 0.02 % and the four bitline levels by at
+# splits' t_eq differ by at most 0.022 % and the four bitline levels by at
 # most 0.05 %, so taking the better split instead of the worse is NOT
-# reliably caught for t_eq (within its tolerance at every point), and for
-# v_pch only where the levels spread by more than 0.01 % (counted in the
-# sensitivity test).
+# reliably caught for t_eq (within its tolerance at five of the six
+# points, 0.0015 % beyond it at extracted ss 85 C), and for v_pch only at
+# extracted ss 85 C (0.05 %; elsewhere at most 0.009 %).  The spreads are
+# printed by the sensitivity test.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root tests independent lab2.tcl]
 
 set tol {t_eq 0.0002 v_pch 0.0001}
-# model_t_eq in points of %: the circuit row's tolerance; the arithmetic
-# check: the report's circuit figure has 0.01 ps steps, 0.003 % of 163 ps
-set tol_model_abs 0.02
-set tol_model_arith 0.005
+# model_t_eq, in points of %: our deviation (Icarus against our extracted
+# circuit) was within 0.0003 of the grader's; 0.008 allows the report's
+# 0.01 ps steps (0.003 % of 163 ps) and still sees the deviation's
+# computation off by a factor 2 (the reference's is 0.018 %)
+set tol_model 0.008
 
 set ref [file join $::root labs lab2_precharge reference]
 set cell $lab2::cell
@@ -92,6 +94,7 @@ test indep2-model_function "lab 2 model_function: the grader's count of mismatch
     if {$setup ne ""} { return $setup }
     set w [dict get $W [file join $work extracted tt_27_1.2]]
     set bad [lab2::model_mismatches $ev $w 1.2]
+    puts "  model_function: [llength $bad] mismatches (independent)"
     set theirs [dict get [indepx::report_rows $rep model_function model] [indepx::point_key tt 27 1.2]]
     expr {$theirs == [llength $bad] ? "" : "grader $theirs, independent [llength $bad]: $bad"}
 } -result {}
@@ -101,46 +104,48 @@ test indep2-model_t_eq "lab 2 model_t_eq: the grader's |model / circuit - 1| is 
     set k [indepx::point_key tt 27 1.2]
     set m [dict get [lab2::model_figures $ev] t_eq]
     set c [dict get $M extracted $k t_eq]
+    puts [format "  model_t_eq: model %.4f ps, extracted circuit %.4f ps, |dev| %.5f %%; grader %.5f %%" $m $c [expr {100 * abs($m / $c - 1)}] [dict get [indepx::report_rows $rep model_t_eq model] $k]]
     indepx::model_dev_check [dict get [indepx::report_rows $rep model_t_eq model] $k] $m $c \
-        [dict get [indepx::report_rows $rep t_eq extracted] $k] $tol_model_abs $tol_model_arith
+        [dict get [indepx::report_rows $rep t_eq extracted] $k] $tol_model $tol_model
 } -result {}
 
-# Sensitivity: what the tolerances can see.
-#  - a wrong temperature: our ss 85 C deck run at 27 C disagrees with the
-#    grader's ss 85 C figures on both rows;
-#  - a wrong corner: our figures at the three points differ pairwise by
-#    more than the tolerance on both rows;
-#  - min for max: where the worse and the better split (t_eq) or the
-#    lowest and highest bitline level (v_pch) differ by more than the
-#    tolerance (the count is printed; t_eq is not expected to show, see
-#    the header).
-test indep2-sensitivity "lab 2: the comparison sees a wrong temperature and a wrong corner" -body {
+# Sensitivity: each claim the tolerances must hold; the test lists every
+# claim that does not.
+#  - a wrong temperature: our extracted ss 85 C deck run at 27 C disagrees
+#    with the grader's ss 85 C figure, both rows;
+#  - a wrong corner: our figures at any two of the three points differ by
+#    more than the tolerance, both rows and views;
+#  - min for max: v_pch's lowest and highest bitline level at extracted
+#    ss 85 C differ by more than its tolerance.  Not claimed: t_eq's two
+#    splits and v_pch's levels elsewhere (a symmetric bench, see the
+#    header); their spreads are printed.
+test indep2-sensitivity "lab 2: the comparison sees a wrong temperature, a wrong corner and (v_pch at ss 85 C) min for max" -body {
     if {$setup ne ""} { return $setup }
     set k [indepx::point_key ss 85 1.2]
     set out {}
-    foreach row $lab2::rows {
-        set theirs [dict filter [indepx::report_rows $rep $row extracted] key $k]
-        lappend out [llength [indepx::deviations [list $k] [dict create $k [dict get $Mwrong $row]] $theirs [dict get $tol $row]]]
-        set mine [dict map {p m} [dict get $M extracted] { dict get $m $row }]
-        set n 0
-        foreach a $pkeys {
-            foreach b $pkeys {
-                if {$a ne $b && abs([dict get $mine $a] / [dict get $mine $b] - 1) > [dict get $tol $row]} { incr n }
-            }
-        }
-        lappend out $n
-    }
     foreach row $lab2::rows all {all_eq all_lv} {
-        set n 0
+        set t [dict get $tol $row]
+        set theirs [dict filter [indepx::report_rows $rep $row extracted] key $k]
+        if {![llength [indepx::deviations [list $k] [dict create $k [dict get $Mwrong $row]] $theirs $t]]} {
+            lappend out "$row: ss 85 C run at 27 C within tolerance"
+        }
         foreach view $views {
-            dict for {p m} [dict get $M $view] {
-                set l [dict get $m $all]
-                if {[tcl::mathfunc::max {*}$l] / [tcl::mathfunc::min {*}$l] - 1 > [dict get $tol $row]} { incr n }
+            foreach a $pkeys {
+                set l [dict get $M $view $a $all]
+                set spread [expr {[tcl::mathfunc::max {*}$l] / [tcl::mathfunc::min {*}$l] - 1}]
+                puts [format "  %s %s %s: spread of the splits %.4f %%" $row $view $a [expr {100 * $spread}]]
+                if {$row eq "v_pch" && $view eq "extracted" && $a eq $k && $spread <= $t} {
+                    lappend out "$row $view $a: lowest and highest level within tolerance"
+                }
+                foreach b $pkeys {
+                    if {$a ne $b && abs([dict get $M $view $a $row] / [dict get $M $view $b $row] - 1) <= $t} {
+                        lappend out "$row $view: $a and $b within tolerance"
+                    }
+                }
             }
         }
-        puts "  $row: min for max caught at $n of 6 points"
     }
     return $out
-} -result {1 6 1 6}
+} -result {}
 
 cleanupTests

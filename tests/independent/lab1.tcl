@@ -37,9 +37,9 @@ proc lab1::trig_bit {k} {
     return $b
 }
 
-# The deck at one point; DUT is {text ports}; STEPS (default all 16) cuts
-# the run short after that many steps (the sensitivity test's extra run).
-proc lab1::deck {dut process temp vdd {steps 16}} {
+# The deck at one point; DUT is {text ports}.  TEMP may differ from the
+# point's own temperature (the sensitivity test's wrong-temperature run).
+proc lab1::deck {dut process temp vdd} {
     variable cell; variable contract; variable sequence; variable edge
     lassign $dut text ports
     append k "* independent lab 1 bench, $process $temp C $vdd V\n"
@@ -73,7 +73,7 @@ proc lab1::deck {dut process temp vdd {steps 16}} {
             set v0 [expr {$rail eq "A" ? [bit [lindex $sequence 0] $b] : 1 - [bit [lindex $sequence 0] $b]}]
             set pts [list 0 [expr {$v0 * $vdd}]]
             set prev $v0
-            for {set s 1} {$s <= $steps} {incr s} {
+            for {set s 1} {$s < [llength $sequence]} {incr s} {
                 set v [bit [lindex $sequence $s] $b]
                 if {$rail eq "AB"} { set v [expr {1 - $v}] }
                 if {$v == $prev} continue
@@ -86,7 +86,7 @@ proc lab1::deck {dut process temp vdd {steps 16}} {
     }
     append k [indepx::instance $cell $ports $contract] \n
     # to just past the end of the last step
-    append k ".control\nset noaskquit\ntran 10p [expr {[ts [expr {$steps + 1}]] + 20e-12}]\n"
+    append k ".control\nset noaskquit\ntran 10p [expr {[ts [llength $sequence]] + 20e-12}]\n"
     set vecs {v(a0) v(a1) v(a2) v(a3)}
     for {set r 0} {$r < 16} {incr r} { lappend vecs v(wl$r) }
     append k [indep::wrdata_lines $vecs]
@@ -97,12 +97,12 @@ proc lab1::deck {dut process temp vdd {steps 16}} {
 # Figures of one run: the four rows, plus per step rise_K, fall_K (ps) and
 # lists rises, falls, highs (the addressed wordline, %), lows (the highest
 # of the 15 others, %), for the sensitivity test.
-proc lab1::measure {w vdd {steps 16}} {
+proc lab1::measure {w vdd} {
     variable sequence; variable period
     set res {}
     set rises {}; set falls {}; set highs {}; set lows {}
     set h [expr {$vdd / 2.0}]
-    for {set k 1} {$k <= $steps} {incr k} {
+    for {set k 1} {$k < [llength $sequence]} {incr k} {
         set t0 [ts $k]; set t1 [expr {$t0 + $period}]
         set new [lindex $sequence $k]; set old [lindex $sequence [expr {$k - 1}]]
         set ta [indep::cross $w v(a[trig_bit $k]) $h either $t0]

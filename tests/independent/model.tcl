@@ -7,11 +7,14 @@
 #   indepx::vcd_read FILE           our own VCD reader (t in s, v 0/1/x)
 #   indepx::ev_time EV SIG V AFTER  first time SIG becomes V after AFTER
 #   indepx::ev_at EV SIG T          SIG's logic value at T
+#   indepx::ev_states EV SIGS       the joint state of SIGS at each change
 #   indepx::run_all JOBS N          indep::run of many decks, N at a time,
-#                                   each in its own child tclsh
+#                                   each in its own child tclsh (this file
+#                                   run as "tclsh model.tcl run DIR DECK")
 #   indepx::dut_schematic / dut_extracted   the DUT as SPICE text + ports
-#   indepx::instance CELL PORTS     "Xdut ..." connected by port name
-#   indepx::deviations ...          the comparison the tests make
+#   indepx::instance CELL PORTS CONTRACT    "Xdut ..." connected by name
+#   indepx::report_rows REP ID VIEW the report's figures by point
+#   indepx::deviations, maxdev, model_dev_check   the tests' comparisons
 #
 # Nothing here reads the grader's library or a lab's bias.spice or
 # extract.meas; the grade's own outputs it reads are the circuit (the
@@ -103,7 +106,13 @@ proc indepx::run_all {jobs n} {
         }
         after 200
         dict for {dir pid} $running {
-            if {![file exists $dir.done]} continue
+            if {![file exists $dir.done]} {
+                # a child that died without its verdict (killed): an error
+                if {![child_alive $pid] && ![file exists $dir.done]} {
+                    indep::spit $dir.done "the run's process $pid ended without a result"
+                }
+                continue
+            }
             set st [indep::slurp $dir.done]
             dict unset running $dir
             if {$st eq "ok"} {
@@ -114,6 +123,14 @@ proc indepx::run_all {jobs n} {
         }
     }
     return $res
+}
+
+# Whether process PID still runs (a zombie, gone but not yet reaped, does not).
+proc indepx::child_alive {pid} {
+    if {[catch {indep::slurp /proc/$pid/stat} st]} { return 0 }
+    # the state follows the command name in parentheses
+    set st [string range $st [string last ) $st] end]
+    expr {[lindex $st 1] ne "Z"}
 }
 
 # ---- Icarus -----------------------------------------------------------------
@@ -225,14 +242,12 @@ proc indepx::deviations {points indep grader tol} {
 # A model_ROW figure (|model / circuit - 1| in %) against ours.  M: our
 # model figure (Icarus, our testbench); C: our extracted circuit figure at
 # tt 27 C; DREP: the report's figure; CREP: the report's own extracted row
-# at tt 27 C (held to C by that row's test).  Two checks:
-#  - DREP against 100 |M/C - 1|, within TOL_ABS (points of %): the whole
-#    row from our own figures; TOL_ABS follows from the circuit row's
-#    tolerance, since our deviation is off by at most C's own error;
-#  - DREP against 100 |M/CREP - 1|, within TOL_ARITH: the deviation's
-#    arithmetic (our model figure, the grader's circuit figure), so a
-#    factor 2 or a fraction-for-percent slip shows even when the reference's
-#    deviation is a few hundredths of a percent, below TOL_ABS.
+# at tt 27 C (held to C by that row's test).  Two checks, each within its
+# tolerance in points of %:
+#  - DREP against 100 |M/C - 1|: the whole row from our own figures;
+#  - DREP against 100 |M/CREP - 1|: the deviation's arithmetic alone (our
+#    model figure, the grader's circuit figure), so a factor 2 or a
+#    fraction-for-percent slip shows whatever our circuit's own error.
 proc indepx::model_dev_check {drep m c crep tol_abs tol_arith} {
     set out {}
     if {![string is double -strict $drep]} { return [list "the report's figure is '$drep'"] }
