@@ -4,7 +4,9 @@
 # reference when it changes).  Each case is a full submission folder plus an
 # EXPECT file in the format tests/common.tcl check_case reads: "fails" is the
 # exact set of rows that fail in each view under --corners short,
-# "lose_at_least" names row/point pairs that must fail.
+# "lose_at_least" names row/point pairs that must fail.  Each case keeps
+# the reference's layout, so its changed schematic fails LVS and its
+# extracted view is lost (extracted_lost).
 #
 #   strong_pullup   the brief's case: the bitcell's pull-up pfets M5/M6 made
 #                   strong (W 0.42 -> 4 um, ~10x): the write drivers can no
@@ -49,6 +51,8 @@ mutate::expect $d {
     lab 5
     verdict graded
     fails {schematic {pattern}}
+    extracted_lost 1
+    checks_fail {lvs}
     lose_at_least {{schematic pattern {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
     message {cycle \d+: read of row (0|15) select [03] \(word w\d, written [0-9A-F]\) bit \d read \d, expected \d: SN\d - SNB\d = [-+][0-9.]+ V}
 }
@@ -64,10 +68,13 @@ set e {
     lab 5
     verdict graded
     fails {schematic {i_sleep}}
+    extracted_lost 1
     lose_at_least {{schematic i_sleep {tt_27C_1p2V ss_85C_1p2V ff_85C_1p2V}}}
     rule {sky130_fd_pr__pfet_01v8_lvt\) has its source, body on VDD: only the standard-Vt header}
 }
-if {[power_check_wired]} { append e "    checks_fail {power}\n" }
+# the layout is the reference's: a changed schematic fails LVS, and the
+# slice has no extracted view to grade
+append e [expr {[power_check_wired] ? "    checks_fail {lvs power}\n" : "    checks_fail {lvs}\n"}]
 mutate::expect $d $e
 
 puts "lab 5 cases written under [file join $out lab5]"
