@@ -264,40 +264,73 @@ single values at one input slew.
 ## Tests
 
 `make test` runs `tests/run.tcl`. The tests are tcltest files numbered by
-level; they run side by side, `MICE_TEST_JOBS` at a time (default a third of
-the cores), highest level first, each file's output printed whole when it
-ends, with the time of each file on the line before the total:
+level; they run side by side, `MICE_TEST_JOBS` at a time (default a third
+of the cores, two on a two-core machine), highest level first, each file's
+output printed whole when it ends, with each file's wall and CPU time
+(`/usr/bin/time`, where installed) on the line before the total:
 
 - `01_library.test` tests the library alone: templates, netlist grammar, log
-  tokens, the spec table's rules.
+  tokens, the budget of time points, the spec table's rules.
+- `02_tables.test` holds every lab's table to `labs/milestone-limits.tcl`
+  (the limits fixed at the first milestone, one revision per row at most)
+  and both to the brief's figures, corners and supply, read from
+  `shared/reference/course-brief.md`; the Liberty files' operating
+  conditions to their points; and shows each kind of careless edit caught.
+- `03_gates.test` puts every gate just inside and just past its limit, on
+  each side it has: every row of every lab at every point and view, the DRC
+  count, the LVS match, property and pin checks, the course rules, the
+  extraction guard, Monte Carlo yield and figures, the model, hand-over and
+  Liberty tolerances, the unmet list's tolerance. Synthetic inputs go
+  through the library's own procedures (tools' runs stubbed); the real
+  tools' output is `physical.test`'s.
+- `05_unmet.test` holds the unmet list to the tables and to what is built.
 - `10_lab1.test` grades the lab 1 reference on both views at the short
   corner set (the brief's short form, as CI runs it). `make test-full` grades
   it at all nine points instead and shows that the short set holds every
   row's worst point; those two tests count as skipped in `make test`.
 - `11_labs234.test` grades the lab 2–4 references at the short corner set,
   on both views (their bad cases are graded in the proof files).
-- `12_lab5.test` grades the lab 5 reference and its cases, and checks its
-  hand-over views (Verilog, LEF, datasheet) against each other.
+- `12_lab5.test` grades the lab 5 reference on both views and its cases,
+  and checks the hand-over views (Verilog, LEF, datasheet, Liberty) built
+  from its schematic view against each other.
 - `13_lab5_layout.test` runs the physical flow on the lab 5 slice's layout
-  and its generated layout faults (the grader does not grade lab 5's layout
-  yet).
-- `16_liberty.test` checks the lab 5 reference's Liberty files (written
-  by the grade and committed) and ten generated bad Liberty files
-  (`tests/cases/gen_lab5_liberty_cases.tcl`), each refused by its check.
+  and its generated layout faults (checked there, not graded whole: see the
+  file's header).
+- `14_lab6.test` grades the lab 6 reference.
+- `16_liberty.test` checks the Liberty files built from the reference's
+  schematic view, the committed extracted-view files against the grade, the
+  constraint edges through OpenSTA with known answers, and ten generated
+  bad Liberty files (`tests/cases/gen_lab5_liberty_cases.tcl`), each
+  refused by its check.
 - `20_hostile.test` covers 35 broken and hostile submissions, graded as a
   class:
   - each gets a verdict that names the file and the cause;
   - no payload runs;
   - no submission or repository file changes;
   - a second grading gives the same marks.
-- `4N_proof_labN.test` (`make proof` runs them all) is the brief's proof,
-  one file per lab (`tests/proof.tcl`), so the labs are graded side by side.
-  Every generated bad case of the lab is graded against its `EXPECT`, the
-  reference must score full marks, and a summary table follows: case, what
-  it must lose, marks lost, verdict. `40_proof.test` checks that every lab
-  the generators write cases for has its proof file.
 - `30_verilog.test` covers the behavioural models in Icarus against the
   circuits, and the bad models.
+- `4N_proof_labN.test` (`make proof` runs them all) is the brief's proof,
+  one file per lab (`tests/proof.tcl`). Every generated bad case of the lab
+  is held to its `EXPECT`, the reference must score full marks but for
+  what the unmet list names (which it must miss exactly), and a summary
+  table follows: case, what it must lose, marks lost, verdict. A planted
+  layout fault (a case whose only change is its layout) goes through the
+  grader's physical step (DRC, LVS, rules, extraction) rather than a whole
+  grade: its extracted re-simulation would prove nothing of the fault.
+  `40_proof.test` checks that every lab the generators write cases for has
+  its proof file.
+- `47_shared_cases.test` grades the cases handed over from outside
+  (`tests/fixtures/cases/c-*`, copied from `../shared/cases`; `.ci/run`
+  fails when that folder holds one not committed unchanged): a decoder
+  raising two wordlines, a mux reading the wrong column, a layout with a
+  floating fill shape.
+- `5N_independent_labN.test` compares every figure the grader reports with
+  an independent simulation (`tests/independent/`): the lab's bench,
+  stimulus, corner and temperature rendered in its own decks, its own
+  reading of the netlists, its own measurement from ngspice's waveforms in
+  Tcl, its own Icarus testbench for the models; what each file covers and
+  does not is in its header.
 - `physical.test` covers the physical flow on the lab 1 layout and its
   generated layout faults.
 
@@ -310,25 +343,21 @@ so a reference graded again or a schematic-only case's unchanged layout
 reuses them (`lib/mice/physical.tcl`, `cache_run`). Grading itself never
 caches.
 
-Planted layout faults (the brief's CI fault planting): for labs 1 to 4, a key
-device narrowed in the layout only (LVS property errors), a drain contact
-removed (LVS), two nets bridged in metal (LVS) and a metal spacing cut (DRC),
-each caught by its own check in the proof files (`tests/cases/gen_layout_faults.tcl`,
-`gen_lab234_layout_faults.tcl`); lab 5, whose layout is not graded yet, has a
-ring removal, a spacing cut in the array and lab 3's three LVS faults in its
-write drivers, each caught by its own check in `13_lab5_layout`.
+Planted layout faults (the brief's CI fault planting): for labs 1 to 4 and
+6, a key device narrowed in the layout only (LVS property errors), a drain
+contact removed (LVS), two nets bridged in metal (LVS) and a metal spacing
+cut (DRC), each caught by its own check in the proof files
+(`tests/cases/gen_layout_faults.tcl`, `gen_lab234_layout_faults.tcl`,
+`gen_lab6_cases.tcl`); lab 5 has a ring removal, a spacing cut in the
+array and lab 3's three LVS faults in its write drivers, each caught by
+its own check in `13_lab5_layout`.
 
 Bad submissions are generated by script from the references, with named
 mutations (`tests/cases/mutate.tcl`, `tests/cases/gen_*.tcl`; `make cases`
 writes them to `tests/cases/generated/`). Files taken from elsewhere go in
 `tests/fixtures/`.
 
-**CI time, measured** (`.ci/run` on a fresh clone, 2026-12-16, the course's
-8-core machine, nothing else running): **1431 s (24 min)** wall, of which
-`40_proof` 748 s, `11_labs234` 205 s, `13_lab5_layout` 184 s, `12_lab5`
-119 s, `10_lab1` 97 s; 90.4 CPU-minutes in all, nearly all ngspice and Magic,
-so a 2-core machine needs about 45 minutes, inside the brief's 60. `.ci/run`
-prints each stage's time.
+**CI time**: see the end of this section (measured on two cores).
 
 `make bench` measures speed: the wall time of a nine-point grade against its
 slowest single ngspice run. No test asserts a time.
