@@ -135,8 +135,9 @@ test budget-1 {a transient that needs more time points than its budget stops wit
 } -result {budget 0 budget 0 budget 0 ok 1 ok 1}
 
 test budget-2 {the default budget is ten times the points of the maximum step, plus a thousand; a lab may set its own} -body {
-    list [mice::sim::budget {} 10p 2.4575e-08] [mice::sim::budget {def {budget 777}} 10p 1e-9]
-} -result {25580 777}
+    list [mice::sim::budget {} 10p 2.4575e-08] [mice::sim::budget {def {budget 777}} 10p 1e-9] [mice::sim::budget {} 2p 4n] \
+        [regexp {mice_tend < 3.999999996e-09} [mice::sim::control tok 2p 4n {} {} {} 100]]
+} -result {25580 777 21000 1}
 
 # ---- the spec table -------------------------------------------------------
 

@@ -24,7 +24,7 @@ namespace eval mice::sim {
 proc mice::sim::budget {lab tstep tstop} {
     set b [mice::lab::get $lab budget ""]
     if {$b ne ""} { return $b }
-    expr {10 * int(ceil(double($tstop) / [mice::util::spice_number $tstep])) + 1000}
+    expr {10 * int(ceil([mice::util::spice_number $tstop] / [mice::util::spice_number $tstep])) + 1000}
 }
 
 # The .control block: online constraints at their pilot times, then the full
@@ -68,7 +68,7 @@ proc mice::sim::control {token tstep tstop online meas saves {budget ""}} {
     append c "let mice_points = length(time)\necho MICE_$token points \$&mice_points\n"
     if {$budget ne ""} {
         append c "let mice_tend = time\[length(time)-1\]\n"
-        append c [budget_check $token "mice_tend < [format %.10g [expr {$tstop * (1.0 - 1e-9)}]]"]
+        append c [budget_check $token "mice_tend < [format %.10g [expr {[mice::util::spice_number $tstop] * (1.0 - 1e-9)}]]"]
     }
     append c "echo MICE_$token ran\n"
     foreach m $meas {
