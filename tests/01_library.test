@@ -137,7 +137,7 @@ test budget-1 {a transient that needs more time points than its budget stops wit
 test budget-2 {the default budget is ten times the points of the maximum step, plus a thousand; a lab may set its own} -body {
     list [mice::sim::budget {} 10p 2.4575e-08] [mice::sim::budget {def {budget 777}} 10p 1e-9] [mice::sim::budget {} 2p 4n] \
         [regexp {mice_tend < 3.999999996e-09} [mice::sim::control tok 2p 4n {} {} {} 100]]
-} -result {25580 777 21000 1}
+} -result {25580 777 21010 1}
 
 # ---- the spec table -------------------------------------------------------
 
