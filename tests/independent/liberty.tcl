@@ -11,11 +11,12 @@
 #                                   slew, group g on the g-th load; pin
 #                                   capacitance of AB0 and D0; awake leakage
 #   lib5::read_measure W LIB        -> dict of figures (s, F, W)
-#   lib5::write_deck LIB DUT MARGIN trials of each write constraint at the
-#                                   file's figure +- MARGIN, D's edge per entry
-#   lib5::write_measure W LIB MARGIN -> {trial {pass/fail expected, wrote?}}
+#   lib5::write_deck LIB DUT ROUNDS trials of each write constraint at the
+#                                   file's figure + each round's offset, D's
+#                                   edge per entry
+#   lib5::write_measure W LIB ROUNDS -> each trial: wrote or not, D's edge
 #
-# Run as a script: tclsh liberty.tcl read|write DIR DUTFILE LIBFILE ?MARGIN?
+# Run as a script: tclsh liberty.tcl read|write DIR DUTFILE LIBFILE ?ROUNDS?
 # writes DIR/result.dict.
 
 source [file join [file dirname [file normalize [info script]]] lab5.tcl]
@@ -188,7 +189,10 @@ proc lib5::addr {row on} {
 }
 proc lib5::sel {col} {
     set d {}
-    for {set c 0} {$c < 4} {incr c} { dict set d SEL$c [expr {$c == $col}] SELB$c [expr {$c != $col}] }
+    for {set c 0} {$c < 4} {incr c} {
+        dict set d SEL$c [expr {$c == $col}]
+        dict set d SELB$c [expr {$c != $col}]
+    }
     return $d
 }
 proc lib5::data {v} {
@@ -237,15 +241,23 @@ proc lib5::deck {dut corner temp loads tl tstop vecs} {
 # ---- the read deck: access, transitions, precharge, capacitance, leakage ----
 
 # Times of the read deck (s), built from the file's first slew.
+proc lib5::access_template {lib} {
+    set t [timing $lib SN0 "A0 A1 A2 A3 AB0 AB1 AB2 AB3" combinational]
+    indices $lib [lindex [group $t cell_fall] 2 0]
+}
+
 proc lib5::read_plan {lib} {
-    set slew [expr {[lindex [dict get [indices $lib access_3x4] index_1] 0] * [dict get [units $lib] time]}]
-    set loads [lmap c [dict get [indices $lib access_3x4] index_2] {expr {$c * [dict get [units $lib] cap]}}]
+    set ix [access_template $lib]
+    set slew [expr {[lindex [dict get $ix index_1] 0] * [dict get [units $lib] time]}]
+    set loads [lmap c [dict get $ix index_2] {expr {$c * [dict get [units $lib] cap]}}]
     # two writes (row 0: select 0 data 5, select 3 data A), 1.5 ns of
     # precharge, then each word read with its wordline held 3.5 ns, the
-    # precharge 0.5 ns after the rails fall, 1.5 ns of it; then idle 4 ns
+    # precharge 0.5 ns after the rails fall, 1.5 ns of it; then idle until
+    # the supply current has settled (awake: the last 2 ns of 7)
     dict create slew $slew ramp [expr {$slew / 0.6}] loads $loads \
         wake 0.2e-9 w1 2.0e-9 w2 4.0e-9 \
-        reads {{7.0e-9 0 5} {12.5e-9 3 10}} hold 3.5e-9 pch_after 0.5e-9 idle_end 20.5e-9
+        reads {{7.0e-9 0 5} {12.5e-9 3 10}} hold 3.5e-9 pch_after 0.5e-9 idle 7e-9 \
+        idle_end [expr {12.5e-9 + 4e-9 + 7e-9}]
 }
 
 proc lib5::read_deck {lib dut} {
@@ -333,10 +345,11 @@ proc lib5::read_measure {w lib} {
         # a source's current is negative while it delivers charge
         dict set out cap $pin $dir [expr {($dir eq "rise" ? -$q : $q) / $vdd}]
     }
-    # awake and idle: 1 ns from 3 ns after the last edge
+    # awake and idle (address and WE low, PCHB low): the supply's mean
+    # over the run's last 2 ns, and over the 2 ns before (settled: equal)
     set tend [dict get $p idle_end]
-    dict set out awake_power [expr {-[charge $w i(vsupply) [expr {$tend - 1e-9}] $tend] / 1e-9 * $vdd}]
-    dict set out awake_power_before [expr {-[charge $w i(vsupply) [expr {$tend - 2e-9}] [expr {$tend - 1e-9}]] / 1e-9 * $vdd}]
+    dict set out awake_power [expr {-[charge $w i(vsupply) [expr {$tend - 2e-9}] $tend] / 2e-9 * $vdd}]
+    dict set out awake_power_before [expr {-[charge $w i(vsupply) [expr {$tend - 4e-9}] [expr {$tend - 2e-9}]] / 2e-9 * $vdd}]
     return $out
 }
 
@@ -371,22 +384,24 @@ proc lib5::bit_trials {} {
     }
 }
 
-# Rounds: D trials at +MARGIN (should write) and -MARGIN (should not), then
-# WE's at +MARGIN and -MARGIN.  Each round: a reset write of the other
+# Rounds {{KIND OFFSET} ...}: KIND d (the four D trials, one a bit) or we;
+# each trial at the file's figure + OFFSET (positive: more margin than the
+# figure, so it should write).  Each round: a reset write of the other
 # value in the lab's cycle, the trial, a read-back.
-proc lib5::write_plan {lib margin} {
+proc lib5::write_plan {lib rounds} {
     set c [constraints $lib]
-    set rounds {}
+    set out {}
     set t 2.0e-9
-    foreach {kind sign} {d 1 d -1 we 1 we -1} {
-        lappend rounds [dict create kind $kind sign $sign t $t]
+    foreach r $rounds {
+        lassign $r kind off
+        lappend out [dict create kind $kind offset $off t $t]
         set t [expr {$t + 6e-9}]
     }
-    dict create c $c rounds $rounds margin $margin tstop $t row 0 col 0
+    dict create c $c rounds $out tstop $t row 0 col 0
 }
 
-proc lib5::write_deck {lib dut margin} {
-    set p [write_plan $lib $margin]
+proc lib5::write_deck {lib dut rounds} {
+    set p [write_plan $lib $rounds]
     set c [dict get $p c]
     set row [dict get $p row]; set col [dict get $p col]
     lassign [point_of $lib] corner temp
@@ -397,7 +412,7 @@ proc lib5::write_deck {lib dut margin} {
     set reset [expr {$target ^ 0xF}]
     foreach r [dict get $p rounds] {
         set t [dict get $r t]
-        set m [expr {[dict get $r sign] * $margin}]
+        set m [dict get $r offset]
         write_cycle tl $t $row $col $reset
         set tw [expr {$t + 2e-9}]
         if {[dict get $r kind] eq "d"} {
@@ -410,8 +425,10 @@ proc lib5::write_deck {lib dut margin} {
                     # D reaches the written value FIG + m before WE's 50 %
                     tl_move tl D$b [expr {$tw - ($fig + $m)}] $want
                 } else {
-                    # D at the written value with WE, leaving it FIG + m after
-                    tl_move tl D$b $tw $want
+                    # D at the written value 0.3 ns before WE (its setup met
+                    # by far: the reset's WE has fallen), leaving it FIG + m
+                    # after WE
+                    tl_move tl D$b [expr {$tw - 0.3e-9}] $want
                     tl_move tl D$b [expr {$tw + $fig + $m}] [expr {!$want}]
                 }
             }
@@ -431,7 +448,7 @@ proc lib5::write_deck {lib dut margin} {
         tl_drive tl [expr {$tr + 1.5e-9}] {PCHB 0}
     }
     set lu [dict get [units $lib] cap]
-    set cmax [expr {[lindex [dict get [indices $lib access_3x4] index_2] end] * $lu}]
+    set cmax [expr {[lindex [dict get [access_template $lib] index_2] end] * $lu}]
     set loads {}
     foreach g {0 1 2 3} { dict set loads SN$g $cmax; dict set loads SNB$g $cmax }
     set vecs {}
@@ -440,12 +457,14 @@ proc lib5::write_deck {lib dut margin} {
     deck $dut $corner $temp $loads $tl [dict get $p tstop] $vecs
 }
 
-# Each trial's outcome: {round bit check edge expect wrote diff d_edge}.
-# d_edge is the direction the trial's D actually moved around WE (read off
-# the waves, not the plan), so a constraint tried on the wrong edge shows.
-proc lib5::write_measure {w lib margin} {
+# Each trial's outcome: a dict of kind offset bit check edge want, wrote
+# (the read-back had >= 100 mV of the written sign), diff, and d_edge /
+# d_offset: the direction and time (from WE's 50 %) of the trial cycle's
+# last D edge, read off the waves, not the plan, so a trial that tried a
+# constraint on the wrong edge shows.
+proc lib5::write_measure {w lib rounds} {
     variable vdd
-    set p [write_plan $lib $margin]
+    set p [write_plan $lib $rounds]
     set target 0
     foreach b {0 1 2 3} { if {[dict get [bit_trials] $b write]} { set target [expr {$target | (1 << $b)}] } }
     set out {}
@@ -468,7 +487,7 @@ proc lib5::write_measure {w lib margin} {
                 set doff [expr {$x - $twe}]
                 set tt [expr {$x + 1e-12}]
             }
-            lappend out [dict create kind [dict get $r kind] sign [dict get $r sign] bit $b check [dict get $tr check] \
+            lappend out [dict create kind [dict get $r kind] offset [dict get $r offset] bit $b check [dict get $tr check] \
                 edge [dict get $tr edge] want $want wrote $wrote diff $diff d_edge $de d_offset $doff]
         }
     }
@@ -476,7 +495,7 @@ proc lib5::write_measure {w lib margin} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv what dir dutfile libfile margin
+    lassign $argv what dir dutfile libfile rounds
     set lib [lib5::read $libfile]
     set dut [indep::slurp $dutfile]
     set t0 [clock milliseconds]
@@ -484,8 +503,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set w [indep::run $dir [lib5::read_deck $lib $dut]]
         set r [lib5::read_measure $w $lib]
     } else {
-        set w [indep::run $dir [lib5::write_deck $lib $dut $margin]]
-        set r [dict create trials [lib5::write_measure $w $lib $margin]]
+        set w [indep::run $dir [lib5::write_deck $lib $dut $rounds]]
+        set r [dict create trials [lib5::write_measure $w $lib $rounds] c [lib5::constraints $lib]]
     }
     dict set r wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     indep::spit [file join $dir result.dict] $r
