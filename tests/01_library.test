@@ -139,6 +139,40 @@ test budget-2 {the default budget is ten times the points of the maximum step, p
         [regexp {mice_tend < 3.999999996e-09} [mice::sim::control tok 2p 4n {} {} {} 100]]
 } -result {25580 777 21010 1}
 
+# ---- the course's cut of the kit's model library (tech.tcl) -----------------
+
+# A header (pfet_01v8) feeding an lvt inverter: every course device, its
+# delay and its supply current, at each process corner and in a mismatch
+# sample; with the kit's own library and with the cut, digit for digit.
+proc models_deck {lib corner token} {
+    set d "* models cut\n.lib \"$lib\" $corner\n.temp 85\n"
+    append d "VDD vdd 0 1.2\nVS sl 0 0\nXH vv sl vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1\n"
+    append d "VIN a 0 PULSE(0 1.2 100p 20p 20p 500p 1n)\n"
+    append d "XP y a vv vv sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    append d "XN y a 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58\nC1 y 0 2f\n"
+    append d ".control\nset noaskquit\nset numdgt=9\n"
+    if {[string match *_mm $corner]} { append d "setseed 7\nmc_source\n" }
+    append d "tran 1p 1.2n\nmeas tran tf WHEN v(y)=0.6 FALL=1\nmeas tran tr WHEN v(y)=0.6 RISE=1\nmeas tran iq AVG i(VDD) FROM=0.9n TO=1.0n\n"
+    append d "echo MICE_$token meas tf \$&tf\necho MICE_$token meas tr \$&tr\necho MICE_$token meas iq \$&iq\necho MICE_$token done\nquit\n.endc\n.end\n"
+}
+test models-cut {the course's cut of the model library gives every figure of the kit's own, digit for digit, at tt, ss, ff and in a tt_mm sample} -body {
+    set runs {}
+    foreach corner {tt ss ff tt_mm} {
+        foreach {tag lib} [list kit $mice::tech::kit_spice_lib cut $mice::tech::spice_lib] {
+            set dir [scratch models $corner $tag]
+            mice::sim::prepare $dir [models_deck $lib $corner tok$tag]
+            dict set runs $corner/$tag [dict create dir $dir token tok$tag timeout 600]
+        }
+    }
+    set r [mice::sim::run_all $runs [nproc]]
+    set out [list [expr {$mice::tech::spice_lib ne $mice::tech::kit_spice_lib}]]
+    foreach corner {tt ss ff tt_mm} {
+        set a [dict get $r $corner/kit measures]; set b [dict get $r $corner/cut measures]
+        lappend out [expr {[dict size $a] == 3 && "missing" ni [dict values $a] && $a eq $b ? "same" : "$corner: kit {$a} cut {$b}"}]
+    }
+    set out
+} -result {1 same same same same}
+
 # ---- the spec table -------------------------------------------------------
 
 test table-1 {a limit that differs from the brief needs a written reason} -body {

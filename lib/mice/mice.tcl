@@ -12,4 +12,6 @@ foreach part {tech util measure lab stim submission sim bench report grade physi
     if {[file exists $f]} { source $f }
 }
 unset part f
+# the kit's model library, cut to the course's devices (tech.tcl)
+mice::tech::use_course_models [file join $mice::root runs kit-models]
 expr {srand([clock clicks])}
