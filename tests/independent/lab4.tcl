@@ -10,7 +10,7 @@
 #   lab4::measure W                      {v_sense mV t_mux ps reads {...}}
 #   lab4::model_tb / lab4::model_measure the behavioural model in Icarus
 
-if {[info commands ::indepx::run_all] eq ""} {
+if {[info commands ::ix46::run_all] eq ""} {
     source [file join [file dirname [file normalize [info script]]] mc.tcl]
 }
 
@@ -27,7 +27,9 @@ namespace eval lab4 {
     # column r's value alone, so the read of column c gives Q = 0 1 0 1.
     variable qrow {{0 1 1 1} {0 1 0 0} {1 1 0 1} {0 0 0 1}}
     variable vdd 1.2
-    variable tstep 2e-12
+    # the lab's time step (constraints.tcl: tstep 10p), also the largest:
+    # the rows are within 0.04 % (v_sense) and 0.19 % (t_mux) of a 2 ps run
+    variable tstep 10e-12
 }
 
 # The read steps: k -> dict of times (s) and the column read.
@@ -112,19 +114,22 @@ proc lab4::deck {dut corner temp {seeds {}} {vecs {}}} {
         }
     }
     append d "Vpch pchb 0 PWL($pch)\n"
-    # the DUT and its select ports, each through the register stage
-    append d $dut
-    set ports [indepx::ports $dut $cell]
-    append d "Xdut [join $ports] $cell\n"
+    # the select ports, each through the register stage, then the DUT.
+    # The kit draws each device's mismatch as ngspice expands the deck, in
+    # order: the same samples need the devices in the documented bench's
+    # order (bias.spice's elements, the stimulus, the cell).
     foreach p {SEL0 SELB0 SEL1 SELB1 SEL2 SELB2 SEL3 SELB3} {
-        append d "Xdrv_$p in_$p $p VDD VSS regstage\n"
         append d "Vin_$p in_$p 0 PWL([select_pwl $p])\n"
+        append d "Xdrv_$p in_$p $p VDD VSS regstage\n"
     }
+    append d $dut
+    set ports [ix46::ports $dut $cell]
+    append d "Xdut [join $ports] $cell\n"
     if {![llength $vecs]} { set vecs {v(SN) v(SNB) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL2) v(BLB2) v(BL3) v(BLB3)} }
     set tran "tran [format %g $tstep] [format %g [tstop]] 0 [format %g $tstep]"
     append d ".control\n"
     if {[llength $seeds]} {
-        append d [indepx::mc_control $seeds $tran $vecs]
+        append d [ix46::mc_control $seeds $tran $vecs]
     } else {
         append d "$tran\n[indep::wrdata_lines $vecs]"
     }
@@ -155,12 +160,13 @@ proc lab4::select_pwl {p} {
 # sign, both timed from the wordline's 50 % (t_mux).  v_sense is the
 # smallest, t_mux the largest of the four reads.
 proc lab4::measure {w} {
+    set w [ix46::lc $w]
     set reads {}
     dict for {k s} [steps] {
         dict with s {
             set sg [expr {$q ? 1.0 : -1.0}]
-            set w [indepx::diff $w sd$k v(sn) v(snb) $sg]
-            set w [indepx::diff $w bd$k v(bl$col) v(blb$col) $sg]
+            set w [ix46::diff $w sd$k v(sn) v(snb) $sg]
+            set w [ix46::diff $w bd$k v(bl$col) v(blb$col) $sg]
             set vs [indep::at $w sd$k $tm]
             set tbl [indep::cross $w bd$k 0.1 rise $twl]
             set tsn [indep::cross $w sd$k 0.1 rise $twl]
@@ -178,9 +184,133 @@ proc lab4::measure {w} {
     dict create v_sense [tcl::mathfunc::min {*}$vsl] t_mux $tmux reads $reads
 }
 
-# wrdata writes lower-case vector names; accept either.
-proc lab4::lc {w} {
-    set o {}
-    dict for {k v} $w { dict set o [string tolower $k] $v }
-    return $o
+# ---- the behavioural model (reference/colmux4.v) in Icarus ----------------
+# Its own testbench: the ports' selects at each step's 50 % point; the
+# bitlines and sense nodes hold their charge (a weak keeper of the last
+# driven level: Icarus has no trireg), pulled up by the
+# precharge while it is on, the side holding 0 pulled down by the cells of
+# the open row (the same Q table as the circuit's bench), the wordline's
+# event at its 50 % point; every change of the eight bitlines and the sense
+# nodes printed with its time.
+proc lab4::model_tb {} {
+    variable qrow; variable edge; variable ramp
+    set ps {x {expr {round($x * 1e12 * 1000) / 1000.0}}}
+    set v "`timescale 1ps/1fs\nmodule tb;\n"
+    append v "  reg \[3:0\] sel = 4'b0000, selb = 4'b1111, wl = 4'b0000;\n  reg pchb = 1'b0;\n"
+    append v "  wire BL0, BL1, BL2, BL3, BLB0, BLB1, BLB2, BLB3, SN, SNB;\n  wire vdd = 1'b1, vss = 1'b0;\n"
+    append v "  colmux4 dut(.SEL0(sel\[0\]), .SEL1(sel\[1\]), .SEL2(sel\[2\]), .SEL3(sel\[3\]),\n"
+    append v "    .SELB0(selb\[0\]), .SELB1(selb\[1\]), .SELB2(selb\[2\]), .SELB3(selb\[3\]),\n"
+    append v "    .BL0(BL0), .BL1(BL1), .BL2(BL2), .BL3(BL3), .BLB0(BLB0), .BLB1(BLB1), .BLB2(BLB2), .BLB3(BLB3),\n"
+    append v "    .SN(SN), .SNB(SNB), .VDD(vdd), .VSS(vss));\n"
+    foreach n {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SN SNB} {
+        append v "  bufif0 (pull0, pull1) pc_$n ($n, 1'b1, pchb);\n"
+        append v "  reg k_$n = 1'b1;\n  assign (weak0, weak1) $n = k_$n;\n"
+        append v "  always @($n) if ($n === 1'b0 || $n === 1'b1) k_$n = $n;\n"
+        # the level each net starts from (a net that never changes prints nothing)
+        append v "  initial #0.001 \$display(\"EV %.3f $n %b\", \$realtime, $n);\n"
+        append v "  always @($n) \$display(\"EV %.3f $n %b\", \$realtime, $n);\n"
+    }
+    for {set c 0} {$c < 4} {incr c} {
+        set lo0 {}; set lo1 {}
+        for {set r 0} {$r < 4} {incr r} {
+            if {[lindex $qrow $r $c]} { lappend lo1 "wl\[$r\]" } else { lappend lo0 "wl\[$r\]" }
+        }
+        # Q = 0 pulls BL low, Q = 1 pulls BLB low
+        if {[llength $lo0]} { append v "  bufif1 (pull0, pull1) cl_BL$c (BL$c, 1'b0, [join $lo0 { | }]);\n" }
+        if {[llength $lo1]} { append v "  bufif1 (pull0, pull1) cl_BLB$c (BLB$c, 1'b0, [join $lo1 { | }]);\n" }
+    }
+    append v "  initial begin\n"
+    set ev {}
+    dict for {k s} [steps] {
+        dict with s {
+            lappend ev [list [expr {$ts + $edge / 2}] "sel = 4'b[string map {0 0} [format %04b [expr {1 << $col}]]]; selb = ~sel;"]
+            lappend ev [list [expr {$tpoff + $edge / 2}] "pchb = 1'b1;"]
+            lappend ev [list $twl "wl\[$col\] = 1'b1;"]
+            lappend ev [list [expr {$twlf + $ramp / 2}] "wl\[$col\] = 1'b0;"]
+            lappend ev [list [expr {$tpon + $edge / 2}] "pchb = 1'b0;"]
+        }
+    }
+    set now 0.0
+    foreach e [lsort -real -index 0 $ev] {
+        lassign $e t what
+        set t [apply $ps $t]
+        append v "    #[format %.3f [expr {$t - $now}]] $what\n"
+        set now $t
+    }
+    append v "    #[format %.3f [expr {[apply $ps [tstop]] - $now}]] \$finish;\n  end\nendmodule\n"
+    return $v
+}
+
+# Run the model of cell folder DIR in Icarus in folder OUT; returns its
+# events: net -> {{t_s value} ...}.
+proc lab4::model_run {dir out} {
+    variable cell
+    file delete -force $out
+    file mkdir $out
+    indep::spit [file join $out tb.v] [model_tb]
+    set log [ix46::icarus $out tb [list [file join $out tb.v] [file join $dir $cell.v]]]
+    set ev {}
+    foreach line [split $log \n] {
+        if {[regexp {^EV (\S+) (\S+) (\S+)} $line -> t n x]} { dict lappend ev $n [list [expr {$t * 1e-12}] $x] }
+    }
+    return $ev
+}
+
+# The first time after T0 at which pair A/B reads (1, 0) (S > 0) or (0, 1).
+proc lab4::ev_split {ev a b s t0} {
+    set want [expr {$s > 0 ? {1 0} : {0 1}}]
+    set ts [lsort -real -unique [concat [lmap e [expr {[dict exists $ev $a] ? [dict get $ev $a] : {}}] {lindex $e 0}] \
+        [lmap e [expr {[dict exists $ev $b] ? [dict get $ev $b] : {}}] {lindex $e 0}]]]
+    foreach t $ts {
+        if {$t < $t0 - 1e-15} continue
+        if {[list [ix46::ev_at $ev $a $t] [ix46::ev_at $ev $b $t]] eq $want} { return $t }
+    }
+    return ""
+}
+
+# The model's rows from its events: the lag of each read (the sense nodes'
+# split after the selected pair's, both after the wordline's 50 %), and
+# each read's signs at TM and whether each split lies in its read window.
+proc lab4::model_measure {ev} {
+    set reads {}
+    dict for {k s} [steps] {
+        dict with s {
+            set sg [expr {$q ? 1 : -1}]
+            set tbl [ev_split $ev BL$col BLB$col $sg $twl]
+            set tsn [ev_split $ev SN SNB $sg $twl]
+            dict set reads $k [dict create tbl $tbl tsn $tsn \
+                lag [expr {$tbl eq "" || $tsn eq "" ? "" : 1e12 * ($tsn - $tbl)}] \
+                sn [ix46::ev_at $ev SN $tm] snb [ix46::ev_at $ev SNB $tm] bl [ix46::ev_at $ev BL$col $tm] blb [ix46::ev_at $ev BLB$col $tm]]
+        }
+    }
+    set lags [lmap {k r} $reads {dict get $r lag}]
+    dict create t_mux [expr {"" in $lags ? "" : [tcl::mathfunc::max {*}$lags]}] reads $reads
+}
+
+# Outputs that differ between the model (MM, model_measure) and the
+# circuit (CM, measure of the same cell's extracted view at tt 27 C):
+# per read, the signs of SN - SNB and of the selected pair at TM, and each
+# split inside the read window (wordline 50 % to TM) in both.
+proc lab4::model_function {mm cm w} {
+    set bad {}
+    set w [ix46::lc $w]
+    dict for {k s} [steps] {
+        dict with s {
+            set r [dict get $mm reads $k]
+            set c [dict get $cm reads $k]
+            foreach {name a b ma mb} [list sn v(sn) v(snb) [dict get $r sn] [dict get $r snb] \
+                                          bl v(bl$col) v(blb$col) [dict get $r bl] [dict get $r blb]] {
+                set cs [expr {[indep::at $w $a $tm] - [indep::at $w $b $tm] > 0 ? "hl" : "lh"}]
+                set cs [string map {h 1 l 0} $cs]
+                if {"$ma$mb" ne $cs} { lappend bad "read $k $name: model $ma$mb circuit $cs" }
+            }
+            foreach e {tbl tsn} {
+                # (1 fs of slack: the model's events are printed to 1 fs)
+                set inm [expr {[dict get $r $e] ne "" && [dict get $r $e] >= $twl - 1e-15 && [dict get $r $e] <= $tm}]
+                set inc [expr {[dict get $c $e] ne "" && [dict get $c $e] >= $twl - 1e-15 && [dict get $c $e] <= $tm}]
+                if {$inm != $inc} { lappend bad "read $k $e: model [expr {$inm ? {in} : {out of}}] the window, circuit [expr {$inc ? {in} : {out of}}]" }
+            }
+        }
+    }
+    return $bad
 }

@@ -4,24 +4,30 @@
 # the Monte Carlo control block (setseed K; mc_source, every sample in one
 # ngspice), the schematic DUT's text, derived waveforms, statistics, the
 # grader's logged per-seed numbers, and the Icarus run of a behavioural
-# model.  Nothing here reads lib/mice or a lab's bench files.
+# model.  Nothing here reads lib/mice or a lab's bench files.  Namespace
+# ix46 (labs 4 and 6): model.tcl, of labs 1-3, has its own indepx.
 
 if {[info commands ::indep::run] eq ""} {
     source [file join [file dirname [file normalize [info script]]] indep.tcl]
 }
 
-namespace eval indepx {
+namespace eval ix46 {
     variable here [file dirname [file normalize [info script]]]
 }
 
 # The schematic DUT: xschem's netlist of CELL in DIR, device lines in the
 # course's form.  xschem writes the top cell's .subckt/.ends lines as
-# comments ("**.subckt"), so they are turned back into lines first.
-proc indepx::dut_schematic {dir cell out} {
+# comments ("**.subckt"), so they are turned back into lines first; and its
+# quoted expressions (ad='int((nf+1)/2) * W/nf * 0.29', ...) hold spaces
+# that indep::course_line would take for positional words (it then leaves
+# the line as it is), so they are dropped: course_line gives the diffusion
+# from W and nf itself.
+proc ix46::dut_schematic {dir cell out} {
     set net [indep::xschem_netlist $dir $cell $out]
     set text [indep::slurp $net]
     regsub -all -line {^\*\*(\.subckt\s)} $text {\1} text
     regsub -all -line {^\*\*(\.ends)} $text {\1} text
+    regsub -all {\s[A-Za-z_]+='[^'\n]*'} $text "" text
     set f [file join $out $cell.top.spice]
     indep::spit $f $text
     set sc [indep::subckt_text $f 1]
@@ -30,14 +36,14 @@ proc indepx::dut_schematic {dir cell out} {
 }
 
 # The extracted DUT: Magic's netlist as written for the grade.
-proc indepx::dut_extracted {file cell} {
+proc ix46::dut_extracted {file cell} {
     set sc [indep::subckt_text $file 0]
     if {![regexp -nocase "\\.subckt $cell\\s" $sc]} { error "no .subckt $cell in $file" }
     return $sc
 }
 
 # The ports of CELL in subckt text SC.
-proc indepx::ports {sc cell} {
+proc ix46::ports {sc cell} {
     foreach line [split $sc \n] {
         set w [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $w 0]] eq ".subckt" && [string equal -nocase [lindex $w 1] $cell]} {
@@ -49,8 +55,11 @@ proc indepx::ports {sc cell} {
 
 # Run JOBS ({dir deck} ...) at most MAX at a time, each through indep::run
 # in its own tclsh (one ngspice each, its own folder).  Returns one error
-# text per job ("" when it ran).
-proc indepx::run_all {jobs max} {
+# text per job ("" when it ran).  Each job's CPU seconds (/usr/bin/time,
+# where installed) add up in ix46::cpu.
+namespace eval ix46 { variable cpu 0.0 }
+proc ix46::cpu_seconds {} { variable cpu; format %.1f $cpu }
+proc ix46::run_all {jobs max} {
     variable here
     variable done
     set script [file join $here indep.tcl]
@@ -66,17 +75,18 @@ proc indepx::run_all {jobs max} {
     array unset done
     set result [lrepeat [llength $jobs] ""]
     set running 0
+    set timer [expr {[file executable /usr/bin/time] ? [list /usr/bin/time -f "IX46_CPU %U %S"] : {}}]
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $max} {
             set queue [lassign $queue item]
             lassign $item k dir
             set code "source [list $script]; indep::run [list $dir] \[indep::slurp [list $dir.deck]\]"
-            set ch [open |[list [info nameofexecutable] << $code 2>@1] r]
+            set ch [open |[list {*}$timer [info nameofexecutable] << $code 2>@1] r]
             fconfigure $ch -blocking 0
-            fileevent $ch readable [list indepx::_readable $ch $k]
+            fileevent $ch readable [list ix46::_readable $ch $k]
             incr running
         }
-        vwait indepx::done(any)
+        vwait ix46::done(any)
         foreach k [array names done] {
             if {$k eq "any"} continue
             lset result $k $done($k)
@@ -86,16 +96,22 @@ proc indepx::run_all {jobs max} {
     }
     return $result
 }
-proc indepx::_readable {ch k} {
+proc ix46::_readable {ch k} {
     variable done
     variable buf
+    variable cpu
     append buf($k) [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
-    set msg ""
-    if {[catch {close $ch} e]} { set msg [string trim "$buf($k)\n$e"] }
+    set failed [catch {close $ch} e]
+    set text {}
+    foreach line [split $buf($k) \n] {
+        if {[regexp {^IX46_CPU (\S+) (\S+)} $line -> u s]} { set cpu [expr {$cpu + $u + $s}]; continue }
+        if {[string match "Command exited with non-zero status*" $line]} continue
+        lappend text $line
+    }
     unset buf($k)
-    set done($k) $msg
+    set done($k) [expr {$failed ? [string trim "[join $text \n]\n$e"] : ""}]
     set done(any) 1
 }
 
@@ -103,7 +119,7 @@ proc indepx::_readable {ch k} {
 # mc_source (the kit's tt_mm draws every device's mismatch again), the
 # transient TRAN, and the waveforms VECS to sK.txt; the last sample's also
 # to waves.txt (what indep::run requires).
-proc indepx::mc_control {seeds tran vecs} {
+proc ix46::mc_control {seeds tran vecs} {
     set c "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
     foreach k $seeds {
         append c "setseed $k\nmc_source\n$tran\nwrdata s$k.txt [join $vecs]\n"
@@ -114,20 +130,20 @@ proc indepx::mc_control {seeds tran vecs} {
 }
 
 # Sample K's waveforms of a Monte Carlo run folder.
-proc indepx::mc_waves {dir k} {
+proc ix46::mc_waves {dir k} {
     set f [file join $dir s$k.txt]
     if {![file exists $f]} { error "no waveforms of sample $k in $dir (see ngspice.log)" }
     indep::read_wrdata $f
 }
 
 # W with a new waveform NAME = S * (A - B).
-proc indepx::diff {w name a b {s 1.0}} {
+proc ix46::diff {w name a b {s 1.0}} {
     dict set w $name [lmap x [indep::col $w $a] y [indep::col $w $b] {expr {$s * ($x - $y)}}]
 }
 
 # Mean and sample standard deviation (N - 1) of a list.
-proc indepx::mean {xs} { expr {[tcl::mathop::+ 0.0 {*}$xs] / [llength $xs]} }
-proc indepx::sigma {xs} {
+proc ix46::mean {xs} { expr {[tcl::mathop::+ 0.0 {*}$xs] / [llength $xs]} }
+proc ix46::sigma {xs} {
     set m [mean $xs]
     set s 0.0
     foreach x $xs { set s [expr {$s + ($x - $m) ** 2}] }
@@ -136,7 +152,7 @@ proc indepx::sigma {xs} {
 
 # The grader's per-sample numbers as its Monte Carlo runs logged them
 # (every ngspice.log under DIR): sample -> name -> value.
-proc indepx::grader_mc_log {dir} {
+proc ix46::grader_mc_log {dir} {
     set out {}
     foreach f [glob -nocomplain -directory $dir -- */ngspice.log */*/ngspice.log */*/*/ngspice.log] {
         foreach line [split [indep::slurp $f] \n] {
@@ -146,15 +162,15 @@ proc indepx::grader_mc_log {dir} {
     return $out
 }
 
-# |A / B - 1|, or |A - B| / FLOOR when |B| is below FLOOR (a figure near
-# zero is held to an absolute tolerance instead).
-proc indepx::dev {a b {floor 0.0}} {
-    if {abs($b) < $floor} { return [expr {abs($a - $b) / $floor}] }
+# |A / B - 1| (a figure that is missing or B = 0 with A != 0: infinite).
+proc ix46::dev {a b} {
+    if {$a eq "" || $b eq ""} { return Inf }
+    if {$b == 0} { return [expr {$a == 0 ? 0.0 : Inf}] }
     expr {abs(double($a) / $b - 1.0)}
 }
 
 # Run Icarus on FILES (top module TOP) in DIR with -Ttyp; returns vvp's output.
-proc indepx::icarus {dir top files} {
+proc ix46::icarus {dir top files} {
     file mkdir $dir
     exec iverilog -Ttyp -g2012 -s $top -o [file join $dir sim.vvp] {*}$files 2>@1
     set old [pwd]
@@ -165,4 +181,18 @@ proc indepx::icarus {dir top files} {
         cd $old
     }
     return $out
+}
+
+# A net's logic value at time T (the last change at or before T).
+proc ix46::ev_at {ev n t} {
+    set x z
+    # (1 fs of slack: the events are printed in ps to 1 fs)
+    if {[dict exists $ev $n]} { foreach e [dict get $ev $n] { if {[lindex $e 0] <= $t + 1e-15} { set x [lindex $e 1] } } }
+    return $x
+}
+# wrdata writes lower-case vector names; accept either.
+proc ix46::lc {w} {
+    set o {}
+    dict for {k v} $w { dict set o [string tolower $k] $v }
+    return $o
 }
