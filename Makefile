@@ -44,7 +44,8 @@ proof:
 	$(TCLSH) tests/run.tcl "4*_proof*"
 
 ## liberty: lab 5's Liberty view with the full tables (3 slews, finer write sweeps) at tt/ss/ff,
-## for SUB (default the lab 5 reference); WRITE=1 copies the reference's .lib files to labs/lab5_slice/handover/
+## for SUB (default the lab 5 reference), from its circuit view or VIEW=schematic|extracted;
+## WRITE=1 copies the reference's views (.lib, model, datasheet) to labs/lab5_slice/handover/
 liberty: LAB = 5
 liberty:
-	$(TCLSH) lib/mice/liberty.tcl $(LAB) $(SUB) --plan full --jobs $(JOBS) $(if $(WRITE),--write)
+	$(TCLSH) lib/mice/liberty.tcl $(LAB) $(SUB) --plan full --jobs $(JOBS) $(if $(VIEW),--view $(VIEW)) $(if $(WRITE),--write)

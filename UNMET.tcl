@@ -44,6 +44,10 @@ figure {lab 5 row t_access view extracted point ff_85C_1p2V best 817 limit 680 u
 figure {lab 5 row pattern view extracted point ss_85C_1p2V best 88.1 limit 100 unit mV
         note "the brief's write-and-read pattern: cycle 6 (row 0, select 3) reads 88 mV at the sample; the data lines start the read unequalised (section 10)"}
 
+# ---- lab 5's hand-over as IP, on its extracted view
+unbuilt {kind view lab 5 what "lab 5's Liberty view characterised on the extracted layout"
+         note "the characterisation's read deck ends before the extracted slice's far data line (group 3) has swung to 20 % of VDD at ss 85 C, and its awake idle current is still falling 3 ns after the last edge (tt 27 C: 1.7 then 1.0 uA), so only ff 85 C characterises; the committed views (labs/lab5_slice/handover/) are the schematic view's, marked not signed off (make liberty WRITE=1 VIEW=schematic)"}
+
 # ---- next term's labs (the brief: "Next term adds ... replica-timing ...
 # and a duty-cycle lab with a retention-voltage bench")
 unbuilt {kind lab lab 7 what "lab 7, replica timing: the four bench parts (bias, stimuli, extraction, table), grading, proof cases"

@@ -97,7 +97,7 @@ test unmet-views "every built lab grades its layout (the extracted view) and lab
     set bad {}
     foreach n [mice::lab::list_labs] {
         set lab [mice::lab::load $n]
-        set why [agree view $n "extracted" [mice::lab::get $lab layout 0]]
+        set why [agree view $n "extracted view" [mice::lab::get $lab layout 0]]
         if {$why ne ""} { lappend bad $why }
     }
     if {5 in [mice::lab::list_labs]} {

@@ -215,9 +215,4 @@ proc lost_words {rep ref} {
 # the slice's extracted view misses rows (UNMET.tcl), so the grade hands
 # nothing over, and characterising the extracted slice for the Liberty view
 # is the staff's `make liberty WRITE=1` (hours of CPU, not CI's minutes).
-proc schematic_only {rep} {
-    dict set rep rows [lmap r [dict get $rep rows] {expr {[dict get $r view] eq "schematic" ? $r : [continue]}}]
-    dict set rep runs [dict filter [dict get $rep runs] key schematic/*]
-    dict set rep checks [dict filter [dict get $rep checks] script {k c} {expr {![string match mc_*_extracted $k]}}]
-    return $rep
-}
+proc schematic_only {rep} { mice::handover::restrict_view $rep schematic }

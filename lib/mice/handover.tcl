@@ -75,6 +75,19 @@ proc mice::handover::spec {lab} {
 
 # The view whose figures are handed over: the extracted layout where the
 # report has it, else the schematic.
+# The report REP as if only VIEW had been graded (its rows, runs and Monte
+# Carlo checks): `--view schematic` hands over the schematic view's
+# figures where the extracted one cannot be characterised.
+proc mice::handover::restrict_view {rep view} {
+    dict set rep rows [lmap r [dict get $rep rows] {expr {[dict get $r view] eq $view ? $r : [continue]}}]
+    dict set rep runs [dict filter [dict get $rep runs] key $view/*]
+    # Monte Carlo checks: mc_ID is the schematic's, mc_ID_extracted the layout's
+    dict set rep checks [dict filter [dict get $rep checks] script {k c} {
+        expr {![string match mc_* $k] || ($view eq "extracted") == [string match *_extracted $k]}
+    }]
+    return $rep
+}
+
 proc mice::handover::circuit_view {rep} {
     foreach r [dict get $rep rows] { if {[dict get $r view] eq "extracted"} { return extracted } }
     return schematic
@@ -530,9 +543,17 @@ proc mice::handover::eligible {rep} {
     return 1
 }
 
-proc mice::handover::views {lab subdir rep out {force 0}} {
+proc mice::handover::misses {rep} {
+    lmap r [dict get $rep rows] {expr {[dict get $r pass] ? [continue] : "[dict get $r id] ([dict get $r view], [plabel $r])"}}
+}
+
+# MISSES: the rows the block misses, when REP is a restriction of the
+# report to one view (restrict_view) and the others must still be said.
+proc mice::handover::views {lab subdir rep out {force 0} {misses ""}} {
     variable tolerance
-    if {![eligible $rep] && !($force && [dict get $rep verdict] eq "graded" && [llength [dict get $rep rows]])} { return "" }
+    if {$misses eq ""} { set misses [misses $rep] }
+    if {[dict get $rep verdict] ne "graded" || ![llength [dict get $rep rows]]} { return "" }
+    if {!$force && (![eligible $rep] || [llength $misses])} { return "" }
     set cell [mice::lab::get $lab cell]
     set ports [mice::lab::get $lab ports]
     set dir [file join $out handover]
@@ -542,7 +563,6 @@ proc mice::handover::views {lab subdir rep out {force 0}} {
     set notes {}
     set ok 1
     set files {}
-    set misses [lmap r [dict get $rep rows] {expr {[dict get $r pass] ? [continue] : "[dict get $r id] ([dict get $r view], [plabel $r])"}}]
     if {[llength $misses]} { lappend notes "NOT SIGNED OFF: the block misses [llength $misses] rows of its table: [join $misses {, }]" }
     if {[catch {
         lassign [annotation $lab $rep $view] vals used
@@ -660,10 +680,10 @@ proc mice::handover::views {lab subdir rep out {force 0}} {
 # ---- command line ----------------------------------------------------------------
 
 proc mice::handover::main {argv} {
-    set usage "usage: tclsh lib/mice/handover.tcl LAB SUBMISSION_DIR \[--corners short|full\] \[--jobs N\] \[--out DIR\] \[--force\] \[--write\]"
+    set usage "usage: tclsh lib/mice/handover.tcl LAB SUBMISSION_DIR \[--corners short|full\] \[--jobs N\] \[--out DIR\] \[--view schematic|extracted\] \[--force\] \[--write\]"
     if {[llength $argv] < 2} { puts stderr $usage; return 1 }
     set argv [lassign $argv labn sub]
-    set opts [dict create corners short jobs [mice::util::jobs] out "" write 0 force 0]
+    set opts [dict create corners short jobs [mice::util::jobs] out "" write 0 force 0 view ""]
     while {[llength $argv]} {
         set argv [lassign $argv k]
         switch -- $k {
@@ -672,6 +692,7 @@ proc mice::handover::main {argv} {
             --out     { set argv [lassign $argv v]; dict set opts out [file normalize $v] }
             --write   { dict set opts write 1; dict set opts force 1 }
             --force   { dict set opts force 1 }
+            --view    { set argv [lassign $argv v]; if {$v ni {schematic extracted}} { puts stderr $usage; return 1 }; dict set opts view $v }
             default   { puts stderr $usage; return 1 }
         }
     }
@@ -684,7 +705,13 @@ proc mice::handover::main {argv} {
     foreach l [mice::report::table_lines $rep] { puts $l }
     # The grade wrote the views already (grade.tcl's hook): writing them again
     # would repeat the Liberty characterisation.
-    set hv [expr {[dict exists $rep checks handover] ? [dict get $rep checks handover] : [views $lab $sub $rep [dict get $opts out] [dict get $opts force]]}]
+    # --view: the views from that view's figures and netlist (the grade's
+    # own hand-over, if any, is of its circuit view and is written again)
+    if {[dict get $opts view] ne ""} {
+        set hv [views $lab $sub [restrict_view $rep [dict get $opts view]] [dict get $opts out] [dict get $opts force] [misses $rep]]
+    } else {
+        set hv [expr {[dict exists $rep checks handover] ? [dict get $rep checks handover] : [views $lab $sub $rep [dict get $opts out] [dict get $opts force]]}]
+    }
     if {$hv eq ""} { puts stderr "no hand-over views: the submission does not pass (--force writes them for a graded one, marked not signed off)"; return 2 }
     puts "hand-over: [dict get $hv summary]\n[dict get $hv details]"
     if {[dict get $opts write]} {

@@ -1491,7 +1491,7 @@ proc mice::liberty::view {lab subdir rep out view expected_pins area {jobs ""}} 
 # Everything else on the line is handover.tcl's (--jobs N, --out DIR).
 proc mice::liberty::main {argv} {
     variable grade_plan
-    set usage "usage: tclsh lib/mice/liberty.tcl LAB SUBMISSION_DIR \[--plan short|full\] \[--jobs N\] \[--out DIR\] \[--write\]"
+    set usage "usage: tclsh lib/mice/liberty.tcl LAB SUBMISSION_DIR \[--plan short|full\] \[--jobs N\] \[--out DIR\] \[--view schematic|extracted\] \[--write\]"
     if {[llength $argv] < 2} { puts stderr $usage; return 1 }
     set argv [lassign $argv labn sub]
     set write 0
@@ -1504,6 +1504,7 @@ proc mice::liberty::main {argv} {
             --write { set write 1 }
             --out   { set argv [lassign $argv out]; set out [file normalize $out] }
             --jobs  { set argv [lassign $argv v]; lappend rest --jobs $v }
+            --view  { set argv [lassign $argv v]; lappend rest --view $v }
             default { puts stderr $usage; return 1 }
         }
     }

@@ -16,8 +16,13 @@
 #   indep::kit                  sky130A paths
 #   indep::xschem_netlist DIR CELL OUT     xschem's own netlist of a folder
 #   indep::read_subckts FILE    the .subckt blocks of a netlist: name ->
-#                               {ports {...} lines {...}} (continuations joined)
-#   indep::course_devices TEXT  device lines as the course grades them (README)
+#                               {ports {...} lines {...}} (continuations joined;
+#                               xschem's commented top block read too)
+#   indep::course_line LINE     a device line as the course grades it (README)
+#   indep::dut_schematic DIR CELL OUT    {SPICE-text ports}: xschem's netlist
+#                               of a folder, devices in the course's form
+#   indep::pex_file OUT CELL REP / indep::dut_extracted FILE CELL
+#                               the grade's extracted netlist, as Magic wrote it
 #   indep::run DIR DECK VECS    ngspice -b in DIR (own .spiceinit, one
 #                               thread); the deck's control block is the
 #                               caller's; wrdata of VECS -> a wave dict
@@ -53,9 +58,12 @@ proc indep::xschem_netlist {dir cell out} {
     return $net
 }
 
-# The .subckt blocks of FILE.
+# The .subckt blocks of FILE.  xschem writes the top cell of a folder as a
+# commented block (**.subckt ..., *+ continuations, **.ends): it is read
+# as the others are.
 proc indep::read_subckts {file} {
-    set text [string map {"\n+" " "} [slurp $file]]
+    set text [string map {"\n+" " " "\n*+" " "} [slurp $file]]
+    regsub -all -line {^\*\*(\.subckt\s|\.ends)} $text {\1} text
     set out {}
     set cur ""
     foreach line [split $text \n] {
@@ -84,7 +92,8 @@ proc indep::read_subckts {file} {
 # beside the gate), and no source/drain squares (nrd, nrs) nor the kit's
 # stress parameters.  Other lines (instances, R, C) as they are.
 proc indep::course_line {t} {
-    set w [regexp -all -inline {\S+} $t]
+    # words, a quoted value whole (the kit symbols write ad='int((nf+1)/2) * W/nf * 0.29')
+    set w [regexp -all -inline {[^\s=]+='[^']*'|\S+} $t]
     if {![string match -nocase x* [lindex $w 0]]} { return $t }
     set pos {}; set kv {}
     foreach x [lrange $w 1 end] {
@@ -204,4 +213,28 @@ proc indep::vmax {w sig t0 t1} {
     set m [at $w $sig $t0]
     foreach ti $t yi $y { if {$ti > $t0 && $ti < $t1 && $yi > $m} { set m $yi } }
     expr {max($m, [at $w $sig $t1])}
+}
+
+# The schematic view: xschem's netlist of folder DIR (in OUT), every
+# subcircuit's devices in the course's form.  Returns {TEXT PORTS}.
+proc indep::dut_schematic {dir cell out} {
+    set net [xschem_netlist $dir $cell $out]
+    set sc [read_subckts $net]
+    if {![dict exists $sc $cell]} { error "xschem's netlist $net has no .subckt $cell" }
+    list [subckt_text $net 1] [dict get $sc $cell ports]
+}
+
+# The extracted view: the grade's R+C netlist, or the C-only one when the
+# report says the grade fell back to it (checks.pex.summary "C extracted").
+proc indep::pex_file {gradeout cell rep} {
+    set kind pex_rc
+    if {[dict exists $rep checks pex summary] && [string match "C extracted*" [dict get $rep checks pex summary]]} { set kind pex_c }
+    file join $gradeout phys $cell.$kind.spice
+}
+# Its text as Magic wrote it (device lines untouched) and its ports.
+proc indep::dut_extracted {file cell} {
+    if {![file exists $file]} { error "no extracted netlist $file" }
+    set sc [read_subckts $file]
+    if {![dict exists $sc $cell]} { error "$file has no .subckt $cell" }
+    list [subckt_text $file 0] [dict get $sc $cell ports]
 }

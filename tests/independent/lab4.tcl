@@ -243,18 +243,7 @@ proc lab4::model_tb {} {
 
 # Run the model of cell folder DIR in Icarus in folder OUT; returns its
 # events: net -> {{t_s value} ...}.
-proc lab4::model_run {dir out} {
-    variable cell
-    file delete -force $out
-    file mkdir $out
-    indep::spit [file join $out tb.v] [model_tb]
-    set log [ix46::icarus $out tb [list [file join $out tb.v] [file join $dir $cell.v]]]
-    set ev {}
-    foreach line [split $log \n] {
-        if {[regexp {^EV (\S+) (\S+) (\S+)} $line -> t n x]} { dict lappend ev $n [list [expr {$t * 1e-12}] $x] }
-    }
-    return $ev
-}
+proc lab4::model_run {dir out} { variable cell; ix46::model_run $dir $out [model_tb] $cell }
 
 # The first time after T0 at which pair A/B reads (1, 0) (S > 0) or (0, 1).
 proc lab4::ev_split {ev a b s t0} {

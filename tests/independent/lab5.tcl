@@ -42,72 +42,11 @@ namespace eval l5 {
 
 # ---- the circuit ---------------------------------------------------------
 
-# A device line in the course's form.  indep::course_line splits on blanks,
-# so the kit symbols' quoted expressions (ad='int((nf+1)/2) * W/nf * 0.29')
-# leave xschem's lines unconverted; here the quoted values are taken whole,
-# only W, L, nf and m are kept, and indep::course_line adds the rest.
-proc l5::course_line {t} {
-    if {![string match -nocase x* $t]} { return $t }
-    set toks {}
-    set s [string trim $t]
-    while {$s ne ""} {
-        if {![regexp {^([^\s=]+='[^']*')\s*(.*)$} $s -> tok s] && ![regexp {^(\S+)\s*(.*)$} $s -> tok s]} break
-        lappend toks $tok
-    }
-    set pos {}; set keep {}
-    foreach x $toks {
-        if {[regexp {^([A-Za-z_]+)=(.*)$} $x -> k v]} {
-            set k [string tolower $k]
-            if {$k in {w l nf m}} { lappend keep "$k=[string trim $v ']" }
-        } else {
-            lappend pos $x
-        }
-    }
-    if {![string match sky130_fd_pr__*fet* [lindex $pos end]]} { return $t }
-    indep::course_line [join [concat $pos $keep]]
-}
-
-# xschem writes the top cell of a folder as a commented .subckt block
-# (**.subckt ... **.ends); its body lines are the top's instances.
-proc l5::top_block {file cell} {
-    set text [string map {"\n+" " " "\n*+" " "} [indep::slurp $file]]
-    set ports ""; set body {}; set in 0
-    foreach line [split $text \n] {
-        set t [string trim $line]
-        if {[regexp -nocase "^\\*\\*\\.subckt\\s+$cell\\s+(.*)\$" $t -> p]} { set ports $p; set in 1; continue }
-        if {$in && [string match -nocase {\*\*.ends*} $t]} break
-        if {$in && $t ne "" && [string index $t 0] ne "*"} { lappend body [string trim [regsub {\s[$;].*$} $t ""]] }
-    }
-    if {$ports eq ""} { error "no top block of $cell in $file" }
-    list [regexp -all -inline {\S+} $ports] $body
-}
-
 # The submission's slice, netlisted by xschem in WORK, as .subckt text in
-# the course's device form.
-proc l5::dut_schematic {dir work} {
-    variable cell
-    set net [indep::xschem_netlist $dir $cell $work]
-    set sc [indep::read_subckts $net]
-    set out ""
-    if {![dict exists $sc $cell]} {
-        lassign [top_block $net $cell] ports body
-        dict set sc $cell [dict create ports $ports lines $body]
-    }
-    dict for {name s} $sc {
-        append out ".subckt $name [join [dict get $s ports]]\n"
-        foreach l [dict get $s lines] { append out [course_line $l] \n }
-        append out ".ends\n"
-    }
-    return $out
-}
-
-# The extracted slice as Magic wrote it (device lines untouched).
-proc l5::dut_extracted {file} {
-    variable cell
-    set t [indep::subckt_text $file 0]
-    if {![regexp -nocase "\\.subckt $cell\\s" $t]} { error "$file has no .subckt $cell" }
-    return $t
-}
+# the course's device form; the extracted slice as Magic wrote it
+# (indep.tcl).
+proc l5::dut_schematic {dir work} { variable cell; lindex [indep::dut_schematic $dir $cell $work] 0 }
+proc l5::dut_extracted {file} { variable cell; lindex [indep::dut_extracted $file $cell] 0 }
 
 # The ports of CELL's .subckt line in TEXT.
 proc l5::ports_of {text cell} {

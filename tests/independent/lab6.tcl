@@ -229,18 +229,7 @@ proc lab6::model_tb {} {
     return $v
 }
 
-proc lab6::model_run {dir out} {
-    variable cell
-    file delete -force $out
-    file mkdir $out
-    indep::spit [file join $out tb.v] [model_tb]
-    set log [ix46::icarus $out tb [list [file join $out tb.v] [file join $dir $cell.v]]]
-    set ev {}
-    foreach line [split $log \n] {
-        if {[regexp {^EV (\S+) (\S+) (\S+)} $line -> t n x]} { dict lappend ev $n [list [expr {$t * 1e-12}] $x] }
-    }
-    return $ev
-}
+proc lab6::model_run {dir out} { variable cell; ix46::model_run $dir $out [model_tb] $cell }
 
 # The model's t_resolve (its deciding output's rise after SAE's, the worse
 # of the two 100 mV reads) and its outputs at each read's sampling time.

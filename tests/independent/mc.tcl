@@ -15,32 +15,10 @@ namespace eval ix46 {
     variable here [file dirname [file normalize [info script]]]
 }
 
-# The schematic DUT: xschem's netlist of CELL in DIR, device lines in the
-# course's form.  xschem writes the top cell's .subckt/.ends lines as
-# comments ("**.subckt"), so they are turned back into lines first; and its
-# quoted expressions (ad='int((nf+1)/2) * W/nf * 0.29', ...) hold spaces
-# that indep::course_line would take for positional words (it then leaves
-# the line as it is), so they are dropped: course_line gives the diffusion
-# from W and nf itself.
-proc ix46::dut_schematic {dir cell out} {
-    set net [indep::xschem_netlist $dir $cell $out]
-    set text [indep::slurp $net]
-    regsub -all -line {^\*\*(\.subckt\s)} $text {\1} text
-    regsub -all -line {^\*\*(\.ends)} $text {\1} text
-    regsub -all {\s[A-Za-z_]+='[^'\n]*'} $text "" text
-    set f [file join $out $cell.top.spice]
-    indep::spit $f $text
-    set sc [indep::subckt_text $f 1]
-    if {![regexp -nocase "\\.subckt $cell\\s" $sc]} { error "no .subckt $cell in xschem's netlist $net" }
-    return $sc
-}
-
-# The extracted DUT: Magic's netlist as written for the grade.
-proc ix46::dut_extracted {file cell} {
-    set sc [indep::subckt_text $file 0]
-    if {![regexp -nocase "\\.subckt $cell\\s" $sc]} { error "no .subckt $cell in $file" }
-    return $sc
-}
+# The device under test as SPICE text: the schematic view in the course's
+# device form, and the grade's extracted netlist (indep.tcl).
+proc ix46::dut_schematic {dir cell out} { lindex [indep::dut_schematic $dir $cell $out] 0 }
+proc ix46::dut_extracted {file cell} { lindex [indep::dut_extracted $file $cell] 0 }
 
 # The ports of CELL in subckt text SC.
 proc ix46::ports {sc cell} {
@@ -195,4 +173,19 @@ proc ix46::lc {w} {
     set o {}
     dict for {k v} $w { dict set o [string tolower $k] $v }
     return $o
+}
+
+# Run the model CELL.v of cell folder DIR under testbench TB (which prints
+# "EV t_ps net value" lines) in Icarus, in folder OUT; returns its events:
+# net -> {{t_s value} ...}.
+proc ix46::model_run {dir out tb cell} {
+    file delete -force $out
+    file mkdir $out
+    indep::spit [file join $out tb.v] $tb
+    set log [ix46::icarus $out tb [list [file join $out tb.v] [file join $dir $cell.v]]]
+    set ev {}
+    foreach line [split $log \n] {
+        if {[regexp {^EV (\S+) (\S+) (\S+)} $line -> t n x]} { dict lappend ev $n [list [expr {$t * 1e-12}] $x] }
+    }
+    return $ev
 }

@@ -27,47 +27,12 @@ namespace eval indepx {}
 
 # ---- the device under test ------------------------------------------------
 
-# Schematic view: xschem's netlist of the submission folder, device lines
-# in the course's form.  Returns {text PORTS}.
-proc indepx::dut_schematic {subdir cell out} {
-    set net [indep::xschem_netlist $subdir $cell $out]
-    # Two repairs of indep.tcl's netlist, in our own copy of it:
-    # - xschem 3.4.7 ignores indep.tcl's "top_subckt" and writes the top
-    #   cell's block commented out (**.subckt ... **.ends): uncomment it;
-    # - without lvs_netlist xschem writes the kit symbols' full format,
-    #   whose quoted expressions (ad='int((nf+1)/2) * W/nf * 0.29', nrd=...)
-    #   hold blanks: indep::course_line splits a line on blanks, finds no
-    #   model name at the end and leaves the line as it is (with nrd/nrs,
-    #   about 3 % slower than the course's devices).  Blanks inside quotes
-    #   are dropped so the line is rewritten to the course's form.
-    set t [indep::slurp $net]
-    regsub -all -line {^\*\*(\.subckt\s)} $t {\1} t
-    regsub -all -line {^\*\*(\.ends)} $t {\1} t
-    set t [regsub -all {\n\+} $t " "]
-    set fixed ""
-    foreach part [split $t '] i [lsearch -all [split $t '] *] {
-        append fixed [expr {$i % 2 ? "'[string map {" " "" "\t" ""} $part]'" : $part}]
-    }
-    set net [file rootname $net].indep.spice
-    indep::spit $net $fixed
-    set sc [indep::read_subckts $net]
-    if {![dict exists $sc $cell]} { error "xschem's netlist has no .subckt $cell" }
-    list [indep::subckt_text $net 1] [dict get $sc $cell ports]
-}
-
-# Extracted view: the grade's R+C netlist, or the C-only one when the
-# report says the grade fell back to it (checks.pex.summary "C extracted").
-proc indepx::pex_file {gradeout cell rep} {
-    set kind pex_rc
-    if {[dict exists $rep checks pex summary] && [string match "C extracted*" [dict get $rep checks pex summary]]} { set kind pex_c }
-    file join $gradeout phys $cell.$kind.spice
-}
-proc indepx::dut_extracted {file cell} {
-    if {![file exists $file]} { error "no extracted netlist $file" }
-    set sc [indep::read_subckts $file]
-    if {![dict exists $sc $cell]} { error "$file has no .subckt $cell" }
-    list [indep::subckt_text $file 0] [dict get $sc $cell ports]
-}
+# The device under test: indep::dut_schematic (the schematic view, in the
+# course's device form) and indep::pex_file / indep::dut_extracted (the
+# grade's extracted netlist); each gives {text PORTS}.
+proc indepx::dut_schematic {subdir cell out} { indep::dut_schematic $subdir $cell $out }
+proc indepx::pex_file {gradeout cell rep} { indep::pex_file $gradeout $cell $rep }
+proc indepx::dut_extracted {file cell} { indep::dut_extracted $file $cell }
 
 # The DUT instance, each port tied to the bench net of the same name
 # (the lab's contract), whatever order the netlist lists them in.

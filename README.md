@@ -222,8 +222,14 @@ gets none. Staff write the reference's views with
 `tclsh lib/mice/handover.tcl 5 labs/lab5_slice/reference --write` (or
 `make liberty WRITE=1`, which also characterises the Liberty tables), which
 writes them even though the reference misses rows today: the datasheet then
-opens with "Not signed off" and the rows it misses. The committed views in
-`labs/lab5_slice/handover/` are those, from the extracted view.
+opens with "Not signed off" and the rows it misses. `VIEW=schematic`
+(`--view schematic`) builds them from the schematic view's figures and
+netlist. The committed views in `labs/lab5_slice/handover/` are the
+schematic view's (`make liberty WRITE=1 VIEW=schematic`), marked not signed
+off: on the extracted slice the characterisation does not complete (the
+read deck ends before the far data line has swung at ss 85 °C, and the
+awake idle current has not settled 3 ns after the last edge), which the
+unmet list carries as the Liberty view on the extracted layout not built.
 
 The Liberty view: `slice16x16.lib` (tt 27 °C),
 `slice16x16_ss_85C_1p2V.lib` and `slice16x16_ff_85C_1p2V.lib`,
