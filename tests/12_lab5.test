@@ -80,10 +80,11 @@ foreach c [lsort [glob -nocomplain -directory [file join $out lab5] -types d *]]
     } -result {}
     set e [mice::util::slurp [file join $c EXPECT]]
     if {[dict exists $e message]} {
-        test lab5-case-$name-message "lab 5 case $name: every failing pattern row names cycle, address, bit and voltage" -body {
+        test lab5-case-$name-message "lab 5 case $name: every failing pattern row of the schematic view names cycle, address, bit and voltage" -body {
             set bad {}
             foreach r [dict get $crep rows] {
-                if {[dict get $r id] ne "pattern" || [dict get $r pass]} continue
+                # (the extracted view is lost whole: the case's schematic fails LVS)
+                if {[dict get $r id] ne "pattern" || [dict get $r pass] || [dict get $r view] ne "schematic"} continue
                 if {![regexp -- [dict get $e message] [dict get $r note]]} { lappend bad "[dict get $r process] [dict get $r temp_c]: [dict get $r note]" }
             }
             set bad

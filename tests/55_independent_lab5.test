@@ -4,8 +4,11 @@
 # stimulus, netlist reading and waveform measurement).
 #
 # The lab 5 reference is graded at the short set through bin/mice; every
-# row (t_wake, i_sleep, pattern, t_access) at every graded point on both
-# views is held to the independent deck's figure.  Its Liberty files are
+# row (t_wake, i_sleep, pattern, t_access) at every graded point of the
+# schematic view, and at ss 85 C (the binding point) of the extracted view,
+# is held to the independent deck's figure: each extracted slice run costs
+# about five CPU-minutes, and tt 27 C and ff 85 C extracted would not fit
+# CI's 60 minutes on two cores.  Its Liberty files are
 # built as tests/16_liberty.test builds them (grade, schematic_only,
 # mice::handover::views; the suite's cache shares the characterisation)
 # and each entry type is held to an independent deck: access cell_fall and
@@ -80,9 +83,17 @@ indep::spit [dict get $duts extracted] [l5::dut_extracted $xfile]
 set me [file join $::root tests independent]
 set tclsh [info nameofexecutable]
 set jobs {}
-# the extracted runs first: they are the long ones
+# the extracted runs first: they are the long ones.  The extracted view is
+# held at ss 85 C only, its binding point (the slice misses two rows
+# there, and its slowest read): each extracted slice run is about five
+# CPU-minutes, and CI's 60 minutes on two cores cannot hold three more.
+# The schematic view is held at every short point.
+proc vpoints {v} {
+    global points
+    expr {$v eq "extracted" ? [lmap p $points {expr {$p eq {ss 85} ? $p : [continue]}}] : $points}
+}
 foreach v {extracted schematic} {
-    foreach p $points {
+    foreach p [vpoints $v] {
         lassign $p c t
         lappend jobs $v/$c$t [list $tclsh [file join $me lab5.tcl] [file join $work $v $c$t] [dict get $duts $v] $c $t]
     }
@@ -153,9 +164,9 @@ test indep5-graded "the lab 5 reference is graded at three short points on both 
 
 foreach v {schematic extracted} {
     foreach id {t_wake i_sleep pattern t_access} {
-        test indep5-$v-$id "$v view: $id at every graded point agrees with the independent deck within [expr {$tol * 100}] %" -body {
+        test indep5-$v-$id "$v view: $id at every point held ([join [lmap p [vpoints $v] {join $p { }}] {, }] C) agrees with the independent deck within [expr {$tol * 100}] %" -body {
             set bad {}
-            foreach p $points {
+            foreach p [vpoints $v] {
                 set g [graded $v $id $p]
                 set r [result $v/[join $p ""]]
                 set m [expr {[dict exists $r $id] ? [dict get $r $id] : ""}]
@@ -177,7 +188,7 @@ foreach v {schematic extracted} {
 test indep5-sensitivity-minmax "at every point and view the best read is more than the tolerance from the graded worst (min for max is caught)" -body {
     set bad {}
     foreach v {schematic extracted} {
-        foreach p $points {
+        foreach p [vpoints $v] {
             set r [result $v/[join $p ""]]
             foreach {id best} {t_access t_access_best pattern pattern_best} {
                 set o [off [dict get $r $best] [graded $v $id $p]]

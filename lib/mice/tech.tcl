@@ -87,17 +87,19 @@ proc mice::tech::write_spiceinit {dir} {
 # the kit's own files, linked, except that models_fet.spice keeps only the
 # subcircuits of the course's devices (mice::tech::devices) and each corner
 # section leaves out the bipolar, diode, resistor, capacitor, specialised-
-# cell and rescap model files, which no lab cell can instantiate.  Nothing
+# cell, rescap and discrete (special, RF, legacy, SONOS) model files, which
+# no lab cell can instantiate, keeping corners/all.spice (the geometry
+# scale).  Nothing
 # of a kept model changes, so a run gives the same figures (01_library
 # test models-cut: the same measures, digit for digit, at every corner and
-# in a Monte Carlo sample); ngspice loads about half as much.  Returns the
+# in a Monte Carlo sample); ngspice loads it in 0.8 s instead of 8.  Returns the
 # cut's sky130.lib.spice; an error if the kit's files are not as expected.
 proc mice::tech::course_models {dir} {
     variable kit_spice_lib
     variable devices
     set src [file dirname $kit_spice_lib]
     set fet [file join $src continuous models_fet.spice]
-    set key [lindex [exec sha256sum << [join [list cut-1 [dict keys $devices] \
+    set key [lindex [exec sha256sum << [join [list cut-2 [dict keys $devices] \
         [file size $kit_spice_lib] [file mtime $kit_spice_lib] [file size $fet] [file mtime $fet]] \x00]] 0]
     set out [file join $dir [string range $key 0 15]]
     set lib [file join $out sky130.lib.spice]
@@ -133,6 +135,10 @@ proc mice::tech::course_models {dir} {
     set cut {}
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+(continuous/models_(bjt|diodes|resistors|capacitors)\.spice|corners/[^/]+/specialized_cells\.spice|rescap/)} $line]} continue
+        # a corner's discrete-device file (special SRAM, RF, legacy and
+        # SONOS models) keeps only what every corner shares: all.spice
+        # (the geometry scale)
+        if {[regexp {^\.include\s+corners/[a-z]+\.spice\s*$} $line]} { set line ".include corners/all.spice" }
         lappend cut $line
     }
     set h [open [file join $tmp sky130.lib.spice] w]; puts -nonewline $h [join $cut \n]; close $h
