@@ -334,9 +334,19 @@ output printed whole when it ends, with each file's wall and CPU time
 - `5N_independent_labN.test` compares every figure the grader reports with
   an independent simulation (`tests/independent/`): the lab's bench,
   stimulus, corner and temperature rendered in its own decks, its own
-  reading of the netlists, its own measurement from ngspice's waveforms in
-  Tcl, its own Icarus testbench for the models; what each file covers and
-  does not is in its header.
+  reading of the netlists (xschem's netlist in the course's device
+  convention; the grade's extracted netlist as Magic wrote it), the kit's
+  own model library, its own measurement from ngspice's waveforms in Tcl,
+  its own Icarus testbenches for the models, its own Monte Carlo with the
+  same seeds (labs 4 and 6, per seed and statistics), and lab 5's Liberty
+  entry types (access, transitions, precharge, pin capacitance, leakage,
+  and write trials just inside and outside each setup and hold edge).
+  Every row at every short point on both views, but for lab 5's extracted
+  view, held at ss 85 °C only (its binding point: each extracted slice run
+  is about five CPU-minutes). Agreement is 0.01 % or better on labs 1–4,
+  0.08 % on lab 5; lab 6's offset search resolves about 1 mV at its 20 ps
+  step, and its tolerances say so. Each file's header says what its bench
+  cannot show (e.g. lab 2's symmetric bench hides min for max).
 - `physical.test` covers the physical flow on the lab 1 layout and its
   generated layout faults.
 
