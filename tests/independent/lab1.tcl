@@ -163,11 +163,7 @@ proc lab1::testbench {} {
     return $tb
 }
 
-proc lab1::model_events {dir model} {
-    variable settle
-    set ev [indepx::icarus $dir [testbench] $model]
-    dict map {s l} $ev { lmap e $l { list [expr {[lindex $e 0] - $settle}] [lindex $e 1] } }
-}
+proc lab1::model_events {dir model} { variable settle; indepx::model_events $dir [testbench] $model $settle }
 
 # The model's delays: per step, the trigger pin's change to WL_NEW at 1 and
 # to WL_OLD at 0; worst of the 16 (ps).

@@ -158,11 +158,7 @@ proc lab2::testbench {} {
 }
 
 # The model's events, offset removed.
-proc lab2::model_events {dir model} {
-    variable settle
-    set ev [indepx::icarus $dir [testbench] $model]
-    dict map {s l} $ev { lmap e $l { list [expr {[lindex $e 0] - $settle}] [lindex $e 1] } }
-}
+proc lab2::model_events {dir model} { variable settle; indepx::model_events $dir [testbench] $model $settle }
 
 # The last time inside [T0, T1] at which the model's pair becomes equal
 # (both 1) from unequal: the model's |BL - BLB| falling through 10 mV for

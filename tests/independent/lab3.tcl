@@ -194,11 +194,7 @@ proc lab3::testbench {} {
     return $tb
 }
 
-proc lab3::model_events {dir model} {
-    variable settle
-    set ev [indepx::icarus $dir [testbench] $model]
-    dict map {s l} $ev { lmap e $l { list [expr {[lindex $e 0] - $settle}] [lindex $e 1] } }
-}
+proc lab3::model_events {dir model} { variable settle; indepx::model_events $dir [testbench] $model $settle }
 
 # The model's t_low: WE's rise to the low bitline at 0, worse of the two
 # writes (ps).

@@ -259,3 +259,10 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     exit 0
 }
+
+# The events of MODEL under testbench TB (Icarus, in DIR), with the
+# testbench's settling time SETTLE (s) taken off every time.
+proc indepx::model_events {dir tb model settle} {
+    set ev [icarus $dir $tb $model]
+    dict map {s l} $ev { lmap e $l { list [expr {[lindex $e 0] - $settle}] [lindex $e 1] } }
+}
