@@ -65,7 +65,13 @@ of the wordline** (the brief's lab 4 row), the swing the array delivers.
 - **The offset search** is a successive approximation run by the bench
   inside the transient: an integrator (bench_d, 1 pF) holds D; after each
   search cycle a bench current moves it by ±32, 16, ... 0.25 mV against the
-  decision (DOUT high: down).  D ends within 0.25 mV of the flip point.  A
+  decision (DOUT high: down).  D ends within 0.25 mV of the flip point
+  that the bench's own decisions define; at the lab's 20 ps time step
+  those decisions are good to about 1 mV, not 0.25 mV (a near-threshold
+  mid-search cycle, half decided at its sample, moves D by a step-dependent
+  fraction): at 1-2 ps, converged, schematic seeds 10 and 14 end at 9.03
+  and -5.43 mV where the 20 ps grade reports 10.18 and -5.16 mV
+  (`tests/56_independent_lab6.test`).  A
   staircase would need one cycle per step (29 for ±58 mV at 4 mV, the first
   draft's), and its answer is only as good as its step; the search is 8
   cycles at 0.25 mV.  Its one weakness, shared with any staircase, is
