@@ -9,7 +9,7 @@
 # What it shares with the grader is only what both must agree on by
 # definition: the circuit (the submission's schematic, netlisted by xschem
 # here; the extracted netlist Magic wrote for the grade), the kit's model
-# library and the course's conventions written in the README (which device
+# library (its cut, below) and the course's conventions written in the README (which device
 # parameters the course grades), and each lab's documented bench and
 # stimulus (its hand analysis and stimuli.tcl's sequence).
 #
@@ -33,7 +33,16 @@
 namespace eval indep {
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable kit [file join $pdk_root sky130A]
-    variable lib [file join $kit libs.tech combined sky130.lib.spice]
+    # The model library: the kit's own, or where the tests have built it
+    # the course's cut of it (lib/mice/tech.tcl, course_models: the kit's
+    # own files with the devices no course cell uses left out, no grader
+    # code in it), which 01_library's models-cut holds to the kit's library
+    # digit for digit at tt, ss, ff and tt_mm.  The whole library costs
+    # every run 10-14 s of loading and model search (a lab 1 run: 28 s
+    # against 14 s), about 25 of CI's CPU-minutes over the independent
+    # checks' runs.  MICE_KIT_MODELS=1 gives the kit's own here too.
+    variable lib [expr {[info exists ::mice::tech::spice_lib] ? $::mice::tech::spice_lib
+                        : [file join $kit libs.tech combined sky130.lib.spice]}]
 }
 
 proc indep::slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }

@@ -335,8 +335,11 @@ output printed whole when it ends, with each file's wall and CPU time
   an independent simulation (`tests/independent/`): the lab's bench,
   stimulus, corner and temperature rendered in its own decks, its own
   reading of the netlists (xschem's netlist in the course's device
-  convention; the grade's extracted netlist as Magic wrote it), the kit's
-  own model library, its own measurement from ngspice's waveforms in Tcl,
+  convention; the grade's extracted netlist as Magic wrote it), the
+  course's cut of the kit's model library (the kit's own files with the
+  unused devices left out, held to the kit's library digit for digit by
+  `models-cut` in 01_library; `MICE_KIT_MODELS=1` gives the kit's whole
+  library, 10-14 s more a run), its own measurement from ngspice's waveforms in Tcl,
   its own Icarus testbenches for the models, its own Monte Carlo with the
   same seeds (labs 4 and 6, per seed and statistics), and lab 5's Liberty
   entry types (access, transitions, precharge, pin capacitance, leakage,
