@@ -40,7 +40,10 @@ namespace eval indep {
     # digit for digit at tt, ss, ff and tt_mm.  The whole library costs
     # every run 10-14 s of loading and model search (a lab 1 run: 28 s
     # against 14 s), about 25 of CI's CPU-minutes over the independent
-    # checks' runs.  MICE_KIT_MODELS=1 gives the kit's own here too.
+    # checks' runs.  MICE_KIT_MODELS=1 gives the kit's own here too.  The
+    # decks ask for ngspice's KLU solver, as the grader's do: a solver
+    # choice, the same figures to the sixth digit, in half the time on an
+    # extracted netlist.
     variable lib [expr {[info exists ::mice::tech::spice_lib] ? $::mice::tech::spice_lib
                         : [file join $kit libs.tech combined sky130.lib.spice]}]
 }

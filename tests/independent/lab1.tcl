@@ -43,7 +43,7 @@ proc lab1::deck {dut process temp vdd} {
     variable cell; variable contract; variable sequence; variable edge
     lassign $dut text ports
     append k "* independent lab 1 bench, $process $temp C $vdd V\n"
-    append k ".lib \"$indep::lib\" $process\n.temp $temp\n"
+    append k ".lib \"$indep::lib\" $process\n.temp $temp\n.options klu\n"
     append k $text \n
     append k "vsup VDD 0 $vdd\nvgnd VSS 0 0\n"
     # the address register's output stage before every pin: two lvt

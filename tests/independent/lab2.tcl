@@ -35,7 +35,7 @@ proc lab2::deck {dut process temp vdd} {
     lassign $dut text ports
     set P $period
     append d "* independent lab 2 bench, $process $temp C $vdd V\n"
-    append d ".lib \"$indep::lib\" $process\n.temp $temp\n"
+    append d ".lib \"$indep::lib\" $process\n.temp $temp\n.options klu\n"
     append d $text \n
     append d "vsup VDD 0 $vdd\nvgnd VSS 0 0\n"
     # PCHB's driver: two lvt inverters (P 2.5/0.35 N 1/0.15, then P 5/0.35

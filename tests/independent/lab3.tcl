@@ -57,7 +57,7 @@ proc lab3::deck {dut process temp vdd} {
     lassign $dut text ports
     set P $period
     append k "* independent lab 3 bench, $process $temp C $vdd V\n"
-    append k ".lib \"$indep::lib\" $process\n.temp $temp\n"
+    append k ".lib \"$indep::lib\" $process\n.temp $temp\n.options klu\n"
     append k $text \n
     append k "vsup VDD 0 $vdd\nvgnd VSS 0 0\n"
     # the register stage before WE and D (two lvt inverters, no diffusion areas)

@@ -61,7 +61,7 @@ proc lab4::deck {dut corner temp {seeds {}} {vecs {}}} {
     variable cell; variable vdd; variable edge; variable ramp; variable qrow; variable tstep
     set V $vdd
     set d "* lab 4 independent bench ($corner, $temp C)\n"
-    append d ".lib [list $indep::lib] $corner\n.temp $temp\n"
+    append d ".lib [list $indep::lib] $corner\n.temp $temp\n.options klu\n"
     append d "Vsup VDD 0 $V\nVgnd VSS 0 0\n"
     # lab 1's register stage: two inverters, no diffusion given (as documented)
     append d ".subckt regstage a y vdd vss\n"

@@ -61,7 +61,7 @@ proc lab6::deck {dut corner temp {seeds {}} {vecs {}}} {
     variable cell; variable vdd; variable edge; variable sw; variable period; variable cint; variable tstep
     set V $vdd
     set txt "* lab 6 independent bench ($corner, $temp C)\n"
-    append txt ".lib [list $indep::lib] $corner\n.temp $temp\n"
+    append txt ".lib [list $indep::lib] $corner\n.temp $temp\n.options klu\n"
     append txt "Vsup VDD 0 $V\nVgnd VSS 0 0\n"
     # lab 1's register stage drives SAE (two inverters, no diffusion given)
     append txt ".subckt regstage a y vdd vss\n"
