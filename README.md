@@ -376,7 +376,27 @@ mutations (`tests/cases/mutate.tcl`, `tests/cases/gen_*.tcl`; `make cases`
 writes them to `tests/cases/generated/`). Files taken from elsewhere go in
 `tests/fixtures/`.
 
-**CI time**: see the end of this section (measured on two cores).
+**CI time, measured on two cores**: `.ci/run` on a fresh clone of commit
+3b98af9 with `../shared` beside it, an empty `HOME` and `CI=true`, pinned
+to two cores (`taskset -c 0,1`) of this 8-vCPU machine with nothing else
+running, 2026-12-17: **3294 s (54.9 min)** wall, 108.3 CPU-minutes
+(197 % of a core); 444 passed, 0 failed, 2 skipped (the nine-point lab 1
+checks of `make test-full`). The largest files, in CPU-minutes:
+`55_independent_lab5` 42.8 (the slice's grade on both views 20, its
+Liberty characterisation 12, the independent runs 11), `54_independent_lab4`
+13.6 (four 30-seed Monte Carlo runs), `45_proof_lab5` 7.2,
+`13_lab5_layout` 5.4, `56_independent_lab6` 6.3, `51_independent_lab1` 5.0,
+`44_proof_lab4` 4.9, `physical` 4.9, `41_proof_lab1` 4.2. The files keep
+both cores busy to the end (45 s short of half the CPU time), so the wall
+time is about half the CPU-minutes and follows the machine's speed, which
+varies: loading the kit's whole model library took 8 s on this machine on
+2026-12-16 and 11 to 15 s on 2026-12-17. The margin is five minutes: a
+machine more than 9 % slower than this one was at the measurement would
+not end inside the brief's 60. The previous commit (9e9d2fd), before
+ngspice's KLU solver in every deck and the model cut in the independent
+checks, took 4659 s and 149.6 CPU-minutes on the same two cores ninety
+minutes earlier (with other runs on the machine's other cores part of the
+time).
 
 `make bench` measures speed: the wall time of a nine-point grade against its
 slowest single ngspice run. No test asserts a time.
