@@ -1,4 +1,4 @@
-# 05_unmet.test -- level 1: the unmet list (UNMET.tcl) against the tables
+# 05_unmet.test -- level 1: the unmet list (UNMET.md) against the tables
 # and against what is built.  The figures' other half (a reference's
 # failing rows are exactly the listed ones, each listed figure still fails
 # with the listed best figure) is held where the references are graded:
@@ -17,9 +17,45 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set unmet [mice::unmet::load]
 set brief [mice::util::slurp [file join $::root shared reference course-brief.md]]
 
-test unmet-loads "UNMET.tcl reads as the list's data" -body {
+test unmet-loads "UNMET.md reads as the list's data" -body {
     expr {[dict size $unmet] == 3}
 } -result 1
+
+# The reader on made-up lists: one good of each table (prose, an unknown
+# table and an escaped pipe passed over or kept), and each fault just past
+# a good one (a cell short, a cell too many, an empty cell, a column
+# renamed), refused with the file and line.
+proc unmet_file {name text} {
+    set f [scratch unmet $name.md]
+    file mkdir [file dirname $f]
+    mice::util::spit $f $text
+    return $f
+}
+set good_list [join {
+    "# The unmet list" "prose | with a pipe is not read" ""
+    "## Figures not met" "" "| lab | row | view | point | best | limit | unit | note |" "|---|---|---|---|---|---|---|---|"
+    "| 1 | t_wl_rise | extracted | ff_85C_1p2V | 487 | 480 | ps | a \\| b |" ""
+    "## Checks failing" "| lab | check | note |" "|:--|:-:|--:|" "| 2 | drc | two errors |" ""
+    "## Something else" "| x | y |" "|---|---|" "| 1 | 2 |" ""
+    "## Parts of the brief not built" "| kind | lab | what | note |" "|---|---|---|---|" "| lab | 9 | lab 9 | later |"
+} \n]
+test unmet-reader-good "a list of each table reads item by item; prose and other tables are not data; \\| is a pipe" -body {
+    mice::unmet::load [unmet_file good $good_list]
+} -result {figures {{lab 1 row t_wl_rise view extracted point ff_85C_1p2V best 487 limit 480 unit ps note {a | b}}} checks {{lab 2 name drc note {two errors}}} unbuilt {{kind lab lab 9 what {lab 9} note later}}}
+
+foreach {name from to message} {
+    short     "| ps | a \\| b |"   "| a \\| b |"             "good.md:8: 7 cells where the table 'Figures not met' has 8 columns"
+    long      "| two errors |"     "| two errors | x |"       "good.md:13: 4 cells where the table 'Checks failing' has 3 columns"
+    empty     "| lab | 9 |"        "| lab |  |"              "good.md:23: the 'lab' cell is empty"
+    renamed   "| kind | lab |"     "| kind | labs |"         "good.md:21: the table 'Parts of the brief not built' needs the columns kind | lab | what | note, not kind | labs | what | note"
+} {
+    test unmet-reader-$name "a list with one fault ($name) is refused, naming the file and line" -body {
+        set t [string map [list $from $to] $good_list]
+        if {$t eq $good_list} { error "the fault was not planted" }
+        set f [unmet_file good $t]
+        list [catch {mice::unmet::load $f} m] $m
+    } -result [list 1 $message]
+}
 
 test unmet-figures-in-table "every listed figure is a row, view and point that its lab's table grades, with the table's limit and unit" -body {
     set bad {}

@@ -24,7 +24,7 @@ set cell [mice::lab::get $lab cell]
 set ports [mice::lab::get $lab ports]
 set out [scratch grade reference]
 set rep [mice::grade::run 5 $ref [dict create corners short jobs [nproc] out $out]]
-# The reference misses extracted rows (UNMET.tcl): its views are built from
+# The reference misses extracted rows (UNMET.md): its views are built from
 # its schematic view, as 12_lab5.test does (schematic_only).
 set srep [schematic_only $rep]
 set hv [mice::handover::views $lab $ref $srep $out]
@@ -74,7 +74,7 @@ foreach key $points {
 # The committed reference view (labs/lab5_slice/handover/, written by
 # `make liberty WRITE=1 VIEW=schematic` with the full tables, from the view
 # its header names; the extracted layout, the view IP is handed over on,
-# does not characterise yet: UNMET.tcl) must still be the circuit's: read by both readers, with every pin and arc, and its access
+# does not characterise yet: UNMET.md) must still be the circuit's: read by both readers, with every pin and arc, and its access
 # table at the grade bench's slew and load within tolerance of today's
 # t_access on that view.  (Its figures are the full plan's, not this short
 # run's.)

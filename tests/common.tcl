@@ -116,7 +116,7 @@ proc check_case {dir code rep} {
     foreach v [dict keys $fails] {
         if {$v ni $views} { return "the report has no $v view, whose rows the case must fail" }
     }
-    # The lab's reference misses what the unmet list names (UNMET.tcl): a
+    # The lab's reference misses what the unmet list names (UNMET.md): a
     # case may fail those rows at those points or not, beyond what its
     # EXPECT names; every other failure must be named, and every name fail.
     set unmet [mice::unmet::load]
@@ -212,7 +212,7 @@ proc lost_words {rep ref} {
 
 # The report REP as a lab without a layout would have it: its schematic
 # rows and runs only.  The hand-over tests build lab 5's views from it:
-# the slice's extracted view misses rows (UNMET.tcl), so the grade hands
+# the slice's extracted view misses rows (UNMET.md), so the grade hands
 # nothing over, and characterising the extracted slice for the Liberty view
 # is the staff's `make liberty WRITE=1` (hours of CPU, not CI's minutes).
 proc schematic_only {rep} { mice::handover::restrict_view $rep schematic }

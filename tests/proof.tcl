@@ -1,7 +1,7 @@
 # proof.tcl -- the brief's proof, one lab at a time: every generated bad
 # submission of the lab loses the marks named beside it (its EXPECT file),
 # and the lab's reference scores full marks but for the figures the unmet
-# list (UNMET.tcl) names for it, which it must miss exactly.  Sourced by the per-lab proof
+# list (UNMET.md) names for it, which it must miss exactly.  Sourced by the per-lab proof
 # files (tests/4N_proof_labN.test: `proof_lab N`), which tests/run.tcl runs
 # side by side; tests/40_proof.test checks that every lab with generated
 # cases has one.  Cases come from every tests/cases/gen_*.tcl except the

@@ -456,7 +456,7 @@ proc mice::handover::datasheet {lab subdir rep view vals used lefinfo checks {mi
     append md "([dict get $rep corners] corners, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]); every figure below is a measured one "
     append md "(the $view view), none is typed in.  Submission: `[file tail [file normalize $subdir]]`.\n\n"
     if {[llength $misses]} {
-        append md "**Not signed off.** The block misses [llength $misses] rows of its table, in the view and at the point named (the course's unmet list, `UNMET.tcl`, carries the reference's): [join $misses {, }].\n\n"
+        append md "**Not signed off.** The block misses [llength $misses] rows of its table, in the view and at the point named (the course's unmet list, `UNMET.md`, carries the reference's): [join $misses {, }].\n\n"
     }
     append md "## Function\n\n[dict get $spec function]\n\n"
     append md "## Pins\n\n| pin | direction | function |\n|---|---|---|\n"

@@ -1,4 +1,4 @@
-# unmet.tcl -- the unmet list (the repository's UNMET.tcl): every figure a
+# unmet.tcl -- the unmet list (the repository's UNMET.md): every figure a
 # lab reference does not meet yet, and every part of the brief not built
 # yet.  CI prints it (`bin/mice unmet`), and the tests hold it to the truth
 # both ways: a reference's failing row or check that is not on it fails CI
@@ -7,57 +7,79 @@
 # a part of the brief that is missing and not listed, or listed and built,
 # fails tests/05_unmet.test.
 #
-# UNMET.tcl is Tcl data, read in a safe interpreter:
-#   figure {lab N row ID view VIEW point KEY best X limit L unit U note TEXT}
-#       a table row the lab N reference fails: its id, view (schematic,
+# UNMET.md is Markdown for people; its data are the rows of three tables,
+# each under its own heading (the prose between them is not read):
+#   ## Figures not met   | lab | row | view | point | best | limit | unit | note |
+#       a table row the lab's reference fails: its id, view (schematic,
 #       extracted or model), PVT point key (tt_27C_1p2V), the figure it
 #       reaches today (in the row's unit) and the limit it misses
-#   check {lab N name NAME note TEXT}
+#   ## Checks failing    | lab | check | note |
 #       a check (drc, lvs, rules, pex, mc_*, handover ...) the reference fails
-#   unbuilt {kind lab|view|fault lab N what TEXT note TEXT}
-#       a part of the brief that is not built: a lab without its four bench
-#       parts, a view a lab does not grade, a proof fault with no case
+#   ## Parts of the brief not built   | kind | lab | what | note |
+#       kind lab, view or fault: a lab without its four bench parts, a view
+#       a lab does not grade, a proof fault with no case
+# A table's header must name exactly those columns, and each row give one
+# cell a column; a `|` inside a cell is written `\|`.
 
 namespace eval mice::unmet {
-    variable file [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] UNMET.tcl]
+    variable file [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] UNMET.md]
     # |best / measured - 1| allowed, so that a list that still names
     # yesterday's figure is caught (%); a figure within 1e-6 of zero in its
     # unit is compared absolutely.
     variable tol_pct 1.0
+    # heading -> {key in the list, the table's columns, the item's keys}
+    variable tables {
+        "Figures not met" {figures {lab row view point best limit unit note} {lab row view point best limit unit note}}
+        "Checks failing" {checks {lab check note} {lab name note}}
+        "Parts of the brief not built" {unbuilt {kind lab what note} {kind lab what note}}
+    }
 }
 
 # The list: {figures {...} checks {...} unbuilt {...}}, each a list of dicts.
+# An error names the file and line of anything it cannot read.
 proc mice::unmet::load {{file ""}} {
+    variable tables
     if {$file eq ""} { set file $mice::unmet::file }
-    set i [interp create -safe]
     set out [dict create figures {} checks {} unbuilt {}]
-    foreach {cmd key need} {
-        figure  figures {lab row view point best limit unit note}
-        check   checks  {lab name note}
-        unbuilt unbuilt {kind lab what note}
-    } {
-        interp alias $i $cmd {} mice::unmet::add_item $key $need
+    set table ""
+    set header ""
+    set n 0
+    foreach line [split [mice::util::slurp $file] \n] {
+        incr n
+        set where "[file tail $file]:$n"
+        if {[regexp {^##\s+(.*?)\s*$} $line -> h]} {
+            set table [expr {[dict exists $tables $h] ? $h : ""}]
+            set header ""
+            continue
+        }
+        if {$table eq "" || ![string match |* [string trim $line]]} continue
+        set cells [cells $line]
+        lassign [dict get $tables $table] key columns keys
+        if {$header eq ""} {
+            if {$cells ne $columns} { error "$where: the table '$table' needs the columns [join $columns { | }], not [join $cells { | }]" }
+            set header $cells
+            continue
+        }
+        if {[regexp {^[-: ]+$} [join $cells ""]]} continue
+        if {[llength $cells] != [llength $columns]} {
+            error "$where: [llength $cells] cells where the table '$table' has [llength $columns] columns"
+        }
+        set item {}
+        foreach k $keys c $cells {
+            if {$c eq ""} { error "$where: the '[lindex $columns [lsearch $keys $k]]' cell is empty" }
+            dict set item $k $c
+        }
+        dict lappend out $key $item
     }
-    variable acc
-    set acc $out
-    try {
-        $i eval [mice::util::slurp $file]
-    } on error {msg} {
-        error "[file tail $file]: $msg"
-    } finally {
-        interp delete $i
-    }
-    return $acc
+    return $out
 }
 
-proc mice::unmet::add_item {key need d} {
-    variable acc
-    if {[catch {dict size $d}]} { error "$key: not a dict: $d" }
-    foreach k $need {
-        if {![dict exists $d $k]} { error "[string trimright $key s] [dict get $d lab] missing '$k'" }
-    }
-    dict lappend acc $key $d
-    return
+# The cells of a Markdown table row (outer pipes dropped, `\|` a pipe).
+proc mice::unmet::cells {line} {
+    set line [string map [list \\| \x01] [string trim $line]]
+    set line [string range $line 1 end]
+    if {[string index $line end] eq "|"} { set line [string range $line 0 end-1] }
+    lmap c [split $line |] { string map [list \x01 |] [string trim $c] }
 }
 
 # Items of one lab.

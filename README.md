@@ -195,12 +195,13 @@ The command staff type is in `bin/`.
 
 ## The unmet list
 
-`UNMET.tcl` is the one list of everything not yet met or built: every
+`UNMET.md` is the one list of everything not yet met or built: every
 figure a lab reference misses (lab, row, view, PVT point, the figure it
 reaches, the limit) and every part of the brief not built yet (a lab
 without its bench, a view a lab does not grade, a proof fault without its
-case). `bin/mice unmet` prints it; `.ci/run` prints it before and after the
-tests. It is held to the truth both ways: a reference that fails a row or
+case), in three Markdown tables that `lib/mice/unmet.tcl` reads (a row it
+cannot read stops it with the file and line). `bin/mice unmet` prints it;
+`.ci/run` prints it before and after the tests. It is held to the truth both ways: a reference that fails a row or
 check not on the list fails CI, and so does a listed figure that now
 passes or whose best figure is no longer the measured one
 (`tests/proof.tcl` and the `1N` tests, through `reference_vs_unmet`); a
@@ -289,7 +290,9 @@ output printed whole when it ends, with each file's wall and CPU time
   Liberty tolerances, the unmet list's tolerance. Synthetic inputs go
   through the library's own procedures (tools' runs stubbed); the real
   tools' output is `physical.test`'s.
-- `05_unmet.test` holds the unmet list to the tables and to what is built.
+- `05_unmet.test` holds the unmet list to the tables and to what is built,
+  and its reader to made-up lists (each kind of bad row refused with its
+  file and line).
 - `10_lab1.test` grades the lab 1 reference on both views at the short
   corner set (the brief's short form, as CI runs it). `make test-full` grades
   it at all nine points instead and shows that the short set holds every

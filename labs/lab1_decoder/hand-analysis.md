@@ -142,7 +142,7 @@ NAND's pull-up dominate.
     measurement, which the brief does not allow; it was undone on
     2026-12-17 (issue 30). The table is back at ss 790 / ff 480 ps, and the
     extracted reference's ff miss (487 / 486 ps against 480 at ff 85 °C)
-    stands on the unmet list (`UNMET.tcl`) until a decoder meets it. The
+    stands on the unmet list (`UNMET.md`) until a decoder meets it. The
     measured ratio is kept here as analysis for the staff, not as a limit.
 - The table prints the brief's "600 (at tt)" beside every delay limit.
 
@@ -166,7 +166,7 @@ Margins at 85 °C, the worst temperature: tt 5.2 % (572 vs 600), ss 15 %
 (675 vs 790); **ff misses by 1.5 %** (487 vs 480; at ff 27 °C 464 ps
 passes, at ff −40 °C 433 ps). The work below went into closing that gap
 in the circuit; none of it closed it, and the ff 85 °C rows stand on the
-unmet list (`UNMET.tcl`) with their best figures. The attempts recorded
+unmet list (`UNMET.md`) with their best figures. The attempts recorded
 here (a NOR2 predecoder, a coordinate search over the sizes, the layout
 moves, gates contacted at both ends) are the record the guide asks for
 before a row may stand at a release.

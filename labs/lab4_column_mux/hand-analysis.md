@@ -289,7 +289,7 @@ corners, `bin/mice grade 4 labs/lab4_column_mux/reference`):
 
 The extracted reference now misses t_mux at ff 85 °C by 20 ps.  The limit
 was fixed at the first milestone and stays; the miss stands on the unmet
-list (`UNMET.tcl`) until the mux meets it.  v_sense keeps a wide margin
+list (`UNMET.md`) until the mux meets it.  v_sense keeps a wide margin
 (461 mV extracted at ss 85 °C).  Directions for the fix (not yet tried):
 narrower pass pfets with the nfet sized to carry the lag's tail, or the
 off columns' coupling cut by routing (the SN/SNB risers away from the
