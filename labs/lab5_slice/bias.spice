@@ -10,10 +10,6 @@
 * node): the grader connects each driver's vdd pin to VDD, and bench_drv
 * leaves that pin unconnected inside.
 
-* KLU, ngspice's sparse solver for large circuits: the same answer, a
-* third less time on the slice's ~2,000 devices (hand-analysis.md, section 8).
-.options klu
-
 VDD VDD 0 @{VDD}
 VSS VSS 0 0
 .global bench_vio

@@ -89,11 +89,11 @@ proc mice::tech::write_spiceinit {dir} {
 # section leaves out the bipolar, diode, resistor, capacitor, specialised-
 # cell, rescap and discrete (special, RF, legacy, SONOS) model files, which
 # no lab cell can instantiate, keeping corners/all.spice (the geometry
-# scale).  Nothing
-# of a kept model changes, so a run gives the same figures (01_library
-# test models-cut: the same measures, digit for digit, at every corner and
-# in a Monte Carlo sample); ngspice loads it in 0.8 s instead of 8.  Returns the
-# cut's sky130.lib.spice; an error if the kit's files are not as expected.
+# scale).  Nothing of a kept model changes, so a run gives the same figures
+# (01_library test models-cut: the same measures, digit for digit, at every
+# corner and in a Monte Carlo sample); ngspice loaded it in 0.8 s instead
+# of 8 (2026-12-16).  Returns the cut's sky130.lib.spice; an error if the
+# kit's files are not as expected.
 proc mice::tech::course_models {dir} {
     variable kit_spice_lib
     variable devices

@@ -9,9 +9,10 @@
 # What it shares with the grader is only what both must agree on by
 # definition: the circuit (the submission's schematic, netlisted by xschem
 # here; the extracted netlist Magic wrote for the grade), the kit's model
-# library (its cut, below) and the course's conventions written in the README (which device
-# parameters the course grades), and each lab's documented bench and
-# stimulus (its hand analysis and stimuli.tcl's sequence).
+# library (its cut, below) and the course's conventions written in the
+# README (which device parameters the course grades), and each lab's
+# documented bench and stimulus (its hand analysis and stimuli.tcl's
+# sequence).
 #
 #   indep::kit                  sky130A paths
 #   indep::xschem_netlist DIR CELL OUT     xschem's own netlist of a folder
@@ -39,8 +40,8 @@ namespace eval indep {
     # code in it), which 01_library's models-cut holds to the kit's library
     # digit for digit at tt, ss, ff and tt_mm.  The whole library costs
     # every run 10-14 s of loading and model search (a lab 1 run: 28 s
-    # against 14 s), about 25 of CI's CPU-minutes over the independent
-    # checks' runs.  MICE_KIT_MODELS=1 gives the kit's own here too.  The
+    # against 14 s; the lab 2 and lab 3 checks took 86 and 147 CPU-s with
+    # it, 35 and 66 with the cut).  MICE_KIT_MODELS=1 gives the kit's own here too.  The
     # decks ask for ngspice's KLU solver, as the grader's do: a solver
     # choice, the same figures to the sixth digit, in half the time on an
     # extracted netlist.

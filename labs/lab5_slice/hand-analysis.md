@@ -230,7 +230,8 @@ lab 5 report to the lead (a check "power").
 
 One PVT point simulates the whole slice (1,845 devices, 34.5 ns) in one
 ngspice process: 95–125 s on the course machine while shared (load ≈ 27 on
-8 cores); summed 952 s for nine points.  `.options klu` (bias.spice) and a
+8 cores); summed 952 s for nine points.  `.options klu` (first in bias.spice, now in every lab's deck:
+lib/mice/bench.tcl) and a
 50 ps step ceiling (`tstep`) took a point from ~240 s to ~100 s; the 50 ps
 ceiling moves the measured times by ≤ 5 ps against 10 ps (tt 27 °C).  The
 short set (tt 27 °C, ss 85 °C, ff 85 °C) holds every row's worst point of the
