@@ -296,7 +296,8 @@ output printed whole when it ends, with each file's wall and CPU time
 - `10_lab1.test` grades the lab 1 reference on both views at the short
   corner set (the brief's short form, as CI runs it). `make test-full` grades
   it at all nine points instead and shows that the short set holds every
-  row's worst point; those two tests count as skipped in `make test`.
+  row's worst point; those two tests exist only there (`make test` runs
+  the short form and skips no test).
 - `11_labs234.test` grades the lab 2–4 references at the short corner set,
   on both views (their bad cases are graded in the proof files).
 - `12_lab5.test` grades the lab 5 reference on both views and its cases,
@@ -384,7 +385,8 @@ writes them to `tests/cases/generated/`). Files taken from elsewhere go in
 to two cores (`taskset -c 0,1`) of this 8-vCPU machine with nothing else
 running, 2026-12-17: **3294 s (54.9 min)** wall, 108.3 CPU-minutes
 (197 % of a core); 444 passed, 0 failed, 2 skipped (the nine-point lab 1
-checks of `make test-full`). The largest files, in CPU-minutes:
+checks of `make test-full`, which `make test` no longer counts: see
+`10_lab1.test`). The largest files, in CPU-minutes:
 `55_independent_lab5` 42.8 (the slice's grade on both views 20, its
 Liberty characterisation 12, the independent runs 11), `54_independent_lab4`
 13.6 (four 30-seed Monte Carlo runs), `45_proof_lab5` 7.2,
