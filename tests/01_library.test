@@ -139,6 +139,33 @@ test budget-2 {the default budget is ten times the points of the maximum step, p
         [regexp {mice_tend < 3.999999996e-09} [mice::sim::control tok 2p 4n {} {} {} 100]]
 } -result {25580 777 21010 1}
 
+# ---- tools never read the terminal ------------------------------------------
+
+# `make grade` typed in a terminal: each tool runs under timeout, in a
+# background process group, so a tool that reads its stdin (Magic's
+# console) would stop (SIGTTIN) until the watchdog.  Each way the library
+# starts a tool gives it /dev/null.  In a pseudo-terminal (script), a
+# command that reads its stdin to the end must finish at once, through
+# mice::util::run, mice::util::run_parallel and mice::physical::run; read
+# from the terminal it would be held until its 20 s limit (status timeout).
+test tools-no-terminal "started from a terminal, a tool reads /dev/null, not the terminal (util::run, run_parallel, physical::run)" -body {
+    set dir [scratch tty]
+    file delete -force $dir
+    file mkdir $dir
+    set reader {sh -c {cat; echo eof}}
+    mice::util::spit [file join $dir t.tcl] [string map [list @LIB@ [list [file join $::root lib]] @DIR@ [list $dir] @CMD@ [list $reader]] {
+        lappend auto_path @LIB@
+        package require mice
+        set a [mice::util::run @DIR@ 20 @CMD@]
+        set b [mice::util::run_parallel [dict create k [dict create dir @DIR@ cmd @CMD@ log @DIR@/par.log timeout 20]] 1]
+        set c [mice::physical::run @DIR@ 20 @CMD@ @DIR@/phys.log]
+        puts "RESULT [list [dict get $a status] [string trim [dict get $a output]] [dict get $b k code] [string trim [mice::util::slurp @DIR@/par.log]] [dict get $c status] [string trim [mice::util::slurp @DIR@/phys.log]]]"
+    }]
+    set out [exec script -q -e -c "[info nameofexecutable] [file join $dir t.tcl]" /dev/null]
+    regexp -line {^RESULT (.*?)\r?$} $out -> r
+    set r
+} -result {ok eof 0 eof ok eof}
+
 # ---- the course's cut of the kit's model library (tech.tcl) -----------------
 
 # A header (pfet_01v8) feeding an lvt inverter: every course device, its

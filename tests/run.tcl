@@ -58,7 +58,8 @@ proc start_next {} {
     # runs included) to the per-file line: what a 2-core machine pays.
     set cmd [list [info nameofexecutable] $f]
     if {[file executable /usr/bin/time]} { set cmd [list /usr/bin/time -f "MICE_CPU %U %S" {*}$cmd] }
-    set chan [open |[concat $cmd [list 2>@1]] r]
+    # no terminal below a test file (a tool reading it would stop, SIGTTIN)
+    set chan [open |[concat $cmd [list < /dev/null 2>@1]] r]
     fconfigure $chan -blocking 0 -buffering line
     set ::out($f) ""
     set ::began($f) [clock seconds]

@@ -94,7 +94,8 @@ proc mice::physical::run {dir seconds cmd log} {
     set code 0
     set old [pwd]
     cd $dir
-    if {[catch {exec {*}$argv >& $log} out opts]} {
+    # stdin from /dev/null, as mice::util::run: Magic reads its console
+    if {[catch {exec {*}$argv < /dev/null >& $log} out opts]} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
     }

@@ -75,7 +75,10 @@ proc mice::util::run {dir seconds cmd {logfile ""}} {
     set old [pwd]
     cd $dir
     set code 0
-    if {[catch {exec {*}$argv 2>@1} out opts]} {
+    # stdin from /dev/null: a tool that reads its console (Magic) would
+    # otherwise stop on the terminal `make grade` was typed in (timeout runs
+    # it in a background process group: SIGTTIN) until the watchdog.
+    if {[catch {exec {*}$argv < /dev/null 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 1 }
     }
@@ -141,7 +144,7 @@ proc mice::util::par_start {} {
         set dir [dict get $t dir]
         set cmd [list env -i -C $dir {*}[clean_env $dir] timeout -k 5 [dict get $t timeout] {*}[dict get $t cmd]]
         set log [open [dict get $t log] w]
-        if {[catch {open |[concat $cmd [list 2>@1]] r} pipe]} {
+        if {[catch {open |[concat $cmd [list < /dev/null 2>@1]] r} pipe]} {
             puts $log "cannot start: $pipe"
             close $log
             dict set par(results) $key [dict create code 127 seconds 0]

@@ -17,7 +17,9 @@ make test       # every test level; the last line is "N passed, N failed"
 On a fresh machine of the course's kind (sky130A under `$PDK_ROOT`, ngspice
 45, xschem, Magic, netgen, KLayout, Icarus, tclsh 8.6), the only package to
 add is Debian's `tcllib`. `.ci/run` installs it if it is missing, then runs
-`make test`.
+`make test`. Both work typed in a terminal as well as from a script: every
+tool they start reads `/dev/null`, never the terminal (`01_library`,
+`tools-no-terminal`).
 
 ## Grading a student's folder
 
