@@ -397,13 +397,20 @@ Liberty characterisation 12, the independent runs 11), `54_independent_lab4`
 both cores busy to the end (45 s short of half the CPU time), so the wall
 time is about half the CPU-minutes and follows the machine's speed, which
 varies: loading the kit's whole model library took 8 s on this machine on
-2026-12-16 and 11 to 15 s on 2026-12-17. The margin is five minutes: a
-machine more than 9 % slower than this one was at the measurement would
-not end inside the brief's 60. The previous commit (9e9d2fd), before
-ngspice's KLU solver in every deck and the model cut in the independent
-checks, took 4659 s and 149.6 CPU-minutes on the same two cores ninety
-minutes earlier (with other runs on the machine's other cores part of the
-time).
+2026-12-16 and 11 to 15 s on 2026-12-17. **The same measurement of
+commit f397c39 (the same tests and figures but for the unmet list's file,
+the terminal fix and lab 1's nine-point checks no longer counted as
+skipped) took 3847 s (64.1 min), 126.9 CPU-minutes, 450 passed, 0
+failed**, ninety minutes later on the same machine (a `make grade` ran
+on its other cores for the first four minutes): the lab 5 file alone took
+51.7 CPU-minutes against 42.8. So on this machine CI on two cores ends in
+55 to 64 minutes, depending on the machine's load from outside; it does
+not reliably end within the brief's 60: the slower run needed 7 % less
+CPU time to, and every file left is a check the brief asks for. The
+previous commit (9e9d2fd), before ngspice's KLU solver in every deck and
+the model cut in the independent checks, took 4659 s and 149.6
+CPU-minutes on the same two cores (with other runs on the machine's other
+cores part of the time).
 
 `make bench` measures speed: the wall time of a nine-point grade against its
 slowest single ngspice run. No test asserts a time.
