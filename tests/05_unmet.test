@@ -160,9 +160,7 @@ foreach n {1 2 3 4} {
 }
 
 test unmet-faults "every proof fault of the brief and every planted fault is a generated case, or the list says it is not" -body {
-    set out [scratch cases]
-    file delete -force $out
-    foreach g [glob [file join $::root tests cases gen_*.tcl]] { exec [info nameofexecutable] $g $out }
+    set out [all_generated_cases]
     set have {}
     foreach e [glob -nocomplain [file join $out * * EXPECT]] {
         dict lappend have [dict get [mice::util::slurp $e] lab] [file tail [file dirname $e]]

@@ -52,7 +52,7 @@ test lab5-handover "the reference's hand-over views are written and agree (Veril
     list [dict get $hv pass] [lsort [dict keys [dict get $hv files]]] [string match "*Verilog port list = symbol pins*" [dict get $hv details]] \
         [string match "*model reads the pattern back*" [dict get $hv details]] \
         [string match "*= layout bounding box*" [dict get $hv details]] [string match "*LEF pins = symbol pins*" [dict get $hv details]]
-} -result {1 {datasheet lef liberty liberty:ff_85C_1p2V liberty:ss_85C_1p2V verilog} 1 1 1 1}
+} -result {1 {datasheet lef liberty verilog} 1 1 1 1}
 
 test lab5-handover-annotated "the model's delays are the measured figures (T_ACCESS typ = t_access at tt 27 C)" -body {
     set v [mice::util::slurp [dict get $hv files verilog]]

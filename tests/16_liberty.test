@@ -1,17 +1,19 @@
 # 16_liberty.test -- level 2: lab 5's Liberty view (lib/mice/liberty.tcl).
 # The lab 5 reference is graded at its short corner set and its hand-over
-# views are written, the Liberty files among them (tt 27 C, ss 85 C, ff 85 C:
-# the short plan).  Each file must be read by OpenSTA and Yosys, carry the
-# pins of the symbol, the Verilog model and the LEF, every arc, the
-# characterisation's figures, and agree with the grade's t_access and
-# i_sleep rows at its point.  Then every bad Liberty file generated from
+# views are written, the Liberty file among them (the short plan, at tt
+# 27 C only in the suite: tests/common.tcl).  It must be read by OpenSTA and
+# Yosys, carry the pins of the symbol, the Verilog model and the LEF, every
+# arc, the characterisation's figures, and agree with the grade's t_access
+# and i_sleep rows at its point; the committed files of all three points
+# are held to the grade the same way.  Then every bad Liberty file generated from
 # the good one (tests/cases/gen_lab5_liberty_cases.tcl) must be refused by
 # the check its EXPECT names, and fail exactly the checks it lists.
 #
-# The files this run writes are characterised on the reference's schematic
+# The file this run writes is characterised on the reference's schematic
 # view (schematic_only, tests/common.tcl: the slice's extracted view misses
 # rows, so the grade hands nothing over); the committed files are the
-# extracted view's (`make liberty WRITE=1`), checked against the grade.
+# schematic view's full tables (`make liberty WRITE=1 VIEW=schematic`),
+# checked against the grade.
 #
 # CI cost: the grade's runs are the ones 12_lab5.test made (the suite
 # shares one ngspice cache), and so is the characterisation (shared by
@@ -31,24 +33,28 @@ set hv [mice::handover::views $lab $ref $srep $out]
 if {$hv eq ""} { set hv {pass 0 files {} details {}} }
 set files [dict filter [dict get $hv files] key liberty*]
 set chars [mice::util::slurp [file join $out handover liberty_runs characterisation.dict]]
-set points [lmap p [mice::lab::short_points $lab] {mice::tech::point_key $p}]
+# the points characterised here (tt 27 C), and every short point (the
+# committed files)
+set points [dict keys $chars]
+set shortpts {}
+foreach p [mice::lab::short_points $lab] { dict set shortpts [mice::tech::point_key $p] $p }
 
-test liberty-written "the graded reference's hand-over writes a Liberty file at each of tt 27 C, ss 85 C, ff 85 C, and the hand-over check passes" -body {
-    list [dict get $hv pass] [lsort [lmap f [dict values $files] {file tail $f}]]
-} -result [list 1 [lsort [list $cell.lib ${cell}_ss_85C_1p2V.lib ${cell}_ff_85C_1p2V.lib]]]
+test liberty-written "the graded reference's hand-over writes its Liberty file at tt 27 C (the points the suite characterises), and the hand-over check passes" -body {
+    list [dict get $hv pass] $points [lsort [lmap f [dict values $files] {file tail $f}]]
+} -result [list 1 $mice::liberty::grade_points [list $cell.lib]]
 
 test liberty-report "the report's hand-over details say what was checked in each Liberty file" -body {
     set d [dict get $hv details]
     lmap f [dict values $files] {
         expr {[string match "*Liberty [file tail $f]: all 7 checks pass*" $d] ? "ok" : "[file tail $f]: no verdict in the details"}
     }
-} -result {ok ok ok}
+} -result {ok}
 
 # The expectation a check is held to, from the graded report and the
 # characterisation the hand-over kept.
 proc expect_at {key {view schematic}} {
-    global lab ref cell ports rep chars out
-    set p [dict get $chars $key point]
+    global lab ref cell ports rep chars out shortpts
+    set p [dict get $shortpts $key]
     set dirs [mice::handover::port_dirs $ref $cell $ports]
     set vp [lsort [mice::handover::verilog_ports [mice::util::slurp [file join $out handover $cell.v]] $cell]]
     set lef [mice::util::slurp [file join $out handover $cell.lef]]
@@ -59,8 +65,26 @@ proc expect_at {key {view schematic}} {
         set g [mice::liberty::graded $rep $view $id $p]
         if {$g ne ""} { dict set grade $id $g }
     }
+    # The characterisation's figures where this run made them; at a point
+    # it did not, the grade bench's slew and load (the probe) as the
+    # committed file states them (the access check looks its table up
+    # there), and no figures to compare (the committed checks ask for none).
+    if {[dict exists $chars $key char]} {
+        set char [dict get $chars $key char]
+    } else {
+        set char [dict create probe [stated_probe [file join [mice::lab::dir 5] handover [mice::liberty::lib_file $cell $p]]]]
+    }
     dict create cell $cell ports $ports dirs $dirs point $p pins $pins \
-        char [dict get $chars $key char] grade $grade dir [scratch check $key]
+        char $char grade $grade dir [scratch check $key]
+}
+# The grade bench's rail transition and data-line load a Liberty file's
+# header states ({slew S load F}, SI), or an error.
+proc stated_probe {f} {
+    set t [string map {"\n * " " "} [mice::util::slurp $f]]
+    if {![regexp {its driver gives the rail a ([0-9.eE+-]+) ns transition, its sense amplifier a ([0-9.eE+-]+) pF load} $t -> s l]} {
+        error "[file tail $f] states no grade bench slew and load"
+    }
+    dict create slew [expr {$s * 1e-9}] load [expr {$l * 1e-12}]
 }
 
 foreach key $points {
@@ -74,10 +98,13 @@ foreach key $points {
 # The committed reference view (labs/lab5_slice/handover/, written by
 # `make liberty WRITE=1 VIEW=schematic` with the full tables, from the view
 # its header names; the extracted layout, the view IP is handed over on,
-# does not characterise yet: UNMET.md) must still be the circuit's: read by both readers, with every pin and arc, and its access
-# table at the grade bench's slew and load within tolerance of today's
-# t_access on that view.  (Its figures are the full plan's, not this short
-# run's.)
+# does not characterise yet: UNMET.md) must still be the circuit's: read
+# by both readers, with every pin and arc, its access table at the grade
+# bench's slew and load (measured by this run's probe at tt 27 C, as the
+# file states it at the points this run does not characterise) within
+# tolerance of today's t_access on that view, and its sleep leakage within
+# tolerance of today's i_sleep.  (Its figures are the full plan's, not
+# this short run's.)
 proc committed_view {f} {
     if {[regexp {\((schematic|extracted) view} [mice::util::slurp $f] -> v]} { return $v }
     return "none named"
@@ -93,8 +120,7 @@ test liberty-committed-view "the committed Liberty files name their view, and wh
     }
 } -result {ok ok ok}
 
-foreach key $points {
-    set p [dict get $chars $key point]
+dict for {key p} $shortpts {
     set f [file join [mice::lab::dir 5] handover [mice::liberty::lib_file $cell $p]]
     test liberty-committed-$key "the committed $key Liberty file still describes the reference (readers, pins, arcs, t_access, i_sleep)" -body {
         set res [mice::liberty::check $f [expect_at $key [committed_view $f]] {reader_opensta reader_yosys pins arcs access_vs_grade leakage_vs_grade}]

@@ -8,24 +8,27 @@
 # schematic view, and at ss 85 C (the binding point) of the extracted view,
 # is held to the independent deck's figure: each extracted slice run costs
 # about five CPU-minutes, and tt 27 C and ff 85 C extracted would not fit
-# CI's 60 minutes on two cores.  Its Liberty files are
-# built as tests/16_liberty.test builds them (grade, schematic_only,
-# mice::handover::views; the suite's cache shares the characterisation)
-# and each entry type is held to an independent deck: access cell_fall and
+# CI's 60 minutes on two cores.  Its tt 27 C Liberty file is
+# built as tests/16_liberty.test builds it (grade, schematic_only,
+# mice::handover::views, characterised at tt 27 C only in the suite:
+# tests/common.tcl; the suite's cache shares the characterisation), the
+# ss 85 C and ff 85 C files are the committed ones (`make liberty WRITE=1
+# VIEW=schematic`, the full plan), and each entry type is held to an
+# independent deck: access cell_fall and
 # fall_transition, precharge cell_rise and rise_transition and their
 # sense, pin capacitance of a rail and of D0, leakage asleep and awake,
 # and each write constraint tried on its own D edge just inside and just
 # outside the file's figure.
 #
-# CI cost, measured 2026-12-17 on the shared 8-core machine (ngspice user
-# time): the independent decks are 3 schematic slice runs (97-108 s each),
-# 3 extracted R+C runs (289-354 s each), one schematic run at a wrong
-# temperature (91 s) and two Liberty decks (read 45-55 s, write trials
-# 80-90 s); with the grade and the characterisation taken from the suite's
-# cache (12_lab5, 16_liberty and 45_proof_lab5 grade the same reference)
-# the whole file took 1388 CPU-s (23 CPU-minutes), 563 s wall with 6 runs
-# at once.  Run alone it also grades (about 25 CPU-minutes with the
-# extracted view) and characterises (about 15).
+# CI cost, measured 2026-12-17 (ngspice CPU seconds, six runs at once on
+# the 8-core machine; two at once on two cores they run faster): the
+# independent decks are 3 schematic slice runs (56-62 s each), one
+# extracted R+C run (194 s), one schematic run at a wrong temperature
+# (60 s) and two Liberty decks (read 35 s, write trials 50 s).  The grade's
+# 6 runs (schematic about 50 s each, extracted 230-300 s) and the tt 27 C
+# characterisation (8 decks, 32-47 s each) are shared through the suite's
+# cache with 12_lab5, 16_liberty and 45_proof_lab5: the file that comes
+# first pays for them (in CI, this one).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root tests independent liberty.tcl]
 
@@ -46,8 +49,9 @@ set rows [dict get $grep rows]
 set points [lsort -unique [lmap r $rows {list [dict get $r process] [dict get $r temp_c]}]]
 set views [lsort -unique [lmap r $rows {dict get $r view}]]
 
-# The Liberty files, as 16_liberty.test builds them (the in-process grade
-# reuses the runs bin/mice made, through the cache).
+# The Liberty files: tt 27 C as 16_liberty.test builds it (the in-process
+# grade reuses the runs bin/mice made, through the cache), the other points
+# the committed files (the suite characterises tt 27 C only).
 set hout [scratch handover]
 set hrep [mice::grade::run 5 $ref [dict create corners short jobs [nproc] out $hout]]
 set hv [mice::handover::views $lab $ref [schematic_only $hrep] $hout]
@@ -58,6 +62,11 @@ if {$hv ne ""} {
         dict set libfiles [lib5::point_of [lib5::read $f]] $f
     }
     set libnote [join [lsearch -all -inline [split [dict get $hv details] \n] "*Liberty*"] "; "]
+}
+set libbuilt [dict keys $libfiles]
+foreach f [lsort [glob -nocomplain -directory [file join [mice::lab::dir 5] handover] *.lib]] {
+    set p [lib5::point_of [lib5::read $f]]
+    if {![dict exists $libfiles $p]} { dict set libfiles $p $f }
 }
 # A test that needs the Liberty file at point P: its path, or an error
 # that says why there is none.
@@ -102,11 +111,12 @@ foreach v {extracted schematic} {
 set wrong_t {tt 85 27}
 lappend jobs wrong_t [list $tclsh [file join $me lab5.tcl] [file join $work wrong_t] [dict get $duts schematic] tt 85]
 # Liberty: the read deck on the tt 27 C file; the write trials on the
-# ss 85 C file, where D's rising and falling figures differ most (hand
-# analysis, section 11), each TRIAL_MARGIN inside and outside the file's
-# figure.  The grade's characterisation brackets each threshold between the
-# figure (wrote) and an offset 17-23 ps short of it (did not; the file's
-# header prints both), so 25 ps short of the figure is outside the bracket.
+# (committed) ss 85 C file, where D's rising and falling figures differ
+# most (hand analysis, section 11), each TRIAL_MARGIN inside and outside
+# the file's figure.  The characterisation brackets each threshold between
+# the figure (wrote) and an offset short of it (did not; the file's header
+# prints both): 17-23 ps with the short plan, 9-12 ps with the committed
+# files' full plan, so 25 ps short of the figure is outside the bracket.
 # Swept with this deck in 8 ps steps at ss 85 C, every threshold lay
 # inside the file's bracket; a file with rise and fall swapped fails three
 # trials (the test's own check, run on such a copy).
@@ -232,9 +242,9 @@ test indep5-sensitivity-temperature "the independent deck at tt 85 C against the
 set libtol {access 0.05 fall_transition 0.03 precharge 0.03 rise_transition 0.06 cap 0.10 leak_sleep 0.01 leak_awake 0.08}
 set rails "A0 A1 A2 A3 AB0 AB1 AB2 AB3"
 
-test indep5-lib-written "the hand-over writes a Liberty file at each short point, named for it" -body {
-    list [lsort [dict keys $libfiles]] $libnote
-} -match glob -result {{{ff 85} {ss 85} {tt 27}} *}
+test indep5-lib-written "a Liberty file at each short point, named for it: tt 27 C written by the hand-over, the others committed" -body {
+    list [lsort [dict keys $libfiles]] $libbuilt $libnote
+} -match glob -result {{{ff 85} {ss 85} {tt 27}} {{tt 27}} *}
 
 test indep5-lib-point "each Liberty file's operating conditions are its named point" -body {
     set bad {}

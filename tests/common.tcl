@@ -6,6 +6,10 @@ set ::root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $::root lib]
 package require mice
 package require json
+# The suite characterises lab 5's Liberty view at tt 27 C alone; the
+# committed files stand for ss 85 C and ff 85 C (lib/mice/liberty.tcl,
+# grade_points; 16_liberty and 55_independent_lab5 check them).
+set mice::liberty::grade_points [list [mice::tech::point_key [mice::tech::point tt 27]]]
 
 # Scratch space for one test file, outside the repository's sources.
 set ::scratch [file join $::root runs tests [file rootname [file tail $::argv0]]]
@@ -20,6 +24,51 @@ proc cases {lab} {
         exec [info nameofexecutable] [file join $::root tests cases gen_lab${lab}_cases.tcl] $out
     }
     return [file join $out lab$lab]
+}
+
+# Every case the generators write (tests/cases/gen_*.tcl), in one folder
+# (class/case/...).  The generators save layouts with Magic (15-25 s for
+# all), and the proof files, 40_proof and 05_unmet each read them all: with
+# the suite's cache (MICE_SIM_CACHE, tests/run.tcl) they are written once,
+# under a lock, keyed by the bytes of what the generators read (tests/cases,
+# lib/mice, labs/), and read in place (grading never writes a submission).
+# Without it, into this file's scratch folder.
+proc all_generated_cases {} {
+    set gens [lsort [glob [file join $::root tests cases gen_*.tcl]]]
+    if {![info exists ::env(MICE_SIM_CACHE)] || $::env(MICE_SIM_CACHE) eq ""} {
+        set out [scratch cases]
+        file delete -force $out
+        foreach g $gens { exec [info nameofexecutable] $g $out }
+        return $out
+    }
+    set files [lsort [split [exec find [file join $::root tests cases] [file join $::root lib mice] [file join $::root labs] -type f] \n]]
+    set key [lindex [exec sha256sum << [exec sha256sum {*}$files]] 0]
+    set dir [file join $::env(MICE_SIM_CACHE) cases $key]
+    set lock $dir.lock
+    file mkdir [file dirname $dir]
+    while {![file exists $dir]} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} ch]} {
+            puts $ch [pid]
+            close $ch
+            try {
+                set tmp $dir.[pid]
+                file delete -force $tmp
+                foreach g $gens { exec [info nameofexecutable] $g $tmp }
+                file rename $tmp $dir
+            } finally {
+                file delete -force $lock
+            }
+            break
+        }
+        # a lock whose owner died (a test file stopped) is stale
+        if {![catch {mice::util::slurp $lock} owner] && [string is integer -strict [string trim $owner]] &&
+            [catch {exec kill -0 [string trim $owner]}]} {
+            file delete -force $lock
+            continue
+        }
+        after 1000
+    }
+    return $dir
 }
 
 # Grade through the command staff type; returns {exit code, report dict from JSON, stdout}.

@@ -251,21 +251,29 @@ test floating-net {an inline comment is dropped, and each group of nodes joined 
 
 # --- the test suite's cache of the slow steps (MICE_SIM_CACHE/phys): a
 # copy of a layout gets the stored DRC, KLayout and extraction results with
-# its own run folder in them; a changed byte misses.  Lab 2's small layout.
-test phys-cache "the physical cache serves a byte-equal layout with its own paths, and misses a changed one" -body {
+# its own run folder in them; a changed byte misses, but not a changed
+# timestamp line (a case generator run twice saves the same layout at two
+# times).  Lab 2's small layout.
+test phys-cache "the physical cache serves a byte-equal layout (timestamps aside) with its own paths, and misses a changed one" -body {
     set save [expr {[info exists ::env(MICE_SIM_CACHE)] ? $::env(MICE_SIM_CACHE) : ""}]
     set ::env(MICE_SIM_CACHE) [file join $tmp cache]
     set lay2 [file join $root labs lab2_precharge reference layout]
     set copy [file join $tmp cache_copy]
     set changed [file join $tmp cache_changed]
-    file mkdir $copy $changed
+    set stamped [file join $tmp cache_stamped]
+    file mkdir $copy $changed $stamped
     foreach f [glob -directory $lay2 *.mag] {
         file copy $f $copy
         file copy $f $changed
+        file copy $f $stamped
     }
     set h [open [file join $changed precharge.mag] a]; puts $h ""; close $h
+    set m [file join $stamped precharge.mag]
+    set restamped [regsub -line {^timestamp\s+\d+$} [mice::physical::slurp $m] "timestamp 1234567890"]
+    if {$restamped eq [mice::physical::slurp $m]} { error "precharge.mag has no timestamp line to change" }
+    mice::physical::spit $m $restamped
     set out {}
-    foreach {tag dir} [list a $lay2 b $copy c $changed] {
+    foreach {tag dir} [list a $lay2 b $copy c $changed d $stamped] {
         set rd [file join $tmp cache_run_$tag]
         set d [mice::physical::drc $rd $dir precharge]
         set k [mice::physical::klayout_drc $rd [dict get $d gds] precharge]
@@ -276,15 +284,17 @@ test phys-cache "the physical cache serves a byte-equal layout with its own path
     lassign [dict get $out a] da ka ea
     lassign [dict get $out b] db kb eb rdb
     lassign [dict get $out c] dc kc ec
+    lassign [dict get $out d] dd kd ed
     list [lmap x [list $da $ka $ea] {dict exists $x cached}] \
         [lmap x [list $db $kb $eb] {dict exists $x cached}] \
         [lmap x [list $dc $kc $ec] {dict exists $x cached}] \
+        [lmap x [list $dd $kd $ed] {dict exists $x cached}] \
         [expr {[dict get $db errors] == [dict get $da errors] && [dict get $kb errors] == [dict get $ka errors]}] \
         [expr {[dict get $db gds] eq [file join $rdb precharge.gds] && [file exists [dict get $db gds]]}] \
         [expr {[dict get $eb pex_c] eq [file join $rdb precharge.pex_c.spice] && \
                [mice::physical::slurp [dict get $eb pex_c]] eq [mice::physical::slurp [dict get $ea pex_c]]}] \
         [expr {[string first cache_run_a $db$kb$eb] < 0}]
-} -result {{0 0 0} {1 1 1} {0 0 0} 1 1 1 1}
+} -result {{0 0 0} {1 1 1} {0 0 0} {1 1 1} 1 1 1 1}
 
 cleanupTests
 if {![info exists ::env(MICE_KEEP)]} { file delete -force $tmp } else { puts "kept $tmp" }

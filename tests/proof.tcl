@@ -11,17 +11,14 @@
 # Prints the lab's summary table: case, what it must lose, marks lost,
 # verdict.
 
-# Generate every case (all generators are cheap) into this file's scratch
-# folder; return lab -> list of case folders.
+# Every generated case (all_generated_cases, tests/common.tcl: written once
+# per suite run) but the hostile class's and lab 5's layout faults; return
+# lab -> list of case folders.
 proc proof_cases {} {
-    set out [scratch cases]
-    file delete -force $out
-    foreach g [lsort [glob [file join $::root tests cases gen_*.tcl]]] {
-        if {[string match *hostile* $g] || [string match *lab5_layout* $g]} continue
-        exec [info nameofexecutable] $g $out
-    }
+    set out [all_generated_cases]
     set bylab {}
     foreach e [lsort [glob -nocomplain [file join $out * * EXPECT]]] {
+        if {[file tail [file dirname [file dirname $e]]] in {hostile lab5_layout}} continue
         dict lappend bylab [dict get [mice::util::slurp $e] lab] [file dirname $e]
     }
     return $bylab

@@ -1280,7 +1280,11 @@ proc mice::liberty::check {file expect {only {}}} {
         set ok [mice::util::meets [expr {abs($dev)}] max $tol_leak]
         lappend out [list leakage_vs_grade $ok [format "sleep leakage %s nW against the grade's i_sleep x VDD %s nW (%+.2f %%, within %.0f %%: %s)" [nw $f] [nw $g] $dev $tol_leak [expr {$ok ? "yes" : "NO"}]]]
     }
-    # 7. Every figure against the measurement it was written from.
+    # 7. Every figure against the measurement it was written from (not
+    # asked of a file whose characterisation is not at hand: a committed one).
+    if {[llength $only] && "figures" ni $only} {
+        return [lmap x $out {expr {[lindex $x 0] in $only ? $x : [continue]}}]
+    }
     set T [dict get $u time_unit]; set C [dict get $u cap]
     set bad {}
     set n 0
@@ -1369,16 +1373,16 @@ namespace eval mice::liberty {
     variable shared_wait_s 3600
     variable source_file [file normalize [info script]]
 }
-proc mice::liberty::shared_characterise {lab dut ports out planname jobs} {
+proc mice::liberty::shared_characterise {lab dut ports out planname jobs {only {}}} {
     variable shared_wait_s
     if {![info exists ::env(MICE_SIM_CACHE)] || $::env(MICE_SIM_CACHE) eq ""} {
-        return [characterise $lab $dut $ports $out $planname $jobs]
+        return [characterise $lab $dut $ports $out $planname $jobs $only]
     }
     set dir [file join $::env(MICE_SIM_CACHE) liberty]
     file mkdir $dir
     variable source_file
     set src [mice::util::slurp $source_file]
-    set parts [list $src $planname $dut $mice::tech::spice_lib [dict get $lab bias] [mice::lab::short_points $lab]]
+    set parts [list $src $planname $dut $mice::tech::spice_lib [dict get $lab bias] [mice::lab::short_points $lab] $only]
     foreach f {stimuli.tcl constraints.tcl} { lappend parts [mice::util::slurp [file join [dict get $lab dir] $f]] }
     set key [lindex [exec sha256sum << [join $parts \x00]] 0]
     set result [file join $dir $key.dict]
@@ -1389,7 +1393,7 @@ proc mice::liberty::shared_characterise {lab dut ports out planname jobs} {
             puts $ch [pid]
             close $ch
             try {
-                set c [characterise $lab $dut $ports $out $planname $jobs]
+                set c [characterise $lab $dut $ports $out $planname $jobs $only]
                 mice::util::spit $result.[pid] $c
                 file rename -force $result.[pid] $result
                 return $c
@@ -1398,7 +1402,7 @@ proc mice::liberty::shared_characterise {lab dut ports out planname jobs} {
             }
         }
         if {[clock seconds] - $t0 > $shared_wait_s} {
-            return [characterise $lab $dut $ports $out $planname $jobs]
+            return [characterise $lab $dut $ports $out $planname $jobs $only]
         }
         # A lock whose owner has died (a test file stopped) is stale.
         if {![catch {mice::util::slurp $lock} owner] && [string is integer -strict [string trim $owner]] &&
@@ -1413,8 +1417,17 @@ proc mice::liberty::shared_characterise {lab dut ports out planname jobs} {
 
 # ---- the hand-over view ------------------------------------------------------------
 
-# The plan the grade's hand-over uses (liberty.tcl's command line sets full).
-namespace eval mice::liberty { variable grade_plan short }
+# The plan the grade's hand-over uses (liberty.tcl's command line sets full),
+# and the points of the lab's short set it characterises, by point key: all
+# of them ({}) unless a caller names some.  The test suite names tt 27 C
+# alone (tests/common.tcl): a point is 8 decks of the whole slice, 4-5
+# CPU-minutes, and the committed files stand for the other two points,
+# checked against the grade (16_liberty) and against independent decks
+# (55_independent_lab5).
+namespace eval mice::liberty {
+    variable grade_plan short
+    variable grade_points {}
+}
 
 # The DUT's netlist exactly as a graded run simulated it (the deck's text
 # between the .temp line and the bench's first line).
@@ -1443,6 +1456,7 @@ proc mice::liberty::graded {rep view id point} {
 # {pass 0|1 notes {...} files {liberty PATH liberty:KEY PATH ...}}.
 proc mice::liberty::view {lab subdir rep out view expected_pins area {jobs ""}} {
     variable grade_plan
+    variable grade_points
     set cell [mice::lab::get $lab cell]
     set ports [mice::lab::get $lab ports]
     set dirs [mice::handover::port_dirs $subdir $cell $ports]
@@ -1451,7 +1465,7 @@ proc mice::liberty::view {lab subdir rep out view expected_pins area {jobs ""}} 
     if {![dict exists $rep runs $view/$tkey log]} { error "no graded $view run at tt 27 C to take the netlist from" }
     set dut [dut_from_deck [file join [file dirname [dict get $rep runs $view/$tkey log]] deck.spice]]
     set work [file join $out handover liberty_runs]
-    set chars [shared_characterise $lab $dut $ports $work $grade_plan $jobs]
+    set chars [shared_characterise $lab $dut $ports $work $grade_plan $jobs $grade_points]
     # Kept with the runs, so the files can be checked again (tests).
     mice::util::spit [file join $work characterisation.dict] $chars
     set notes {}

@@ -1177,8 +1177,11 @@ proc mice::physical::cache_key {name argv} {
             lassign $argv rundir magdir cell ports
             if {![file isdirectory $magdir]} { return "" }
             append text "cell $cell\nports $ports\n"
+            # (a .mag file's timestamp lines, when Magic saved it, change
+            # neither DRC nor extraction: the same layout written by two
+            # runs of a case generator is one entry)
             foreach f [lsort [glob -nocomplain -directory $magdir -types f *.mag]] {
-                set b [slurp $f]
+                set b [regsub -all -line {^timestamp\s+\d+\s*$} [slurp $f] {}]
                 append text "[file tail $f] [string length $b]\n$b\n"
             }
         }

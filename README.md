@@ -260,10 +260,13 @@ characterises with the full tables (3 slews); `WRITE=1` rewrites the
 reference's committed files. `labs/lab5_slice/hand-analysis.md` section 11
 says what the tables mean for this asynchronous cell. In CI the hand-over
 machinery (model, datasheet, LEF, Liberty with the short plan) runs on the
-reference's *schematic* view (`schematic_only` in `tests/common.tcl`): the
-extracted slice's characterisation takes hours of CPU, and the committed
-extracted-view files are checked instead against the grade's extracted
-rows. A known-answer test (`16_liberty`, `liberty-known-edges`) puts trials
+reference's *schematic* view (`schematic_only` in `tests/common.tcl`; the
+extracted slice's characterisation takes hours of CPU) and characterises
+tt 27 °C only (`mice::liberty::grade_points`, set in `tests/common.tcl`: a
+point is 8 runs of the whole slice, 4–5 CPU-minutes); the committed files
+(the schematic view's full tables) stand for ss 85 °C and ff 85 °C, and
+all three are checked against the grade's rows at their point and against
+the independent decks (`55_independent_lab5`). A known-answer test (`16_liberty`, `liberty-known-edges`) puts trials
 whose pass or fail follows each trial's own D edge through the reduction,
 the writer and OpenSTA, and requires each setup and hold figure at its own
 edge. Not modelled: arcs from SEL/SELB, checks on WE's fall and on PCHB,
@@ -309,8 +312,9 @@ output printed whole when it ends, with each file's wall and CPU time
   and its generated layout faults (checked there, not graded whole: see the
   file's header).
 - `14_lab6.test` grades the lab 6 reference.
-- `16_liberty.test` checks the Liberty files built from the reference's
-  schematic view, the committed extracted-view files against the grade, the
+- `16_liberty.test` checks the Liberty file built from the reference's
+  schematic view (tt 27 °C), the committed files (all three points) against
+  the grade, the
   constraint edges through OpenSTA with known answers, and ten generated
   bad Liberty files (`tests/cases/gen_lab5_liberty_cases.tcl`), each
   refused by its check.

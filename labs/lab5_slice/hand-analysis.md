@@ -653,13 +653,16 @@ setup and 0.67 ns on WE's at ss 85 °C.
   - With 8 cores free this would be three batches of 45–60 s decks, about 3
     minutes of wall time (estimated from the user times; not measured on an
     idle machine).
-- In `make test`, the files that grade the lab 5 reference (12_lab5,
-  16_liberty, 40_proof) share one characterisation.  The first takes a lock
-  in the suite's cache and the others wait for its result, so CI pays for it
-  once.
-- `16_liberty.test` adds 16 file checks (the three written files, the three
-  committed ones, the ten bad ones), each an OpenSTA and a Yosys run of a
-  second or two.
+- In `make test`, the files that build the lab 5 reference's hand-over
+  (12_lab5, 16_liberty, 55_independent_lab5) share one characterisation.
+  The first takes a lock in the suite's cache and the others wait for its
+  result, so CI pays for it once, and at tt 27 °C only
+  (`mice::liberty::grade_points`, set by `tests/common.tcl`): the committed
+  files (the full plan) stand for ss 85 °C and ff 85 °C in the checks, a
+  third of the cost (measured 2026-12-17: 8 decks of 30–47 CPU-s a point).
+- `16_liberty.test` adds 14 file checks (the file written at tt 27 °C, the
+  three committed ones, the ten bad ones), each an OpenSTA and a Yosys run
+  of a second or two.
 - Measured on this shared machine (load 20–40 from other work), with
   `tests/run.tcl 01_library 12_lab5 16_liberty 30_verilog` three at a time:
   16_liberty took 935 s and 12_lab5 1094 s.  These are wall times under that
