@@ -250,11 +250,12 @@ test floating-net {an inline comment is dropped, and each group of nodes joined 
 } -result {2 0 1 2 0 0}
 
 # --- the test suite's cache of the slow steps (MICE_SIM_CACHE/phys): a
-# copy of a layout gets the stored DRC, KLayout and extraction results with
-# its own run folder in them; a changed byte misses, but not a changed
+# copy of a layout gets the stored DRC, KLayout, extraction and rules
+# results with its own run folder in them; a changed byte misses (and the
+# rules under other options), but not a changed
 # timestamp line (a case generator run twice saves the same layout at two
 # times).  Lab 2's small layout.
-test phys-cache "the physical cache serves a byte-equal layout (timestamps aside) with its own paths, and misses a changed one" -body {
+test phys-cache "the physical cache (DRC, KLayout, extraction, rules) serves a byte-equal layout (timestamps aside) with its own paths, and misses a changed one" -body {
     set save [expr {[info exists ::env(MICE_SIM_CACHE)] ? $::env(MICE_SIM_CACHE) : ""}]
     set ::env(MICE_SIM_CACHE) [file join $tmp cache]
     set lay2 [file join $root labs lab2_precharge reference layout]
@@ -278,23 +279,29 @@ test phys-cache "the physical cache serves a byte-equal layout (timestamps aside
         set d [mice::physical::drc $rd $dir precharge]
         set k [mice::physical::klayout_drc $rd [dict get $d gds] precharge]
         set e [mice::physical::extract $rd $dir precharge]
-        dict set out $tag [list $d $k $e $rd]
+        set u [mice::physical::rules $rd $dir precharge]
+        dict set out $tag [list $d $k $e $rd $u]
     }
+    # the same layout under other options (a lab that allows fewer
+    # devices) misses: the options are part of the rules' key
+    set uo [mice::physical::rules [file join $tmp cache_run_o] $copy precharge [dict create allowed sky130_fd_pr__nfet_01v8_lvt]]
     if {$save eq ""} { unset ::env(MICE_SIM_CACHE) } else { set ::env(MICE_SIM_CACHE) $save }
-    lassign [dict get $out a] da ka ea
-    lassign [dict get $out b] db kb eb rdb
-    lassign [dict get $out c] dc kc ec
-    lassign [dict get $out d] dd kd ed
-    list [lmap x [list $da $ka $ea] {dict exists $x cached}] \
-        [lmap x [list $db $kb $eb] {dict exists $x cached}] \
-        [lmap x [list $dc $kc $ec] {dict exists $x cached}] \
-        [lmap x [list $dd $kd $ed] {dict exists $x cached}] \
+    lassign [dict get $out a] da ka ea - ua
+    lassign [dict get $out b] db kb eb rdb ub
+    lassign [dict get $out c] dc kc ec - uc
+    lassign [dict get $out d] dd kd ed - ud
+    list [lmap x [list $da $ka $ea $ua] {dict exists $x cached}] \
+        [lmap x [list $db $kb $eb $ub] {dict exists $x cached}] \
+        [lmap x [list $dc $kc $ec $uc] {dict exists $x cached}] \
+        [lmap x [list $dd $kd $ed $ud] {dict exists $x cached}] \
+        [expr {[dict get $ub pass] == [dict get $ua pass] && [dict get $ub devices] == [dict get $ua devices] && [dict get $ub devices] > 0}] \
+        [list [dict exists $uo cached] [dict get $uo pass] [mice::physical::shows $uo device_type]] \
         [expr {[dict get $db errors] == [dict get $da errors] && [dict get $kb errors] == [dict get $ka errors]}] \
         [expr {[dict get $db gds] eq [file join $rdb precharge.gds] && [file exists [dict get $db gds]]}] \
         [expr {[dict get $eb pex_c] eq [file join $rdb precharge.pex_c.spice] && \
                [mice::physical::slurp [dict get $eb pex_c]] eq [mice::physical::slurp [dict get $ea pex_c]]}] \
-        [expr {[string first cache_run_a $db$kb$eb] < 0}]
-} -result {{0 0 0} {1 1 1} {0 0 0} {1 1 1} 1 1 1 1}
+        [expr {[string first cache_run_a $db$kb$eb$ub] < 0}]
+} -result {{0 0 0 0} {1 1 1 1} {0 0 0 0} {1 1 1 1} 1 {0 0 1} 1 1 1 1}
 
 cleanupTests
 if {![info exists ::env(MICE_KEEP)]} { file delete -force $tmp } else { puts "kept $tmp" }

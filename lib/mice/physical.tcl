@@ -1147,17 +1147,18 @@ proc mice::physical::rules_impl {rundir magdir cell {opts {}}} {
 # ------------------------------------------------------- the tests' cache
 # With MICE_SIM_CACHE naming a folder (the test suite's ngspice cache,
 # lib/mice/sim.tcl; grading never sets it), the slow steps -- Magic DRC with
-# its GDS, KLayout DRC, extraction -- keep their results in its phys/
-# folder, keyed by what they read: the step, this file's own text, the cell,
-# the ports, and the bytes of every .mag the step stages (KLayout: the key
-# of the DRC step that wrote its GDS).  A second layout with the same bytes
-# (a reference graded again, a schematic-only case's unchanged layout) gets
-# the stored result and files, with the run folder and the layout folder
-# named in them replaced by its own.  The tools are deterministic for the
-# same input (extraction is made so by canon_caps); LVS and the rules are
-# cheap and always run.
+# its GDS, KLayout DRC, extraction, the rule script -- keep their results in
+# its phys/ folder, keyed by what they read: the step, this file's own text,
+# the cell, the ports (extraction) or the lab's options (rules), and the
+# bytes of every .mag the step stages (KLayout: the key of the DRC step that
+# wrote its GDS).  A second layout with the same bytes (a reference graded
+# again, a schematic-only case's unchanged layout) gets the stored result
+# and files, with the run folder and the layout folder named in them
+# replaced by its own.  The tools are deterministic for the same input
+# (extraction is made so by canon_caps); LVS is cheap and always runs (its
+# schematic side is the case's own).
 namespace eval mice::physical {
-    variable cached_steps {drc {drc} klayout_drc {klayout} extract {extract}}
+    variable cached_steps {drc {drc} klayout_drc {klayout} extract {extract} rules {rules}}
     variable gds_keys {}
     variable self_text [slurp [info script]]
 }
@@ -1173,10 +1174,11 @@ proc mice::physical::cache_key {name argv} {
     variable gds_keys
     set text "$name\n[string length $self_text]:$self_text\n"
     switch -- $name {
-        drc - extract {
-            lassign $argv rundir magdir cell ports
+        drc - extract - rules {
+            # (extract: the ports; rules: the lab's options)
+            lassign $argv rundir magdir cell extra
             if {![file isdirectory $magdir]} { return "" }
-            append text "cell $cell\nports $ports\n"
+            append text "cell $cell\nextra $extra\n"
             # (a .mag file's timestamp lines, when Magic saved it, change
             # neither DRC nor extraction: the same layout written by two
             # runs of a case generator is one entry)
@@ -1196,7 +1198,7 @@ proc mice::physical::cache_key {name argv} {
     lindex [exec sha256sum << $text] 0
 }
 
-# Run step NAME (drc, klayout_drc or extract) with ARGV, through the cache.
+# Run step NAME (drc, klayout_drc, extract or rules) with ARGV, through the cache.
 proc mice::physical::cache_run {name argv} {
     variable cached_steps
     variable gds_keys
@@ -1211,7 +1213,7 @@ proc mice::physical::cache_run {name argv} {
     set entry [file join $cache $key]
     # What the step leaves in RUNDIR: its folder and the files named after the cell.
     set outs [dict get $cached_steps $name]
-    if {$name ne "klayout_drc"} {
+    if {$name in {drc extract}} {
         foreach x {gds lvs.spice pex_c.spice pex_rc.spice pex_rc.spice.rejected} { lappend outs $cell.$x }
     }
     if {[file exists [file join $entry result]]} {

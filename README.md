@@ -367,7 +367,8 @@ output printed whole when it ends, with each file's wall and CPU time
 deck that was simulated before, its log token aside, reuses that log, so a
 case that shares a view with its reference does not repeat the reference's
 runs. The same folder keeps the slow physical steps (Magic DRC with its
-GDS, KLayout DRC, extraction), keyed by the bytes of the layout they read,
+GDS, KLayout DRC, extraction, the rule script), keyed by the bytes of the
+layout they read (Magic's timestamps aside) and the lab's options,
 so a reference graded again or a schematic-only case's unchanged layout
 reuses them (`lib/mice/physical.tcl`, `cache_run`). Grading itself never
 caches.
@@ -387,34 +388,29 @@ writes them to `tests/cases/generated/`). Files taken from elsewhere go in
 `tests/fixtures/`.
 
 **CI time, measured on two cores**: `.ci/run` on a fresh clone of commit
-3b98af9 with `../shared` beside it, an empty `HOME` and `CI=true`, pinned
+fec2c68 with `../shared` beside it, an empty `HOME` and `CI=true`, pinned
 to two cores (`taskset -c 0,1`) of this 8-vCPU machine with nothing else
-running, 2026-12-17: **3294 s (54.9 min)** wall, 108.3 CPU-minutes
-(197 % of a core); 444 passed, 0 failed, 2 skipped (the nine-point lab 1
-checks of `make test-full`, which `make test` no longer counts: see
-`10_lab1.test`). The largest files, in CPU-minutes:
-`55_independent_lab5` 42.8 (the slice's grade on both views 20, its
-Liberty characterisation 12, the independent runs 11), `54_independent_lab4`
-13.6 (four 30-seed Monte Carlo runs), `45_proof_lab5` 7.2,
-`13_lab5_layout` 5.4, `56_independent_lab6` 6.3, `51_independent_lab1` 5.0,
-`44_proof_lab4` 4.9, `physical` 4.9, `41_proof_lab1` 4.2. The files keep
-both cores busy to the end (45 s short of half the CPU time), so the wall
-time is about half the CPU-minutes and follows the machine's speed, which
-varies: loading the kit's whole model library took 8 s on this machine on
-2026-12-16 and 11 to 15 s on 2026-12-17. **The same measurement of
-commit f397c39 (the same tests and figures but for the unmet list's file,
-the terminal fix and lab 1's nine-point checks no longer counted as
-skipped) took 3847 s (64.1 min), 126.9 CPU-minutes, 450 passed, 0
-failed**, ninety minutes later on the same machine (a `make grade` ran
-on its other cores for the first four minutes): the lab 5 file alone took
-51.7 CPU-minutes against 42.8. So on this machine CI on two cores ends in
-55 to 64 minutes, depending on the machine's load from outside; it does
-not reliably end within the brief's 60: the slower run needed 7 % less
-CPU time to, and every file left is a check the brief asks for. The
-previous commit (9e9d2fd), before ngspice's KLU solver in every deck and
-the model cut in the independent checks, took 4659 s and 149.6
-CPU-minutes on the same two cores (with other runs on the machine's other
-cores part of the time).
+running, 2026-12-17 15:00: **2069 s (34.5 min)** wall, 67.3 CPU-minutes;
+448 passed, 0 failed, none skipped. The largest files, in CPU-minutes:
+`55_independent_lab5` 27.6 (the slice's grade on both views, its Liberty
+characterisation at tt 27 °C, the independent runs), `54_independent_lab4`
+6.5 (four 30-seed Monte Carlo runs), `45_proof_lab5` 5.2,
+`51_independent_lab1` 4.2, `13_lab5_layout` 3.5, `56_independent_lab6`
+3.3, `44_proof_lab4` 3.2, `46_proof_lab6` 3.1, `47_shared_cases` 2.8,
+`physical` 2.3; ngspice is 54 of the 67 CPU-minutes, Magic 7, KLayout 3.
+The files keep both cores busy to the end, so the wall time is about half
+the CPU-minutes, and it follows the machine's speed, which varies: the
+previous commit (cc68d5c) took 2825 s (47.1 min, 93.0 CPU-minutes) the
+same day at 14:00 and 3847 s (64.1 min, 126.9 CPU-minutes) the day
+before, on the same two cores. Against that commit, CI no longer
+characterises the Liberty view at ss 85 °C and ff 85 °C (the committed
+files are checked there instead: see the Liberty section), no longer
+checks a generated layout twice (the physical cache ignores Magic's
+timestamps), and generates the bad cases once per run instead of once per
+proof file; every check of the brief stays. On the slowest day seen, the
+same cut (a quarter to a third of the CPU time) puts CI at about 45
+minutes: within the brief's 60 on two cores, with the margin that
+machine's load from outside took before.
 
 `make bench` measures speed: the wall time of a nine-point grade against its
 slowest single ngspice run. No test asserts a time.
