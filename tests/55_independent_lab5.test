@@ -7,8 +7,9 @@
 # row (t_wake, i_sleep, pattern, t_access) at every graded point of the
 # schematic view, and at ss 85 C (the binding point) of the extracted view,
 # is held to the independent deck's figure: each extracted slice run costs
-# about five CPU-minutes, and tt 27 C and ff 85 C extracted would not fit
-# CI's 60 minutes on two cores.  Its tt 27 C Liberty file is
+# four to five CPU-minutes, and tt 27 C and ff 85 C extracted would add
+# 4-5 minutes to CI on two cores, which the slowest machine speed seen
+# (README, CI time: about 53 minutes) cannot spare.  Its tt 27 C Liberty file is
 # built as tests/16_liberty.test builds it (grade, schematic_only,
 # mice::handover::views, characterised at tt 27 C only in the suite:
 # tests/common.tcl; the suite's cache shares the characterisation), the
@@ -94,8 +95,8 @@ set tclsh [info nameofexecutable]
 set jobs {}
 # the extracted runs first: they are the long ones.  The extracted view is
 # held at ss 85 C only, its binding point (the slice misses two rows
-# there, and its slowest read): each extracted slice run is about five
-# CPU-minutes, and CI's 60 minutes on two cores cannot hold three more.
+# there, and its slowest read): each extracted slice run is four to five
+# CPU-minutes, more than CI's margin on two cores holds (see the header).
 # The schematic view is held at every short point.
 proc vpoints {v} {
     global points

@@ -356,7 +356,8 @@ output printed whole when it ends, with each file's wall and CPU time
   and write trials just inside and outside each setup and hold edge).
   Every row at every short point on both views, but for lab 5's extracted
   view, held at ss 85 °C only (its binding point: each extracted slice run
-  is about five CPU-minutes). Agreement is 0.01 % or better on labs 1–4,
+  is four to five CPU-minutes, and two more would take most of CI's margin
+  at the slowest machine speed seen). Agreement is 0.01 % or better on labs 1–4,
   0.08 % on lab 5; lab 6's offset search resolves about 1 mV at its 20 ps
   step, and its tolerances say so. Each file's header says what its bench
   cannot show (e.g. lab 2's symmetric bench hides min for max).
@@ -388,29 +389,37 @@ writes them to `tests/cases/generated/`). Files taken from elsewhere go in
 `tests/fixtures/`.
 
 **CI time, measured on two cores**: `.ci/run` on a fresh clone of commit
-fec2c68 with `../shared` beside it, an empty `HOME` and `CI=true`, pinned
+a3c2e86 with `../shared` beside it, an empty `HOME` and `CI=true`, pinned
 to two cores (`taskset -c 0,1`) of this 8-vCPU machine with nothing else
-running, 2026-12-17 15:00: **2069 s (34.5 min)** wall, 67.3 CPU-minutes;
-448 passed, 0 failed, none skipped. The largest files, in CPU-minutes:
-`55_independent_lab5` 27.6 (the slice's grade on both views, its Liberty
-characterisation at tt 27 °C, the independent runs), `54_independent_lab4`
-6.5 (four 30-seed Monte Carlo runs), `45_proof_lab5` 5.2,
-`51_independent_lab1` 4.2, `13_lab5_layout` 3.5, `56_independent_lab6`
-3.3, `44_proof_lab4` 3.2, `46_proof_lab6` 3.1, `47_shared_cases` 2.8,
-`physical` 2.3; ngspice is 54 of the 67 CPU-minutes, Magic 7, KLayout 3.
-The files keep both cores busy to the end, so the wall time is about half
-the CPU-minutes, and it follows the machine's speed, which varies: the
-previous commit (cc68d5c) took 2825 s (47.1 min, 93.0 CPU-minutes) the
-same day at 14:00 and 3847 s (64.1 min, 126.9 CPU-minutes) the day
-before, on the same two cores. Against that commit, CI no longer
-characterises the Liberty view at ss 85 °C and ff 85 °C (the committed
-files are checked there instead: see the Liberty section), no longer
-checks a generated layout twice (the physical cache ignores Magic's
-timestamps), and generates the bad cases once per run instead of once per
-proof file; every check of the brief stays. On the slowest day seen, the
-same cut (a quarter to a third of the CPU time) puts CI at about 45
-minutes: within the brief's 60 on two cores, with the margin that
-machine's load from outside took before.
+running, 2026-12-17 15:41: **2061 s (34.4 min)** wall, 66.4 CPU-minutes;
+448 passed, 0 failed, none skipped (fec2c68, the same but for the rule
+script's cache, took 2069 s and 67.3 CPU-minutes an hour before). The
+largest files, in CPU-minutes: `55_independent_lab5` 28.3 (the slice's
+grade on both views, its Liberty characterisation at tt 27 °C, the
+independent runs), `54_independent_lab4` 6.2 (four 30-seed Monte Carlo
+runs), `45_proof_lab5` 4.5, `51_independent_lab1` 4.0, `13_lab5_layout`
+3.7, `44_proof_lab4` 3.3, `56_independent_lab6` 3.2, `46_proof_lab6` 3.1,
+`47_shared_cases` 2.9, `physical` 2.3; ngspice is 55 of the 66
+CPU-minutes (the four runs of the extracted lab 5 slice, 3 graded and 1
+independent, 17 of them), Magic 6, KLayout 3. The files keep both cores
+busy to the end, so the wall time is about half the CPU-minutes, and it
+follows the machine's speed, which varies: the previous commit (cc68d5c),
+measured the same way, took 2825 s (47.1 min, 93.0 CPU-minutes) the same
+day at 14:00 and 3847 s (64.1 min, 126.9 CPU-minutes) the day before.
+What CI no longer does since cc68d5c, measured in one profiled run of the
+old suite (every tool run's CPU time logged; three files at once on six
+cores, so each run slower than in CI): the Liberty characterisation at
+ss 85 °C and ff 85 °C (16 slice decks, 528 CPU-s; the committed files are
+checked there instead: see the Liberty section), generated layouts
+checked again in another file, the cases generated once per file, and
+the lab 5 rule script run again on the same layout (Magic and KLayout: 513
+runs and 1030 CPU-s in that run, 270 runs and 546 CPU-s in the run above;
+Magic's rule runs 98 in fec2c68's CI, 53 in a3c2e86's): about 17 of that
+run's 95 CPU-minutes (its duplicate grade left out), a sixth.
+Every check of the brief stays. At the slowest speed seen (cc68d5c's
+126.9 CPU-minutes), a sixth less is about 105 CPU-minutes, some 53 minutes
+on two cores: within the brief's 60, with less margin than the 34 minutes
+measured today.
 
 `make bench` measures speed: the wall time of a nine-point grade against its
 slowest single ngspice run. No test asserts a time.
