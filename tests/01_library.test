@@ -263,4 +263,26 @@ test jobs-1 {the default number of tool runs at a time: MICE_JOBS when it is a p
     expr {$out eq [list 3 $cores $cores $cores]}
 } -result 1
 
+# mice::util::make_once, the lock behind the suite's shared work (the
+# Liberty characterisation, the generated cases): the first caller makes,
+# a later one finds it ready and does not run its script, a lock whose
+# owner has died is taken over, and a live owner's lock is waited for
+# until the limit.
+test make-once "make_once: made once, then ready; a dead owner's lock taken over; a live one's waited for to the limit" -body {
+    set d [scratch once]
+    file delete -force $d
+    file mkdir $d
+    set runs 0
+    set a [mice::util::make_once [file join $d a] [file join $d a.lock] { incr runs; mice::util::spit [file join $d a] x }]
+    set b [mice::util::make_once [file join $d a] [file join $d a.lock] { incr runs }]
+    # a dead owner: a process that has ended
+    set dead [exec sh -c {echo $$}]
+    mice::util::spit [file join $d b.lock] $dead
+    set c [mice::util::make_once [file join $d b] [file join $d b.lock] { incr runs; mice::util::spit [file join $d b] x } 5 10]
+    # a live owner (this process): no taking over, a timeout
+    mice::util::spit [file join $d c.lock] [pid]
+    set e [mice::util::make_once [file join $d c] [file join $d c.lock] { incr runs } 0 10]
+    list $a $b $c $e $runs [file exists [file join $d a.lock]] [file exists [file join $d c.lock]]
+} -result {made ready made timeout 2 0 1}
+
 cleanupTests

@@ -30,8 +30,9 @@ proc cases {lab} {
 # (class/case/...).  The generators save layouts with Magic (15-25 s for
 # all), and the proof files, 40_proof and 05_unmet each read them all: with
 # the suite's cache (MICE_SIM_CACHE, tests/run.tcl) they are written once,
-# under a lock, keyed by the bytes of what the generators read (tests/cases,
-# lib/mice, labs/), and read in place (grading never writes a submission).
+# under a lock (mice::util::make_once), keyed by the bytes of what the
+# generators read (tests/cases, lib/mice, labs/), and read in place
+# (grading never writes a submission).
 # Without it, into this file's scratch folder.
 proc all_generated_cases {} {
     set gens [lsort [glob [file join $::root tests cases gen_*.tcl]]]
@@ -44,29 +45,12 @@ proc all_generated_cases {} {
     set files [lsort [split [exec find [file join $::root tests cases] [file join $::root lib mice] [file join $::root labs] -type f] \n]]
     set key [lindex [exec sha256sum << [exec sha256sum {*}$files]] 0]
     set dir [file join $::env(MICE_SIM_CACHE) cases $key]
-    set lock $dir.lock
     file mkdir [file dirname $dir]
-    while {![file exists $dir]} {
-        if {![catch {open $lock {WRONLY CREAT EXCL}} ch]} {
-            puts $ch [pid]
-            close $ch
-            try {
-                set tmp $dir.[pid]
-                file delete -force $tmp
-                foreach g $gens { exec [info nameofexecutable] $g $tmp }
-                file rename $tmp $dir
-            } finally {
-                file delete -force $lock
-            }
-            break
-        }
-        # a lock whose owner died (a test file stopped) is stale
-        if {![catch {mice::util::slurp $lock} owner] && [string is integer -strict [string trim $owner]] &&
-            [catch {exec kill -0 [string trim $owner]}]} {
-            file delete -force $lock
-            continue
-        }
-        after 1000
+    mice::util::make_once $dir $dir.lock {
+        set tmp $dir.[pid]
+        file delete -force $tmp
+        foreach g $gens { exec [info nameofexecutable] $g $tmp }
+        file rename $tmp $dir
     }
     return $dir
 }

@@ -1147,6 +1147,12 @@ proc mice::liberty::yosys_read {file cell dir} {
 # Close enough: |a - b| within TOL % of b, or within FLOOR.
 proc mice::liberty::near {a b tol floor} { expr {abs($a - $b) <= max($floor, abs($b) * $tol / 100.0)} }
 
+# The verdicts of OUT whose name is in ONLY (all of them when ONLY is empty).
+proc mice::liberty::picked {out only} {
+    if {![llength $only]} { return $out }
+    lmap x $out {expr {[lindex $x 0] in $only ? $x : [continue]}}
+}
+
 # Check one Liberty file.  EXPECT: cell ports dirs point dir (scratch),
 # pins {SOURCE {PIN ...} ...} (symbol, Verilog model, LEF), char (the
 # characterisation it was written from), grade {t_access S i_sleep A}
@@ -1262,8 +1268,7 @@ proc mice::liberty::check {file expect {only {}}} {
     } perr]} {
         lappend out [list leakage_vs_grade 0 "not checked: the file does not read back ($perr)"]
         lappend out [list figures 0 "the file does not read back: $perr"]
-        if {[llength $only]} { set out [lmap x $out {expr {[lindex $x 0] in $only ? $x : [continue]}}] }
-        return $out
+        return [picked $out $only]
     }
     set leak {}
     foreach g [find $cg group leakage_power] {
@@ -1283,7 +1288,7 @@ proc mice::liberty::check {file expect {only {}}} {
     # 7. Every figure against the measurement it was written from (not
     # asked of a file whose characterisation is not at hand: a committed one).
     if {[llength $only] && "figures" ni $only} {
-        return [lmap x $out {expr {[lindex $x 0] in $only ? $x : [continue]}}]
+        return [picked $out $only]
     }
     set T [dict get $u time_unit]; set C [dict get $u cap]
     set bad {}
@@ -1356,18 +1361,18 @@ proc mice::liberty::check {file expect {only {}}} {
     } else {
         lappend out [list figures 1 "all $n figures (capacitances, leakage, tables, constraints) are the measured ones (within $tol_written %)"]
     }
-    if {[llength $only]} { set out [lmap x $out {expr {[lindex $x 0] in $only ? $x : [continue]}}] }
-    return $out
+    picked $out $only
 }
 
 # ---- the test suite's shared characterisation ------------------------------------
 # With MICE_SIM_CACHE set (tests/run.tcl sets it for one run of the suite;
 # grading never does), a characterisation of the same netlist, bench, plan
 # and liberty.tcl is made once: the test files that grade the lab 5
-# reference side by side (12_lab5, 16_liberty, 40_proof) would each run the
-# same decks at the same time, before any of them reached the ngspice cache.
-# The first takes a lock (a file created exclusively) and stores its result;
-# the others wait for it (or, should the lock go stale, characterise
+# reference side by side (12_lab5, 16_liberty, 55_independent_lab5) would
+# each run the same decks at the same time, before any of them reached the
+# ngspice cache.
+# The first takes a lock (mice::util::make_once) and stores its result;
+# the others wait for it (or, after shared_wait_s, characterise
 # themselves).
 namespace eval mice::liberty {
     variable shared_wait_s 3600
@@ -1386,31 +1391,14 @@ proc mice::liberty::shared_characterise {lab dut ports out planname jobs {only {
     foreach f {stimuli.tcl constraints.tcl} { lappend parts [mice::util::slurp [file join [dict get $lab dir] $f]] }
     set key [lindex [exec sha256sum << [join $parts \x00]] 0]
     set result [file join $dir $key.dict]
-    set lock [file join $dir $key.lock]
-    set t0 [clock seconds]
-    while {![file exists $result]} {
-        if {![catch {open $lock {WRONLY CREAT EXCL}} ch]} {
-            puts $ch [pid]
-            close $ch
-            try {
-                set c [characterise $lab $dut $ports $out $planname $jobs $only]
-                mice::util::spit $result.[pid] $c
-                file rename -force $result.[pid] $result
-                return $c
-            } finally {
-                file delete -force $lock
-            }
-        }
-        if {[clock seconds] - $t0 > $shared_wait_s} {
-            return [characterise $lab $dut $ports $out $planname $jobs $only]
-        }
-        # A lock whose owner has died (a test file stopped) is stale.
-        if {![catch {mice::util::slurp $lock} owner] && [string is integer -strict [string trim $owner]] &&
-            [catch {exec kill -0 [string trim $owner]}]} {
-            file delete -force $lock
-            continue
-        }
-        after 5000
+    set how [mice::util::make_once $result [file join $dir $key.lock] {
+        set c [characterise $lab $dut $ports $out $planname $jobs $only]
+        mice::util::spit $result.[pid] $c
+        file rename -force $result.[pid] $result
+    } $shared_wait_s 5000]
+    switch -- $how {
+        made    { return $c }
+        timeout { return [characterise $lab $dut $ports $out $planname $jobs $only] }
     }
     mice::util::slurp $result
 }

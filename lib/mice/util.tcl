@@ -184,3 +184,36 @@ proc mice::util::meets {m bound limit} {
     set eps [expr {1e-9 * max(abs($limit), 1e-30)}]
     expr {$bound eq "max" ? $m <= $limit + $eps : $m >= $limit - $eps}
 }
+
+# Make DONE (a file or a folder) once among processes that may ask for it
+# at the same moment (the test suite's files, sharing MICE_SIM_CACHE): the
+# first to create LOCK exclusively runs MAKE in the caller's scope -- MAKE
+# must create DONE by a rename, so no one reads it half written -- and
+# removes the lock however MAKE ends; the others wait for DONE, polling
+# every POLL_MS, and take over a lock whose owner has died.  Returns
+# "made", "ready" (another process made it), or "timeout" after WAIT_S
+# seconds of waiting ("" waits as long as the owner lives).
+proc mice::util::make_once {done lock make {wait_s ""} {poll_ms 1000}} {
+    set t0 [clock seconds]
+    while {![file exists $done]} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} ch]} {
+            puts $ch [pid]
+            close $ch
+            try {
+                uplevel 1 $make
+            } finally {
+                file delete -force $lock
+            }
+            return made
+        }
+        if {$wait_s ne "" && [clock seconds] - $t0 > $wait_s} { return timeout }
+        # a lock whose owner has died (a test file stopped) is stale
+        if {![catch {slurp $lock} owner] && [string is integer -strict [string trim $owner]] &&
+            [catch {exec kill -0 [string trim $owner]}]} {
+            file delete -force $lock
+            continue
+        }
+        after $poll_ms
+    }
+    return ready
+}
