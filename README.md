@@ -393,7 +393,11 @@ a3c2e86 with `../shared` beside it, an empty `HOME` and `CI=true`, pinned
 to two cores (`taskset -c 0,1`) of this 8-vCPU machine with nothing else
 running, 2026-12-17 15:41: **2061 s (34.4 min)** wall, 66.4 CPU-minutes;
 448 passed, 0 failed, none skipped (fec2c68, the same but for the rule
-script's cache, took 2069 s and 67.3 CPU-minutes an hour before). The
+script's cache, took 2069 s and 67.3 CPU-minutes an hour before; 0cc306d,
+with one more test, took **2719 s (45.3 min)**, 86.8 CPU-minutes, 449
+passed, 0 failed, at 17:07, the machine then slower: the unchanged
+`54_independent_lab4` took 685 CPU-s against 374, and a `make grade` ran
+on other cores for the first four minutes). The
 largest files, in CPU-minutes: `55_independent_lab5` 28.3 (the slice's
 grade on both views, its Liberty characterisation at tt 27 °C, the
 independent runs), `54_independent_lab4` 6.2 (four 30-seed Monte Carlo
