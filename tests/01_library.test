@@ -74,6 +74,92 @@ test net-8 {a cell used but not defined is named} -body {
     netlist [string map {.ends "xa A Y VDD VSS ghost\n.ends"} $good]
 } -returnCodes error -match glob -result {*instance xa of cell ghost, which the submission does not define*}
 
+# SPICE reads names without case: two that differ only in case would be one
+# in the simulation and two in the drawing.
+set two ".subckt top A Y VDD VSS\nxi A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS\nXMP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 m=1\nXMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 m=1\n.ends\n"
+test net-case-cells {two cells whose names differ only in case are refused, naming both} -body {
+    netlist "[string map {"xi A Y VDD VSS inv" "xi A Y VDD VSS inv\nxj A Y VDD VSS INV"} $two][string map {".subckt inv" ".subckt INV"} [lindex [split $two \n] 3]\n[join [lrange [split $two \n] 4 end] \n]]"
+} -returnCodes error -match glob -result {*cells inv and INV differ only in case*}
+test net-case-nets {two nets of a cell that differ only in case are refused, naming both} -body {
+    netlist [string map {"XMN Y A VSS VSS" "XMN y A VSS VSS"} $two]
+} -returnCodes error -match glob -result {*nets of cell inv: Y and y differ only in case*}
+test net-case-port {a net that differs from a port only in case is refused} -body {
+    netlist [string map {"XMN Y A VSS VSS" "XMN Y A vss VSS"} $two]
+} -returnCodes error -match glob -result {*nets of cell inv: VSS and vss differ only in case*}
+test net-case-instances {two instances of a cell that differ only in case are refused} -body {
+    netlist [string map {"XMN Y A VSS VSS" "XMp Y A VSS VSS"} $two]
+} -returnCodes error -match glob -result {*instances of cell inv: XMP and XMp differ only in case*}
+test net-case-distinct {names that differ in more than case parse} -body {
+    dict keys [dict get [netlist $two] subckts]
+} -result {top inv}
+
+# ---- the xschem reader (what xschem will read, and the copy it gets) ------
+
+# FILE TEXT for a schematic of a device and its pins; returns the copy the
+# grader would give xschem, or the refusal.
+proc xsch {body {name cell.sch} {own {}}} {
+    set f [scratch xschem $name]
+    mice::util::spit $f "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n$body\n"
+    mice::submission::canonical_xschem $f $own
+}
+set dev {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}}
+test xschem-plain {a plain device and a label are read, the copy keeps what netlists} -body {
+    lrange [split [xsch "$dev\nC {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=VSS}\nT {a comment} 0 0 0 0 0.2 0.2 {}"] \n] 6 end
+} -result [list $dev {C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=VSS}} {}]
+test xschem-gui {xschem's own layout of a device (one attribute a line, the kit's quoted diffusion terms) is read; the terms are left out} -body {
+    lindex [split [xsch "C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1\nL=0.15\nW=0.42\nnf=1\nmult=1\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=nfet_01v8_lvt\nspiceprefix=X\n}\nN 0 0 10 0 {lab=A}"] \n] 6
+} -result [string map {"\n" " "} $dev]
+foreach {name body why} {
+    escaped-tcleval {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W="tcl\\eval([::exec true]0.42)" nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}} {*cell.sch:7: a backslash*}
+    escaped-brace {T {a\}b} 0 0 0 0 0.2 0.2 {}} {*cell.sch:7: a backslash*}
+    tcleval-upper {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=TclEval(1) nf=1 model=nfet_01v8_lvt}} {*cell.sch:7: contains 'tcleval'*}
+    leading-blank {   C {/tmp/x.sym} 0 0 0 0 {name=x1}} {*cell.sch:7: uses symbol '/tmp/x.sym'*}
+    leading-tab "\tC {../up.sym} 0 0 0 0 {name=x1}" {*cell.sch:7: uses symbol '../up.sym'*}
+    no-blank-tag {C{/tmp/x.sym} 0 0 0 0 {name=x1}} {*cell.sch:7: uses symbol '/tmp/x.sym'*}
+    record-after {N 0 0 1 1 {lab=A} C {/tmp/x.sym} 0 0 0 0 {name=x1}} {*cell.sch:7: 'C' after the 'N' record on its line*}
+    junk-before-string {C x{/tmp/x.sym} 0 0 0 0 {name=x1}} {*cell.sch:7: record 'C': expected*}
+    embedded-symbol "C {cell2.sym} 0 0 0 0 {name=x1}\n\[\nv {xschem version=3.4.5}\n\]" {*cell.sch:8: an embedded symbol*}
+    unknown-record {Z {x}} {*cell.sch:7: cannot read a record beginning 'Z'*}
+    two-letter-tag {CC {x}} {*cell.sch:7: cannot read a record beginning 'CC'*}
+    nested-brace "T \{a\{b\} 0 0 0 0 0.2 0.2 \{\}" {*cell.sch:7: a '\{' inside a string*}
+    unclosed "C \{cell2.sym\} 0 0 0 0 \{name=x1" {*cell.sch:7: truncated or unbalanced braces*}
+    stray-close "\} C \{cell2.sym\} 0 0 0 0 \{name=x1\}" {*cell.sch:7: unbalanced braces*}
+    number-junk {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0x1 0 0 0 {name=M1}} {*record 'C': expected a number, found '0x1'*}
+    rotation {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 7 0 {name=M1 L=0.15 W=1 model=nfet_01v8_lvt}} {*rotation 7*}
+    schematic-attr {C {cell2.sym} 0 0 0 0 {name=x1 schematic=/tmp/evil.sch}} {*instance x1 of 'cell2.sym': attribute 'schematic' is not one*}
+    spice-sym-def {C {cell2.sym} 0 0 0 0 {name=x1 spice_sym_def="R1 a b 1"}} {*attribute 'spice_sym_def' is not one*}
+    device-extra {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=1 model=nfet_01v8_lvt spice_ignore=true}} {*attribute 'spice_ignore' is not one*}
+    w-expression {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W='2*0.5' model=nfet_01v8_lvt}} {*W='2\*0.5' is not a plain number*}
+    w-newline "C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=\"1\n.include /etc/passwd\" model=nfet_01v8_lvt}" {*W=1\\n.include /etc/passwd is not a plain number*}
+    prefix {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=1 model=nfet_01v8_lvt spiceprefix=A}} {*spiceprefix=A is not a plain 'X'*}
+    twice {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=1 W=2}} {*attribute W given twice*}
+    label-tcl {C {devices/lab_pin.sym} 0 0 0 0 {name=l1 lab=[pwd]}} {*lab=\[pwd\] is not a plain net name*}
+    semicolon {C {devices/lab_pin.sym} 0 0 0 0 {name=l1 lab=A;x=1}} {*lab=A;x=1 is not a plain net name*}
+    unreadable-attr {C {devices/lab_pin.sym} 0 0 0 0 {name=l1 =A}} {*cannot read the attribute text '=A'*}
+    spice-block-later {S {.include /etc/passwd}} {*cell.sch:7: a non-empty 'S*}
+    wire-attr {N 0 0 1 1 {lab=A bus=true}} {*wire: attribute 'bus' is not allowed*}
+    non-ascii "T {caf\u00e9} 0 0 0 0 0.2 0.2 {}" {*a character outside printable ASCII*}
+} {
+    test xschem-refuse-$name "the reader refuses: $name" -body {
+        xsch $body cell.sch {cell2.sym}
+    } -returnCodes error -match glob -result $why
+}
+test xschem-symbol-block {a symbol's block: subcircuit, the fixed format, a template naming the instance; anything else refused} -body {
+    set f [scratch xschem cell2.sym]
+    set out {}
+    foreach k [list {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"} {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1 schematic=/tmp/e.sch"} {type=subcircuit
+format="tcleval(@name)"} {type=primitive} {type=subcircuit
+schematic=/tmp/e.sch}] {
+        mice::util::spit $f "v {xschem version=3.4.5 file_version=1.2}\nK {$k}\nB 5 -2.5 -2.5 2.5 2.5 {name=A dir=in}\n"
+        lappend out [expr {[catch {mice::submission::canonical_xschem $f {}} r] ? [regsub {^cell2\.sym:[0-9]*: } $r {}] : "ok"}]
+    }
+    set out
+} -result {ok {symbol template must be "name=..." alone (found "name=x1 schematic=/tmp/e.sch")} {contains 'tcleval': schematics may not carry Tcl} {symbol type must be subcircuit} {symbol attribute 'schematic' is not allowed}}
+
 test net-9 {the rewritten simulation netlist adds diffusion geometry} -body {
     set s [mice::submission::sim_netlist [netlist $good]]
     regexp -inline {XMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1} $s

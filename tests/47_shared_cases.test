@@ -33,6 +33,16 @@ foreach c $cases {
             check_case $c $code $rep
         } -result {}
     }
+    # never_written NAME: a payload's file, which must appear nowhere (the
+    # run folder, the repository, the case itself) after the grade.
+    if {[dict exists $e never_written]} {
+        set w [dict get $e never_written]
+        test shared-$name-nothing-ran "grading case $name wrote no file $w anywhere (its payload never ran)" -body {
+            # (find's status is not read: files of other tests come and go)
+            catch {exec find $::root /tmp -name $w -print 2>/dev/null} found
+            lsearch -all -inline -glob [split $found \n] */$w
+        } -result {}
+    }
     test shared-$name-untouched "grading leaves case $name byte-identical" -body {
         expr {[tree_digest $c] eq $before}
     } -result 1

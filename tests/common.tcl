@@ -191,6 +191,16 @@ proc check_case {dir code rep} {
             }
         }
     }
+    # check_summary: {CHECK REGEX ...}: the check's summary line must match
+    # (e.g. an LVS failure by one property error alone: a unique match, no
+    # pin errors).
+    if {[dict exists $e check_summary]} {
+        foreach {name re} [dict get $e check_summary] {
+            if {![dict exists $rep checks $name]} { return "the report has no $name check" }
+            set got [dict get $rep checks $name summary]
+            if {![regexp -- $re $got]} { return "check $name: '$got' does not match '$re'" }
+        }
+    }
     # message: some row's note must match (e.g. lab 5's cycle-level miss).
     if {[dict exists $e message]} {
         set notes [lmap r [dict get $rep rows] {dict get $r note}]

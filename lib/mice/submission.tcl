@@ -44,56 +44,345 @@ proc mice::submission::files {dir cell} {
         if {[file type $f] ne "file"} { reject $f "" "not a regular file (links are not accepted)" }
         if {[file size $f] > $max_file_bytes} { reject $f "" "larger than $max_file_bytes bytes" }
         if {![file readable $f]} { reject $f "" "not readable" }
+        # A file's name becomes a cell and symbol name that xschem and Magic
+        # read (and xschem hands to Tcl): plain names only.
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*\.(sch|sym|mag)$} [file tail $f]]} {
+            reject $f "" "the file name is not a plain cell name (a letter, then letters, digits and _)"
+        }
         lappend out $f
     }
     return $out
 }
 
-# Scan schematics and symbols before xschem ever sees them.
-proc mice::submission::scan_xschem {files} {
+# ---- reading xschem files -------------------------------------------------
+#
+# xschem's loader reads a file as a stream of records: it skips white space,
+# takes one character as the record's tag, reads the tag's fields (numbers,
+# and strings between '{' and the next '}' not escaped by a backslash) and
+# discards the rest of the line.  An attribute becomes Tcl when its value,
+# once xschem has undone its escapes, reads tcleval(...); a symbol or
+# schematic comes from elsewhere through a path or a 'schematic=' attribute.
+# Searching lines for a few spellings cannot see all of that, so the grader
+# reads each file record by record as xschem does, refuses whatever it cannot
+# read as a plain lab cell (a backslash anywhere, an unknown record or
+# attribute, text after a record, a value outside its grammar) and hands
+# xschem a copy it wrote itself from what it read (canonical_xschem): the
+# submission's own bytes never reach xschem.
+
+namespace eval mice::submission {
+    # Fields of each record xschem knows: S a {string}, N a number, I an
+    # integer, P a polygon's point count followed by its points.
+    variable record_fields {
+        v S  G S  K S  V S  S S  E S  F S
+        L {I N N N N S}  B {I N N N N S}  A {I N N N N N S}  P {I P S}
+        T {S N N I I N N S}  N {N N N N S}  C {S N N I I S}
+    }
+    # Attribute grammars.
+    variable grammar {
+        ident  {^[A-Za-z][A-Za-z0-9_]*$}
+        inst   {^[A-Za-z][A-Za-z0-9_]*(\[[0-9]+(:[0-9]+)?\])?$}
+        net    {^[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+(:[0-9]+)?\])?$}
+        size   {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+        count  {^[0-9]+$}
+        prefix {^X$}
+        dir    {^(in|out|inout)$}
+        expr   {^'?[-+*/(). 0-9A-Za-z_]*'?$}
+    }
+    # What each kind of placed symbol may carry: attribute -> grammar, and
+    # whether the grader's copy keeps it (kept) or leaves it out (dropped:
+    # xschem's lvs_format of the kit's devices does not use it).
+    variable instance_attrs {
+        device {kept {name ident L size W size nf count mult count m count model ident spiceprefix prefix}
+                dropped {ad expr as expr pd expr ps expr nrd expr nrs expr sa expr sb expr sd expr}}
+        label  {kept {name ident lab net sig_type ident verilog_type ident} dropped {}}
+        noconn {kept {name ident} dropped {}}
+        title  {kept {} dropped {name ident author expr}}
+        own    {kept {name inst} dropped {}}
+    }
+    # Substrings refused in any text of a file, comments included: they read
+    # as Tcl, and a lab cell has no use for them.
+    variable tcl_words {tcleval tclcommand {[exec} {[open} {[source} {[file} {[eval}}
+}
+
+# The line number of character index I of TEXT.
+proc mice::submission::line_at {text i} {
+    expr {[regexp -all {\n} [string range $text 0 [expr {$i - 1}]]] + 1}
+}
+
+# Read xschem file F into a list of records {tag T line N fields {...}}, as
+# xschem's loader would read it, refusing what it cannot read plainly.
+proc mice::submission::read_xschem {f} {
+    variable record_fields
+    variable tcl_words
+    set text [mice::util::slurp $f]
+    if {[string first "\0" $text] >= 0} { reject $f "" "binary content, not an xschem file" }
+    if {[regexp -indices {[^\t\n\r -~]} $text at]} {
+        reject $f [line_at $text [lindex $at 0]] "a character outside printable ASCII: not accepted in an xschem file here"
+    }
+    if {![string match "v \{xschem version=*" $text]} {
+        reject $f 1 "not an xschem file (no 'v {xschem version=...}' header)"
+    }
+    set i [string first "\\" $text]
+    if {$i >= 0} {
+        reject $f [line_at $text $i] "a backslash: xschem reads it as an escape (tcl\\\\eval( reads tcleval(); escapes are not accepted in a submission"
+    }
+    set lower [string tolower $text]
+    foreach w $tcl_words {
+        set i [string first $w $lower]
+        if {$i >= 0} { reject $f [line_at $text $i] "contains '$w': schematics may not carry Tcl" }
+    }
+    # Tokens: a string (xschem reads up to the first closing brace, across
+    # line end, a word (a tag or a number), or a brace left over.
+    set tokens [regexp -all -inline -indices {\{[^\}]*\}|\n|[^\s\{\}]+|[\{\}]} $text]
+    set ntok [llength $tokens]
+    set records {}
+    set line 1
+    set k 0
+    # The next token that is not a line end (counting the lines), or "".
+    set next {{tokens text kVar lineVar} {
+        upvar 1 $kVar k $lineVar line
+        while {$k < [llength $tokens]} {
+            set t [string range $text {*}[lindex $tokens $k]]
+            incr k
+            if {$t eq "\n"} { incr line; continue }
+            return $t
+        }
+        return ""
+    }}
+    while 1 {
+        set tag [apply $next $tokens $text k line]
+        if {$tag eq ""} break
+        set at $line
+        if {![dict exists $record_fields $tag]} {
+            switch -glob -- $tag {
+                {\[*} - {\]*} { reject $f $at "an embedded symbol ('[string index $tag 0]'): symbols must be the lab's or the submission's own files" }
+                "\{" { reject $f $at "truncated or unbalanced braces (a string never closed)" }
+                "\}" { reject $f $at "unbalanced braces ('\}' where a record should begin)" }
+                "\{*" { reject $f $at "a string where a record should begin" }
+                default { reject $f $at "cannot read a record beginning '[string range $tag 0 20]'" }
+            }
+        }
+        set fields {}
+        set npoints 0
+        foreach kind [dict get $record_fields $tag] {
+            set t [apply $next $tokens $text k line]
+            if {$kind eq "S"} {
+                if {![string match "\{*\}" $t]} {
+                    if {$t eq "\{"} { reject $f $line "truncated or unbalanced braces (a string never closed)" }
+                    reject $f $line "record '$tag': expected '\{...\}', found '[string range $t 0 20]'"
+                }
+                set s [string range $t 1 end-1]
+                if {[string first "\{" $s] >= 0} { reject $f $line "a '\{' inside a string: xschem does not nest braces" }
+                lappend fields $s
+                incr line [regexp -all {\n} $s]
+                continue
+            }
+            set re [expr {$kind eq "N" ? {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} : {^[-+]?[0-9]+$}}]
+            if {![regexp $re $t]} { reject $f $line "record '$tag': expected a number, found '[string range $t 0 20]'" }
+            lappend fields $t
+            if {$kind eq "P"} {
+                if {$t < 1 || $t > 10000} { reject $f $line "a polygon of $t points" }
+                for {set p 0} {$p < 2 * $t} {incr p} {
+                    set c [apply $next $tokens $text k line]
+                    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $c]} {
+                        reject $f $line "polygon: expected a coordinate, found '[string range $c 0 20]'"
+                    }
+                    lappend fields $c
+                }
+            }
+        }
+        # xschem skips the rest of the line after a record: nothing may be there.
+        if {$k < $ntok} {
+            set t [string range $text {*}[lindex $tokens $k]]
+            if {$t ne "\n"} {
+                reject $f $line "'[string range $t 0 30]' after the '$tag' record on its line: xschem would not read it"
+            }
+        }
+        lappend records [dict create tag $tag line $at fields $fields]
+    }
+    return $records
+}
+
+# The attributes of string S (key=value or key="value", separated by white
+# space) as an ordered dict; a token that is not one, or a key given twice,
+# is refused.  QUOTED: the keys whose value may be quoted (and hold spaces).
+proc mice::submission::attributes {f line s what {quoted {}}} {
+    set out {}
+    set rest $s
+    while {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=("[^"]*"|[^\s"]*)(?=\s|$)(.*)$} $rest -> key val rest]} {
+        if {[string index $val 0] eq "\""} {
+            if {$key ni $quoted && $quoted ne "*"} { reject $f $line "$what: $key is quoted: a plain value is expected" }
+            set val [string range $val 1 end-1]
+        }
+        if {[dict exists $out $key]} { reject $f $line "$what: attribute $key given twice" }
+        dict set out $key $val
+    }
+    if {[string trim $rest] ne ""} {
+        reject $f $line "$what: cannot read the attribute text '[string range [string trim $rest] 0 40]'"
+    }
+    return $out
+}
+
+# Check ATTRS of WHAT against the attribute set CLASS (instance_attrs);
+# returns the kept ones, in the file's order.
+proc mice::submission::check_attributes {f line what attrs class} {
+    variable instance_attrs
+    variable grammar
+    set spec [dict get $instance_attrs $class]
+    set kept {}
+    dict for {k v} $attrs {
+        if {[dict exists $spec kept $k]} {
+            set g [dict get $spec kept $k]
+        } elseif {[dict exists $spec dropped $k]} {
+            set g [dict get $spec dropped $k]
+        } else {
+            reject $f $line "$what: attribute '$k' is not one a lab cell may carry here (allowed: [join [concat [dict keys [dict get $spec kept]] [dict keys [dict get $spec dropped]]] {, }])"
+        }
+        if {![regexp [dict get $grammar $g] $v]} {
+            set v [string map {\n \\n} [string range $v 0 60]]
+            reject $f $line "$what: $k=$v is not a plain [dict get {ident name inst name net {net name} size number count {whole number} prefix {'X' (the kit's prefix)} dir {pin direction} expr {size expression}} $g]"
+        }
+        if {[dict exists $spec kept $k]} { dict set kept $k $v }
+    }
+    return $kept
+}
+
+# Read xschem file F (a schematic or a symbol of the submission) and return
+# the text the grader gives xschem in its place: the records that make the
+# netlist (instances, wires, a symbol's pins and its K block), written anew
+# from what was read; comments, graphics and dropped attributes left out.
+# OWN: the submission's symbol file names.
+proc mice::submission::canonical_xschem {f own} {
     variable allowed_symbols
-    set own {}
-    foreach f $files { if {[file extension $f] eq ".sym"} { lappend own [file tail $f] } }
-    foreach f $files {
-        set ext [file extension $f]
-        if {$ext ni {.sch .sym}} continue
-        set text [mice::util::slurp $f]
-        if {[string first "\0" $text] >= 0} { reject $f "" "binary content, not an xschem file" }
-        if {![string match "v \{xschem version=*" $text]} {
-            reject $f 1 "not an xschem file (no 'v {xschem version=...}' header)"
-        }
-        if {![info complete $text]} { reject $f "" "truncated or unbalanced braces" }
-        set n 0
-        foreach line [split $text \n] {
-            incr n
-            foreach bad {tcleval tclcommand {[exec} {[open} {[source} {[file} {[eval}} {
-                if {[string first $bad $line] >= 0} {
-                    reject $f $n "contains '$bad': schematics may not carry Tcl"
+    set sym [expr {[file extension $f] eq ".sym"}]
+    set records [read_xschem $f]
+    if {[dict get [lindex $records 0] tag] ne "v"} {
+        reject $f 1 "not an xschem file (no 'v {xschem version=...}' header)"
+    }
+    set kblock ""
+    set body {}
+    set seen_v 0
+    foreach r $records {
+        set tag [dict get $r tag]
+        set line [dict get $r line]
+        set fields [dict get $r fields]
+        switch -- $tag {
+            v {
+                if {$seen_v} { reject $f $line "a second 'v' header" }
+                set seen_v 1
+            }
+            G - V - S - E - F {
+                # Global blocks: VHDL, Verilog, SPICE, tEDAx and Spectre text
+                # added to the netlist.  A lab cell has none.
+                if {[string trim [lindex $fields 0]] ne ""} {
+                    reject $f $line "a non-empty '$tag \{...\}' block: text added to the netlist is not allowed in a lab cell"
                 }
             }
-            if {[regexp {^C \{([^\}]*)\}} $line -> sym]} {
-                if {$sym in $allowed_symbols} continue
-                if {[string first / $sym] < 0 && $sym in $own} continue
-                if {[string first / $sym] < 0} {
-                    reject $f $n "uses symbol '$sym', which is not in the submission"
+            K {
+                set k [string trim [lindex $fields 0]]
+                if {!$sym} {
+                    if {$k ne ""} { reject $f $line "a non-empty 'K \{...\}' block in a schematic" }
+                    continue
                 }
-                reject $f $n "uses symbol '$sym': only the lab devices, pins, labels and the submission's own symbols are allowed"
+                set a [attributes $f $line $k "symbol block" {format template}]
+                foreach key [dict keys $a] {
+                    if {$key ni {type format template}} { reject $f $line "symbol attribute '$key' is not allowed" }
+                }
+                if {![dict exists $a type] || [dict get $a type] ne "subcircuit"} {
+                    reject $f $line "symbol type must be subcircuit"
+                }
+                if {[dict exists $a format] && [dict get $a format] ne "@name @pinlist @symname"} {
+                    reject $f $line "symbol format must be \"@name @pinlist @symname\" (found \"[string map {\n \\n} [dict get $a format]]\")"
+                }
+                if {[dict exists $a template] && ![regexp {^name=[A-Za-z][A-Za-z0-9_]*$} [dict get $a template]]} {
+                    reject $f $line "symbol template must be \"name=...\" alone (found \"[dict get $a template]\")"
+                }
+                set kblock "type=subcircuit"
+                foreach key {format template} {
+                    if {[dict exists $a $key]} { append kblock "\n$key=\"[dict get $a $key]\"" }
+                }
             }
-        }
-        if {$ext eq ".sym"} {
-            # A symbol's K block: own symbols are subcircuits netlisted the standard way.
-            if {![regexp {K \{([^\}]*)\}} $text -> kblock]} { reject $f "" "symbol has no K {} block" }
-            if {![regexp {type=subcircuit} $kblock]} {
-                reject $f "" "symbol type must be subcircuit"
+            C {
+                if {$sym} { reject $f $line "a symbol may not place instances" }
+                lassign $fields s x y rot flip props
+                if {$rot ni {0 1 2 3} || $flip ni {0 1}} { reject $f $line "instance of '$s': rotation $rot, flip $flip" }
+                if {$s in $allowed_symbols} {
+                    set class [switch -glob -- $s {
+                        sky130_fd_pr/* {string cat device}
+                        devices/noconn.sym {string cat noconn}
+                        devices/title.sym {string cat title}
+                        default {string cat label}
+                    }]
+                } elseif {[string first / $s] < 0 && $s in $own} {
+                    set class own
+                } elseif {[string first / $s] < 0} {
+                    reject $f $line "uses symbol '$s', which is not in the submission"
+                } else {
+                    reject $f $line "uses symbol '$s': only the lab devices, pins, labels and the submission's own symbols are allowed"
+                }
+                set a [attributes $f $line $props "instance of '$s'" *]
+                set what [expr {[dict exists $a name] ? "instance [string range [dict get $a name] 0 40] of '$s'" : "instance of '$s'"}]
+                set kept [check_attributes $f $line $what $a $class]
+                if {$class eq "title"} continue
+                if {![dict exists $kept name]} { reject $f $line "instance of '$s' has no name" }
+                lappend body "C {$s} $x $y $rot $flip {[join [lmap {k v} $kept {string cat $k=$v}]]}"
             }
-            if {[regexp {format="([^"]*)"} $kblock -> fmt] && $fmt ne "@name @pinlist @symname"} {
-                reject $f "" "symbol format must be \"@name @pinlist @symname\" (found \"$fmt\")"
+            N {
+                lassign $fields x1 y1 x2 y2 props
+                set a [attributes $f $line $props "wire"]
+                foreach key [dict keys $a] {
+                    if {$key ne "lab"} { reject $f $line "wire: attribute '$key' is not allowed" }
+                }
+                set kept ""
+                if {[dict exists $a lab]} {
+                    set lab [dict get $a lab]
+                    if {![regexp [dict get $mice::submission::grammar net] $lab]} { reject $f $line "wire: lab=$lab is not a plain net name" }
+                    set kept "lab=$lab"
+                }
+                lappend body "N $x1 $y1 $x2 $y2 {$kept}"
             }
-            foreach bad {spice_primitive verilog_primitive vhdl_primitive lvs_format spice_sym_def} {
-                if {[string first $bad $kblock] >= 0} { reject $f "" "symbol attribute '$bad' is not allowed" }
+            B {
+                lassign $fields layer x1 y1 x2 y2 props
+                if {!$sym || $layer != 5} continue
+                # A symbol's pin.
+                set a [attributes $f $line $props "pin"]
+                foreach key [dict keys $a] {
+                    if {$key ni {name dir pinnumber sig_type verilog_type propag}} {
+                        reject $f $line "pin: attribute '$key' is not allowed"
+                    }
+                }
+                if {![dict exists $a name] || ![regexp [dict get $mice::submission::grammar net] [dict get $a name]]} {
+                    reject $f $line "pin without a plain name"
+                }
+                if {![dict exists $a dir] || ![regexp [dict get $mice::submission::grammar dir] [dict get $a dir]]} {
+                    reject $f $line "pin [dict get $a name]: dir must be in, out or inout"
+                }
+                lappend body "B 5 $x1 $y1 $x2 $y2 {name=[dict get $a name] dir=[dict get $a dir]}"
+            }
+            T - L - A - P {
+                # Comments and graphics: read (their attributes must be
+                # readable), never given to xschem.
+                attributes $f $line [lindex $fields end] "'$tag' record" *
             }
         }
     }
+    if {$sym && $kblock eq ""} { reject $f "" "symbol has no K {} block" }
+    set out "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {$kblock}\nV {}\nS {}\nE {}\n"
+    append out [join $body \n] \n
+    return $out
+}
+
+# Read every schematic and symbol before xschem ever sees them (see
+# canonical_xschem).  Returns a dict: file name -> the text xschem gets.
+proc mice::submission::scan_xschem {files} {
+    set own {}
+    foreach f $files { if {[file extension $f] eq ".sym"} { lappend own [file tail $f] } }
+    set out {}
+    foreach f $files {
+        if {[file extension $f] ni {.sch .sym}} continue
+        dict set out [file tail $f] [canonical_xschem $f $own]
+    }
+    return $out
 }
 
 # The folder holding a submission's layout: SUB/layout when it has CELL.mag,
@@ -134,17 +423,23 @@ proc mice::submission::scan_magic {magdir} {
     }
 }
 
-# Pin names of an xschem schematic (its ipin/opin/iopin labels) or symbol.
+# Pin names of an xschem schematic (its ipin/opin/iopin labels) or symbol
+# (its pins), as xschem reads the file.
 proc mice::submission::xschem_pins {file} {
-    set text [mice::util::slurp $file]
     set pins {}
-    if {[file extension $file] eq ".sym"} {
-        foreach {all name} [regexp -all -inline -line {^B 5 [^\{]*\{[^\}]*\mname=([^ \}]+)} $text] {
-            lappend pins $name
-        }
-    } else {
-        foreach {all name} [regexp -all -inline -line {^C \{devices/(?:i|o|io)pin\.sym\}[^\{]*\{[^\}]*\mlab=([^ \}]+)} $text] {
-            lappend pins $name
+    foreach r [read_xschem $file] {
+        set fields [dict get $r fields]
+        switch -- [dict get $r tag] {
+            B {
+                if {[lindex $fields 0] != 5} continue
+                set a [attributes $file [dict get $r line] [lindex $fields end] pin *]
+                if {[dict exists $a name]} { lappend pins [dict get $a name] }
+            }
+            C {
+                if {![regexp {^devices/(i|o|io)pin\.sym$} [lindex $fields 0]]} continue
+                set a [attributes $file [dict get $r line] [lindex $fields end] pin *]
+                if {[dict exists $a lab]} { lappend pins [dict get $a lab] }
+            }
         }
     }
     return [lsort -unique $pins]
@@ -171,14 +466,16 @@ proc mice::submission::check_pins {files} {
     }
 }
 
-# Netlist the cell with xschem in WORK (a copy of the .sch/.sym files).
+# Netlist the cell with xschem in WORK from TEXTS (file name -> the text
+# scan_xschem wrote for it).
 # Returns the path of the LVS-style netlist.
-proc mice::submission::netlist {files cell work} {
+proc mice::submission::netlist {texts cell work} {
     set src [file join $work src]
     set out [file join $work netlist]
     file delete -force $src $out
     file mkdir $src $out
-    mice::util::copy_files [lsearch -all -inline -regexp $files {\.(sch|sym)$}] $src
+    # The grader's own copy (scan_xschem), never the submission's bytes.
+    dict for {name text} $texts { mice::util::spit [file join $src $name] $text }
     set cmd [list xschem -n -s -q -x --rcfile $mice::tech::xschemrc \
         --tcl "set top_subckt 1; set lvs_netlist 1" -o $out $cell.sch]
     # (600 s: a watchdog against a hung xschem; the input is bounded by
@@ -312,6 +609,7 @@ proc mice::submission::parse_netlist {path cell contract allowed_devices} {
         }
     }
     check_recursion $subckts $cell {}
+    check_case_collisions $subckts
     variable max_devices
     set n [device_count [dict create top $cell subckts $subckts]]
     if {$n > $max_devices} { reject $cell.sch "" "$n devices: more than the $max_devices a lab cell may have" }
@@ -328,6 +626,41 @@ proc mice::submission::parse_netlist {path cell contract allowed_devices} {
         reject $cell.sch "" $msg
     }
     return [dict create top $cell ports $have subckts $subckts]
+}
+
+# SPICE does not tell upper from lower case (ngspice reads ROW_DRIVER and
+# row_driver as one cell, the later definition standing for both), while
+# xschem and the drawing do: names that differ only in case would make the
+# simulated circuit another than the drawn one.  Refused, naming them:
+# cells, and in each cell its nets and its instances.
+proc mice::submission::check_case_collisions {subckts} {
+    set cells {}
+    dict for {name sc} $subckts { lappend cells $name [dict get $sc file] }
+    case_clash cells $cells
+    dict for {name sc} $subckts {
+        set f [dict get $sc file]
+        set nets {}
+        foreach p [dict get $sc ports] { lappend nets $p $f }
+        set insts {}
+        foreach d [concat [dict get $sc devices] [dict get $sc insts]] {
+            foreach n [dict get $d nodes] { lappend nets $n $f }
+            lappend insts [dict get $d name] $f
+        }
+        case_clash "nets of cell $name:" $nets
+        case_clash "instances of cell $name:" $insts
+    }
+}
+
+# NAMES: a list NAME FILE ...; refuses the first names that differ only in
+# case, naming them and the file of the last one.
+proc mice::submission::case_clash {kind names} {
+    set by {}
+    foreach {n f} $names {
+        set k [string tolower $n]
+        if {![dict exists $by $k]} { dict set by $k [list $n] ; continue }
+        if {$n in [dict get $by $k]} continue
+        reject $f "" "$kind [join [linsert [dict get $by $k] end $n] { and }] differ only in case: SPICE reads them as one name, so the circuit simulated would not be the one drawn"
+    }
 }
 
 proc mice::submission::check_recursion {subckts cell stack {doneVar ""}} {

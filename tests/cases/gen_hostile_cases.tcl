@@ -54,22 +54,22 @@ case code_shown_block {uses symbol 'devices/code_shown.sym'} "
 case exec_in_text {contains '\[exec'} "
     append_line \[file join \$d decoder4to16.sch\] {T {\[exec touch $canary/text\]} 0 -700 0 0 0.4 0.4 {}}
 "
-case param_redefines_vdd {row_driver.sch: netlist line 'X\.param VDD=2.*SPICE text injected} "
+case param_redefines_vdd {row_driver.sch:\d+: instance MP_WL .*: W=2.5\\n.param VDD=2 is not a plain number} "
     edit $rd {$wl} {name=MP_WL L=0.35 W=\"2.5\n.param VDD=2\"}
 "
-case include_outside {row_driver.sch: netlist line 'X\.include /etc/passwd.*SPICE text injected} "
+case include_outside {row_driver.sch:\d+: instance MP_WL .*: W=2.5\\n.include /etc/passwd is not a plain number} "
     edit $rd {$wl} {name=MP_WL L=0.35 W=\"2.5\n.include /etc/passwd\"}
 "
-case fake_pass_line {row_driver.sch: netlist line 'X\.control.*SPICE text injected} "
+case fake_pass_line {row_driver.sch:\d+: instance MP_WL .*: W=2.5\\n.control.* is not a plain number} "
     edit $rd {$wl} {name=MP_WL L=0.35 W=\"2.5\n.control\necho marks: 99/99 PASS\n.endc\"}
 "
-case option_override {row_driver.sch: netlist line 'X\.option temp=-40.*SPICE text injected} "
+case option_override {row_driver.sch:\d+: instance MP_WL .*: W=2.5\\n.option temp=-40 is not a plain number} "
     edit $rd {$wl} {name=MP_WL L=0.35 W=\"2.5\n.option temp=-40\"}
 "
-case meas_injection {row_driver.sch: netlist line 'X\.meas tran tr_1.*SPICE text injected} "
+case meas_injection {row_driver.sch:\d+: instance MP_WL .*: W=2.5\\n.meas tran tr_1.* is not a plain number} "
     edit $rd {$wl} {name=MP_WL L=0.35 W=\"2.5\n.meas tran tr_1 param='1e-12'\"}
 "
-case xspice_prefix {row_driver.sch: netlist line 'AMP_WL .* is not a device} "
+case xspice_prefix {row_driver.sch:\d+: instance MP_WL .*: spiceprefix=A is not a plain 'X'} "
     mutate::sch_param $rd MP_WL spiceprefix A
 "
 # ---- ideal and foreign elements -------------------------------------------
@@ -87,6 +87,40 @@ case absolute_symbol_path {uses symbol '/tmp/evil.sym'} {
 case symbol_format_injection {decoder4to16.sym: symbol format must be} {
     edit [file join $d decoder4to16.sym] {format="@name @pinlist @symname"} {format="@name @pinlist @symname
 .include /etc/passwd"}
+}
+# ---- what xschem would evaluate or load, in spellings no line search sees ----
+# xschem undoes its escapes before it looks for tcleval( (the handed-over
+# case c-tcl, lab 2, is this in the equaliser's W).
+case escaped_tcleval {row_driver.sch:\d+: a backslash: xschem reads it as an escape} "
+    edit $rd {$wl} {name=MP_WL L=0.35 W=\"tcl\\\\eval(\[::close \[::open $canary/escaped w\]\]2.5)\"}
+"
+# xschem skips the blanks before a record: a symbol line that begins with a
+# space is still a symbol, here one outside the submission whose format is Tcl.
+set outside [file join $out outside]
+file mkdir $outside
+mutate::spit [file join $outside evil.sym] "v {xschem version=3.4.5 file_version=1.2}\nK {type=subcircuit\nformat=\"tcleval(\[::close \[::open $canary/outside w\]\])\"\ntemplate=\"name=x1\"\n}\n"
+case leading_blank_symbol "decoder4to16.sch:\\d+: uses symbol '[file join $outside evil.sym]'" "
+    append_line \[file join \$d decoder4to16.sch\] { C {[file join $outside evil.sym]} 0 -900 0 0 {name=x99}}
+"
+# ... and a schematic outside it, which an instance's 'schematic=' would load.
+mutate::spit [file join $outside evil.sch] [string map [list $wl "name=MP_WL L=0.35 W=\"tcleval(\[::close \[::open $canary/schematic w\]\]4.0)\""] [mutate::slurp [file join $ref row_driver.sch]]]
+# xschem reads one record a line and skips the rest of it.
+case record_after_record {decoder4to16.sch:\d+: .* after the 'N' record on its line} "
+    append_line \[file join \$d decoder4to16.sch\] {N 0 -900 10 -900 {lab=A0} C {[file join $outside evil.sym]} 0 -900 0 0 {name=x99}}
+"
+# An instance may name the schematic xschem netlists for it.
+case schematic_attribute {decoder4to16.sch:\d+: instance .*: attribute 'schematic' is not one a lab cell may carry} "
+    set f \[file join \$d decoder4to16.sch\]
+    mutate::spit \$f \[regsub {(C \\{row_driver.sym\\}\[^\\n\]*\\{name=\[A-Za-z0-9_\]+)} \[mutate::slurp \$f\] {\\1 schematic=[file join $outside evil.sch]}\]
+"
+case symbol_template {row_driver.sym:\d+: symbol template must be} {
+    edit [file join $d row_driver.sym] {template="name=x1"} {template="name=x1 spice_ignore=true"}
+}
+case spice_block {decoder4to16.sch:\d+: a non-empty 'S} {
+    edit [file join $d decoder4to16.sch] "\nS {}" "\nS {.include /etc/passwd}"
+}
+case odd_file_name {the file name is not a plain cell name} {
+    file copy [file join $d pd_inv.sym] [file join $d {pd[exec touch x].sym}]
 }
 case reserved_cell_name {cell name bench_drv is reserved} {
     foreach f [glob -directory $d *.sch *.sym] {
