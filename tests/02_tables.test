@@ -435,19 +435,15 @@ proc tab::cmp_revisions {brief labs record} {
 
 # ---- (e) operating conditions and the extraction pairing ---------------------------------
 
-# Every Liberty and SDC file of the repository (not the run folders).
+# Every Liberty and SDC file of the repository: what git tracks or would
+# (the run folders and built files, such as the generated bad Liberty cases
+# `make cases` writes to tests/cases/generated/, are ignored).
 proc tab::view_files {dir} {
     set out {}
-    foreach f [lsort [glob -nocomplain -directory $dir *]] {
-        set t [file tail $f]
-        if {[file isdirectory $f]} {
-            if {$t in {runs .git}} continue
-            lappend out {*}[view_files $f]
-        } elseif {[string match *.lib $t] || [string match *.sdc $t]} {
-            lappend out $f
-        }
+    foreach f [split [exec git -C $dir ls-files --cached --others --exclude-standard -- *.lib *.sdc] \n] {
+        if {$f ne "" && [file isfile [file join $dir $f]]} { lappend out [file join $dir $f] }
     }
-    return $out
+    return [lsort $out]
 }
 
 # A file's point from its name: CELL_<key>.lib, or CELL.lib for tt 27 C at
