@@ -93,6 +93,18 @@ test net-case-distinct {names that differ in more than case parse} -body {
     dict keys [dict get [netlist $two] subckts]
 } -result {top inv}
 
+test net-ground-name {a net named gnd (ngspice's ground) is refused} -body {
+    netlist [string map {"XMN Y A VSS VSS" "XMN Y A GND VSS"} $two]
+} -returnCodes error -match glob -result {*cell inv has a net named GND: SPICE reads it as the ground node 0*}
+test extracted-case-renamed {an extracted net whose label differs from another only in case, or is 0 or gnd, is renamed apart; ports keep their names} -body {
+    set t [mice::submission::case_distinct_nodes ".subckt c A Y VDD VSS\nXM1 Y a VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1\nR1 a gnd 5\nC1 y A 1f\n.ends"]
+    lrange [split $t \n] 1 end
+} -result {{.subckt c A Y VDD VSS} {XM1 Y a_case1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1} {R1 a_case1 gnd_case1 5} {C1 y_case1 A 1f} .ends}
+test extracted-case-distinct {an extracted netlist without such names comes back unchanged} -body {
+    set t ".subckt c A Y VDD VSS\nXM1 Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1\nR1 A a_1# 5\n.ends"
+    expr {[mice::submission::case_distinct_nodes $t] eq $t}
+} -result 1
+
 # ---- the xschem reader (what xschem will read, and the copy it gets) ------
 
 # FILE TEXT for a schematic of a device and its pins; returns the copy the

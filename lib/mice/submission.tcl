@@ -647,6 +647,11 @@ proc mice::submission::check_case_collisions {subckts} {
             lappend insts [dict get $d name] $f
         }
         case_clash "nets of cell $name:" $nets
+        foreach {n f} $nets {
+            if {[string tolower $n] in {0 gnd}} {
+                reject $f "" "cell $name has a net named $n: SPICE reads it as the ground node 0, so the circuit simulated would not be the one drawn"
+            }
+        }
         case_clash "instances of cell $name:" $insts
     }
 }
@@ -753,5 +758,58 @@ proc mice::submission::check_extracted {path cell allowed_devices} {
         }
     }
     if {![llength $ports]} { reject $path "" "no .subckt $cell in the extracted netlist" }
-    return [list $ports $text]
+    return [list $ports [case_distinct_nodes $text]]
+}
+
+# Magic keeps the layout's labels as drawn, so two nets labelled A and a
+# are two nets there (and in LVS), and would be one in ngspice, which reads
+# names without case.  The extracted TEXT with each later spelling of such
+# a name renamed (NAME_caseK), so that the circuit simulated is the one
+# laid out, and so is a net labelled 0 or gnd (ngspice's ground); a comment
+# line says what was renamed.
+proc mice::submission::case_distinct_nodes {text} {
+    set lines [split $text \n]
+    # (0 and gnd: ngspice's ground, which a net of the cell must not join)
+    set first {0 {} gnd {}}
+    set rename {}
+    # The node words of each element line: R/C its two nodes, a device
+    # every word between its name and its model, .subckt its ports.
+    set nodes_of {{w} {
+        switch -glob -- [string tolower [lindex $w 0]] {
+            .subckt { return [lrange $w 2 end] }
+            x* {
+                set rest [lsearch -all -inline -not -glob [lrange $w 1 end] *=*]
+                return [lrange $rest 0 end-1]
+            }
+            r* - c* { return [lrange $w 1 2] }
+        }
+        return {}
+    }}
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string match {\**} [lindex $w 0]]} continue
+        foreach nd [apply $nodes_of $w] {
+            set k [string tolower $nd]
+            if {![dict exists $first $k]} { dict set first $k $nd; continue }
+            if {[dict get $first $k] eq $nd || [dict exists $rename $nd]} continue
+            set i 1
+            while {[dict exists $first [string tolower ${nd}_case$i]]} { incr i }
+            dict set rename $nd ${nd}_case$i
+            dict set first [string tolower ${nd}_case$i] ${nd}_case$i
+        }
+    }
+    if {![dict size $rename]} { return $text }
+    set out [list "* names that differ from another only in case, renamed: [join [lmap {a b} $rename {string cat $a->$b}] {, }]"]
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string match {\**} [lindex $w 0]]} { lappend out $line; continue }
+        set nodes [apply $nodes_of $w]
+        set k [expr {[string match -nocase .subckt [lindex $w 0]] ? 2 : 1}]
+        for {set j 0} {$j < [llength $nodes]} {incr j} {
+            set nd [lindex $w [expr {$k + $j}]]
+            if {[dict exists $rename $nd]} { lset w [expr {$k + $j}] [dict get $rename $nd] }
+        }
+        lappend out [join $w]
+    }
+    return [join $out \n]
 }

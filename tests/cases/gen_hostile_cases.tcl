@@ -84,7 +84,7 @@ case kit_standard_cell {uses symbol 'sky130_stdcells/inv_1.sym'} {
 case absolute_symbol_path {uses symbol '/tmp/evil.sym'} {
     append_line [file join $d decoder4to16.sch] {C {/tmp/evil.sym} 0 -600 0 0 {name=x99}}
 }
-case symbol_format_injection {decoder4to16.sym: symbol format must be} {
+case symbol_format_injection {decoder4to16.sym:\d+: symbol format must be} {
     edit [file join $d decoder4to16.sym] {format="@name @pinlist @symname"} {format="@name @pinlist @symname
 .include /etc/passwd"}
 }
@@ -147,7 +147,7 @@ case symlinked_schematic {decoder4to16.sch: not a regular file} {
     file delete [file join $d decoder4to16.sch]
     file link -symbolic [file join $d decoder4to16.sch] /etc/passwd
 }
-case truncated_schematic {row_driver.sch: truncated or unbalanced braces} {
+case truncated_schematic {row_driver.sch:\d+: truncated or unbalanced braces} {
     set f [file join $d row_driver.sch]
     set s [mutate::slurp $f]
     # cut inside an attribute block past the middle, as an interrupted copy would
