@@ -126,12 +126,6 @@ proc mice::report::markdown {rep lab} {
             }
         }
     }
-    if {[dict exists $rep worst]} {
-        append md "\n## Worst corner of each row\n\n| row | worst corner | in the short set |\n|---|---|---|\n"
-        dict for {id w} [dict get $rep worst] {
-            append md "| $id | [dict get $w corner] | [expr {[dict get $w in_short] ? "yes" : "NO"}] |\n"
-        }
-    }
     set t [dict get $rep timing]
     append md "\n## Time\n\nwall [format %.1f [dict get $t wall_s]] s; [dict get $t runs] ngspice runs, summed [format %.1f [dict get $t sim_sum_s]] s, slowest [format %.1f [dict get $t sim_slowest_s]] s.\n"
     return $md
