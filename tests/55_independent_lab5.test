@@ -177,15 +177,18 @@ foreach v {schematic extracted} {
     foreach id {t_wake i_sleep pattern t_access} {
         test indep5-$v-$id "$v view: $id at every point held ([join [lmap p [vpoints $v] {join $p { }}] {, }] C) agrees with the independent deck within [expr {$tol * 100}] %" -body {
             set bad {}
+            set worst 0.0
             foreach p [vpoints $v] {
                 set g [graded $v $id $p]
                 set r [result $v/[join $p ""]]
                 set m [expr {[dict exists $r $id] ? [dict get $r $id] : ""}]
                 set o [off $m $g]
+                if {$o ne ""} { set worst [expr {max($worst, abs($o))}] }
                 if {$o eq "" || abs($o) > $tol} {
                     lappend bad "[join $p { }] C: grader '$g', independent '$m'[expr {$o eq "" ? "" : " ([pct $o])"}]"
                 }
             }
+            puts [format "  %s %s: max |dev| %.4f %%" $id $v [expr {100 * $worst}]]
             set bad
         } -result {}
     }
@@ -285,12 +288,15 @@ proc lib_entries {what} {
 foreach {what tab} {access cell_fall fall_transition fall_transition precharge cell_rise rise_transition rise_transition} {
     test indep5-lib-$what "tt 27 C Liberty file: $tab of every data line (first slew, its group's load) agrees with the independent read within [expr {[dict get $libtol $what] * 100}] %" -body {
         set bad {}
+        set devs {}
         foreach {pin fig mine} [lib_entries $what] {
             set o [off $mine $fig]
+            if {$o ne ""} { lappend devs [expr {100 * $o}] }
             if {$o eq "" || abs($o) > [dict get $libtol $what]} {
                 lappend bad [format "%s: file %.1f ps, independent %s" $pin [expr {$fig * 1e12}] [expr {$mine eq "" ? "none" : [format "%.1f ps (%s)" [expr {$mine * 1e12}] [pct $o]]}]]
             }
         }
+        if {[llength $devs]} { puts [format "  Liberty %s: independent / file - 1 from %+.2f %% to %+.2f %% over %d data lines" $what [tcl::mathfunc::min {*}$devs] [tcl::mathfunc::max {*}$devs] [llength $devs]] }
         set bad
     } -result {}
 }
@@ -328,6 +334,7 @@ test indep5-lib-capacitance "pin capacitance of a rail (AB0) and of D0: rise and
         set cap [expr {[lib5::attr $pg capacitance] * $cu}]
         foreach {name fig mine} [list rise_capacitance $rise [dict get $r cap $pin rise] fall_capacitance $fall [dict get $r cap $pin fall]] {
             set o [off $mine $fig]
+            if {$o ne ""} { puts [format "  Liberty %s %s: file %.3f fF, independent %.3f fF (%s)" $pin $name [expr {$fig * 1e15}] [expr {$mine * 1e15}] [pct $o]] }
             if {$o eq "" || abs($o) > [dict get $libtol cap]} { lappend bad [format "%s %s: file %.2f fF, independent %.2f fF (%s)" $pin $name [expr {$fig * 1e15}] [expr {$mine * 1e15}] [pct $o]] }
         }
         # capacitance: the larger of the two (a smaller one is a min for a max)
@@ -348,10 +355,12 @@ test indep5-lib-leakage "leakage asleep in every file agrees with the independen
         }
         set asleep [expr {[dict get [result schematic/[join $p ""]] i_sleep] * 1e-9 * 1.2}]
         set o [off $asleep [dict get $leak SLEEP]]
+        if {$o ne ""} { puts "  Liberty [join $p] C leakage asleep: independent / file - 1 [pct $o]" }
         if {$o eq "" || abs($o) > [dict get $libtol leak_sleep]} { lappend bad "[join $p] C: SLEEP [dict get $leak SLEEP] W, independent $asleep W" }
         if {$p ne {tt 27}} continue
         set awake [dict get [result lib_read] awake_power]
         set o [off $awake [dict get $leak !SLEEP]]
+        if {$o ne ""} { puts "  Liberty [join $p] C leakage awake: independent / file - 1 [pct $o]" }
         if {$o eq "" || abs($o) > [dict get $libtol leak_awake]} { lappend bad "[join $p] C: !SLEEP [dict get $leak !SLEEP] W, independent $awake W" }
         set cl [expr {[lib5::attr $cellg cell_leakage_power] * $pu}]
         set o [off [expr {max($awake, $asleep)}] $cl]

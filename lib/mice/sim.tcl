@@ -18,13 +18,90 @@ namespace eval mice::sim {
 
 # The default budget of time points of a transient: ten times the points
 # its maximum step (TSTEP) alone would take, plus a thousand for the
-# breakpoints.  The references take 1.0 to 1.2 times the first term (the
-# step is held at TSTEP); a circuit that forces far smaller steps spends
-# the budget.  A lab may set its own (def budget N).
+# breakpoints.  What the references take of it is measured from their run
+# folders (points_used, below) and held by the 1N tests to the bound the
+# README states; a circuit that forces far smaller steps spends the
+# budget.  A lab may set its own (def budget N).
 proc mice::sim::budget {lab tstep tstop} {
     set b [mice::lab::get $lab budget ""]
     if {$b ne ""} { return $b }
     expr {10 * int(ceil([mice::util::spice_number $tstop] / [mice::util::spice_number $tstep])) + 1000}
+}
+
+# What each transient of a graded folder OUT spent of its budget, read from
+# the files its runs left (OUT/sim/VIEW/POINT/: the deck's `stop after`,
+# `tran` and points echo, the log's points line), not from the grader's
+# own figures.  A list of dicts {run VIEW/POINT points P budget N first F
+# steps S}: F = (N - 1000) / 10, the budget's first term; S = TSTOP/TSTEP of
+# the deck's tran line, the points its maximum step alone takes.  P is ""
+# when the log has no points line.
+proc mice::sim::points_used {out} {
+    set runs {}
+    foreach dir [lsort [glob -nocomplain -types d -directory [file join $out sim] */*]] {
+        set deck [mice::util::slurp [file join $dir deck.spice]]
+        if {![regexp -line {^echo MICE_(\S+) points } $deck -> token]
+            || ![regexp -line {^stop after (\d+)$} $deck -> budget]
+            || ![regexp -line {^tran (\S+) (\S+)$} $deck -> tstep tstop]} {
+            error "[file join $dir deck.spice]: no transient with a budget and a points line"
+        }
+        set log [file join $dir ngspice.log]
+        set points ""
+        if {[file exists $log] && [regexp -line "^MICE_$token points (\\S+)" [mice::util::slurp $log] -> p]
+            && [string is double -strict $p]} {
+            set points [expr {int(round($p))}]
+        }
+        lappend runs [dict create run [file tail [file dirname $dir]]/[file tail $dir] points $points \
+            budget $budget first [expr {($budget - 1000) / 10.0}] \
+            steps [expr {[mice::util::spice_number $tstop] / [mice::util::spice_number $tstep]}]]
+    }
+    return $runs
+}
+
+# RUNS (points_used) against BOUND: "" when every run logged its points,
+# took at most BOUND times its budget's first term, and has the default
+# budget (its first term the points of its maximum step, within one); else
+# one line per run that does not (and one when there are no runs).
+proc mice::sim::points_beyond {runs bound} {
+    if {![llength $runs]} { return "no runs" }
+    set out {}
+    foreach r $runs {
+        dict with r {}
+        if {abs($first - $steps) > 1} {
+            lappend out "$run: budget $budget is not ten times the [format %.1f $steps] points of its maximum step, plus a thousand"
+        } elseif {$points eq ""} {
+            lappend out "$run: the log has no points line"
+        } elseif {$points > $bound * $first} {
+            lappend out [format "%s: %d points, %.2f times the first term %g (bound %s)" $run $points [expr {$points / $first}] $first $bound]
+        }
+    }
+    return $out
+}
+
+# RUNS (points_used) in one line per view: how many runs and the range of
+# points / first term, for the tests' logs.
+proc mice::sim::points_summary {runs} {
+    set by {}
+    foreach r $runs {
+        if {[dict get $r points] eq ""} continue
+        dict lappend by [lindex [split [dict get $r run] /] 0] [expr {[dict get $r points] / [dict get $r first]}]
+    }
+    set lines {}
+    dict for {view rs} $by {
+        lappend lines [format "  %s: %d runs, %.2f-%.2f times the budget's first term" $view [llength $rs] \
+            [tcl::mathfunc::min {*}$rs] [tcl::mathfunc::max {*}$rs]]
+    }
+    join $lines \n
+}
+
+# The bound README.md states for the references' time points ("... hold
+# every reference run within B times that first term"): the 1N tests hold
+# the references to the README's own figure, so the two cannot drift.
+proc mice::sim::stated_points_bound {} {
+    set text [regsub -all {\s+} [mice::util::slurp [file join $mice::root README.md]] " "]
+    if {![regexp {hold every reference run within ([0-9]+(?:\.[0-9]+)?) times} $text -> bound]} {
+        error "README.md does not state the bound on the references' time points (\"hold every reference run within B times\")"
+    }
+    return $bound
 }
 
 # The .control block: online constraints at their pilot times, then the full

@@ -42,13 +42,28 @@ exactly like a student's.
 The grader reads a submission but never writes to it. It first checks the
 files:
 
-- the expected cell exists;
-- schematic and symbol agree on their pins;
-- no Tcl, foreign symbol or injected SPICE is present.
+- the expected cell exists, and every file name is a plain cell name;
+- each schematic and symbol is read record by record as xschem's loader
+  reads it (blanks before a record skipped, strings up to the next `}`,
+  the rest of a record's line ignored), and refused, with its file, line
+  and cause, when it holds anything a plain lab cell does not: a
+  backslash (xschem's escape: `tcl\\eval(` in the file reads `tcleval(`), a Tcl word,
+  text after a record, an unknown record, a non-empty netlist block
+  (`S {}`, `V {}`, ...), a symbol other than the lab's devices, pins,
+  labels and the submission's own, or an attribute outside the short list
+  each kind of instance may carry, with its value's grammar (names, plain
+  numbers, `spiceprefix=X`; a symbol's `format` and `template` fixed);
+- schematic and symbol agree on their pins.
 
-It then netlists a throw-away copy with xschem, in a reduced environment,
-and checks the netlist against a grammar. The grammar enforces lab devices
-only, pfet lvt L ≥ 0.35 µm, and no sources, passives or directives. Next it
+xschem never reads the submission's bytes: the grader writes a
+throw-away copy of each file from what it read (instances, wires, a
+symbol's pins and block; comments, graphics and the kit's unused
+diffusion attributes left out), netlists that copy with xschem in a
+reduced environment, and checks the netlist against a grammar. The grammar enforces lab devices
+only, pfet lvt L ≥ 0.35 µm, and no sources, passives or directives; it
+refuses names that differ only in case (cells, and each cell's nets and
+instances: SPICE reads `ROW_DRIVER` and `row_driver` as one cell, so the
+simulated circuit would not be the drawn one). Next it
 checks the lab's port contract by name. Finally it rewrites the netlist
 itself for simulation. **What the course grades** of each device: W, L, nf
 and m as drawn, with the diffusion areas and perimeters (ad, as, pd, ps)
@@ -88,8 +103,15 @@ with one thread (`set num_threads=1` in the folder's `.spiceinit`: ngspice
 ignores `OMP_NUM_THREADS`). The points run in parallel (`--jobs`, default
 `nproc`). **No verdict depends on the clock:** each transient has a budget
 of time points (ngspice's `stop after N`: ten times the points its maximum
-step alone takes, plus a thousand; the references take 1.0–1.2 times the
-first term), and a run that spends it is stopped and reported as such;
+step alone takes, plus a thousand), and a run that spends it is stopped
+and reported as such. The references take 1.04 to 1.93 times that first
+term: lab 1 1.04, lab 2 1.19, lab 3 1.12, lab 4 1.13 and lab 6 1.93, the
+same count at every short point on both views, and lab 5 1.44–1.54
+(measured 2026-12-17 from the short-set grades' decks and logs; the tests
+print them). The `1N` tests (`labN-ref-budget`, through
+`mice::sim::points_used`) read each reference run's deck and log, check
+that its budget has that form, and hold every reference run within 2.5
+times that first term (under a quarter of its budget);
 every input file is bounded in bytes (2 MB). Wall-clock limits remain only
 as watchdogs against a hung tool, far beyond any run's need on a loaded
 two-core machine (ngspice 2 h, Magic, netgen and KLayout 1 h, xschem,
@@ -302,7 +324,10 @@ output printed whole when it ends, with each file's wall and CPU time
   corner set (the brief's short form, as CI runs it). `make test-full` grades
   it at all nine points instead and shows that the short set holds every
   row's worst point; those two tests exist only there (`make test` runs
-  the short form and skips no test).
+  the short form and skips no test). Its `lab1-ref-budget`, like
+  `labN-ref-budget` in 11, 12 and 14, holds every reference run's time
+  points to the bound stated under "Grading a student's folder", read from
+  that sentence.
 - `11_labs234.test` grades the lab 2–4 references at the short corner set,
   on both views (their bad cases are graded in the proof files).
 - `12_lab5.test` grades the lab 5 reference on both views and its cases,
@@ -318,8 +343,11 @@ output printed whole when it ends, with each file's wall and CPU time
   constraint edges through OpenSTA with known answers, and ten generated
   bad Liberty files (`tests/cases/gen_lab5_liberty_cases.tcl`), each
   refused by its check.
-- `20_hostile.test` covers 35 broken and hostile submissions, graded as a
-  class:
+- `20_hostile.test` covers 42 broken and hostile submissions, graded as a
+  class (among them Tcl behind xschem's escapes, a symbol line that begins
+  with a blank, a record after a record on one line, an instance naming
+  its own schematic, a non-empty netlist block, a file name that is not a
+  cell name), with payloads that would write into a watched folder:
   - each gets a verdict that names the file and the cause;
   - no payload runs;
   - no submission or repository file changes;
@@ -340,7 +368,11 @@ output printed whole when it ends, with each file's wall and CPU time
   (`tests/fixtures/cases/c-*`, copied from `../shared/cases`; `.ci/run`
   fails when that folder holds one not committed unchanged): a decoder
   raising two wordlines, a mux reading the wrong column, a layout with a
-  floating fill shape.
+  floating fill shape, Tcl behind an escape (refused, and its payload's
+  file found nowhere), two cells whose names differ only in case
+  (refused), and a device 1.33 % wider in the schematic than in the layout
+  (LVS fails by one property error alone) beside one 0.67 % wider (the
+  reference's marks).
 - `5N_independent_labN.test` compares every figure the grader reports with
   an independent simulation (`tests/independent/`): the lab's bench,
   stimulus, corner and temperature rendered in its own decks, its own
@@ -357,10 +389,41 @@ output printed whole when it ends, with each file's wall and CPU time
   Every row at every short point on both views, but for lab 5's extracted
   view, held at ss 85 °C only (its binding point: each extracted slice run
   is four to five CPU-minutes, and two more would take most of CI's margin
-  at the slowest machine speed seen). Agreement is 0.01 % or better on labs 1–4,
-  0.08 % on lab 5; lab 6's offset search resolves about 1 mV at its 20 ps
-  step, and its tolerances say so. Each file's header says what its bench
-  cannot show (e.g. lab 2's symmetric bench hides min for max).
+  at the slowest machine speed seen). Each file's header says what its
+  bench cannot show (e.g. lab 2's symmetric bench hides min for max) and
+  what limits its agreement, and each file prints its deviations. The
+  tolerance each comparison holds, then the largest deviation measured
+  (2026-12-17, at 5147781, from those printed lines):
+  - rows, |independent / grader − 1|: on labs 1–4 0.002–0.05 % by row
+    (lab 1's delays and wl_low 0.01 %, wl_high 0.002 %; lab 2's t_eq
+    0.02 %, v_pch 0.01 %; lab 3's t_low 0.05 %, wr_trip 0.015 %; lab 4's
+    v_sense 0.005 %, t_mux 0.05 %: the grader's log keeps six digits, a
+    time to 0.01 ps), measured at most 0.0008 % (lab 1), 0.002 %,
+    0.009 % and 0.009 %; lab 5 0.3 %, measured 0.08 % (the schematic's
+    pattern at ss 85 °C; the extracted slice within 0.001 %); lab 6's
+    t_resolve 1.5 %, v_read 0.05 %, memory 2 % and offset 0.25 mV,
+    measured 0.81 %, 0.016 %, 1.3 % and 0.1 mV (its offset search
+    resolves about 1 mV at its 20 ps step, where the grader's figures are
+    not converged);
+  - Monte Carlo, each seed (labs 4 and 6): the row's tolerance (lab 6's
+    offset 2 mV), measured at most 0.019 % on lab 4 (t_mux on the
+    schematic; v_sense 0.0003 %) and on lab 6 1.06 %, 0.011 %, 0.32 % and
+    1.5 mV; the statistics: the yield exactly, and mean, σ and worst to
+    the row's tolerance plus half a unit of the last digit the report
+    prints (lab 6: σ of t_resolve 10 %, the offset's mean 0.3 mV, its σ
+    and |mean| + 4σ 5 %), measured within a unit of that digit on lab 4,
+    and on lab 6 0.9 % (t_resolve's mean), 4.6 % (its σ), 0.16 mV and
+    1.7 %;
+  - model rows (|model / circuit − 1| in %, the model under the test's
+    own Icarus bench against its own extracted circuit at tt 27 °C):
+    0.0015 (lab 1), 0.008 (labs 2 and 3), 0.05 (lab 4) and 1.5 (lab 6)
+    points of %, measured 0.00005, 0.0003, 0.0002, 0.009 and 0.053;
+  - lab 5's Liberty entries, |independent / file − 1|: access 5 %,
+    fall_transition 3 %, precharge 3 %, rise_transition 6 %, pin
+    capacitance 10 %, leakage asleep 1 % and awake 8 %, measured 1.8 %,
+    0.14 %, 0.57 %, 2.4 %, 7.1 % (D0's fall), 0.002 % and 3.9 %; each
+    write constraint must write 25 ps inside its figure and fail 25 ps
+    outside it (WE's setup: one of its two values at least).
 - `physical.test` covers the physical flow on the lab 1 layout and its
   generated layout faults.
 
