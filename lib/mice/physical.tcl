@@ -10,7 +10,8 @@
 #
 # API
 #   mice::physical::drc RUNDIR MAGDIR CELL
-#       Magic drc(full) over CELL flattened (so errors inside sub-cells count).
+#       Magic drc(full) over CELL flattened (so errors inside sub-cells count),
+#       over its box grown by 10 um (errors marked outside the cell count).
 #       An empty or unreadable layout fails (errors -1).
 #       -> errors N  pass  first {{rule x y} ...} (first box of each rule, um)
 #          by_rule {rule count ...}  gds RUNDIR/CELL.gds (written from the
@@ -185,6 +186,10 @@ proc mice::physical::drc_impl {rundir magdir cell} {
         select area
         mice_result layers [llength [lindex [what -list] 0]]
         select clear
+        # drc check and drc listall cover the box: an error of a shape at
+        # the cell's edge is marked outside the cell (a wire too narrow,
+        # where it should reach), so the box is grown beyond it
+        box grow c 10um
         drc style drc(full)
         drc check
         drc catchup

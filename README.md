@@ -76,8 +76,10 @@ either (Magic writes the drawn diffusion).
 If the lab has a layout (`CELL.mag` in the submission or its `layout/`
 folder), the grader checks it in a throw-away copy:
 
-- **DRC**: Magic's full deck (`drc(full)`), with KLayout's `sky130A_mr.drc`
-  (feol and beol on) as a second opinion.
+- **DRC**: Magic's full deck (`drc(full)`) over the cell's box grown by
+  10 µm (Magic marks an error of a shape at the cell's edge outside the
+  cell), with KLayout's `sky130A_mr.drc` (feol and beol on) as a second
+  opinion.
 - **LVS**: netgen with the kit's setup. It passes only on a unique match with
   0 property errors (device sizes), pins equal by name (a swap of two inputs
   is caught), and no black-boxed cell.
@@ -315,8 +317,30 @@ output printed whole when it ends, with each file's wall and CPU time
   count, the LVS match, property and pin checks, the course rules, the
   extraction guard, Monte Carlo yield and figures, the model, hand-over and
   Liberty tolerances, the unmet list's tolerance. Synthetic inputs go
-  through the library's own procedures (tools' runs stubbed); the real
-  tools' output is `physical.test`'s.
+  through the library's own procedures (tools' runs stubbed, and each
+  lab's offline procedure replaced by one that returns the value it is
+  given: the test is of the gate); the procedures themselves are held by
+  `04_reductions` and `06_verdict_terms`, the real tools' output by
+  `physical.test` and `48_lvs_tolerance`.
+- `04_reductions.test` (no tools) feeds every reduction that forms a
+  graded or hand-over figure values a factor of two apart, the extreme in
+  every place in turn: each lab's worst, lowest or greatest of several
+  measures, Monte Carlo's worst and yield over the seeds, the datasheet's
+  min/typ/max, the model's ff/ss annotation and the Liberty entries taken
+  as the larger of two. It requires the exact extreme, so min for max, a
+  first or last value, or an ignored input fails, even where a reference
+  bench gives nearly equal figures (lab 2's symmetric splits). The
+  measures carry the names the lab's `extract.meas` renders to, and the
+  file fails when a reducing procedure of the labs or of the figure-forming
+  library is neither covered nor named as forming no figure.
+- `06_verdict_terms.test` (no tools) takes every verdict with more than
+  one term and puts each term alone 0.1 % inside and 0.1 % past its limit,
+  the others well inside, through the lab's own offline procedure and the
+  grade's row evaluation (e.g. lab 3's `wr_trip`: each write's flip time,
+  and the node written low held under 10 % of VDD at the end of the
+  step), with the measure names the lab's `extract.meas` renders (a name
+  unknown or missing fails); also the Monte Carlo yield and lab 6's
+  figures, lab 5's power rule and the extraction guard's nets.
 - `05_unmet.test` holds the unmet list to the tables and to what is built,
   and its reader to made-up lists (each kind of bad row refused with its
   file and line).
@@ -364,6 +388,15 @@ output printed whole when it ends, with each file's wall and CPU time
   grade: its extracted re-simulation would prove nothing of the fault.
   `40_proof.test` checks that every lab the generators write cases for has
   its proof file.
+- `48_lvs_tolerance.test`: for each lab with a layout, copies of the
+  reference whose schematic alone changes one key device's W, then L, by
+  1.2 and 0.8 times the tolerance of the kit's netgen setup (read from
+  `sky130A_setup.tcl`: 1 %), through the grader's physical step with the
+  real tools: just past fails LVS alone (a unique match, one property
+  error naming that device, DRC and rules clean), just inside passes.
+  Then each term of the LVS verdict alone with the real netgen on small
+  netlists (match, property, missing and extra pin, black box), and a met1
+  wire at the 0.14 µm limit and 5 nm under it through Magic and KLayout.
 - `47_shared_cases.test` grades the cases handed over from outside
   (`tests/fixtures/cases/c-*`, copied from `../shared/cases`; `.ci/run`
   fails when that folder holds one not committed unchanged): a decoder
