@@ -484,7 +484,11 @@ mutations (`tests/cases/mutate.tcl`, `tests/cases/gen_*.tcl`; `make cases`
 writes them to `tests/cases/generated/`). Files taken from elsewhere go in
 `tests/fixtures/`.
 
-**CI time, measured on two cores**: `.ci/run` on a fresh clone of commit
+**CI time, measured on two cores**: latest, `.ci/run` on a fresh clone of
+59a274f (the same conditions as below), 2026-12-17 20:34: **1907 s
+(31.8 min)**, 60.3 CPU-minutes, 591 passed, 0 failed, none skipped (the
+new files 04, 06 and 48 took 1, 1 and 22 CPU-s; `55_independent_lab5`
+1388). Before that, `.ci/run` on a fresh clone of commit
 a3c2e86 with `../shared` beside it, an empty `HOME` and `CI=true`, pinned
 to two cores (`taskset -c 0,1`) of this 8-vCPU machine with nothing else
 running, 2026-12-17 15:41: **2061 s (34.4 min)** wall, 66.4 CPU-minutes;
