@@ -112,7 +112,7 @@ test extracted-case-distinct {an extracted netlist without such names comes back
 proc xsch {body {name cell.sch} {own {}}} {
     set f [scratch xschem $name]
     mice::util::spit $f "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n$body\n"
-    mice::submission::canonical_xschem $f $own
+    dict get [mice::submission::canonical_xschem $f $own] text
 }
 set dev {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}}
 test xschem-plain {a plain device and a label are read, the copy keeps what netlists} -body {
@@ -138,9 +138,9 @@ foreach {name body why} {
     stray-close "\} C \{cell2.sym\} 0 0 0 0 \{name=x1\}" {*cell.sch:7: unbalanced braces*}
     number-junk {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0x1 0 0 0 {name=M1}} {*record 'C': expected a number, found '0x1'*}
     rotation {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 7 0 {name=M1 L=0.15 W=1 model=nfet_01v8_lvt}} {*rotation 7*}
-    schematic-attr {C {cell2.sym} 0 0 0 0 {name=x1 schematic=/tmp/evil.sch}} {*instance x1 of 'cell2.sym': attribute 'schematic' is not one*}
-    spice-sym-def {C {cell2.sym} 0 0 0 0 {name=x1 spice_sym_def="R1 a b 1"}} {*attribute 'spice_sym_def' is not one*}
-    device-extra {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=1 model=nfet_01v8_lvt spice_ignore=true}} {*attribute 'spice_ignore' is not one*}
+    schematic-attr {C {cell2.sym} 0 0 0 0 {name=x1 schematic=/tmp/evil.sch}} {*instance x1 of 'cell2.sym': attribute 'schematic' is not allowed*}
+    spice-sym-def {C {cell2.sym} 0 0 0 0 {name=x1 spice_sym_def="R1 a b 1"}} {*attribute 'spice_sym_def' is not allowed*}
+    device-extra {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=1 model=nfet_01v8_lvt spice_ignore=true}} {*attribute 'spice_ignore' is not allowed*}
     w-expression {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W='2*0.5' model=nfet_01v8_lvt}} {*W='2\*0.5' is not a plain number*}
     w-newline "C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=\"1\n.include /etc/passwd\" model=nfet_01v8_lvt}" {*W=1\\n.include /etc/passwd is not a plain number*}
     prefix {C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=1 model=nfet_01v8_lvt spiceprefix=A}} {*spiceprefix=A is not a plain 'X'*}

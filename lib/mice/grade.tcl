@@ -207,12 +207,12 @@ proc mice::grade::pex_check {lab pex results} {
 proc mice::grade::read_submission {lab subdir out} {
     set cell [mice::lab::get $lab cell]
     set files [mice::submission::files $subdir $cell]
-    set texts [mice::submission::scan_xschem $files]
-    mice::submission::check_pins $files
+    set scanned [mice::submission::scan_xschem $files]
+    mice::submission::check_pins $scanned
     set magdir [mice::submission::layout_dir $subdir $cell]
     if {$magdir ne "" && [mice::lab::get $lab layout 0]} { mice::submission::scan_magic $magdir }
     if {[mice::verilog::has_model $lab]} { mice::verilog::check_submission $lab $subdir }
-    set netpath [mice::submission::netlist $texts $cell [file join $out xschem]]
+    set netpath [mice::submission::netlist $scanned $cell [file join $out xschem]]
     set parsed [mice::submission::parse_netlist $netpath $cell [mice::lab::get $lab ports] \
         [mice::lab::get $lab devices $mice::tech::default_devices]]
     return [list $netpath $parsed]

@@ -87,10 +87,14 @@ namespace eval mice::submission {
         prefix {^X$}
         dir    {^(in|out|inout)$}
         expr   {^'?[-+*/(). 0-9A-Za-z_]*'?$}
+        any    {}
     }
-    # What each kind of placed symbol may carry: attribute -> grammar, and
-    # whether the grader's copy keeps it (kept) or leaves it out (dropped:
-    # xschem's lvs_format of the kit's devices does not use it).
+    # A number field of a record (xschem's %lf).
+    variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    # What each kind of placed symbol, a wire and a symbol's pin may carry:
+    # attribute -> grammar, and whether the grader's copy keeps it (kept) or
+    # leaves it out (dropped: xschem's lvs_format of the kit's devices does
+    # not use it; a pin's netlist needs only its name and direction).
     variable instance_attrs {
         device {kept {name ident L size W size nf count mult count m count model ident spiceprefix prefix}
                 dropped {ad expr as expr pd expr ps expr nrd expr nrs expr sa expr sb expr sd expr}}
@@ -98,6 +102,8 @@ namespace eval mice::submission {
         noconn {kept {name ident} dropped {}}
         title  {kept {} dropped {name ident author expr}}
         own    {kept {name inst} dropped {}}
+        wire   {kept {lab net} dropped {}}
+        pin    {kept {name net dir dir} dropped {pinnumber any sig_type any verilog_type any propag any}}
     }
     # Substrings refused in any text of a file, comments included: they read
     # as Tcl, and a lab cell has no use for them.
@@ -114,6 +120,7 @@ proc mice::submission::line_at {text i} {
 proc mice::submission::read_xschem {f} {
     variable record_fields
     variable tcl_words
+    variable number_re
     set text [mice::util::slurp $f]
     if {[string first "\0" $text] >= 0} { reject $f "" "binary content, not an xschem file" }
     if {[regexp -indices {[^\t\n\r -~]} $text at]} {
@@ -163,7 +170,6 @@ proc mice::submission::read_xschem {f} {
             }
         }
         set fields {}
-        set npoints 0
         foreach kind [dict get $record_fields $tag] {
             set t [apply $next $tokens $text k line]
             if {$kind eq "S"} {
@@ -177,14 +183,14 @@ proc mice::submission::read_xschem {f} {
                 incr line [regexp -all {\n} $s]
                 continue
             }
-            set re [expr {$kind eq "N" ? {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} : {^[-+]?[0-9]+$}}]
+            set re [expr {$kind eq "N" ? $number_re : {^[-+]?[0-9]+$}}]
             if {![regexp $re $t]} { reject $f $line "record '$tag': expected a number, found '[string range $t 0 20]'" }
             lappend fields $t
             if {$kind eq "P"} {
                 if {$t < 1 || $t > 10000} { reject $f $line "a polygon of $t points" }
                 for {set p 0} {$p < 2 * $t} {incr p} {
                     set c [apply $next $tokens $text k line]
-                    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $c]} {
+                    if {![regexp $number_re $c]} {
                         reject $f $line "polygon: expected a coordinate, found '[string range $c 0 20]'"
                     }
                     lappend fields $c
@@ -236,7 +242,7 @@ proc mice::submission::check_attributes {f line what attrs class} {
         } elseif {[dict exists $spec dropped $k]} {
             set g [dict get $spec dropped $k]
         } else {
-            reject $f $line "$what: attribute '$k' is not one a lab cell may carry here (allowed: [join [concat [dict keys [dict get $spec kept]] [dict keys [dict get $spec dropped]]] {, }])"
+            reject $f $line "$what: attribute '$k' is not allowed (allowed: [join [concat [dict keys [dict get $spec kept]] [dict keys [dict get $spec dropped]]] {, }])"
         }
         if {![regexp [dict get $grammar $g] $v]} {
             set v [string map {\n \\n} [string range $v 0 60]]
@@ -247,20 +253,21 @@ proc mice::submission::check_attributes {f line what attrs class} {
     return $kept
 }
 
-# Read xschem file F (a schematic or a symbol of the submission) and return
-# the text the grader gives xschem in its place: the records that make the
-# netlist (instances, wires, a symbol's pins and its K block), written anew
-# from what was read; comments, graphics and dropped attributes left out.
-# OWN: the submission's symbol file names.
+# Read xschem file F (a schematic or a symbol of the submission).  Returns
+# a dict: text, what the grader gives xschem in its place (the records that
+# make the netlist: instances, wires, a symbol's pins and its K block,
+# written anew from what was read; comments, graphics and dropped
+# attributes left out), and pins, the cell's pin names (a schematic's
+# ipin/opin/iopin labels, a symbol's pins), sorted.  OWN: the submission's
+# symbol file names.
 proc mice::submission::canonical_xschem {f own} {
     variable allowed_symbols
     set sym [expr {[file extension $f] eq ".sym"}]
+    # (read_xschem makes sure the first record is the 'v' header)
     set records [read_xschem $f]
-    if {[dict get [lindex $records 0] tag] ne "v"} {
-        reject $f 1 "not an xschem file (no 'v {xschem version=...}' header)"
-    }
     set kblock ""
     set body {}
+    set pins {}
     set seen_v 0
     foreach r $records {
         set tag [dict get $r tag]
@@ -325,39 +332,23 @@ proc mice::submission::canonical_xschem {f own} {
                 set kept [check_attributes $f $line $what $a $class]
                 if {$class eq "title"} continue
                 if {![dict exists $kept name]} { reject $f $line "instance of '$s' has no name" }
+                if {[regexp {^devices/(i|o|io)pin\.sym$} $s] && [dict exists $kept lab]} { lappend pins [dict get $kept lab] }
                 lappend body "C {$s} $x $y $rot $flip {[join [lmap {k v} $kept {string cat $k=$v}]]}"
             }
             N {
                 lassign $fields x1 y1 x2 y2 props
-                set a [attributes $f $line $props "wire"]
-                foreach key [dict keys $a] {
-                    if {$key ne "lab"} { reject $f $line "wire: attribute '$key' is not allowed" }
-                }
-                set kept ""
-                if {[dict exists $a lab]} {
-                    set lab [dict get $a lab]
-                    if {![regexp [dict get $mice::submission::grammar net] $lab]} { reject $f $line "wire: lab=$lab is not a plain net name" }
-                    set kept "lab=$lab"
-                }
-                lappend body "N $x1 $y1 $x2 $y2 {$kept}"
+                set kept [check_attributes $f $line wire [attributes $f $line $props wire] wire]
+                lappend body "N $x1 $y1 $x2 $y2 {[join [lmap {k v} $kept {string cat $k=$v}]]}"
             }
             B {
                 lassign $fields layer x1 y1 x2 y2 props
                 if {!$sym || $layer != 5} continue
                 # A symbol's pin.
-                set a [attributes $f $line $props "pin"]
-                foreach key [dict keys $a] {
-                    if {$key ni {name dir pinnumber sig_type verilog_type propag}} {
-                        reject $f $line "pin: attribute '$key' is not allowed"
-                    }
-                }
-                if {![dict exists $a name] || ![regexp [dict get $mice::submission::grammar net] [dict get $a name]]} {
-                    reject $f $line "pin without a plain name"
-                }
-                if {![dict exists $a dir] || ![regexp [dict get $mice::submission::grammar dir] [dict get $a dir]]} {
-                    reject $f $line "pin [dict get $a name]: dir must be in, out or inout"
-                }
-                lappend body "B 5 $x1 $y1 $x2 $y2 {name=[dict get $a name] dir=[dict get $a dir]}"
+                set kept [check_attributes $f $line pin [attributes $f $line $props pin] pin]
+                if {![dict exists $kept name]} { reject $f $line "pin without a name" }
+                if {![dict exists $kept dir]} { reject $f $line "pin [dict get $kept name]: no dir (in, out or inout)" }
+                lappend pins [dict get $kept name]
+                lappend body "B 5 $x1 $y1 $x2 $y2 {name=[dict get $kept name] dir=[dict get $kept dir]}"
             }
             T - L - A - P {
                 # Comments and graphics: read (their attributes must be
@@ -367,20 +358,20 @@ proc mice::submission::canonical_xschem {f own} {
         }
     }
     if {$sym && $kblock eq ""} { reject $f "" "symbol has no K {} block" }
-    set out "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {$kblock}\nV {}\nS {}\nE {}\n"
-    append out [join $body \n] \n
-    return $out
+    set text "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {$kblock}\nV {}\nS {}\nE {}\n"
+    append text [join $body \n] \n
+    dict create text $text pins [lsort -unique $pins]
 }
 
 # Read every schematic and symbol before xschem ever sees them (see
-# canonical_xschem).  Returns a dict: file name -> the text xschem gets.
+# canonical_xschem).  Returns a dict: file path -> {text T pins P}.
 proc mice::submission::scan_xschem {files} {
     set own {}
     foreach f $files { if {[file extension $f] eq ".sym"} { lappend own [file tail $f] } }
     set out {}
     foreach f $files {
         if {[file extension $f] ni {.sch .sym}} continue
-        dict set out [file tail $f] [canonical_xschem $f $own]
+        dict set out $f [canonical_xschem $f $own]
     }
     return $out
 }
@@ -424,37 +415,24 @@ proc mice::submission::scan_magic {magdir} {
 }
 
 # Pin names of an xschem schematic (its ipin/opin/iopin labels) or symbol
-# (its pins), as xschem reads the file.
+# (its pins), as xschem reads the file (canonical_xschem; the symbols of
+# its folder are its own).
 proc mice::submission::xschem_pins {file} {
-    set pins {}
-    foreach r [read_xschem $file] {
-        set fields [dict get $r fields]
-        switch -- [dict get $r tag] {
-            B {
-                if {[lindex $fields 0] != 5} continue
-                set a [attributes $file [dict get $r line] [lindex $fields end] pin *]
-                if {[dict exists $a name]} { lappend pins [dict get $a name] }
-            }
-            C {
-                if {![regexp {^devices/(i|o|io)pin\.sym$} [lindex $fields 0]]} continue
-                set a [attributes $file [dict get $r line] [lindex $fields end] pin *]
-                if {[dict exists $a lab]} { lappend pins [dict get $a lab] }
-            }
-        }
-    }
-    return [lsort -unique $pins]
+    set own [lmap f [glob -nocomplain -directory [file dirname $file] *.sym] {file tail $f}]
+    dict get [canonical_xschem $file $own] pins
 }
 
 # Each own cell's schematic and symbol must agree on their pins: xschem
 # would otherwise take the symbol's pins and quietly leave the cell's net
 # unconnected, or the reverse.
-proc mice::submission::check_pins {files} {
-    foreach f $files {
+# SCANNED: scan_xschem's result.
+proc mice::submission::check_pins {scanned} {
+    dict for {f read} $scanned {
         if {[file extension $f] ne ".sch"} continue
         set sym [file rootname $f].sym
-        if {![file exists $sym]} continue
-        set a [xschem_pins $f]
-        set b [xschem_pins $sym]
+        if {![dict exists $scanned $sym]} continue
+        set a [dict get $read pins]
+        set b [dict get $scanned $sym pins]
         if {$a ne $b} {
             set only_sch [lmap p $a {expr {$p in $b ? [continue] : $p}}]
             set only_sym [lmap p $b {expr {$p in $a ? [continue] : $p}}]
@@ -466,16 +444,16 @@ proc mice::submission::check_pins {files} {
     }
 }
 
-# Netlist the cell with xschem in WORK from TEXTS (file name -> the text
-# scan_xschem wrote for it).
+# Netlist the cell with xschem in WORK from SCANNED (scan_xschem: the text
+# it wrote for each file).
 # Returns the path of the LVS-style netlist.
-proc mice::submission::netlist {texts cell work} {
+proc mice::submission::netlist {scanned cell work} {
     set src [file join $work src]
     set out [file join $work netlist]
     file delete -force $src $out
     file mkdir $src $out
     # The grader's own copy (scan_xschem), never the submission's bytes.
-    dict for {name text} $texts { mice::util::spit [file join $src $name] $text }
+    dict for {f read} $scanned { mice::util::spit [file join $src [file tail $f]] [dict get $read text] }
     set cmd [list xschem -n -s -q -x --rcfile $mice::tech::xschemrc \
         --tcl "set top_subckt 1; set lvs_netlist 1" -o $out $cell.sch]
     # (600 s: a watchdog against a hung xschem; the input is bounded by

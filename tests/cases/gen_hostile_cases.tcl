@@ -109,7 +109,7 @@ case record_after_record {decoder4to16.sch:\d+: .* after the 'N' record on its l
     append_line \[file join \$d decoder4to16.sch\] {N 0 -900 10 -900 {lab=A0} C {[file join $outside evil.sym]} 0 -900 0 0 {name=x99}}
 "
 # An instance may name the schematic xschem netlists for it.
-case schematic_attribute {decoder4to16.sch:\d+: instance .*: attribute 'schematic' is not one a lab cell may carry} "
+case schematic_attribute {decoder4to16.sch:\d+: instance .*: attribute 'schematic' is not allowed} "
     set f \[file join \$d decoder4to16.sch\]
     mutate::spit \$f \[regsub {(C \\{row_driver.sym\\}\[^\\n\]*\\{name=\[A-Za-z0-9_\]+)} \[mutate::slurp \$f\] {\\1 schematic=[file join $outside evil.sch]}\]
 "
