@@ -47,9 +47,7 @@ test lab1-ref-3 {grading leaves the submission folder byte-identical} -body {
 # logs the runs left: every run has the default budget and takes at most
 # the bound README.md states, in times the budget's first term.
 test lab1-ref-budget {every run of the reference has the default budget and takes at most the README's bound of its first term} -body {
-    set runs [mice::sim::points_used [scratch grade lab1 [file tail $ref]]]
-    puts "lab 1 reference, time points taken against the budget's first term:\n[mice::sim::points_summary $runs]"
-    mice::sim::points_beyond $runs [mice::sim::stated_points_bound]
+    reference_budget "lab 1" [scratch grade lab1 [file tail $ref]]
 } -result {}
 
 if {$full} {

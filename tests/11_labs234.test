@@ -25,9 +25,7 @@ foreach lab {2 3 4} {
     } -result 1
     # the budget of time points, read from the runs' decks and logs (10_lab1)
     test lab$lab-ref-budget "every run of the lab $lab reference has the default budget and takes at most the README's bound of its first term" -body {
-        set runs [mice::sim::points_used [scratch grade lab$lab [file tail $ref]]]
-        puts "lab $lab reference, time points taken against the budget's first term:\n[mice::sim::points_summary $runs]"
-        mice::sim::points_beyond $runs [mice::sim::stated_points_bound]
+        reference_budget "lab $lab" [scratch grade lab$lab [file tail $ref]]
     } -result {}
 }
 

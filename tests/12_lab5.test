@@ -48,9 +48,7 @@ test lab5-ref-untouched "grading leaves the lab 5 reference untouched" -body {
 
 # the budget of time points, read from the runs' decks and logs (10_lab1)
 test lab5-ref-budget "every run of the lab 5 reference has the default budget and takes at most the README's bound of its first term" -body {
-    set runs [mice::sim::points_used [scratch grade reference]]
-    puts "lab 5 reference, time points taken against the budget's first term:\n[mice::sim::points_summary $runs]"
-    mice::sim::points_beyond $runs [mice::sim::stated_points_bound]
+    reference_budget "lab 5" [scratch grade reference]
 } -result {}
 
 set srep [schematic_only $rep]

@@ -45,9 +45,7 @@ test lab6-ref-untouched "grading leaves the lab 6 reference untouched" -body {
 
 # the budget of time points, read from the runs' decks and logs (10_lab1)
 test lab6-ref-budget "every run of the lab 6 reference has the default budget and takes at most the README's bound of its first term" -body {
-    set runs [mice::sim::points_used [scratch grade lab6 [file tail $ref]]]
-    puts "lab 6 reference, time points taken against the budget's first term:\n[mice::sim::points_summary $runs]"
-    mice::sim::points_beyond $runs [mice::sim::stated_points_bound]
+    reference_budget "lab 6" [scratch grade lab6 [file tail $ref]]
 } -result {}
 
 cleanupTests

@@ -17,6 +17,42 @@ proc scratch {args} { file join $::scratch {*}$args }
 
 proc nproc {} { mice::util::jobs }
 
+# Run SCRIPT with each procedure NAME replaced by {ARGS BODY} (a tool's
+# run, or a procedure a test holds apart); the originals come back
+# afterwards, whatever SCRIPT does.
+proc with_stubs {stubs script} {
+    set saved {}
+    foreach {name argl body} $stubs {
+        set name [uplevel 1 [list namespace which $name]]
+        set keep ${name}__kept[incr ::with_stubs_n]
+        rename $name $keep
+        lappend saved $name $keep
+        proc $name $argl $body
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach {name keep} $saved {
+            rename $name ""
+            rename $keep $name
+        }
+    }
+}
+set ::with_stubs_n 0
+
+# The measure names LAB logs at POINT, and each one's .meas line after its
+# name, as the grade's deck builder renders the lab's extract.meas:
+# {NAMES LINES}.  Tests that build measures by hand use these names, so a
+# renamed measure fails them instead of matching nothing.
+proc rendered_measures {lab point} {
+    set d [mice::bench::deck $lab $point "" [mice::lab::get $lab ports] rendered]
+    set lines {}
+    foreach line [split [dict get $d deck] \n] {
+        if {[regexp {^meas tran (\S+) (.*)$} $line -> name rest]} { dict set lines $name $rest }
+    }
+    list [dict get $d meas] $lines
+}
+
 # Generate a lab's cases (once per test file) and return their folder.
 proc cases {lab} {
     set out [scratch cases]
@@ -259,3 +295,61 @@ proc lost_words {rep ref} {
 # nothing over, and characterising the extracted slice for the Liberty view
 # is the staff's `make liberty WRITE=1` (hours of CPU, not CI's minutes).
 proc schematic_only {rep} { mice::handover::restrict_view $rep schematic }
+
+# ---- the references' budget of time points ----------------------------------
+
+# RUNS (points_used) against BOUND: "" when every run logged its points,
+# took at most BOUND times its budget's first term, and has the default
+# budget (its first term the points of its maximum step, within one); else
+# one line per run that does not (and one when there are no runs).
+proc points_beyond {runs bound} {
+    if {![llength $runs]} { return "no runs" }
+    set out {}
+    foreach r $runs {
+        dict with r {}
+        if {abs($first - $steps) > 1} {
+            lappend out "$run: budget $budget is not ten times the [format %.1f $steps] points of its maximum step, plus a thousand"
+        } elseif {$points eq ""} {
+            lappend out "$run: the log has no points line"
+        } elseif {$points > $bound * $first} {
+            lappend out [format "%s: %d points, %.2f times the first term %g (bound %s)" $run $points [expr {$points / $first}] $first $bound]
+        }
+    }
+    return $out
+}
+
+# RUNS (points_used) in one line per view: how many runs and the range of
+# points / first term, for the tests' logs.
+proc points_summary {runs} {
+    set by {}
+    foreach r $runs {
+        if {[dict get $r points] eq ""} continue
+        dict lappend by [lindex [split [dict get $r run] /] 0] [expr {[dict get $r points] / [dict get $r first]}]
+    }
+    set lines {}
+    dict for {view rs} $by {
+        lappend lines [format "  %s: %d runs, %.2f-%.2f times the budget's first term" $view [llength $rs] \
+            [tcl::mathfunc::min {*}$rs] [tcl::mathfunc::max {*}$rs]]
+    }
+    join $lines \n
+}
+
+# The bound README.md states for the references' time points ("... hold
+# every reference run within B times that first term"): the 1N tests hold
+# the references to the README's own figure, so the two cannot drift.
+proc stated_points_bound {} {
+    set text [regsub -all {\s+} [mice::util::slurp [file join $::root README.md]] " "]
+    if {![regexp {hold every reference run within ([0-9]+(?:\.[0-9]+)?) times} $text -> bound]} {
+        error "README.md does not state the bound on the references' time points (\"hold every reference run within B times\")"
+    }
+    return $bound
+}
+
+# The reference runs graded into OUT against the README's bound: prints
+# each view's range for the log (labN: LABEL) and returns "" when every run
+# holds, else a line per run that does not (the 1N tests' labN-ref-budget).
+proc reference_budget {label out} {
+    set runs [mice::sim::points_used $out]
+    puts "$label reference, time points taken against the budget's first term:\n[points_summary $runs]"
+    points_beyond $runs [stated_points_bound]
+}

@@ -20,8 +20,9 @@ namespace eval mice::sim {
 # its maximum step (TSTEP) alone would take, plus a thousand for the
 # breakpoints.  What the references take of it is measured from their run
 # folders (points_used, below) and held by the 1N tests to the bound the
-# README states; a circuit that forces far smaller steps spends the
-# budget.  A lab may set its own (def budget N).
+# README states (reference_budget, tests/common.tcl); a circuit that
+# forces far smaller steps spends the budget.  A lab may set its own (def
+# budget N).
 proc mice::sim::budget {lab tstep tstop} {
     set b [mice::lab::get $lab budget ""]
     if {$b ne ""} { return $b }
@@ -55,53 +56,6 @@ proc mice::sim::points_used {out} {
             steps [expr {[mice::util::spice_number $tstop] / [mice::util::spice_number $tstep]}]]
     }
     return $runs
-}
-
-# RUNS (points_used) against BOUND: "" when every run logged its points,
-# took at most BOUND times its budget's first term, and has the default
-# budget (its first term the points of its maximum step, within one); else
-# one line per run that does not (and one when there are no runs).
-proc mice::sim::points_beyond {runs bound} {
-    if {![llength $runs]} { return "no runs" }
-    set out {}
-    foreach r $runs {
-        dict with r {}
-        if {abs($first - $steps) > 1} {
-            lappend out "$run: budget $budget is not ten times the [format %.1f $steps] points of its maximum step, plus a thousand"
-        } elseif {$points eq ""} {
-            lappend out "$run: the log has no points line"
-        } elseif {$points > $bound * $first} {
-            lappend out [format "%s: %d points, %.2f times the first term %g (bound %s)" $run $points [expr {$points / $first}] $first $bound]
-        }
-    }
-    return $out
-}
-
-# RUNS (points_used) in one line per view: how many runs and the range of
-# points / first term, for the tests' logs.
-proc mice::sim::points_summary {runs} {
-    set by {}
-    foreach r $runs {
-        if {[dict get $r points] eq ""} continue
-        dict lappend by [lindex [split [dict get $r run] /] 0] [expr {[dict get $r points] / [dict get $r first]}]
-    }
-    set lines {}
-    dict for {view rs} $by {
-        lappend lines [format "  %s: %d runs, %.2f-%.2f times the budget's first term" $view [llength $rs] \
-            [tcl::mathfunc::min {*}$rs] [tcl::mathfunc::max {*}$rs]]
-    }
-    join $lines \n
-}
-
-# The bound README.md states for the references' time points ("... hold
-# every reference run within B times that first term"): the 1N tests hold
-# the references to the README's own figure, so the two cannot drift.
-proc mice::sim::stated_points_bound {} {
-    set text [regsub -all {\s+} [mice::util::slurp [file join $mice::root README.md]] " "]
-    if {![regexp {hold every reference run within ([0-9]+(?:\.[0-9]+)?) times} $text -> bound]} {
-        error "README.md does not state the bound on the references' time points (\"hold every reference run within B times\")"
-    }
-    return $bound
 }
 
 # The .control block: online constraints at their pilot times, then the full
