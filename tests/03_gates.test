@@ -12,29 +12,7 @@
 # (mice::util::meets allows one part in 10^9).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-namespace eval gate { variable n 0 }
-
-# Run SCRIPT with each procedure NAME replaced by {ARGS BODY}; the
-# originals come back afterwards, whatever SCRIPT does.
-proc gate::with_stubs {stubs script} {
-    variable n
-    set saved {}
-    foreach {name argl body} $stubs {
-        set name [namespace which $name]
-        set keep ${name}__kept[incr n]
-        rename $name $keep
-        lappend saved $name $keep
-        proc $name $argl $body
-    }
-    try {
-        uplevel 1 $script
-    } finally {
-        foreach {name keep} $saved {
-            rename $name ""
-            rename $keep $name
-        }
-    }
-}
+namespace eval gate {}
 
 # The lab's offline procedures, each replaced by one that returns the value
 # the measures carry under __v (SI units, as a procedure returns them).
@@ -141,7 +119,7 @@ test row-no-value {a row whose run did not finish or whose procedure gives no nu
     set out {}
     foreach res [list {status notrun message "no extracted view"} {status aborted abort first_equalise} \
                       {status error message "timestep too small"} {status ok measures {__v missing}} {status ok measures {}}] {
-        set got [gate::with_stubs [gate::measure_stubs $lab] {
+        set got [with_stubs [gate::measure_stubs $lab] {
             mice::grade::evaluate $lab [dict create schematic/$key $res] $pt schematic
         }]
         foreach r $got { lappend out [list [dict get $r pass] [dict get $r marks] [expr {[dict get $r note] ne ""}]] }
@@ -201,7 +179,7 @@ mice::util::spit [file join $lay inv.mag] "magic\ntech sky130A\n<< end >>\n"
 
 # Magic's DRC result with N errors.
 proc gate::magic_drc {n} {
-    gate::with_stubs [list mice::physical::magic {dir name script} [string map [list @N@ $n] {
+    with_stubs [list mice::physical::magic {dir name script} [string map [list @N@ $n] {
         mice::util::spit [file join $dir $name.log] ""
         set first [expr {@N@ ? {{met1.2 1.000 2.000}} : {}}]
         set by [expr {@N@ ? {met1.2 @N@} : {}}]
@@ -221,7 +199,7 @@ test drc-magic {Magic drc(full): 0 errors passes, 1 error fails} -body {
 proc gate::klayout_drc {n} {
     set gds [scratch phys inv.gds]
     mice::util::spit $gds "GDS"
-    gate::with_stubs [list mice::physical::run {dir seconds cmd log} [string map [list @N@ $n] {
+    with_stubs [list mice::physical::run {dir seconds cmd log} [string map [list @N@ $n] {
         regexp {report=(\S+)} $cmd -> rep
         set items [string repeat "<item><category>'m1.2'</category><cell>inv</cell></item>\n" @N@]
         mice::util::spit $rep "<?xml version=\"1.0\"?>\n<report-database><items>\n$items</items></report-database>\n"
@@ -247,7 +225,7 @@ proc gate::lvs {fault} {
     mice::util::spit [file join $dir lay.spice] "$sub\n$body.ends\n"
     mice::util::spit [file join $dir sch.spice] ".subckt inv A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nX1 Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35\n.ends\n"
     set ::gate::fault $fault
-    gate::with_stubs {mice::physical::run {dir seconds cmd log} {
+    with_stubs {mice::physical::run {dir seconds cmd log} {
         set f $::gate::fault
         set rep [lindex $cmd 6]
         set match [expr {$f eq "nomatch" ? "Netlists do not match." : "Circuits match uniquely."}]
@@ -282,7 +260,7 @@ test lvs-gate {LVS: a unique match with no property, pin or black-box error pass
 proc gate::rules {ring {kit 0}} {
     set ::gate::ring $ring
     set ::gate::kit $kit
-    gate::with_stubs {mice::physical::magic {dir name script} {
+    with_stubs {mice::physical::magic {dir name script} {
         mice::util::spit [file join $dir inv.ext] "tech sky130A\ndevice msubckt sky130_fd_pr__nfet_01v8_lvt 100 100 101 101 l=15 w=42 \"VSS\"\n"
         set bars {{0 0 300 20} {0 280 300 300} {0 0 20 300} {280 0 300 300}}
         if {$::gate::ring eq "open"} { set bars [lrange $bars 0 2] }
@@ -315,7 +293,7 @@ set phys_ok [dict create drc [gate::magic_drc 0] klayout [gate::klayout_drc 0] l
     rules [gate::rules closed] extract [dict create pass 0 pex_c "" pex_rc "" devices 0 message "not extracted here"]]
 proc gate::grade_physical {p} {
     set ::gate::p $p
-    gate::with_stubs {mice::physical::check_all {args} { return $::gate::p }} {
+    with_stubs {mice::physical::check_all {args} { return $::gate::p }} {
         lindex [mice::grade::physical $::lab1 $::sub "" [scratch gradephys]] 0
     }
 }
@@ -397,7 +375,7 @@ proc gate::mc_stats {lab id n nbad good bad {skip 0}} {
         set f [expr {$s - $first < $nbad ? $bad : $good}]
         dict set samples $s [dict create __v [apply $f $lim $scale]]
     }
-    gate::with_stubs [gate::measure_stubs $lab] {
+    with_stubs [gate::measure_stubs $lab] {
         set st [mice::mc::row_stats $lab $spec $id $samples $first $n]
     }
     set res [dict create spec $spec seeds [list $first [expr {$first + $n - 1}]] n $n point [mice::mc::point $spec] \
@@ -446,7 +424,7 @@ proc gate::figure {lab f xs} {
     set s 0
     foreach x $xs { dict set samples [incr s] [dict create __v [expr {$x * 1e-3}]] }
     set ns [dict get $lab ns]
-    gate::with_stubs [list ${ns}::[dict get $f measure] {M} {dict get $M __v}] {
+    with_stubs [list ${ns}::[dict get $f measure] {M} {dict get $M __v}] {
         mice::mc::figure $lab $f $samples 1 [llength $xs]
     }
 }
@@ -505,7 +483,7 @@ proc gate::model {lab dev} {
     set key [mice::tech::point_key [mice::verilog::annotated_point]]
     set view [mice::verilog::circuit_view $lab]
     set results [dict create $view/$key [dict create status ok measures [dict create tr_1 $c tf_1 $c]]]
-    gate::with_stubs {
+    with_stubs {
         mice::verilog::check_submission {lab subdir} { list model.v {} }
         mice::verilog::simulate {args} { dict create status ok message "" events {} }
         mice::verilog::waveforms {args} { return {} }
@@ -545,7 +523,7 @@ proc gate::handover {dev} {
     set stubs [gate::measure_stubs $lab]
     # these read the measure procedures' names: access_time, wake_time, ...
     set stubs [lmap {name argl body} $stubs {list $name $argl "dict get \$M [namespace tail $name]"}]
-    gate::with_stubs [concat {*}$stubs {
+    with_stubs [concat {*}$stubs {
         mice::handover::port_dirs {args} { lmap p $::gate::ports {expr {"in"}} }
         mice::handover::verilog {args} { return "module slice16x16; endmodule\n" }
         mice::handover::verilog_ports {args} { return $::gate::ports }
@@ -588,7 +566,7 @@ proc gate::liberty {access_dev leak_dev} {
         char [dict create probe {slew 5e-11 load 5e-15} leak {sleep 1e-9 active 1e-8} cap {A0 {rise 1e-15 fall 1e-15}} \
               slews {} loads {} constraints {}] \
         grade [dict create t_access 700e-12 i_sleep $i_sleep]]
-    gate::with_stubs {
+    with_stubs {
         mice::liberty::sta_read {args} { dict create ok 1 why "" pins {} arcs {} delays [dict create SN0 $::gate::sta_delay] dcalc_why "" }
         mice::liberty::yosys_read {args} { dict create ok 1 ports {A0 SN0} dirs {A0 input SN0 output} }
     } {

@@ -36,33 +36,10 @@ namespace eval red {
     variable cases {}
     variable logged_cache
     array set logged_cache {}
-    variable n_stub 0
 }
 foreach n [mice::lab::list_labs] { dict set red::labs $n [mice::lab::load $n] }
 proc red::lab {n} { variable labs; dict get $labs $n }
 proc red::ns {n} { dict get [lab $n] ns }
-
-# Run SCRIPT with each procedure NAME replaced by {ARGS BODY} (a tool's
-# run); the originals come back afterwards, whatever SCRIPT does.
-proc red::with_stubs {stubs script} {
-    variable n_stub
-    set saved {}
-    foreach {name argl body} $stubs {
-        set name [namespace which $name]
-        set keep ${name}__kept[incr n_stub]
-        rename $name $keep
-        lappend saved $name $keep
-        proc $name $argl $body
-    }
-    try {
-        uplevel 1 $script
-    } finally {
-        foreach {name keep} $saved {
-            rename $name ""
-            rename $keep $name
-        }
-    }
-}
 
 # ---- measures under the lab's own names ------------------------------------
 
@@ -72,11 +49,9 @@ proc red::logged {n} {
     variable vdd
     variable logged_cache
     if {![info exists logged_cache($n)]} {
-        set lab [lab $n]
-        set stim [dict get $lab stimulus]
         set M {}
-        foreach m [mice::sim::meas_lines [mice::stim::expand [dict get $lab extract] $stim [mice::stim::globals $stim $vdd]]] {
-            dict set M [dict get $m name] 0.0
+        foreach name [lindex [rendered_measures [lab $n] [mice::tech::point tt 27 $vdd]] 0] {
+            dict set M $name 0.0
         }
         set logged_cache($n) $M
     }
@@ -791,7 +766,7 @@ test liberty-larger-of-two {Liberty file (liberty write_lib): cell_leakage_power
 proc red::probe_cap {qa0 qab0} {
     set ::red::q [dict create a0 $qa0 ab0 $qab0]
     set ::red::probes {}
-    red::with_stubs {
+    with_stubs {
         mice::liberty::run_decks {seqs points dut cell ports out jobs {lab ""}} {
             set res {}
             dict for {key s} $seqs {
@@ -851,7 +826,7 @@ proc red::access_check {delays t} {
         point [mice::tech::point tt 27] dir [scratch libcheck] pins {} \
         char [dict create probe {slew 5e-11 load 5e-15} leak {sleep 1e-9 active 1e-8} cap {A0 {rise 1e-15 fall 1e-15}} slews {} loads {} constraints {}] \
         grade [dict create t_access $t]]
-    red::with_stubs {
+    with_stubs {
         mice::liberty::sta_read {args} { dict create ok 1 why "" pins {} arcs {} delays $::red::delays dcalc_why "" }
         mice::liberty::yosys_read {args} { dict create ok 1 ports {} dirs {} }
     } {

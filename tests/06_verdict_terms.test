@@ -66,17 +66,6 @@ namespace eval vt {
 set labs {}
 foreach n [mice::lab::list_labs] { dict set labs $n [mice::lab::load $n] }
 
-# The measure names of LAB at POINT, and each one's .meas line after its
-# name, as the grade renders them.
-proc vt::rendered {lab point} {
-    set d [mice::bench::deck $lab $point "" [mice::lab::get $lab ports] vt]
-    set lines {}
-    foreach line [split [dict get $d deck] \n] {
-        if {[regexp {^meas tran (\S+) (.*)$} $line -> name rest]} { dict set lines $name $rest }
-    }
-    list [dict get $d meas] $lines
-}
-
 proc vt::row {lab id} {
     foreach r [dict get $lab rows] { if {[dict get $r id] eq $id} { return $r } }
     error "lab [dict get $lab number] has no row $id"
@@ -445,7 +434,7 @@ proc vt::lab_cases {n lab} {
         set p [point_of $lab [dict get $r id]]
         set key [mice::tech::point_key $p]
         if {[dict exists $out $key]} continue
-        lassign [rendered $lab $p] names lines
+        lassign [rendered_measures $lab $p] names lines
         set base [vt${n}::base $names $lines [dict get $p vdd]]
         set terms [lmap t [vt${n}::terms $lab $names $lines $p] {
             expr {[dict get $t row] in [lmap x [dict get $lab rows] {expr {$key in [lmap q [mice::lab::row_points $lab $x] {mice::tech::point_key $q}] ? [dict get $x id] : [continue]}}] ? $t : [continue]}
@@ -492,7 +481,7 @@ dict for {n lab} $labs {
 test terms-lab3-held-note {lab 3: a write that flips in time but ends with its low node at 10.1 % of VDD fails wr_trip, the note naming the step} -body {
     set lab [dict get $labs 3]
     set p [vt::point_of $lab wr_trip]
-    lassign [vt::rendered $lab $p] names lines
+    lassign [rendered_measures $lab $p] names lines
     set M [vt3::base $names $lines [dict get $p vdd]]
     set n [lindex [lsearch -all -inline -regexp $names {^qend_}] end]
     dict set M $n [expr {0.101 * [dict get $p vdd]}]
@@ -524,7 +513,7 @@ test terms-mc-yield "Monte Carlo rows (labs 4 and 6, 16 terms): one sample with 
         if {[mice::lab::get $lab mc] eq ""} continue
         set spec [mice::mc::spec $lab]
         set p [mice::mc::point $spec]
-        lassign [vt::rendered $lab $p] names lines
+        lassign [rendered_measures $lab $p] names lines
         set base [vt${k}::base $names $lines [dict get $p vdd]]
         # the terms at the Monte Carlo point, with the rows' limits at its process (tt)
         set p [dict replace $p process [dict get $spec process]]
@@ -552,7 +541,7 @@ test terms-mc-figures "lab 6 figures: sigma and |mean| + 4 sigma just inside pas
     set lab [dict get $labs 6]
     set spec [mice::mc::spec $lab]
     set p [mice::mc::point $spec]
-    lassign [vt::rendered $lab $p] names lines
+    lassign [rendered_measures $lab $p] names lines
     set base [vt6::base $names $lines [dict get $p vdd]]
     set steps [vt6::steps $names $lines]
     set out {}

@@ -22,6 +22,7 @@
 # case (about 1.5 CPU-s for lab 5's slice, well under a second for the
 # others).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::root tests cases mutate.tcl]
 
 if {![info exists env(MICE_SIM_CACHE)] || $env(MICE_SIM_CACHE) eq ""} {
     set env(MICE_SIM_CACHE) [scratch physcache]
@@ -65,15 +66,16 @@ proc lt::kit_tolerance {model} {
     error "$model is not in $setup"
 }
 
-# The line of element NAME (name=NAME ...) in schematic LINES, or -1.
-proc lt::element {lines name} {
-    set i 0
-    foreach line $lines {
-        if {[string match "C *" $line] && ![catch {llength $line} n] && $n >= 7 &&
-            [lindex [split [lindex $line 6]] 0] eq "name=$name"} { return $i }
-        incr i
+# The symbol and the attributes of instance INST in schematic F, as the
+# grader's reader (and xschem) reads it.
+proc lt::instance {f inst} {
+    foreach r [mice::submission::read_xschem $f] {
+        if {[dict get $r tag] ne "C"} continue
+        set fields [dict get $r fields]
+        set a [mice::submission::attributes $f [dict get $r line] [lindex $fields end] $inst *]
+        if {[dict exists $a name] && [dict get $a name] eq $inst} { return [list [lindex $fields 0] $a] }
     }
-    return -1
+    error "no instance $inst in $f"
 }
 
 # A copy of submission REF in DIR whose cell TOP reaches the device through
@@ -82,33 +84,24 @@ proc lt::element {lines name} {
 # times the kit's tolerance for it.  Returns {model tolerance old new}
 # (sizes in um as the schematic writes them).
 proc lt::resized_copy {ref dir top path device param rel} {
-    file delete -force $dir
-    file mkdir [file dirname $dir]
-    file copy $ref $dir
+    mutate::copy_submission $ref $dir
     set cell $top
     foreach inst $path {
         set f [file join $dir $cell.sch]
-        set lines [split [mice::util::slurp $f] \n]
-        set i [element $lines $inst]
-        if {$i < 0} { error "no instance $inst in $cell.sch" }
-        set child [file rootname [lindex $lines $i 1]]
+        set child [file rootname [lindex [instance $f $inst] 0]]
         set copy ${child}_t48
         foreach ext {sch sym} { file copy -force [file join $dir $child.$ext] [file join $dir $copy.$ext] }
-        lset lines $i [string map [list "C {$child.sym}" "C {$copy.sym}"] [lindex $lines $i]]
-        mice::util::spit $f [join $lines \n]
+        mutate::block_symbol $f $inst $child.sym $copy.sym
         set cell $copy
     }
     set f [file join $dir $cell.sch]
-    set lines [split [mice::util::slurp $f] \n]
-    set i [element $lines $device]
-    if {$i < 0} { error "no device $device in $cell.sch" }
-    set line [lindex $lines $i]
-    if {![regexp " $param=(\[0-9.\]+) " $line -> old]} { error "$device in $cell.sch has no $param" }
-    set model sky130_fd_pr__[file rootname [file tail [lindex $line 1]]]
+    lassign [instance $f $device] sym attrs
+    if {![dict exists $attrs $param]} { error "$device in $cell.sch has no $param" }
+    set old [dict get $attrs $param]
+    set model sky130_fd_pr__[file rootname [file tail $sym]]
     set tol [dict get [kit_tolerance $model] [string tolower $param]]
     set new [format %.6g [expr {$old * (1 + $rel * $tol)}]]
-    lset lines $i [string map [list " $param=$old " " $param=$new "] $line]
-    mice::util::spit $f [join $lines \n]
+    mutate::block_param $f $device $param $new
     list $model $tol $old $new
 }
 
