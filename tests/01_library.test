@@ -105,6 +105,18 @@ test extracted-case-distinct {an extracted netlist without such names comes back
     expr {[mice::submission::case_distinct_nodes $t] eq $t}
 } -result 1
 
+# The references' budget of time points (reference_budget, tests/common.tcl):
+# a run at the bound passes, one point past it fails, and so do a budget
+# not of the default form, a log without its points line, and no runs.
+test budget-bound {points_beyond: at the bound passes; one point past, another budget form, no points line, no runs each fail} -body {
+    set run {run schematic/tt_27C_1p2V points 250 budget 2000 first 100.0 steps 100.0}
+    list [points_beyond [list $run] 2.5] \
+        [llength [points_beyond [list [dict replace $run points 251]] 2.5]] \
+        [llength [points_beyond [list [dict replace $run steps 50.0]] 2.5]] \
+        [llength [points_beyond [list [dict replace $run points ""]] 2.5]] \
+        [points_beyond {} 2.5]
+} -result {{} 1 1 1 {no runs}}
+
 # ---- the xschem reader (what xschem will read, and the copy it gets) ------
 
 # FILE TEXT for a schematic of a device and its pins; returns the copy the
